@@ -1,0 +1,130 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+KINDS = {"combinational": "CORE", "clock": "CORE", "flipflop": "CORE", "tap": "CORE WELLTAP",
+         "fill": "CORE SPACER", "tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}
+DIRECTIONS = ("input", "output", "inout")
+USES = ("signal", "clock", "power", "ground")
+KEYS = {"cell", "kind", "pins", "groups", "sensitive_pairs", "storage", "hold", "labels"}
+
+
+class CellSpecError(ValueError):
+    pass
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    use: str
+    column: int | None
+    line: int
+
+
+@dataclass
+class CellSpec:
+    name: str
+    path: Path
+    kind: str
+    pins: list
+    groups: list = field(default_factory=list)
+    pairs: list = field(default_factory=list)
+    labels: bool = False
+
+    @property
+    def lef_class(self):
+        return KINDS[self.kind]
+
+    @property
+    def supplies(self):
+        return {pin.use: pin.name for pin in self.pins if pin.use in ("power", "ground")}
+
+    def pin(self, name):
+        return next(pin for pin in self.pins if pin.name == name)
+
+
+def _lines(node, found=None):
+    """{id of each constructed mapping or sequence item: its line}, read from the composed YAML."""
+    found = {} if found is None else found
+    if isinstance(node, yaml.MappingNode):
+        for key, value in node.value:
+            found[(key.start_mark.line, key.value)] = key.start_mark.line + 1
+            _lines(value, found)
+    elif isinstance(node, yaml.SequenceNode):
+        for item in node.value:
+            _lines(item, found)
+    return found
+
+
+def read_cellspec(path, circuit):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+        root = yaml.compose(text, Loader=yaml.SafeLoader)
+        data = yaml.safe_load(text)
+    except (OSError, UnicodeDecodeError) as error:
+        raise CellSpecError(f"{path}: cannot read the cell description: {getattr(error, 'strerror', None) or error}") from None
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        raise CellSpecError(f"{path}:{mark.line + 1 if mark else 0}: not valid YAML: {getattr(error, 'problem', None) or error}") from None
+    if not isinstance(data, dict):
+        raise CellSpecError(f"{path}: the cell description is not a mapping")
+    lines = {key.value: key.start_mark.line + 1 for key, _ in root.value}
+
+    def fail(key, message, line=None):
+        raise CellSpecError(f"{path}:{line or lines.get(key, 1)}: {message}")
+
+    for key in sorted(set(data) - KEYS):
+        fail(key, f"unknown key {key}")
+    if data.get("cell") != circuit.name:
+        fail("cell", f"cell is {data.get('cell')!r}, the schematic is {circuit.name}")
+    kind = data.get("kind")
+    if kind not in KINDS:
+        fail("kind", f"kind {kind!r} is not one of {', '.join(KINDS)}")
+
+    pin_nodes = dict(root.value).get(next((key for key in dict(root.value) if key.value == "pins"), None))
+    if not isinstance(data.get("pins"), list) or not isinstance(pin_nodes, yaml.SequenceNode):
+        fail("pins", "pins must be a list")
+    pins = []
+    for entry, node in zip(data["pins"], pin_nodes.value):
+        line = node.start_mark.line + 1
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            fail("pins", "a pin needs a name", line)
+        unknown = sorted(set(entry) - {"name", "direction", "use", "column"})
+        if unknown:
+            fail("pins", f"pin {entry['name']}: unknown key {unknown[0]}", line)
+        if entry["name"] not in circuit.ports:
+            fail("pins", f"unknown pin {entry['name']}: {circuit.path.name} has ports {' '.join(circuit.ports)}", line)
+        direction, use = entry.get("direction", "input"), entry.get("use", "signal")
+        if direction not in DIRECTIONS or use not in USES:
+            fail("pins", f"pin {entry['name']}: direction {direction!r} or use {use!r} is unknown", line)
+        column = entry.get("column")
+        if column is not None and (isinstance(column, bool) or not isinstance(column, int) or column < 0):
+            fail("pins", f"pin {entry['name']}: column must be a Metal2 track number", line)
+        pins.append(Pin(entry["name"], direction, use, column, line))
+    if [pin.name for pin in pins] != circuit.ports:
+        fail("pins", f"the pins are {' '.join(pin.name for pin in pins)}; they must list the ports {' '.join(circuit.ports)} in order")
+    for use in ("power", "ground"):
+        if sum(pin.use == use for pin in pins) != 1:
+            fail("pins", f"a cell has exactly one {use} pin")
+
+    devices = {device.name for device in circuit.devices}
+    nets = set(circuit.nets)
+    groups = data.get("groups", [])
+    if not isinstance(groups, list) or not all(isinstance(group, list) for group in groups):
+        fail("groups", "groups must be a list of lists of device names")
+    for group in groups:
+        for name in group:
+            if name not in devices:
+                fail("groups", f"unknown device {name} in a group")
+    pairs = data.get("sensitive_pairs", [])
+    if not isinstance(pairs, list) or not all(isinstance(pair, list) and len(pair) == 2 for pair in pairs):
+        fail("sensitive_pairs", "sensitive_pairs must be a list of net pairs")
+    for pair in pairs:
+        for net in pair:
+            if net not in nets:
+                fail("sensitive_pairs", f"unknown net {net} in a sensitive pair")
+    return CellSpec(circuit.name, path, kind, pins, [list(group) for group in groups], [tuple(pair) for pair in pairs],
+                    bool(data.get("labels", kind == "flipflop")))
