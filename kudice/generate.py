@@ -9,7 +9,7 @@ import klayout.db as db
 from . import pcells
 from .cellspec import read_cellspec
 from .dims import Dims
-from .layers import box, layer
+from .layers import DBU_UM, box, layer
 from .netlist import read_cdl
 from .place import Placer, PlacementError
 from .route import Board, Net, RoutingError, Shape, route
@@ -82,7 +82,7 @@ class Drawing:
     def __init__(self, name, circuit, spec, dims, plan):
         self.name, self.circuit, self.spec, self.dims, self.plan = name, circuit, spec, dims, plan
         self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        self.layout.dbu = DBU_UM
         self.top = self.layout.create_cell(name)
         self.height = dims("cell_height")
         self.width = plan.width
@@ -254,7 +254,7 @@ def draw(name, circuit, spec, dims, plan, gate_y):
     if spec.labels:
         for net in sorted(set(drawing.terminals) - {pin.name for pin in spec.pins}):
             first = next(shape for shape in drawing.fixed if shape.net == net and shape.layer == "Metal1")
-            label = db.Text(net, db.Trans(db.Vector((first.box[0] + first.box[2]) // 2, (first.box[1] + first.box[3]) // 2)))
+            label = db.Text(net, db.Trans(box(*first.box).center().to_v()))
             label.size = text
             drawing.top.shapes(layer(drawing.layout, "Metal1.text")).insert(label)
 

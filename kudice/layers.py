@@ -1,5 +1,7 @@
 import klayout.db as db
 
+DBU_UM = 0.001
+
 # the kit's layer map (sg13g2.lyp)
 LAYERS = {
     "Activ": (1, 0),

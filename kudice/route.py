@@ -3,6 +3,9 @@ import math
 from dataclasses import dataclass, field
 
 
+OTHER = {1: 2, 2: 1}
+
+
 class RoutingError(ValueError):
     def __init__(self, net, message):
         super().__init__(message)
@@ -157,7 +160,7 @@ class Board:
             if 0 <= other < len(self.ys) and (layer == 1 or x in self.metal2):
                 steps.append(((layer, column, other), [self.wire(name, net, (x, y), (x, self.ys[other]))]))
         if x in self.metal2:
-            steps.append(((3 - layer, column, track), self.via_shapes(net, x, y)))
+            steps.append(((OTHER[layer], column, track), self.via_shapes(net, x, y)))
         found = []
         for target, shapes in steps:
             if all(self.clear(shape) for shape in shapes):

@@ -22,7 +22,7 @@ def violations(cell, dims):
         if space and not (faults := region.space_check(dims(space))).is_empty():
             found.append(f"{space} at {faults[0].bbox().center()}")
         if area:
-            least = dims.rules.area_um2(area) * 1e6
+            least = dims(area)
             small = [polygon for polygon in region.each() if polygon.area() < least]
             if small:
                 found.append(f"{area} at {small[0].bbox().center()}")

@@ -1,0 +1,168 @@
+import ast
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from kudice.dims import NAME, Dims
+from kudice.layers import LAYERS
+from kudice.rules import load_rules
+from kudice.template import load_template
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "cells"
+CELLS = ["ku_inv_x1", "ku_buf_x4", "ku_tap"]
+DRAWING_MODULES = ["pcells.py", "place.py", "route.py", "generate.py", "selfcheck.py"]
+
+
+def build(folder, cells, sources="cells", seed="0", extra=()):
+    environment = dict(os.environ, PYTHONHASHSEED=seed)
+    command = [sys.executable, "-m", "kudice", *cells, "--sources", str(ROOT / sources) if sources != "cells" else "cells",
+               "--gds", str(folder / "gds"), "--lef", str(folder / "lef"), "--trace", str(folder / "trace"), *extra]
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("built")
+    result = build(folder, CELLS)
+    assert result.returncode == 0, result.stderr
+    return folder
+
+
+def region(path, name):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    return layout, top, db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+# determinism
+
+def test_same_bytes_from_two_processes(built, tmp_path):
+    again = build(tmp_path, CELLS, seed="4242")
+    assert again.returncode == 0, again.stderr
+    for cell in CELLS:
+        assert (built / "gds" / f"{cell}.gds").read_bytes() == (tmp_path / "gds" / f"{cell}.gds").read_bytes(), cell
+
+
+# straight gates
+
+@pytest.mark.parametrize("cell", ["ku_inv_x1", "ku_buf_x4"])
+def test_every_gate_is_one_rectangle_across_its_activ(built, cell):
+    layout, top, activ = region(built / "gds" / f"{cell}.gds", "Activ")
+    activ = activ.merged()
+    gates = 0
+    for shape in top.shapes(layout.layer(*LAYERS["GatPoly"])).each():
+        over = [polygon for polygon in activ.each() if polygon.bbox().overlaps(shape.bbox())]
+        if not over:
+            continue
+        gates += 1
+        assert shape.is_box(), f"a GatPoly shape over Activ is not a rectangle: {shape}"
+        for polygon in over:
+            edge, box = polygon.bbox(), shape.box
+            assert box.bottom < edge.bottom and box.top > edge.top, f"{box} does not cross {edge}"
+            assert box.left > edge.left and box.right < edge.right, f"{box} lies on the end of {edge}"
+    assert gates > 0
+
+
+def test_gate_count_matches_fingers(built):
+    layout, top, activ = region(built / "gds" / "ku_buf_x4.gds", "Activ")
+    gates = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"]))) & activ
+    assert gates.merged().count() == 2 * (2 + 4)
+
+
+# traceability
+
+def test_every_dimension_names_its_source(built):
+    rules, template = load_rules(ROOT / "tech" / "rules.yaml"), load_template(ROOT / "tech" / "template.yaml")
+    check = Dims(rules, template)
+    for cell in CELLS:
+        trace = json.loads((built / "trace" / f"{cell}.json").read_text())["dimensions"]
+        assert trace, cell
+        for label, entry in trace.items():
+            for name in NAME.findall(entry["expression"]):
+                if name not in ("max", "min"):
+                    assert check.source(name), f"{cell}: {label} uses {name}"
+            assert check(f"again {label}", entry["expression"]) == entry["nm"], f"{cell}: {label}"
+
+
+def test_drawing_code_holds_no_lengths():
+    """Lengths come from the rule table and the template; the drawing code holds only the factors 0, 1 and 2."""
+    found = []
+    for module in DRAWING_MODULES:
+        tree = ast.parse((ROOT / "kudice" / module).read_text())
+        # numbers in messages and box indices are no lengths
+        messages = {id(node) for joined in ast.walk(tree) if isinstance(joined, ast.JoinedStr) for node in ast.walk(joined)}
+        messages |= {id(node.slice) for node in ast.walk(tree) if isinstance(node, ast.Subscript)}
+        for node in ast.walk(tree):
+            if isinstance(node, ast.Constant) and id(node) not in messages and not isinstance(node.value, (str, bool, type(None))):
+                if isinstance(node.value, float) or node.value > 2:
+                    found.append(f"{module}:{node.lineno}: {node.value}")
+    assert not found, found
+
+
+def test_a_rule_moves_the_drawing(built, tmp_path):
+    """Gat.c set to 0.25 um in a copy of the rule table moves every gate end by 0.07 um."""
+    text = (ROOT / "tech" / "rules.yaml").read_text()
+    assert "  Gat.c: {value: 0.18," in text
+    (tmp_path / "rules.yaml").write_text(text.replace("  Gat.c: {value: 0.18,", "  Gat.c: {value: 0.25,"))
+    moved = build(tmp_path, ["ku_inv_x1"], extra=["--rules", str(tmp_path / "rules.yaml")])
+    assert moved.returncode == 0, moved.stderr
+    bottoms = []
+    for folder in (built, tmp_path):
+        layout, top, poly = region(folder / "gds" / "ku_inv_x1.gds", "GatPoly")
+        bottoms.append(poly.bbox().bottom)
+    assert bottoms[0] - bottoms[1] == 70
+
+
+# bad input stops the build and leaves nothing behind
+
+@pytest.mark.parametrize("cell, message", [
+    ("garbled", "garbled.cdl:2: .SUBCKT garbled has no .ENDS"),
+    ("bad_width", "bad_width.cdl:3: device MN0: '0.7x' is not a number"),
+    ("thick_oxide", "thick_oxide.cdl:3: device MN0 is a sg13_hv_nmos, not sg13_lv_nmos or sg13_lv_pmos"),
+    ("unknown_pin", "unknown_pin.yaml:5: unknown pin Z"),
+    ("shared_column", "cannot be routed"),
+])
+def test_bad_sources_stop_the_build(tmp_path, cell, message):
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / f"{cell}.gds").write_text("stale")
+    result = build(tmp_path, [cell], sources="tests/cases/cells")
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not (tmp_path / "gds" / f"{cell}.gds").exists()
+    assert not (tmp_path / "lef" / f"{cell}.lef").exists()
+
+
+def test_unroutable_net_is_named(tmp_path):
+    result = build(tmp_path, ["shared_column"], sources="tests/cases/cells")
+    assert "net A cannot be routed" in result.stderr or "net Y cannot be routed" in result.stderr
+
+
+def test_missing_rule_table_stops_the_build(tmp_path):
+    result = build(tmp_path, ["ku_inv_x1"], extra=["--rules", str(tmp_path / "none.yaml")])
+    assert result.returncode == 1
+    assert "none.yaml" in result.stderr
+    assert not (tmp_path / "gds").exists()
+
+
+# views
+
+def test_lef_pins_are_the_drawn_pins(built):
+    text = (built / "lef" / "ku_inv_x1.lef").read_text()
+    assert text.startswith("# generated by")
+    assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == ["A", "Y", "VDD", "VSS"]
+    assert "  SIZE 1.44 BY 5.04 ;" in text
+    assert "  CLASS CORE WELLTAP ;" in (built / "lef" / "ku_tap.lef").read_text()
+    site = (built / "lef" / "kudice_site.lef").read_text()
+    assert "SITE KuSite" in site and "SIZE 0.48 BY 5.04 ;" in site and "SYMMETRY Y ;" in site
+
+
+def test_committed_lef_equals_the_built(built):
+    for path in sorted((ROOT / "lef").glob("*.lef")):
+        assert path.read_text() == (built / "lef" / path.name).read_text(), path.name
