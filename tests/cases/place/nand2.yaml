@@ -1,0 +1,8 @@
+cell: nand2
+kind: combinational
+pins:
+  - {name: A, direction: input}
+  - {name: B, direction: input}
+  - {name: Y, direction: output}
+  - {name: VDD, direction: inout, use: power}
+  - {name: VSS, direction: inout, use: ground}

@@ -1,0 +1,11 @@
+cell: pass_pair
+kind: combinational
+pins:
+  - {name: A, direction: input}
+  - {name: B, direction: input}
+  - {name: P, direction: input}
+  - {name: Q, direction: input}
+  - {name: Y, direction: output}
+  - {name: Z, direction: output}
+  - {name: VDD, direction: inout, use: power}
+  - {name: VSS, direction: inout, use: ground}
