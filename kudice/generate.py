@@ -171,14 +171,13 @@ class Drawing:
         column = board.xs.index(x)
         inside = [index for index, y in enumerate(board.ys) if stub.bottom <= y - half and y + half <= stub.top]
         if inside:
-            return {(1, column, index) for index in inside}
+            return {(1, column, index) for index in inside}, None
         ordered = sorted(range(len(board.ys)), key=lambda index: abs(board.ys[index] - (stub.top if kind == "n" else stub.bottom)))
         for index in ordered:
             y = board.ys[index]
             if (kind == "n" and y < stub.top) or (kind == "p" and y > stub.bottom):
                 continue
-            reach = Shape("Metal1", "", (stub.left, min(stub.bottom, y - half), stub.right, max(stub.top, y + half)))
-            return {(1, column, index)}, reach
+            return {(1, column, index)}, box(stub.left, min(stub.bottom, y - half), stub.right, max(stub.top, y + half))
         raise GenerationError(f"{self.circuit.path}: a terminal at x = {x / 1000:g} um reaches no routing track")
 
 
@@ -194,14 +193,10 @@ def draw(name, circuit, spec, dims, plan, gate_y):
     for shape in drawing.fixed:
         board.add(shape)
 
-    reaches = []
     for net, kind, x, stub in stubs:
-        nodes = drawing.nodes_of_stub(board, x, stub, kind)
-        if isinstance(nodes, tuple):
-            nodes, reach = nodes
-            reaches.append(Shape("Metal1", net, reach.box))
-            board.add(reaches[-1])
-            drawing.shape("Metal1", box(*reach.box))
+        nodes, reach = drawing.nodes_of_stub(board, x, stub, kind)
+        if reach:
+            board.add(Shape("Metal1", net, (reach.left, reach.bottom, reach.right, reach.top)))
         drawing.terminal(net, nodes)
     track_index = board.ys.index(gate_y)
     for contact in plan.contacts:
@@ -228,14 +223,12 @@ def draw(name, circuit, spec, dims, plan, gate_y):
     route(board, nets, limit)
     bars = board.bars
 
-    for layer_name, shapes in board.shapes.items():
+    for shapes in board.shapes.values():
         for shape in shapes:
             if shape.layer == "Via1":
                 left, bottom, right, top = shape.box
                 pcells.place(drawing.top, "ku_contact", {"kind": "via1"}, (left + right) // 2, (bottom + top) // 2)
-            elif shape in drawing.fixed or not shape.net:
-                continue
-            else:
+            elif shape.net and shape not in drawing.fixed:
                 drawing.shape(shape.layer, box(*shape.box))
 
     text = dims("label_size", "Cnt.a")

@@ -85,27 +85,24 @@ def contact_shapes(dims, kind):
 def ring_shapes(dims, kind, width, height):
     """A tap ring whose outer edge runs from the origin to (width, height)."""
     band, pitch = dims("guard_rings.width"), dims("guard_rings.contact_pitch")
-    cut, shapes = dims("Cnt.a"), []
+    cut, space, shapes = dims("Cnt.a"), dims("Cnt.b"), []
     sides = [box(0, 0, width, band), box(0, height - band, width, height), box(0, 0, band, height), box(width - band, 0, width, height)]
+    implant = dims("pSD.c1") if kind == "ptap" else dims("NW.e")
     for side in sides:
         shapes.append(("Activ", side))
         shapes.append(("Metal1", side))
-    implant = dims("pSD.c1") if kind == "ptap" else dims("NW.e")
-    outer = box(-implant, -implant, width + implant, height + implant)
-    inner = box(band + implant, band + implant, width - band - implant, height - band - implant)
-    region = db.Region(outer) - db.Region(inner)
-    for piece in region.each():
-        for part in piece.to_simple_polygon().decompose_trapezoids():
-            shapes.append(("pSD" if kind == "ptap" else "NWell", part.bbox()))
+        shapes.append(("pSD" if kind == "ptap" else "NWell", side.enlarged(implant, implant)))
+
+    # the bottom and top rows run the full width; the side rows keep Cnt.b from them
     offset = (band - cut) // 2 // dims.grid * dims.grid
-    for side in sides:
-        horizontal = side.width() > side.height()
-        length = side.width() if horizontal else side.height()
-        count = max(1, (length - 2 * band + dims("Cnt.b")) // pitch)
-        start = side.left if horizontal else side.bottom
-        first = start + (length - (count - 1) * pitch - cut) // 2 // dims.grid * dims.grid
-        for index in range(count):
-            along = first + index * pitch
+    for index, side in enumerate(sides):
+        horizontal = index < 2
+        start, stop = (side.left + dims("Cnt.c"), side.right - dims("Cnt.c")) if horizontal else \
+            (side.bottom + offset + cut + space, side.top - offset - cut - space)
+        count = (stop - start + space) // pitch
+        first = start + (stop - start - (count - 1) * pitch - cut) // 2 // dims.grid * dims.grid
+        for step in range(max(count, 0)):
+            along = first + step * pitch
             if horizontal:
                 shapes.append(("Cont", box(along, side.bottom + offset, along + cut, side.bottom + offset + cut)))
             else:
@@ -184,4 +181,7 @@ def place(cell, name, parameters, x, y):
     proxy = cell.layout().create_cell(name, LIBRARY, parameters)
     if proxy is None:
         raise RuntimeError(f"the {LIBRARY} library has no PCell {name}")
+    # KLayout reports a failing PCell on its console and hands back an empty cell
+    if proxy.bbox().empty():
+        raise RuntimeError(f"the {LIBRARY} PCell {name} drew nothing for {parameters}")
     cell.insert(db.CellInstArray(proxy.cell_index(), db.Trans(db.Vector(x, y))))

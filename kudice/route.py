@@ -102,11 +102,11 @@ class Board:
                         if touching(first.box, second.box) or distance(first.box, second.box) >= space:
                             continue
                         gap = gap_between(first.box, second.box)
-                        if gap and any(covers(third.box, gap) for third in mine):
-                            continue
                         if gap is None:
                             a, b = sorted((first.box, second.box))
                             gap = (a[2], min(a[1], b[1]), b[0], max(a[3], b[3]))
+                        if any(covers(third.box, gap) for third in mine):
+                            continue
                         filler = Shape(layer, net, gap)
                         if not self.clear(filler):
                             return False

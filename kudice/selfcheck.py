@@ -22,6 +22,7 @@ def violations(cell, dims):
         if space and not (faults := region.space_check(dims(space))).is_empty():
             found.append(f"{space} at {faults[0].bbox().center()}")
         if area:
+            dims.rules.area_um2(area)
             least = dims(area)
             small = [polygon for polygon in region.each() if polygon.area() < least]
             if small:

@@ -122,8 +122,6 @@ def test_mos_shapes_with_contact_flags_missing_raise(dims):
 
 # tap rings
 
-@pytest.mark.xfail(strict=True, raises=AttributeError,
-                   reason="ring_shapes calls SimplePolygon.decompose_trapezoids, which klayout.db 0.30 does not have")
 @pytest.mark.parametrize("kind", ["ptap", "ntap"])
 def test_ring_activ_is_closed_around_its_contacts(dims, kind):
     shapes = pcells.ring_shapes(dims, kind, 2000, 1500)
@@ -138,9 +136,6 @@ def test_ring_activ_is_closed_around_its_contacts(dims, kind):
     assert (region(shapes, "Cont").sized(dims("Cnt.c")) - activ).is_empty()
 
 
-@pytest.mark.xfail(strict=True, reason="ring_shapes fails on SimplePolygon.decompose_trapezoids; past that, at 1.10 um "
-                                       "square the first contact of each side sits 0.099 um from the corner contact of "
-                                       "the next side, below Cnt.b")
 def test_ring_contacts_keep_spacing_at_corners(dims):
     shapes = pcells.ring_shapes(dims, "ptap", 1100, 1100)
 

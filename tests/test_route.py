@@ -158,8 +158,6 @@ def test_fill_refuses_filler_near_other_net(dims, step, fills):
     assert board.fill("a") is fills
 
 
-@pytest.mark.xfail(strict=True, reason="Board.fill adds the same filler again and again for two same-net boxes offset on both "
-                                       "axes: gap_between gives None, so the filler is never seen to cover the gap")
 def test_fill_ends_for_diagonal_pieces(dims):
     board = empty_board(dims)
     board.add(Shape("Metal1", "a", (200, 400, 400, 600)))

@@ -76,9 +76,6 @@ def test_touching_pieces_are_checked_merged(dims):
     assert violations(cell, dims) == []
 
 
-@pytest.mark.xfail(strict=True, reason="violations reads M1.d through dims(), which takes a rule written in um as a length of "
-                                       "90 nm and compares polygon areas with 90 nm2, so a table with its area unit garbled "
-                                       "switches the area check off instead of failing")
 def test_area_rule_given_as_length_raises(tmp_path):
     text = RULES.read_text()
     assert "M1.d: {value: 0.09, unit: um2" in text
