@@ -1,0 +1,228 @@
+Design review
+=============
+
+This table follows each finding on the plan to its fix and to the test or run that covers it. A covering test that belongs to a part not built yet is named with that part and marked not yet run. Open items are also rows of ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 20 17
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Q of ku_scdrldff_x1 taken straight from storage node N6
+     - At 0.3 pF on Q, N6 is mid-rail when the slave closes after a 1 ns high phase, and the data is lost
+     - high
+     - Q driven from N6 by an output stage; the direct output kept only as a comparison
+     - Logic and arc checks at every table point and a characterisation test at the largest load, with ku_scdrldff_x1 (step 5); not yet run
+   * - R2
+     - One clock net writes both nodes of a same-value pair
+     - CLK high, D opposite, a strike on NCK writes MA and MC, and Q flips at 10 to 20 fC
+     - high
+     - Clock split into branches that each write one node of a ring; branch nets are sensitive pairs
+     - The clock-node cases of the ``seu_*`` benches (steps 4, 5 and 8); not yet run
+   * - R3
+     - Bisection misreports a non-monotonic node
+     - A clock node that fails at 20 to 35 fC and above 100 fC is reported near 90 fC
+     - high
+     - A fixed ladder first, bisection inside the lowest failing interval, a miss line for any failure at or below 45 fC
+     - A unit test with a non-monotonic response, with the bench code (step 4); not yet run
+   * - R4
+     - Ringed 12-track flip-flops cannot be routed on Metal1 and vertical Metal2
+     - Three free horizontal tracks against at least nine nets across the densest cut
+     - high
+     - Metal2 in both directions inside flip-flops, the column above each pin kept free
+     - The router has both (``Board`` with Metal2 across, the pin column blocked), run on the first cells; drc, lvs and lef of the flip-flops (step 3); not yet run
+   * - R5
+     - Characterisation over its budget
+     - About 11,600 bisection runs, 54 minutes on 8 cores against 12
+     - high
+     - Several offsets per transient, brackets from the neighbouring point, all bits in one run
+     - The characterisation benchmark (step 2); not yet run
+   * - R6
+     - Hardening benches over budget and past one bench run's 30-minute limit
+     - ``seu_dice4`` alone about 36 minutes serially
+     - medium
+     - Benches run their cases in the characterisation pool, ladder first
+     - Bench run times in ``report.json`` (step 4); not yet run. See also S5 and F6
+   * - R7
+     - A one-site ku_tap not clean beside every cell
+     - Contacted ptap 0.105 um from an inverter's N+ Activ, below pSD.d
+     - medium
+     - Tap bands along the rails, NWell and tap pSD over the sides, side keep-outs from the rule table
+     - ``signoff run``: abutment of every pair in every flip with ku_tap, and drc of each cell between taps. Run on ku_inv_x1, ku_buf_x4 and ku_tap; passed
+   * - R8
+     - Internal labels optional, but benches and the spacing report need them
+     - Under the rewiring fault the changed layout has no net MA to strike
+     - medium
+     - A Metal1 text label on every internal net of a flip-flop
+     - The generator labels every internal net of a cell of kind flipflop; the rewiring fault entry (step 4); not yet run
+   * - R9
+     - Spacing traced through whole Activ polygons
+     - The clean layout reports 0.00 um, since one strip joins every net
+     - medium
+     - Source and drain regions as Activ outside GatPoly, nets from their contacts, no tracing through supplies
+     - A unit test on an inverter and the spacing fault entry, with the spacing report (step 3); not yet run
+   * - R10
+     - Double-strike recovery depends on a narrow P/N ratio band
+     - Recovery after a strike on (N4, N5) held only between ratios of about 1.8 and 2.2
+     - medium
+     - Ratio from a sweep at both corners and both values, the sweep kept as a test
+     - The sizing sweep test and ``seu_scdrl`` (step 5); not yet run
+   * - R11
+     - The double-node pass rule differed from the locked row
+     - A storage node left flipped while Q is right counted as a miss
+     - low
+     - ``dnu_misses`` counts Q alone; ``scdrl_dnu_unrecovered`` counts a flipped storage node
+     - Both locked rows (step 5); not yet run
+
+Cases of the second review
+--------------------------
+
+The five cases were found by reading the plan. Case S1 was run as a sketch; the others were checked by reasoning and arithmetic only, because the flip-flops are not built yet. Each held for the plan, and each rule is now in the description of the part, ``doc/hardening.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 8 17 15
+
+   * - No.
+     - Case
+     - How it was shown
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Neighbouring DICE nodes left out of the sensitive pairs
+     - Sketch ring at tt (``benches/sketch/dice_pair_strike.py``): each neighbouring pair flipped the ring at one stored value, from 6 fC; the listed pairs from 10 fC
+     - high
+     - Every neighbouring pair listed, direction from the gate connections, 2.0 um
+     - The spacing rows of every flip-flop (steps 3, 5 and 8); not yet run
+   * - S2
+     - Clock branches spaced only between their CK nets
+     - Reasoning: two NCK nets pulled low open both slave write paths, the mechanism of R2
+     - high
+     - All four net pairs of every two branches listed
+     - The spacing rows (steps 3, 5 and 8); not yet run
+   * - S3
+     - One pair per double-node class struck, sparing N6
+     - Reasoning on the class lists; not simulated
+     - high
+     - All 36 pairs of each latch struck; (N4, N6) and (N5, N6) in the ratio sweep
+     - ``seu_scdrl`` and the sweep test (step 5); not yet run
+   * - S4
+     - Clock nets struck in one phase only
+     - Reasoning: a wrong master branch shows only with CLK high
+     - medium
+     - Every clock net struck with CLK low and high, the lower figure counts
+     - The ``seu_*`` benches (steps 4, 5 and 8); not yet run
+   * - S5
+     - Hardening benches over the 20-minute budget
+     - Arithmetic: 8,944 runs, 37 minutes on 8 cores at 2 s a run
+     - high
+     - Ladder stops at 45 fC for the hardened cells; the fit is measured on ku_dicedff_x1
+     - Bench run times (step 4); not yet run; open in ``signoff/pending``
+
+Review of the changed plan
+--------------------------
+
+The rules of ``doc/hardening.rst`` were reviewed once, as first written, by a reviewer who had only the second review's cases and the changed text. The reviewer ran small models of its own (the sketch ring with both wirings, three rings sharing N4 to N6, and one ring with a clock branch), none of which is a cell of the library. Each finding was then taken into the text as it stands now, which was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 8 27
+
+   * - No.
+     - Finding
+     - Worked case
+     - Severity
+     - Resolution
+   * - F1
+     - The 21 class members leave out 15 of the 36 pairs of a latch, six of them neighbouring ring pairs
+     - Three-ring model at 45 fC: all six left four nodes flipped at one stored value
+     - high
+     - All 36 pairs struck
+   * - F2
+     - The direction of a neighbouring pair was tied to the order in which a ring is listed
+     - A mirror-wired ring flipped on (SA, SB) from 5 fC and held (SB, SC) to 200 fC
+     - high
+     - Direction taken from the gate of each node's NMOS in the schematic
+   * - F3
+     - Printing every survivor as 45 fC passes the kit's rows, which need at most 45 fC, and hides a bench whose strikes do not land
+     - Reasoning: a kit cell at 52 fC, or a dead bench, prints 45 everywhere
+     - high
+     - The kit flip-flop's ladder runs on until it fails
+   * - F4
+     - Nothing kept one branch from writing two nodes of one ring
+     - Ring with one branch writing (SA, SB): one strike on NCK flipped it from 15 fC
+     - high
+     - A branch writes exactly one node of each ring
+   * - F5
+     - No pair of a clock net with a storage node
+     - NCK of the branch writing SA struck with SC flipped the slave at 20 fC; each alone held
+     - high
+     - Each branch's nets paired with every storage node of the rings it writes, spaced and struck
+   * - F6
+     - Several strikes per transient do not bring the benches within budget
+     - Sketch: nine strikes in one transient took 3.4 s against 5.9 s; about 22 minutes remain
+     - medium
+     - The fit is stated as not shown; measured on ku_dicedff_x1, open in ``signoff/pending``
+   * - F7
+     - "Drain diffusions" let a spacing tool measure ring drains only
+     - Reasoning: transmission-gate diffusions on a node collect charge too
+     - medium
+     - Every diffusion electrically on the net
+   * - F8
+     - Recovery could be judged after the rewrite, which erases an upset
+     - Reasoning
+     - medium
+     - Q and every storage node compared 1 ns after each strike, before the rewrite; bisection after the first failure
+   * - F9
+     - 5 fC steps can miss a narrow failing window of a clock net
+     - Reasoning: a window from 21 to 24 fC passes 20 and 25 fC
+     - low
+     - 2.5 fC steps for clock nets
+   * - F10
+     - Charge per node and corners of the double-node strikes not stated
+     - Reading
+     - low
+     - 45 fC on each node, tt and ss
+   * - F11
+     - The clause on pairs shared by two rings does nothing
+     - Two SCDRL rings share one node, never a pair
+     - low
+     - Count of 36 ring pairs stated; the struck set holds every spaced pair
+
+Findings while drawing the first cells
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 8 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix and cover
+   * - D1
+     - The VSS tap band of a one-site ku_tap breaks pSD.k
+     - A band implant 0.36 um tall over 0.48 um plus the two 0.03 um overhangs is 0.19 um2, below 0.25 um2
+     - medium
+     - Band implant 0.47 um tall (0.254 um2), NMOS row moved up to 0.54 um to keep pSD.j; ``check_rows`` refuses a template below pSD.k (``tests/test_template.py``); drc passed on ku_tap
+   * - D2
+     - ``OMP_NUM_THREADS=1`` does not give ngspice 45 one thread
+     - Sketch: eight runs side by side took 1.7 s to 21 s each, against 0.4 s to 0.75 s with ``set num_threads = 1``
+     - medium
+     - Every deck sets ``num_threads``; in ``doc/hardening.rst``; with the first bench (step 4)
+   * - D3
+     - A 1 ps maximum step steps over the 0.1 ps rise of a strike
+     - Sketch: 50.7 fC delivered for 45 fC requested
+     - medium
+     - A one-shot PULSE source places a time point at each strike; in ``doc/hardening.rst``; with the first bench (step 4)
