@@ -3,6 +3,8 @@ from pathlib import Path
 
 import yaml
 
+from .yamlfile import read_yaml
+
 KINDS = {"combinational": "CORE", "clock": "CORE", "flipflop": "CORE", "tap": "CORE WELLTAP",
          "fill": "CORE SPACER", "tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}
 DIRECTIONS = ("input", "output", "inout")
@@ -45,30 +47,9 @@ class CellSpec:
         return next(pin for pin in self.pins if pin.name == name)
 
 
-def _lines(node, found=None):
-    """{id of each constructed mapping or sequence item: its line}, read from the composed YAML."""
-    found = {} if found is None else found
-    if isinstance(node, yaml.MappingNode):
-        for key, value in node.value:
-            found[(key.start_mark.line, key.value)] = key.start_mark.line + 1
-            _lines(value, found)
-    elif isinstance(node, yaml.SequenceNode):
-        for item in node.value:
-            _lines(item, found)
-    return found
-
-
 def read_cellspec(path, circuit):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-        root = yaml.compose(text, Loader=yaml.SafeLoader)
-        data = yaml.safe_load(text)
-    except (OSError, UnicodeDecodeError) as error:
-        raise CellSpecError(f"{path}: cannot read the cell description: {getattr(error, 'strerror', None) or error}") from None
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        raise CellSpecError(f"{path}:{mark.line + 1 if mark else 0}: not valid YAML: {getattr(error, 'problem', None) or error}") from None
+    root, data = read_yaml(path, CellSpecError, "the cell description")
     if not isinstance(data, dict):
         raise CellSpecError(f"{path}: the cell description is not a mapping")
     lines = {key.value: key.start_mark.line + 1 for key, _ in root.value}
@@ -126,5 +107,11 @@ def read_cellspec(path, circuit):
         for net in pair:
             if net not in nets:
                 fail("sensitive_pairs", f"unknown net {net} in a sensitive pair")
+    storage = data.get("storage", [])
+    if not isinstance(storage, list) or any(net not in nets for net in storage):
+        fail("storage", "storage must list nets of the schematic")
+    hold = data.get("hold", {})
+    if not isinstance(hold, dict) or any(phase not in ("low", "high") for phase in hold.values()):
+        fail("hold", "hold gives each latch the CLK level, low or high, at which it holds")
     return CellSpec(circuit.name, path, kind, pins, [list(group) for group in groups], [tuple(pair) for pair in pairs],
                     bool(data.get("labels", kind == "flipflop")))

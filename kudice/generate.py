@@ -11,7 +11,7 @@ from .cellspec import read_cellspec
 from .dims import Dims
 from .layers import DBU_UM, box, layer
 from .netlist import read_cdl
-from .place import Placer, PlacementError
+from .place import Placer
 from .route import Board, Net, RoutingError, Shape, route
 from .selfcheck import violations
 

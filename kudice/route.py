@@ -1,6 +1,6 @@
 import heapq
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 
 OTHER = {1: 2, 2: 1}

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import yaml
 
+from .yamlfile import read_yaml
+
 UNITS = ("um", "um2")
 FIELDS = {"value", "unit", "deck"}
 
@@ -107,17 +109,7 @@ def _mapping(path, node, what):
 
 def load_rules(path):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise RuleError(f"{path}: cannot read rule file: {getattr(error, 'strerror', None) or error}") from None
-
-    try:
-        root = yaml.compose(text, Loader=yaml.SafeLoader)
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        line = f":{mark.line + 1}" if mark else ""
-        raise RuleError(f"{path}{line}: not valid YAML: {getattr(error, 'problem', None) or error}") from None
+    root, _ = read_yaml(path, RuleError, "rule file")
 
     sections = _mapping(path, root, "the file")
     for section in ("grid", "rules"):

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
+from .yamlfile import read_yaml
 
 ENTRIES = ("cell_height", "site", "rails", "metal1_tracks", "metal2_tracks", "pin_tracks", "nwell_edge", "psd_edges",
            "device_rows", "guard_rings", "tap_bands", "side_overhangs", "side_keepouts", "tap_policy", "pair_spacing", "search")
@@ -61,16 +61,7 @@ def _fail(path, line, message):
 
 def load_template(path):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise TemplateError(f"{path}: cannot read template: {getattr(error, 'strerror', None) or error}") from None
-    try:
-        root = yaml.compose(text, Loader=yaml.SafeLoader)
-        entries = yaml.safe_load(text)
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        _fail(path, mark.line + 1 if mark else 0, f"not valid YAML: {getattr(error, 'problem', None) or error}")
+    root, entries = read_yaml(path, TemplateError, "template")
     if not isinstance(entries, dict):
         _fail(path, 0, "the template is not a mapping of entries")
     lines = {key.value: key.start_mark.line + 1 for key, _ in root.value}
