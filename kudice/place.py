@@ -66,7 +66,7 @@ class Plan:
     contacts: list
     width: int
     breaks: int
-    gaps: dict = field(default_factory=dict)
+    short: list = field(default_factory=list)
 
 
 def fingers_of(circuit, dims):
@@ -162,6 +162,7 @@ class Placer:
         self.ports = set(circuit.ports)
         self.gate_nets = {device.gate for device in circuit.devices}
         self.supplies = set(spec.supplies.values())
+        self.order = None
         terminals = {}
         for device in circuit.devices:
             for net in (device.source, device.drain):
@@ -171,7 +172,7 @@ class Placer:
     def contacted(self, net):
         return net in self.ports or net in self.gate_nets or self.terminals.get(net, 0) > 2
 
-    def gate_positions(self, order, gaps):
+    def gate_positions(self, order):
         dims = self.dims
         end = dims("sd_end", "max(Cnt.c + Cnt.a + Cnt.f, Act.c)")
         contacted = dims("sd_contacted", "2*Cnt.f + Cnt.a")
@@ -195,7 +196,6 @@ class Placer:
                 least = max(least, positions[before] + previous.length + region)
             if index:
                 least = max(least, positions[-1] + order[index - 1].length + dims("Gat.b"))
-                least = max(least, positions[-1] + gaps.get(index, 0))
             positions.append(least)
             for kind in column.fingers:
                 last[kind] = (index, positions[-1])
@@ -285,8 +285,8 @@ class Placer:
                 raise PlacementError(f"{self.spec.path}: no room for a contact to gate net {net} at columns {first} to {last}")
         return chosen
 
-    def lay_out(self, order, gaps, extra_sites=0):
-        positions, width = self.gate_positions(order, gaps)
+    def lay_out(self, order, extra_sites=0):
+        positions, width = self.gate_positions(order)
         width += extra_sites * self.dims("site.width")
         strips = self.strips(order, positions)
         for strip in strips:
@@ -296,7 +296,7 @@ class Placer:
                 raise PlacementError(f"{self.circuit.path}: a {strip.kind}MOS finger {strip.width} nm wide does not fit its row")
         contacts = self.gate_contacts(order, positions, strips, width)
         breaks = row_breaks(order, "n") + row_breaks(order, "p")
-        return Plan(order, positions, strips, contacts, width, breaks, gaps)
+        return Plan(order, positions, strips, contacts, width, breaks)
 
     def pair_distance(self, plan, pair):
         """Least distance, edge to edge, between the drain diffusions of the two nets of a pair."""
@@ -312,29 +312,32 @@ class Placer:
         return min(distances) if distances else math.inf
 
     def place(self, extra_sites=0):
+        """The best plan found, widened by extra_sites; the search over orders runs once per placer."""
+        if self.order is not None:
+            return self.lay_out(self.order, extra_sites)
         columns = columns_of(self.circuit, self.spec, self.dims)
         if not columns:
             return Plan([], [], [], [], self.dims("site.width") * (1 + extra_sites), 0)
         limit = self.dims.template.value("search.orders")
         spacing = self.dims("pair_spacing")
-        best, best_key, failures = None, None, {}
+        best, best_key, failures = None, None, []
         for order in search_orders(columns, limit):
             try:
-                plan = self.lay_out(order, {}, extra_sites)
+                plan = self.lay_out(order)
             except PlacementError as error:
-                failures.setdefault(str(error), 0)
+                failures.append(str(error))
                 continue
-            short = [pair for pair in self.spec.pairs if self.pair_distance(plan, pair) < spacing]
-            key = (len(short), plan.breaks, plan.width)
+            plan.short = [pair for pair in self.spec.pairs if self.pair_distance(plan, pair) < spacing]
+            key = (len(plan.short), plan.breaks, plan.width)
             if best_key is None or key < best_key:
                 best, best_key = plan, key
-                best.short = short
             if key[0] == 0 and key[1] == 0:
                 break
         if best is None:
-            raise PlacementError(next(iter(failures), f"{self.spec.path}: no placement found"))
+            raise PlacementError(failures[0] if failures else f"{self.spec.path}: no placement found")
         if best.short:
             pair = best.short[0]
             raise PlacementError(f"{self.spec.path}: sensitive pair {pair[0]} {pair[1]} is closer than "
                                  f"{spacing / 1000:g} um in every order tried ({limit} at most)")
-        return best
+        self.order = best.columns
+        return self.lay_out(self.order, extra_sites)
