@@ -228,7 +228,7 @@ def draw(name, circuit, spec, dims, plan, gate_y):
             if shape.layer == "Via1":
                 left, bottom, right, top = shape.box
                 pcells.place(drawing.top, "ku_contact", {"kind": "via1"}, (left + right) // 2, (bottom + top) // 2)
-            elif shape.net and shape not in drawing.fixed:
+            elif not shape.blockage and shape not in drawing.fixed:
                 drawing.shape(shape.layer, box(*shape.box))
 
     text = dims("label_size", "Cnt.a")

@@ -322,6 +322,10 @@ class Placer:
         spacing = self.dims("pair_spacing")
         best, best_key, failures = None, None, []
         for order in search_orders(columns, limit):
+            # an order with more breaks than the best one so far cannot win unless pairs are to be kept apart
+            breaks = row_breaks(order, "n") + row_breaks(order, "p")
+            if best_key is not None and not self.spec.pairs and breaks > best_key[1]:
+                continue
             try:
                 plan = self.lay_out(order)
             except PlacementError as error:

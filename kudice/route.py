@@ -1,5 +1,6 @@
 import heapq
 import math
+from collections import deque
 from dataclasses import dataclass
 
 
@@ -17,6 +18,7 @@ class Shape:
     layer: str
     net: str
     box: tuple
+    blockage: bool = False
 
 
 @dataclass
@@ -70,24 +72,64 @@ class Board:
         self.via = {"Via1": (via, via), "Metal1": (via + dims("V1.c1"), via + dims("V1.c")),
                     "Metal2": (via + dims("M2.c"), via + dims("M2.c1"))}
         self.via_cost = dims("via_cost", "metal2_tracks.pitch")
+        self.rip_cost = dims("search.rip_cost")
+        self.ripped = {}
+        self.soft = False
         self.shapes = {"Metal1": [], "Metal2": [], "Via1": []}
         self.fixed = {layer: 0 for layer in self.shapes}
+        self.pinned = set()
+        self.bucket = dims("search_bucket", "2*metal2_tracks.pitch")
+        self.index = {layer: {} for layer in self.shapes}
 
-    def clear(self, shape):
-        """Whether the shape keeps its layer's spacing to other nets and to the cell's sides.
+    def conflicts(self, shape):
+        """The routed nets that the shape comes too close to, or None where it meets fixed metal or a cell side.
 
         Metal of the same net may come close; the gaps it leaves are filled once the net is routed."""
         left, bottom, right, top = shape.box
         margin = self.margin[shape.layer]
         if left < margin or right > self.width - margin:
-            return False
-        space = self.space[shape.layer]
-        for other in self.shapes[shape.layer]:
-            if other.net == shape.net and shape.layer != "Via1":
-                continue
-            if distance(shape.box, other.box) < space:
-                return False
-        return True
+            return None
+        space, found, seen = self.space[shape.layer], set(), set()
+        buckets = self.index[shape.layer]
+        for key in self.keys(shape.box, space):
+            for other in buckets.get(key, ()):
+                if id(other) in seen or other is shape:
+                    continue
+                seen.add(id(other))
+                if other.net == shape.net and shape.layer != "Via1" and not other.blockage:
+                    continue
+                if other.box[0] >= right + space or other.box[2] <= left - space or other.box[1] >= top + space or other.box[3] <= bottom - space:
+                    continue
+                if distance(shape.box, other.box) < space:
+                    if id(other) in self.pinned or other.net == shape.net:
+                        return None
+                    found.add(other.net)
+        return found
+
+    def keys(self, box, reach):
+        return range((box[0] - reach) // self.bucket, (box[2] + reach) // self.bucket + 1)
+
+    def reindex(self):
+        self.index = {layer: {} for layer in self.shapes}
+        for shapes in self.shapes.values():
+            for shape in shapes:
+                self.enter(shape)
+
+    def enter(self, shape):
+        buckets = self.index[shape.layer]
+        for key in self.keys(shape.box, 0):
+            buckets.setdefault(key, []).append(shape)
+
+    def clear(self, shape):
+        """Whether the shape keeps its layer's spacing to all other metal and to the cell's sides."""
+        return self.conflicts(shape) == set()
+
+    def remove(self, net):
+        """Take every routed shape of the net off the board."""
+        for layer, shapes in self.shapes.items():
+            shapes[self.fixed[layer]:] = [shape for shape in shapes[self.fixed[layer]:] if shape.net != net]
+        self.bars.pop(net, None)
+        self.reindex()
 
     def fill(self, net):
         """Fill each gap narrower than the spacing between two pieces of the net; False if a filler would touch another net."""
@@ -108,7 +150,8 @@ class Board:
                         if any(covers(third.box, gap) for third in mine):
                             continue
                         filler = Shape(layer, net, gap)
-                        if not self.clear(filler):
+                        near = self.conflicts(filler)
+                        if near is None or (near and not self.soft):
                             return False
                         self.add(filler)
                         changed = True
@@ -119,13 +162,16 @@ class Board:
 
     def add(self, shape):
         self.shapes[shape.layer].append(shape)
+        self.enter(shape)
 
     def freeze(self):
         self.fixed = {layer: len(shapes) for layer, shapes in self.shapes.items()}
+        self.pinned = {id(shape) for shapes in self.shapes.values() for shape in shapes}
 
     def reset(self):
         for layer, shapes in self.shapes.items():
             del shapes[self.fixed[layer]:]
+        self.reindex()
         self.bars = {}
 
     def wire(self, layer, net, start, end):
@@ -163,9 +209,18 @@ class Board:
             steps.append(((OTHER[layer], column, track), self.via_shapes(net, x, y)))
         found = []
         for target, shapes in steps:
-            if all(self.clear(shape) for shape in shapes):
+            hits = set()
+            for shape in shapes:
+                near = self.conflicts(shape)
+                if near is None:
+                    break
+                hits |= near
+            else:
+                if hits and not self.soft:
+                    continue
                 tx, ty = self.point(target)
                 cost = abs(tx - x) + abs(ty - y) + (self.via_cost if target[0] != layer else 0)
+                cost += sum(self.rip_cost * (1 + self.ripped.get(other, 0)) for other in hits)
                 found.append((target, cost, shapes))
         return found
 
@@ -206,13 +261,16 @@ class Board:
         reach = self.half["Metal2"] + self.space["Metal2"]
         columns = net.columns if net.columns is not None else sorted(self.metal2)
         for x in columns:
-            if any(other.box[0] < x + reach and x - reach < other.box[2] for other in self.shapes["Metal2"]):
+            users = {other.net for index, other in enumerate(self.shapes["Metal2"]) if other.box[0] < x + reach and x - reach < other.box[2]
+                     and (index < self.fixed["Metal2"] or other.net == net.name or not self.soft)}
+            if users:
                 continue
             column = self.xs.index(x)
             for first in range(len(self.ys) - net.bar + 1):
                 last = first + net.bar - 1
                 shape = Shape("Metal1", net.name, (x - half, self.ys[first] - half, x + half, self.ys[last] + half))
-                if self.clear(shape):
+                near = self.conflicts(shape)
+                if near == set() or (self.soft and near is not None):
                     for track in range(first, last + 1):
                         sites.setdefault((1, column, track), shape)
         return sites
@@ -246,29 +304,38 @@ class Board:
             self.add(bar)
             self.bars[net.name] = bar
             x = (bar.box[0] + bar.box[2]) // 2
-            self.add(Shape("Metal2", "", (x - self.half["Metal2"], 0, x + self.half["Metal2"], self.height)))
+            self.add(Shape("Metal2", net.name, (x - self.half["Metal2"], 0, x + self.half["Metal2"], self.height), True))
         if not self.fill(net.name):
             return net.name
         return None
 
 
 def route(board, nets, limit):
-    """Route every net, in a fixed order; a net that fails moves to the front and all are routed again."""
-    order = [net.name for net in nets]
+    """Route every net in a fixed order. A net that finds no free path takes the cheapest path through routed
+    nets instead, those nets are ripped up and routed again later, and each rip-up makes the ripped net dearer."""
     by_name = {net.name: net for net in nets}
-    last = None
-    for _ in range(limit):
-        board.reset()
-        failed = None
-        for name in order:
-            failed = board.connect(by_name[name])
-            if failed:
-                break
-        if not failed:
-            return order
-        last = failed
-        if order[0] == failed:
-            break
-        order.remove(failed)
-        order.insert(0, failed)
-    raise RoutingError(last, f"net {last} cannot be routed")
+    queue = deque(net.name for net in nets)
+    board.reset()
+    board.ripped = {}
+    rips = 0
+    while queue:
+        name = queue.popleft()
+        if board.connect(by_name[name]) is None:
+            continue
+        board.remove(name)
+        if rips >= limit:
+            raise RoutingError(name, f"net {name} cannot be routed ({limit} rip-ups tried)")
+        board.soft = True
+        failed = board.connect(by_name[name])
+        board.soft = False
+        mine = [shape for shapes in board.shapes.values() for shape in shapes if shape.net == name]
+        hit = sorted({net for shape in mine if (near := board.conflicts(shape)) for net in near} - {name})
+        if failed or any(board.conflicts(shape) is None for shape in mine):
+            board.remove(name)
+            raise RoutingError(name, f"net {name} cannot be routed")
+        for other in hit:
+            board.remove(other)
+            board.ripped[other] = board.ripped.get(other, 0) + 1
+            queue.append(other)
+        rips += 1
+    return [net.name for net in nets]

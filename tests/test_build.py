@@ -166,3 +166,12 @@ def test_lef_pins_are_the_drawn_pins(built):
 def test_committed_lef_equals_the_built(built):
     for path in sorted((ROOT / "lef").glob("*.lef")):
         assert path.read_text() == (built / "lef" / path.name).read_text(), path.name
+
+
+# listed misses (signoff/pending, library:miss:*)
+
+@pytest.mark.xfail(strict=True, reason="listed miss library:miss:dice_latch_probe: every gate contact sits on the one gate "
+                                       "track, so few columns cross it, and the router gives up on this 20-device latch")
+def test_a_dice_latch_routes(tmp_path):
+    result = build(tmp_path, ["dice_latch_probe"], sources="tests/cases/cells")
+    assert result.returncode == 0, result.stderr
