@@ -33,4 +33,4 @@ The flow uses these installed tools, which it does not install itself: `signoff`
 
 The generator pairs NMOS and PMOS fingers by gate net into columns, orders the columns so that neighbouring fingers share diffusion, and routes on Metal1 tracks (0.42 um pitch) and Metal2 tracks (0.48 um pitch, on the site centres). Each dimension it draws is a rule of `tech/rules.yaml` or an entry of `tech/template.yaml`, and `build/trace/CELL.json` records the expression that gave each one. Pins are vertical Metal1 bars on Metal2 tracks, two Metal1 tracks long, and the Metal2 track above each pin is kept free.
 
-The layout of the three cells took a median of 0.57 s over 7 runs (`make benchmark` on an 8-core machine, 2026-12-19), against a budget of 60 s for every cell of the library.
+The layout of the three cells took a median of 0.61 s over 7 runs (`make benchmark` on an 8-core machine, 2026-12-19), against a budget of 60 s for every cell of the library.
