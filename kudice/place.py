@@ -28,10 +28,6 @@ class Column:
     fingers: dict
 
     @property
-    def name(self):
-        return "+".join(f"{finger.device}.{finger.index}" for _, finger in sorted(self.fingers.items()))
-
-    @property
     def length(self):
         return max(finger.length for finger in self.fingers.values())
 
@@ -47,6 +43,7 @@ class Strip:
     width: int
     bottom: int
     length: int
+    right_net: str = ""
 
 
 @dataclass
