@@ -328,7 +328,8 @@ def route(board, nets, limit):
         board.soft = True
         failed = board.connect(by_name[name])
         board.soft = False
-        mine = [shape for shapes in board.shapes.values() for shape in shapes if shape.net == name]
+        # only what this attempt laid down; the net's fixed stubs and pads were legal before routing began
+        mine = [shape for shapes in board.shapes.values() for shape in shapes if shape.net == name and id(shape) not in board.pinned]
         hit = sorted({net for shape in mine if (near := board.conflicts(shape)) for net in near} - {name})
         if failed or any(board.conflicts(shape) is None for shape in mine):
             board.remove(name)
