@@ -7,9 +7,9 @@ CONFIG := signoff/kudice.toml
 
 all: deps gds
 
+# pip leaves a package alone only when the installed release is the pinned one
 deps:
-	@$(PYTHON) -c "import klayout.db, yaml, pytest" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --no-cache-dir "klayout>=0.30" "PyYAML>=6" "pytest>=7"
+	@$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 rules:
 	$(PYTHON) tech/import_rules.py

@@ -68,6 +68,7 @@ class Plan:
 
 def fingers_of(circuit, dims):
     found = []
+    rows = {kind: (dims(f"device_rows.{name}.0"), dims(f"device_rows.{name}.1")) for kind, name in (("n", "nmos"), ("p", "pmos"))}
     for device in sorted(circuit.devices, key=lambda device: device.name):
         count = device.fingers * device.copies
         if device.width_nm % device.fingers or (device.width_nm // device.fingers) % dims.grid:
@@ -75,6 +76,10 @@ def fingers_of(circuit, dims):
         width = device.width_nm // device.fingers
         if width < dims("Act.a") or device.length_nm < dims("Gat.a") or device.length_nm % dims.grid:
             raise PlacementError(f"{circuit.path}:{device.line}: device {device.name} is smaller than Act.a or Gat.a, or off grid")
+        row = rows[device.kind]
+        if width > row[1] - row[0]:
+            raise PlacementError(f"{circuit.path}:{device.line}: device {device.name}: a finger {width} nm wide does not fit "
+                                 f"the {device.kind}MOS row ({row[1] - row[0]} nm); give it more fingers (ng)")
         for index in range(count):
             finger = Finger(device.name, index, device.kind, device.gate, device.source, device.drain, width, device.length_nm)
             found.append(finger.flipped() if index % 2 else finger)
@@ -286,11 +291,6 @@ class Placer:
         positions, width = self.gate_positions(order)
         width += extra_sites * self.dims("site.width")
         strips = self.strips(order, positions)
-        for strip in strips:
-            top = self.dims("device_rows.nmos.1") if strip.kind == "n" else self.dims("device_rows.pmos.1")
-            bottom = self.dims("device_rows.nmos.0") if strip.kind == "n" else self.dims("device_rows.pmos.0")
-            if strip.bottom < bottom or strip.bottom + strip.width > top:
-                raise PlacementError(f"{self.circuit.path}: a {strip.kind}MOS finger {strip.width} nm wide does not fit its row")
         contacts = self.gate_contacts(order, positions, strips, width)
         breaks = row_breaks(order, "n") + row_breaks(order, "p")
         return Plan(order, positions, strips, contacts, width, breaks)

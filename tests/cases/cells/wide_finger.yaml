@@ -1,0 +1,7 @@
+cell: wide_finger
+kind: combinational
+pins:
+  - {name: A, direction: input}
+  - {name: Y, direction: output}
+  - {name: VDD, direction: inout, use: power}
+  - {name: VSS, direction: inout, use: ground}

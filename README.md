@@ -16,7 +16,7 @@ The hardened flip-flops, the other cells and the Liberty, Verilog and datasheet 
 
 Two commands do all the set-up on a fresh machine:
 
-    make        # installs the Python packages it lacks, then draws every cell (build/gds, build/lef)
+    make        # installs the pinned Python packages, then draws every cell (build/gds, build/lef)
     make test   # unit tests, then the whole sign-off run
 
 `make views` copies the built LEF files to `lef/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, and `make benchmark` times the layout of every cell.
@@ -27,7 +27,7 @@ The library is judged by the `signoff` command, which is a tool this project nee
 
 ## Tools
 
-The flow uses these installed tools, which it does not install itself: `signoff`, KLayout (the `klayout` Python module and the kit's KLayout DRC deck), Magic and Netgen (through `signoff`), ngspice 45, and the IHP SG13G2 process kit under `$PDK_ROOT/ihp-sg13g2`. Python 3.11 with `klayout`, `PyYAML` and `pytest` is installed by `make` where missing.
+The flow uses these installed tools, which it does not install itself: `signoff`, KLayout (the `klayout` Python module and the kit's KLayout DRC deck), Magic and Netgen (through `signoff`), ngspice 45, and the IHP SG13G2 process kit under `$PDK_ROOT/ihp-sg13g2`. `make` installs into Python 3.11 the releases of `klayout`, `PyYAML` and `pytest` pinned in `requirements.txt`, and replaces any other release, because the GDS bytes and so the committed LEF follow the klayout release that draws them.
 
 ## Layout of the cells
 
