@@ -3,6 +3,7 @@ from pathlib import Path
 
 import yaml
 
+from .characterise.function import FunctionError, parse as parse_function, pins as pins_of
 from .yamlfile import read_yaml
 
 KINDS = {"combinational": "CORE", "clock": "CORE", "flipflop": "CORE", "tap": "CORE WELLTAP",
@@ -23,6 +24,7 @@ class Pin:
     use: str
     column: int | None
     line: int
+    function: str = ""
 
 
 @dataclass
@@ -73,7 +75,7 @@ def read_cellspec(path, circuit):
         line = node.start_mark.line + 1
         if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
             fail("pins", "a pin needs a name", line)
-        unknown = sorted(set(entry) - {"name", "direction", "use", "column"})
+        unknown = sorted(set(entry) - {"name", "direction", "use", "column", "function"})
         if unknown:
             fail("pins", f"pin {entry['name']}: unknown key {unknown[0]}", line)
         if entry["name"] not in circuit.ports:
@@ -84,7 +86,18 @@ def read_cellspec(path, circuit):
         column = entry.get("column")
         if column is not None and (isinstance(column, bool) or not isinstance(column, int) or column < 0):
             fail("pins", f"pin {entry['name']}: column must be a Metal2 track number", line)
-        pins.append(Pin(entry["name"], direction, use, column, line))
+        function = entry.get("function", "")
+        if not isinstance(function, str) or (function and direction != "output"):
+            fail("pins", f"pin {entry['name']}: a function is a Liberty expression, given for outputs only", line)
+        if function:
+            try:
+                used = pins_of(parse_function(function))
+            except FunctionError as error:
+                fail("pins", f"pin {entry['name']}: {error}", line)
+            unknown = sorted(used - set(circuit.ports))
+            if unknown:
+                fail("pins", f"pin {entry['name']}: function {function!r} names {unknown[0]}, which is no port", line)
+        pins.append(Pin(entry["name"], direction, use, column, line, function))
     if [pin.name for pin in pins] != circuit.ports:
         fail("pins", f"the pins are {' '.join(pin.name for pin in pins)}; they must list the ports {' '.join(circuit.ports)} in order")
     for use in ("power", "ground"):

@@ -1,0 +1,76 @@
+import argparse
+import sys
+from pathlib import Path
+
+from ..cellspec import CellSpecError
+from ..netlist import NetlistError
+from .characterise import CharacteriseError, characterise, load_cell
+from .corners import DELAY_TEMPLATE, POWER_TEMPLATE, CornerError, kit_grid, load_corners
+from .function import FunctionError
+from .liberty import LibertyError, read, write_library
+from .measure import MeasureError
+from .pool import Pool, SimulationError
+from .verilog import write_model
+
+FAULTS = (CellSpecError, CharacteriseError, CornerError, FunctionError, LibertyError, MeasureError, NetlistError, SimulationError, OSError)
+
+
+def write_all(texts):
+    """Write every file through a temporary one, only once all of them are made."""
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_name(path.name + ".part")
+        temporary.write_text(text)
+        temporary.replace(path)
+
+
+def lib(args):
+    corners = load_corners(args.limits)
+    outputs = {corner.name: Path(args.out) / f"{corner.library}.lib" for corner in corners}
+    for path in outputs.values():
+        path.unlink(missing_ok=True)
+    cells = [load_cell(name, args.sources, args.extracted, args.lef) for name in args.cells]
+    grids = {corner.name: kit_grid(corner) for corner in corners}
+    found = characterise(cells, corners, grids, Pool(args.runs, args.workers))
+    command = "make lib (python3 -m kudice.characterise lib)"
+    write_all({outputs[corner.name]: write_library(corner, grids[corner.name], found[corner.name], (DELAY_TEMPLATE, POWER_TEMPLATE), command)
+               for corner in corners})
+    for corner in corners:
+        print(f"kudice.characterise: wrote {outputs[corner.name]} ({len(cells)} cells)")
+
+
+def verilog(args):
+    outputs = {name: Path(args.out) / f"{name}.v" for name in args.cells}
+    for path in outputs.values():
+        path.unlink(missing_ok=True)
+    library = read(args.liberty)
+    cells = [load_cell(name, args.sources, args.extracted, args.lef) for name in args.cells]
+    command = "make verilog (python3 -m kudice.characterise verilog)"
+    write_all({outputs[cell.name]: write_model(cell, library, Path(args.liberty).name, command) for cell in cells})
+    print(f"kudice.characterise: wrote {len(cells)} Verilog models to {args.out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kudice.characterise", description="Characterise KuDice cells and write their views.")
+    parser.add_argument("step", choices=("lib", "verilog"))
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--sources", default="cells")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--limits", default="signoff/kudice.limits.toml", help="the specification's corners")
+    parser.add_argument("--runs", default="build/char", help="folder of the run folders, one per worker")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice runs side by side (default: one per core)")
+    parser.add_argument("--liberty", default="build/lib/kudice_tt_1p20V_25C.lib", help="the typical Liberty file, for verilog")
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args(argv)
+    args.out = args.out or {"lib": "build/lib", "verilog": "build/verilog"}[args.step]
+    try:
+        {"lib": lib, "verilog": verilog}[args.step](args)
+    except FAULTS as error:
+        print(f"kudice.characterise: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,183 @@
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..cellspec import read_cellspec
+from ..netlist import read_cdl
+from . import function, spice
+from .measure import MeasureError, edge_figures, spread, worst
+from .pool import Run
+
+SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.M)
+
+
+class CharacteriseError(ValueError):
+    pass
+
+
+@dataclass
+class Output:
+    name: str
+    function: str
+    tree: tuple
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    pins: list
+    inputs: list
+    outputs: list
+    power: str
+    ground: str
+    netlist: Path
+    width: float
+    height: float
+
+    @property
+    def area(self):
+        return round(self.width * self.height, 6)
+
+
+def load_cell(name, sources="cells", netlists="build/extracted", lefs="build/lef"):
+    circuit = read_cdl(Path(sources) / f"{name}.cdl", name)
+    spec = read_cellspec(Path(sources) / f"{name}.yaml", circuit)
+    lef = Path(lefs) / f"{name}.lef"
+    try:
+        size = SIZE.search(lef.read_text(encoding="utf-8"))
+    except OSError as error:
+        raise CharacteriseError(f"{lef}: cannot read the abstract: {error.strerror}") from None
+    if not size:
+        raise CharacteriseError(f"{lef}: no SIZE line")
+    netlist = Path(netlists) / f"{name}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist}: no extracted netlist (make extract)")
+    inputs = [pin.name for pin in spec.pins if pin.direction == "input" and pin.use not in ("power", "ground")]
+    outputs = []
+    for pin in spec.pins:
+        if pin.direction == "output":
+            if not pin.function:
+                raise CharacteriseError(f"{spec.path}:{pin.line}: output {pin.name} has no function")
+            tree = function.parse(pin.function)
+            unknown = sorted(function.pins(tree) - set(inputs))
+            if unknown:
+                raise CharacteriseError(f"{spec.path}:{pin.line}: the function of {pin.name} reads {unknown[0]}, which is no input")
+            outputs.append(Output(pin.name, pin.function, tree))
+    return Cell(name, spec.kind, spec.pins, inputs, outputs, spec.supplies["power"], spec.supplies["ground"], netlist,
+                float(size.group(1)), float(size.group(2)))
+
+
+@dataclass
+class Arc:
+    output: str
+    related: str
+    sense: str
+    tables: dict
+
+
+@dataclass
+class Figures:
+    """Everything measured of one cell at one corner, in Liberty units (ns, pF, pJ, pW)."""
+    cell: Cell
+    arcs: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+
+
+TIMING = {"rise": ("cell_rise", "rise_transition", "rise_power"), "fall": ("cell_fall", "fall_transition", "fall_power")}
+
+
+def input_states(cell):
+    return [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def when(state):
+    return "&".join(name if value else f"!{name}" for name, value in state.items())
+
+
+class Plan:
+    """The runs of one cell at one corner, and how their results become its figures."""
+
+    def __init__(self, cell, corner, grid):
+        self.cell, self.corner, self.grid = cell, corner, grid
+        self.runs, self.parts = [], []
+        for output in cell.outputs:
+            for pin in cell.inputs:
+                states = function.side_states(output.tree, pin, cell.inputs)
+                for state, turns in states:
+                    for row, slew in enumerate(grid.slews):
+                        where = f"{cell.name} {corner.name} {pin}->{output.name}" + (f" when {when(state)}" if state else "") + \
+                                f" at transition {slew:g} ns"
+                        deck = spice.arc_deck(cell, corner, pin, output.name, state, turns, slew, grid.loads, grid.thresholds)
+                        self.runs.append(Run(where, deck, spice.edge_names(grid.loads)))
+                        self.parts.append(("arc", output.name, pin, tuple(sorted(state.items())), turns, row))
+        if cell.inputs:
+            self.states = input_states(cell)
+            self.runs.append(Run(f"{cell.name} {corner.name} leakage", spice.leakage_deck(cell, corner, self.states),
+                                 spice.leakage_names(cell, self.states)))
+            self.parts.append(("leakage",))
+
+    def figures(self, results):
+        cell, grid, vdd = self.cell, self.grid, self.corner.vdd
+        derate = grid.thresholds["slew_derate_from_library"]
+        size = (len(grid.slews), len(grid.loads))
+        per_state, charges = {}, {}
+        figures = Figures(cell)
+        for part, found in zip(self.parts, results):
+            if part[0] == "leakage":
+                # the inputs count too, since a high input feeds gate leakage into the cell
+                for index, state in enumerate(self.states):
+                    power = -found[f"leak{index}"] * vdd - sum(found[f"leak{index}_{pin.lower()}"] * vdd * state[pin] for pin in cell.inputs)
+                    figures.leakage.append((when(state), power * 1e12))
+                continue
+            _, output, pin, state, turns, row = part
+            tables = per_state.setdefault((output, pin, state), {})
+            for column, load in enumerate(grid.loads):
+                window = spice.window_ns(grid.slews[row], load, grid.thresholds) - spice.END_NS
+                for edge in ("rise", "fall"):
+                    out = turns if edge == "rise" else spice.OTHER[turns]
+                    where = f"{cell.name} {self.corner.name} {pin}->{output} {edge}" + \
+                            (f" when {when(dict(state))}" if state else "") + f" at transition {grid.slews[row]:g} ns, load {load:g} pF"
+                    try:
+                        measured = edge_figures(found, f"{edge}{column}", edge, out, vdd, load, window, derate, where)
+                    except MeasureError as error:
+                        raise CharacteriseError(str(error)) from None
+                    delay, transition, power = TIMING[out]
+                    for name, value in ((delay, measured.delay), (transition, measured.transition), (power, measured.energy)):
+                        table = tables.setdefault(name, [[None] * size[1] for _ in range(size[0])])
+                        table[row][column] = value
+                    charges.setdefault((pin, edge), []).append(measured.input_capacitance)
+        for output in cell.outputs:
+            for pin in cell.inputs:
+                keys = [key for key in per_state if key[:2] == (output.name, pin)]
+                if not keys:
+                    continue
+                names = sorted({name for key in keys for name in per_state[key]})
+                tables = {}
+                for name in names:
+                    found = [per_state[key][name] for key in keys if name in per_state[key]]
+                    if any(value is None for table in found for row in table for value in row):
+                        raise CharacteriseError(f"{cell.name} {self.corner.name} {pin}->{output.name}: {name} has points not measured")
+                    tables[name] = worst(found)
+                states = function.side_states(output.tree, pin, cell.inputs)
+                figures.arcs.append(Arc(output.name, pin, function.sense(states), tables))
+        for pin in cell.inputs:
+            if (pin, "rise") not in charges:
+                raise CharacteriseError(f"{cell.name} {self.corner.name}: input {pin} moves no output, so its capacitance is not measured")
+            figures.capacitance[pin] = {edge: spread(charges[(pin, edge)]) for edge in ("rise", "fall")}
+        return figures
+
+
+def characterise(cells, corners, grids, pool):
+    """Figures of every cell at every corner, from one pool of runs."""
+    plans = [Plan(cell, corner, grids[corner.name]) for corner in corners for cell in cells]
+    runs = [run for plan in plans for run in plan.runs]
+    results = pool.run_all(runs)
+    found, at = {}, 0
+    for plan in plans:
+        count = len(plan.runs)
+        found.setdefault(plan.corner.name, []).append(plan.figures(results[at:at + count]))
+        at += count
+    return found

@@ -1,0 +1,99 @@
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import liberty
+
+LIMITS = "signoff/kudice.limits.toml"
+KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C", "ss": "sg13g2_stdcell_slow_1p08V_125C"}
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+              "slew_upper_threshold_pct_fall", "slew_derate_from_library")
+
+
+class CornerError(ValueError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def library(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        degrees = f"{self.temp:g}".replace("-", "m")
+        return f"kudice_{self.name}_{volts}V_{degrees}C"
+
+    @property
+    def kit_liberty(self):
+        if self.name not in KIT_LIBERTY:
+            raise CornerError(f"corner {self.name} has no kit Liberty file to take its index values from")
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise CornerError("PDK_ROOT is not set")
+        return Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / f"{KIT_LIBERTY[self.name]}.lib"
+
+
+def load_corners(path=LIMITS):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError) as error:
+        raise CornerError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise CornerError(f"{path}: a [[corner]] needs name, process, vdd and temp: {entry}") from None
+    if not corners:
+        raise CornerError(f"{path}: no [[corner]]")
+    return corners
+
+
+@dataclass
+class Grid:
+    """The kit's index values, thresholds and limits at one corner, which the KuDice tables keep."""
+    slews: list
+    loads: list
+    thresholds: dict
+    max_transition: float
+    max_capacitance: float
+    kit: liberty.Group
+
+    def check(self, slew, load):
+        if not self.slews[0] <= slew <= self.max_transition:
+            raise CornerError(f"input transition {slew:g} ns lies outside {self.slews[0]:g} to {self.max_transition:g} ns")
+        if not self.loads[0] <= load <= self.max_capacitance:
+            raise CornerError(f"load {load:g} pF lies outside {self.loads[0]:g} to {self.max_capacitance:g} pF")
+
+
+def kit_grid(corner, path=None):
+    path = Path(path or corner.kit_liberty)
+    kit = liberty.read(path)
+    where = f"{path}: "
+    delay = kit.one("lu_table_template", DELAY_TEMPLATE, where)
+    power = kit.one("power_lut_template", POWER_TEMPLATE, where)
+    slews = liberty.numbers(" ".join(delay.complex["index_1"][0]), f"{path}: {DELAY_TEMPLATE} index_1")
+    loads = liberty.numbers(" ".join(delay.complex["index_2"][0]), f"{path}: {DELAY_TEMPLATE} index_2")
+    for key in ("index_1", "index_2"):
+        if power.complex.get(key) != delay.complex.get(key):
+            raise CornerError(f"{path}: {POWER_TEMPLATE} and {DELAY_TEMPLATE} differ in {key}")
+    for index in (slews, loads):
+        if len(index) < 2 or index[0] <= 0 or any(b <= a for a, b in zip(index, index[1:])):
+            raise CornerError(f"{path}: {DELAY_TEMPLATE} index {index} is not positive and rising")
+    thresholds = {key: kit.number(key, where) for key in THRESHOLDS}
+    grid = Grid(slews, loads, thresholds, kit.number("default_max_transition", where), kit.number("default_max_capacitance", where), kit)
+    for slew in slews:
+        for load in loads:
+            grid.check(slew, load)
+    return grid

@@ -1,0 +1,289 @@
+import bisect
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TOKEN = re.compile(r'/\*.*?\*/|//[^\n]*|"(?:[^"\\\n]|\\.)*"|\\\r?\n|[{}();:,]|[^\s{}();:,"]+|\s+', re.S)
+
+
+class LibertyError(ValueError):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    names: list
+    line: int
+    attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return self.names[0] if self.names else ""
+
+    def all(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def find(self, kind, name=None):
+        for group in self.groups:
+            if group.kind == kind and (name is None or group.name == name):
+                return group
+        return None
+
+    def one(self, kind, name=None, where=""):
+        group = self.find(kind, name)
+        if group is None:
+            raise LibertyError(f"{where}{self.kind} {self.name} (line {self.line}) has no {kind} {name or ''}".rstrip())
+        return group
+
+    def number(self, key, where=""):
+        text = self.attributes.get(key)
+        try:
+            return float(text)
+        except (TypeError, ValueError):
+            raise LibertyError(f"{where}{self.kind} {self.name} (line {self.line}): {key} is {text!r}, not a number") from None
+
+
+def _tokens(text, path):
+    line, position = 1, 0
+    for match in TOKEN.finditer(text):
+        if match.start() != position:
+            raise LibertyError(f"{path}:{line}: cannot read {text[position:match.start()][:20]!r}")
+        token = match.group()
+        position = match.end()
+        if not token.isspace() and not token.startswith(("/*", "//", "\\")):
+            yield token, line
+        line += token.count("\n")
+    if position != len(text):
+        raise LibertyError(f"{path}:{line}: cannot read {text[position:position + 20]!r}")
+
+
+def _unquote(token):
+    return token[1:-1] if token.startswith('"') else token
+
+
+def parse(text, path="<liberty>"):
+    """The library group of a Liberty text; any syntax fault names the file and line."""
+    tokens = list(_tokens(text, path))
+    index = 0
+
+    def take(expected=None):
+        nonlocal index
+        if index >= len(tokens):
+            raise LibertyError(f"{path}: ends early{f', where {expected!r} was expected' if expected else ''}")
+        token, line = tokens[index]
+        if expected and token != expected:
+            raise LibertyError(f"{path}:{line}: {expected!r} expected, found {token!r}")
+        index += 1
+        return token, line
+
+    def arguments():
+        words = []
+        while True:
+            token, line = take()
+            if token == ")":
+                return words
+            if token in "{};:":
+                raise LibertyError(f"{path}:{line}: {token!r} inside parentheses")
+            if token != ",":
+                words.append(_unquote(token))
+
+    def body(group):
+        while True:
+            token, line = take()
+            if token == "}":
+                return
+            if token in "{}();:,":
+                raise LibertyError(f"{path}:{line}: a name was expected, found {token!r}")
+            name = token
+            following, line = take()
+            if following == ":":
+                words = []
+                while True:
+                    token, at = take()
+                    if token == ";":
+                        break
+                    if token in "{}" or at != line:
+                        raise LibertyError(f"{path}:{line}: attribute {name} has no ';'")
+                    words.append(_unquote(token))
+                if not words:
+                    raise LibertyError(f"{path}:{line}: attribute {name} has no value")
+                group.attributes[name] = " ".join(words)
+            elif following == "(":
+                words = arguments()
+                token, at = take()
+                if token == "{":
+                    child = Group(name, words, line)
+                    body(child)
+                    group.groups.append(child)
+                elif token == ";":
+                    group.complex.setdefault(name, []).append(words)
+                else:
+                    raise LibertyError(f"{path}:{at}: ';' or '{{' expected after {name}(...), found {token!r}")
+            else:
+                raise LibertyError(f"{path}:{line}: ':' or '(' expected after {name}, found {following!r}")
+
+    token, line = take()
+    if token != "library":
+        raise LibertyError(f"{path}:{line}: a Liberty file starts with library(...), not {token!r}")
+    take("(")
+    top = Group("library", arguments(), line)
+    take("{")
+    body(top)
+    if index != len(tokens):
+        raise LibertyError(f"{path}:{tokens[index][1]}: text after the library group")
+    return top
+
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
+    return parse(text, path)
+
+
+def numbers(text, where):
+    try:
+        return [float(word) for word in text.replace(",", " ").split()]
+    except ValueError:
+        raise LibertyError(f"{where}: {text!r} is not a list of numbers") from None
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list
+
+    def at(self, slew, load):
+        """The value at a point inside the index, bilinear between entries; a point outside is refused."""
+        for value, index, what in ((slew, self.index_1, "input transition"), (load, self.index_2, "load")):
+            if not index[0] <= value <= index[-1]:
+                raise LibertyError(f"{what} {value:g} lies outside the table's index {index[0]:g} to {index[-1]:g}")
+        i, fi = _bracket(self.index_1, slew)
+        j, fj = _bracket(self.index_2, load)
+        row = [self.values[i][j] * (1 - fj) + self.values[i][j + 1] * fj,
+               self.values[i + 1][j] * (1 - fj) + self.values[i + 1][j + 1] * fj] if len(self.index_2) > 1 else None
+        if row is None:
+            return self.values[i][0] * (1 - fi) + self.values[i + 1][0] * fi
+        return row[0] * (1 - fi) + row[1] * fi
+
+
+def _bracket(index, value):
+    if len(index) == 1:
+        return 0, 0.0
+    at = min(max(bisect.bisect_right(index, value) - 1, 0), len(index) - 2)
+    return at, (value - index[at]) / (index[at + 1] - index[at])
+
+
+def table(group, library, where=""):
+    """A lookup table group, its index taken from the group or else from its template."""
+    template = library.find("lu_table_template", group.name) or library.find("power_lut_template", group.name)
+    index = {}
+    for key in ("index_1", "index_2"):
+        source = group.complex.get(key) or (template.complex.get(key) if template else None)
+        if source:
+            index[key] = numbers(" ".join(source[0]), f"{where}{group.kind} index")
+    if "index_1" not in index or "values" not in group.complex:
+        raise LibertyError(f"{where}{group.kind} (line {group.line}) has no index or no values")
+    rows = [numbers(row, f"{where}{group.kind} values (line {group.line})") for row in group.complex["values"][0]]
+    index.setdefault("index_2", [0.0])
+    if len(rows) != len(index["index_1"]) or any(len(row) != len(index["index_2"]) for row in rows):
+        raise LibertyError(f"{where}{group.kind} (line {group.line}) has {len(rows)} rows for an index of "
+                           f"{len(index['index_1'])} by {len(index['index_2'])}")
+    return Table(index["index_1"], index["index_2"], rows)
+
+
+UNITS = [("time_unit", '"1ns"'), ("voltage_unit", '"1V"'), ("current_unit", '"1mA"'), ("pulling_resistance_unit", '"1kohm"'),
+         ("leakage_power_unit", '"1pW"')]
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+def _number(value):
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def _index(values):
+    return '"' + ", ".join(_number(value) for value in values) + '"'
+
+
+def _table(kind, template, values, grid, pad):
+    rows = [", ".join(_number(value) for value in row) for row in values]
+    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(grid.slews)});", f"{pad}  index_2 ({_index(grid.loads)});",
+             f"{pad}  values ( \\"]
+    lines += [f'{pad}    "{row}"' + (", \\" if at < len(rows) - 1 else " \\") for at, row in enumerate(rows)]
+    return lines + [f"{pad}  );", f"{pad}}}"]
+
+
+def _supplies(cell, pad):
+    return [f"{pad}pg_pin ({cell.power}) {{", f"{pad}  pg_type : primary_power;", f"{pad}  voltage_name : {cell.power};", f"{pad}}}",
+            f"{pad}pg_pin ({cell.ground}) {{", f"{pad}  pg_type : primary_ground;", f"{pad}  voltage_name : {cell.ground};", f"{pad}}}"]
+
+
+def write_library(corner, grid, figures, templates, command):
+    """Liberty text of one corner: the kit's units, thresholds and index values, and every cell's figures."""
+    name = corner.library
+    delay, power = templates
+    lines = [f"/* generated by {command}; edit the cell sources, not this file */", f"library ({name}) {{",
+             "  delay_model : table_lookup;", "  capacitive_load_unit (1, pf);"]
+    lines += [f"  {key} : {value};" for key, value in UNITS]
+    lines += [f"  {key} : {_number(value)};" for key, value in sorted(grid.thresholds.items())]
+    lines += [f"  nom_process : 1;", f"  nom_temperature : {_number(corner.temp)};", f"  nom_voltage : {_number(corner.vdd)};",
+              f"  default_max_transition : {_number(grid.max_transition)};", f"  default_max_capacitance : {_number(grid.max_capacitance)};",
+              f"  voltage_map (VDD, {_number(corner.vdd)});", "  voltage_map (VSS, 0);",
+              f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {_number(corner.temp)};",
+              f"    voltage : {_number(corner.vdd)};", "  }", f"  default_operating_conditions : {name};"]
+    for kind, template, variable in (("lu_table_template", delay, "input_net_transition"), ("power_lut_template", power, "input_transition_time")):
+        lines += [f"  {kind} ({template}) {{", f"    variable_1 : {variable};", "    variable_2 : total_output_net_capacitance;",
+                  f"    index_1 ({_index(grid.slews)});", f"    index_2 ({_index(grid.loads)});", "  }"]
+    for found in figures:
+        lines += _cell(found, grid, templates)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def _cell(found, grid, templates):
+    cell = found.cell
+    delay, power = templates
+    lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)};"]
+    if not cell.inputs and not cell.outputs:
+        lines += ["    dont_touch : true;", "    dont_use : true;"]
+    if found.leakage:
+        lines.append(f"    cell_leakage_power : {_number(sum(value for _, value in found.leakage) / len(found.leakage))};")
+        for state, value in found.leakage:
+            lines += ["    leakage_power () {", f"      value : {_number(value)};", f'      when : "{state}";',
+                      f'      related_pg_pin : "{cell.power}";', "    }"]
+    lines += _supplies(cell, "    ")
+    for pin in cell.inputs:
+        rise, fall = found.capacitance[pin]["rise"], found.capacitance[pin]["fall"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f'      related_power_pin : "{cell.power}";',
+                  f'      related_ground_pin : "{cell.ground}";', f"      max_transition : {_number(grid.max_transition)};",
+                  f"      capacitance : {_number((rise[0] + fall[0]) / 2)};",
+                  f"      rise_capacitance : {_number(rise[0])};", f"      rise_capacitance_range ({_number(rise[1])}, {_number(rise[2])});",
+                  f"      fall_capacitance : {_number(fall[0])};", f"      fall_capacitance_range ({_number(fall[1])}, {_number(fall[2])});",
+                  "    }"]
+    for output in cell.outputs:
+        lines += [f"    pin ({output.name}) {{", "      direction : output;", f'      function : "{output.function}";',
+                  f'      related_power_pin : "{cell.power}";', f'      related_ground_pin : "{cell.ground}";',
+                  f"      min_capacitance : {_number(grid.loads[0])};", f"      max_capacitance : {_number(grid.max_capacitance)};"]
+        for arc in found.arcs:
+            if arc.output != output.name:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};",
+                      "        timing_type : combinational;"]
+            for kind in TIMING_TABLES:
+                lines += _table(kind, delay, arc.tables[kind], grid, "        ")
+            lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";',
+                      f'        related_pg_pin : "{cell.power}";']
+            for kind in POWER_TABLES:
+                lines += _table(kind, power, arc.tables[kind], grid, "        ")
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines

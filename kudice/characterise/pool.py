@@ -1,0 +1,99 @@
+import os
+import queue
+import re
+import shutil
+import subprocess
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+from .spice import kit_folder, spiceinit
+
+RESULT = re.compile(r"^KU (\S+) ?(.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+FAULT = re.compile(r"error|failed|aborted|singular matrix|timestep too small", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Run:
+    """One ngspice deck; where names the cell, arc and point for any error."""
+    where: str
+    deck: str
+    expected: tuple
+
+
+def read_results(text, expected, where):
+    """The KU lines of an ngspice log as numbers; a fault line, or a missing, empty or garbled value, is refused."""
+    for line in text.splitlines():
+        if FAULT.search(line) and not line.startswith("KU "):
+            raise SimulationError(f"{where}: ngspice says: {line.strip()}")
+    found = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        name, value = match.group(1), match.group(2).strip()
+        if not NUMBER.match(value):
+            raise SimulationError(f"{where}: measure {name} has no value ({value!r})")
+        if name in found:
+            raise SimulationError(f"{where}: measure {name} is printed twice")
+        found[name] = float(value)
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise SimulationError(f"{where}: ngspice printed no {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    return found
+
+
+class Pool:
+    """ngspice runs side by side, each worker in a run folder of its own, one thread each."""
+
+    def __init__(self, folder, workers=None):
+        self.folder = Path(folder)
+        self.workers = workers or os.cpu_count() or 1
+        self.environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2",
+                                PDK_ROOT=str(kit_folder().parents[2]))
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice is not installed")
+
+    def run_all(self, runs):
+        """Results of every run in the given order; the first failure stops the rest and is raised."""
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        folders = queue.Queue()
+        init = spiceinit()
+        for index in range(self.workers):
+            folder = self.folder / f"worker{index}"
+            folder.mkdir(parents=True)
+            (folder / ".spiceinit").write_text(init)
+            folders.put(folder)
+
+        def one(run):
+            folder = folders.get()
+            (folder / "deck.sp").write_text(run.deck)
+            (folder / "where.txt").write_text(run.where + "\n")
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(self.environment, SPICE_USERINIT_DIR=str(folder)),
+                                    capture_output=True, text=True)
+            log = result.stdout + result.stderr
+            (folder / "deck.log").write_text(log)
+            if result.returncode:
+                raise SimulationError(f"{run.where}: ngspice exited with {result.returncode} (deck in {folder})")
+            try:
+                found = read_results(log, run.expected, run.where)
+            except SimulationError as error:
+                raise SimulationError(f"{error} (deck in {folder})") from None
+            folders.put(folder)
+            return found
+
+        with ThreadPoolExecutor(self.workers) as executor:
+            futures = [executor.submit(one, run) for run in runs]
+            done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+            for future in futures:
+                if future.done() and future.exception():
+                    for other in futures:
+                        other.cancel()
+                    raise future.exception()
+        return [future.result() for future in futures]
