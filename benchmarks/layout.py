@@ -1,4 +1,5 @@
 import argparse
+import os
 import statistics
 import subprocess
 import sys
@@ -25,7 +26,7 @@ def main():
             if result.returncode:
                 print(result.stderr, file=sys.stderr)
                 return 1
-    print(f"layout of {len(args.cells)} cells, {args.runs} runs: median {statistics.median(seconds):.3f} s, "
+    print(f"layout of {len(args.cells)} cells, {args.runs} runs on {os.cpu_count()} cores: median {statistics.median(seconds):.3f} s, "
           f"least {min(seconds):.3f} s, most {max(seconds):.3f} s (budget 60 s for every cell)")
     return 0
 

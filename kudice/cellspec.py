@@ -10,7 +10,7 @@ KINDS = {"combinational": "CORE", "clock": "CORE", "flipflop": "CORE", "tap": "C
          "fill": "CORE SPACER", "tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "clock", "power", "ground")
-KEYS = {"cell", "kind", "pins", "groups", "sensitive_pairs", "storage", "hold", "labels"}
+KEYS = {"cell", "kind", "pins", "groups", "sensitive_pairs", "storage", "hold", "labels", "compare"}
 
 
 class CellSpecError(ValueError):
@@ -36,6 +36,7 @@ class CellSpec:
     groups: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
     labels: bool = False
+    compare: str = ""
 
     @property
     def lef_class(self):
@@ -126,5 +127,8 @@ def read_cellspec(path, circuit):
     hold = data.get("hold", {})
     if not isinstance(hold, dict) or any(phase not in ("low", "high") for phase in hold.values()):
         fail("hold", "hold gives each latch the CLK level, low or high, at which it holds")
+    compare = data.get("compare", "")
+    if not isinstance(compare, str):
+        fail("compare", "compare names the kit cell of the same function")
     return CellSpec(circuit.name, path, kind, pins, [list(group) for group in groups], [tuple(pair) for pair in pairs],
-                    bool(data.get("labels", kind == "flipflop")))
+                    bool(data.get("labels", kind == "flipflop")), compare)

@@ -10,6 +10,7 @@ from .function import FunctionError
 from .liberty import LibertyError, read, write_library
 from .measure import MeasureError
 from .pool import Pool, SimulationError
+from .datasheet import page, picture
 from .verilog import write_model
 
 FAULTS = (CellSpecError, CharacteriseError, CornerError, FunctionError, LibertyError, MeasureError, NetlistError, SimulationError, OSError)
@@ -50,9 +51,30 @@ def verilog(args):
     print(f"kudice.characterise: wrote {len(cells)} Verilog models to {args.out}")
 
 
+def datasheets(args):
+    out = Path(args.out)
+    outputs = {name: (out / f"{name}.md", out / f"{name}.png") for name in args.cells}
+    for paths in outputs.values():
+        for path in paths:
+            path.unlink(missing_ok=True)
+    corners = load_corners(args.limits)
+    libraries = {corner.name: read(Path(args.libraries) / f"{corner.library}.lib") for corner in corners}
+    kits = {corner.name: read(corner.kit_liberty) for corner in corners}
+    names = {corner.name: corner.library for corner in corners}
+    cells = [load_cell(name, args.sources, args.extracted, args.lef) for name in args.cells]
+    texts = {outputs[cell.name][0]: page(cell, libraries, kits, f"{cell.name}.png", names) for cell in cells}
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        temporary = outputs[cell.name][1].with_name(f"{cell.name}.part.png")
+        picture(Path(args.gds) / f"{cell.name}.gds", temporary)
+        temporary.replace(outputs[cell.name][1])
+    write_all(texts)
+    print(f"kudice.characterise: wrote {len(cells)} datasheets to {out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kudice.characterise", description="Characterise KuDice cells and write their views.")
-    parser.add_argument("step", choices=("lib", "verilog"))
+    parser.add_argument("step", choices=("lib", "verilog", "datasheets"))
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--sources", default="cells")
     parser.add_argument("--extracted", default="build/extracted")
@@ -61,11 +83,13 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/char", help="folder of the run folders, one per worker")
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs side by side (default: one per core)")
     parser.add_argument("--liberty", default="build/lib/kudice_tt_1p20V_25C.lib", help="the typical Liberty file, for verilog")
+    parser.add_argument("--libraries", default="build/lib", help="folder of the built Liberty files, for datasheets")
+    parser.add_argument("--gds", default="build/gds", help="folder of the layouts, for the datasheets' pictures")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
-    args.out = args.out or {"lib": "build/lib", "verilog": "build/verilog"}[args.step]
+    args.out = args.out or {"lib": "build/lib", "verilog": "build/verilog", "datasheets": "build/datasheets"}[args.step]
     try:
-        {"lib": lib, "verilog": verilog}[args.step](args)
+        {"lib": lib, "verilog": verilog, "datasheets": datasheets}[args.step](args)
     except FAULTS as error:
         print(f"kudice.characterise: error: {error}", file=sys.stderr)
         return 1

@@ -35,6 +35,8 @@ class Cell:
     netlist: Path
     width: float
     height: float
+    compare: str = ""
+    description: str = ""
 
     @property
     def area(self):
@@ -66,7 +68,15 @@ def load_cell(name, sources="cells", netlists="build/extracted", lefs="build/lef
                 raise CharacteriseError(f"{spec.path}:{pin.line}: the function of {pin.name} reads {unknown[0]}, which is no input")
             outputs.append(Output(pin.name, pin.function, tree))
     return Cell(name, spec.kind, spec.pins, inputs, outputs, spec.supplies["power"], spec.supplies["ground"], netlist,
-                float(size.group(1)), float(size.group(2)))
+                float(size.group(1)), float(size.group(2)), spec.compare, circuit_description(circuit.path))
+
+
+def circuit_description(path):
+    """The words after the cell name on the first comment line of its schematic."""
+    for line in Path(path).read_text(encoding="utf-8").splitlines():
+        if line.startswith("*"):
+            return line[1:].partition(":")[2].strip()
+    return ""
 
 
 @dataclass
@@ -111,7 +121,9 @@ class Plan:
                         where = f"{cell.name} {corner.name} {pin}->{output.name}" + (f" when {when(state)}" if state else "") + \
                                 f" at transition {slew:g} ns"
                         deck = spice.arc_deck(cell, corner, pin, output.name, state, turns, slew, grid.loads, grid.thresholds)
-                        self.runs.append(Run(where, deck, spice.edge_names(grid.loads)))
+                        points = {f"{edge}{index}": f"input {edge}, load {load:g} pF" for index, load in enumerate(grid.loads)
+                                  for edge in ("rise", "fall")}
+                        self.runs.append(Run(where, deck, spice.edge_names(grid.loads), points))
                         self.parts.append(("arc", output.name, pin, tuple(sorted(state.items())), turns, row))
         if cell.inputs:
             self.states = input_states(cell)
@@ -161,6 +173,10 @@ class Plan:
                     if any(value is None for table in found for row in table for value in row):
                         raise CharacteriseError(f"{cell.name} {self.corner.name} {pin}->{output.name}: {name} has points not measured")
                     tables[name] = worst(found)
+                missing = [name for kinds in TIMING.values() for name in kinds if name not in tables]
+                if missing:
+                    raise CharacteriseError(f"{cell.name} {self.corner.name} {pin}->{output.name}: no {missing[0]} table, "
+                                            "since the output never moves that way")
                 states = function.side_states(output.tree, pin, cell.inputs)
                 figures.arcs.append(Arc(output.name, pin, function.sense(states), tables))
         for pin in cell.inputs:

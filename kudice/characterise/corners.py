@@ -49,8 +49,11 @@ def load_corners(path=LIMITS):
         raise CornerError(f"{path}: cannot read: {getattr(error, 'strerror', None) or error}") from None
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from None
+    entries = data.get("corner", [])
+    if not isinstance(entries, list):
+        raise CornerError(f"{path}: corner is not a list of [[corner]] tables")
     corners = []
-    for entry in data.get("corner", []):
+    for entry in entries:
         try:
             corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"])))
         except (KeyError, TypeError, ValueError):

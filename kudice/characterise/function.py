@@ -1,7 +1,7 @@
 import itertools
 import re
 
-WORD = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+WORD = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
 
 
 class FunctionError(ValueError):
@@ -44,8 +44,9 @@ def parse(text):
         elif kind == "op" and value == "(":
             take()
             node = either()
-            if take() != ("op", ")"):
+            if peek() != ("op", ")"):
                 raise FunctionError(f"function {text!r}: ')' expected")
+            take()
         else:
             raise FunctionError(f"function {text!r}: a pin, a constant or '(' expected")
         while peek() == ("op", "'"):

@@ -53,6 +53,8 @@ def _tokens(text, path):
             raise LibertyError(f"{path}:{line}: cannot read {text[position:match.start()][:20]!r}")
         token = match.group()
         position = match.end()
+        if token.startswith("/*") and not (len(token) >= 4 and token.endswith("*/")):
+            raise LibertyError(f"{path}:{line}: a comment that is never closed")
         if not token.isspace() and not token.startswith(("/*", "//", "\\")):
             yield token, line
         line += token.count("\n")
@@ -72,7 +74,8 @@ def parse(text, path="<liberty>"):
     def take(expected=None):
         nonlocal index
         if index >= len(tokens):
-            raise LibertyError(f"{path}: ends early{f', where {expected!r} was expected' if expected else ''}")
+            last = tokens[-1][1] if tokens else 1
+            raise LibertyError(f"{path}:{last}: ends early{f', where {expected!r} was expected' if expected else ''}")
         token, line = tokens[index]
         if expected and token != expected:
             raise LibertyError(f"{path}:{line}: {expected!r} expected, found {token!r}")
@@ -164,20 +167,19 @@ class Table:
         for value, index, what in ((slew, self.index_1, "input transition"), (load, self.index_2, "load")):
             if not index[0] <= value <= index[-1]:
                 raise LibertyError(f"{what} {value:g} lies outside the table's index {index[0]:g} to {index[-1]:g}")
-        i, fi = _bracket(self.index_1, slew)
-        j, fj = _bracket(self.index_2, load)
-        row = [self.values[i][j] * (1 - fj) + self.values[i][j + 1] * fj,
-               self.values[i + 1][j] * (1 - fj) + self.values[i + 1][j + 1] * fj] if len(self.index_2) > 1 else None
-        if row is None:
-            return self.values[i][0] * (1 - fi) + self.values[i + 1][0] * fi
-        return row[0] * (1 - fi) + row[1] * fi
+        i, k, fi = _bracket(self.index_1, slew)
+        j, m, fj = _bracket(self.index_2, load)
+        values = self.values
+        return ((1 - fi) * ((1 - fj) * values[i][j] + fj * values[i][m])
+                + fi * ((1 - fj) * values[k][j] + fj * values[k][m]))
 
 
 def _bracket(index, value):
+    """(entry below, entry above, share of the way between) of a value inside an index."""
     if len(index) == 1:
-        return 0, 0.0
+        return 0, 0, 0.0
     at = min(max(bisect.bisect_right(index, value) - 1, 0), len(index) - 2)
-    return at, (value - index[at]) / (index[at + 1] - index[at])
+    return at, at + 1, (value - index[at]) / (index[at + 1] - index[at])
 
 
 def table(group, library, where=""):
@@ -191,7 +193,10 @@ def table(group, library, where=""):
     if "index_1" not in index or "values" not in group.complex:
         raise LibertyError(f"{where}{group.kind} (line {group.line}) has no index or no values")
     rows = [numbers(row, f"{where}{group.kind} values (line {group.line})") for row in group.complex["values"][0]]
-    index.setdefault("index_2", [0.0])
+    if "index_2" not in index:
+        # a table of one variable is written as one row
+        index["index_2"] = [0.0]
+        rows = [[value] for row in rows for value in row]
     if len(rows) != len(index["index_1"]) or any(len(row) != len(index["index_2"]) for row in rows):
         raise LibertyError(f"{where}{group.kind} (line {group.line}) has {len(rows)} rows for an index of "
                            f"{len(index['index_1'])} by {len(index['index_2'])}")
@@ -257,8 +262,8 @@ def _cell(found, grid, templates):
     if found.leakage:
         lines.append(f"    cell_leakage_power : {_number(sum(value for _, value in found.leakage) / len(found.leakage))};")
         for state, value in found.leakage:
-            lines += ["    leakage_power () {", f"      value : {_number(value)};", f'      when : "{state}";',
-                      f'      related_pg_pin : "{cell.power}";', "    }"]
+            # no related_pg_pin, because a high input's gate leakage is part of the figure
+            lines += ["    leakage_power () {", f"      value : {_number(value)};", f'      when : "{state}";', "    }"]
     lines += _supplies(cell, "    ")
     for pin in cell.inputs:
         rise, fall = found.capacitance[pin]["rise"], found.capacitance[pin]["fall"]

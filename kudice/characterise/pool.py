@@ -3,8 +3,9 @@ import queue
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .spice import kit_folder, spiceinit
@@ -20,17 +21,27 @@ class SimulationError(RuntimeError):
 
 @dataclass
 class Run:
-    """One ngspice deck; where names the cell, arc and point for any error."""
+    """One ngspice deck; where names the cell, arc and point for any error, and points the table point of each measure tag."""
     where: str
     deck: str
     expected: tuple
+    points: dict = field(default_factory=dict)
 
 
-def read_results(text, expected, where):
+def at_point(where, text, points):
+    """where, with the table point of the first measure tag that text names."""
+    for tag, point in points.items():
+        if re.search(rf"_{tag}\b", text):
+            return f"{where}, {point}"
+    return where
+
+
+def read_results(text, expected, where, points=None):
     """The KU lines of an ngspice log as numbers; a fault line, or a missing, empty or garbled value, is refused."""
+    points = points or {}
     for line in text.splitlines():
         if FAULT.search(line) and not line.startswith("KU "):
-            raise SimulationError(f"{where}: ngspice says: {line.strip()}")
+            raise SimulationError(f"{at_point(where, line, points)}: ngspice says: {line.strip()}")
     found = {}
     for line in text.splitlines():
         match = RESULT.match(line.strip())
@@ -38,13 +49,14 @@ def read_results(text, expected, where):
             continue
         name, value = match.group(1), match.group(2).strip()
         if not NUMBER.match(value):
-            raise SimulationError(f"{where}: measure {name} has no value ({value!r})")
+            raise SimulationError(f"{at_point(where, name, points)}: measure {name} has no value ({value!r})")
         if name in found:
-            raise SimulationError(f"{where}: measure {name} is printed twice")
+            raise SimulationError(f"{at_point(where, name, points)}: measure {name} is printed twice")
         found[name] = float(value)
     missing = [name for name in expected if name not in found]
     if missing:
-        raise SimulationError(f"{where}: ngspice printed no {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+        raise SimulationError(f"{at_point(where, missing[0], points)}: ngspice printed no {missing[0]}" +
+                              (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
     return found
 
 
@@ -71,8 +83,23 @@ class Pool:
             (folder / ".spiceinit").write_text(init)
             folders.put(folder)
 
+        failed = threading.Event()
+
         def one(run):
+            # a failed run gives its folder back too, or a worker already holding the next run waits for ever;
+            # no run starts after a failure, so the failed deck and its log stay in that folder
             folder = folders.get()
+            try:
+                if failed.is_set():
+                    return None
+                return simulate(run, folder)
+            except BaseException:
+                failed.set()
+                raise
+            finally:
+                folders.put(folder)
+
+        def simulate(run, folder):
             (folder / "deck.sp").write_text(run.deck)
             (folder / "where.txt").write_text(run.where + "\n")
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(self.environment, SPICE_USERINIT_DIR=str(folder)),
@@ -80,13 +107,13 @@ class Pool:
             log = result.stdout + result.stderr
             (folder / "deck.log").write_text(log)
             if result.returncode:
-                raise SimulationError(f"{run.where}: ngspice exited with {result.returncode} (deck in {folder})")
+                said = next((line.strip() for line in log.splitlines() if FAULT.search(line)), "no error line")
+                raise SimulationError(f"{at_point(run.where, said, run.points)}: ngspice exited with {result.returncode}: {said} "
+                                      f"(deck in {folder})")
             try:
-                found = read_results(log, run.expected, run.where)
+                return read_results(log, run.expected, run.where, run.points)
             except SimulationError as error:
                 raise SimulationError(f"{error} (deck in {folder})") from None
-            folders.put(folder)
-            return found
 
         with ThreadPoolExecutor(self.workers) as executor:
             futures = [executor.submit(one, run) for run in runs]
