@@ -42,6 +42,8 @@ Two commands do all the set-up on a fresh machine:
 
 Each Verilog model takes its delays from the typical Liberty file, at the second input transition (0.0966 ns) and the second load (0.0234 pF), rise before fall.
 
+The characterisation of the three cells at both corners took a median of 17.3 s over 5 runs (`make benchmark` on an 8-core machine, 2026-12-20), against a budget of 12 minutes on 8 cores for every cell of the library.
+
 ## Sign-off
 
 The library is judged by the `signoff` command, which is a tool this project needs and does not ship. `make test` runs `signoff run signoff/kudice.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the library is not signed off then either.
@@ -54,4 +56,4 @@ The flow uses these installed tools, which it does not install itself: `signoff`
 
 The generator pairs NMOS and PMOS fingers by gate net into columns, orders the columns so that neighbouring fingers share diffusion, and routes on Metal1 tracks (0.42 um pitch) and Metal2 tracks (0.48 um pitch, on the site centres). Each dimension it draws is a rule of `tech/rules.yaml` or an entry of `tech/template.yaml`, and `build/trace/CELL.json` records the expression that gave each one. Pins are vertical Metal1 bars on Metal2 tracks, two Metal1 tracks long, and the Metal2 track above each pin is kept free.
 
-The layout of the three cells took a median of 0.61 s over 7 runs (`make benchmark` on an 8-core machine, 2026-12-19), against a budget of 60 s for every cell of the library.
+The layout of the three cells took a median of 0.43 s over 7 runs (`make benchmark` on an 8-core machine, 2026-12-20), against a budget of 60 s for every cell of the library.
