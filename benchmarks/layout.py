@@ -1,13 +1,7 @@
 import argparse
-import os
-import statistics
-import subprocess
-import sys
 import tempfile
-import time
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from timing import summary, time_runs
 
 
 def main():
@@ -15,21 +9,11 @@ def main():
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--runs", type=int, default=7)
     args = parser.parse_args()
-
-    seconds = []
     with tempfile.TemporaryDirectory() as folder:
-        for _ in range(args.runs):
-            start = time.perf_counter()
-            result = subprocess.run([sys.executable, "-m", "kudice", *args.cells, "--gds", f"{folder}/gds",
-                                     "--lef", f"{folder}/lef", "--trace", f"{folder}/trace"], cwd=ROOT, capture_output=True, text=True)
-            seconds.append(time.perf_counter() - start)
-            if result.returncode:
-                print(result.stderr, file=sys.stderr)
-                return 1
-    print(f"layout of {len(args.cells)} cells, {args.runs} runs on {os.cpu_count()} cores: median {statistics.median(seconds):.3f} s, "
-          f"least {min(seconds):.3f} s, most {max(seconds):.3f} s (budget 60 s for every cell)")
-    return 0
+        seconds = time_runs(["-m", "kudice", *args.cells, "--gds", f"{folder}/gds", "--lef", f"{folder}/lef",
+                             "--trace", f"{folder}/trace"], args.runs)
+    print(summary(f"layout of {len(args.cells)} cells", seconds, "budget 60 s on 8 cores for every cell"))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

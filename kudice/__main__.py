@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .cellspec import CellSpecError
 from .dims import DimensionError
+from .files import write_text
 from .generate import GenerationError, generate, write_gds, write_trace
 from .lef import cell_lef, site_lef
 from .netlist import NetlistError
@@ -13,13 +14,6 @@ from .rules import RuleError, load_rules
 from .template import TemplateError, load_template
 
 FAULTS = (CellSpecError, DimensionError, GenerationError, NetlistError, PlacementError, RoutingError, RuleError, TemplateError)
-
-
-def write_text(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".part")
-    temporary.write_text(text)
-    temporary.replace(path)
 
 
 def main(argv=None):

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from ..cellspec import CellSpecError
+from ..files import write_text
 from ..netlist import NetlistError
 from .characterise import CharacteriseError, characterise, load_cell
 from .corners import DELAY_TEMPLATE, POWER_TEMPLATE, CornerError, kit_grid, load_corners
@@ -17,12 +18,9 @@ FAULTS = (CellSpecError, CharacteriseError, CornerError, FunctionError, LibertyE
 
 
 def write_all(texts):
-    """Write every file through a temporary one, only once all of them are made."""
+    """Write every file only once all of them are made."""
     for path, text in texts.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_name(path.name + ".part")
-        temporary.write_text(text)
-        temporary.replace(path)
+        write_text(path, text)
 
 
 def lib(args):
@@ -66,8 +64,11 @@ def datasheets(args):
     out.mkdir(parents=True, exist_ok=True)
     for cell in cells:
         temporary = outputs[cell.name][1].with_name(f"{cell.name}.part.png")
-        picture(Path(args.gds) / f"{cell.name}.gds", temporary)
-        temporary.replace(outputs[cell.name][1])
+        try:
+            picture(Path(args.gds) / f"{cell.name}.gds", temporary)
+            temporary.replace(outputs[cell.name][1])
+        finally:
+            temporary.unlink(missing_ok=True)
     write_all(texts)
     print(f"kudice.characterise: wrote {len(cells)} datasheets to {out}")
 

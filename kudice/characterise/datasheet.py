@@ -1,3 +1,5 @@
+from pathlib import Path
+
 from ..layers import LAYERS
 from . import function, liberty
 
@@ -13,6 +15,8 @@ def picture(gds, path):
     import klayout.db as db
     import klayout.lay as lay
 
+    if not Path(gds).is_file():
+        raise OSError(f"{gds}: no layout to draw (make gds)")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

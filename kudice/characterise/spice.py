@@ -58,15 +58,15 @@ def arc_deck(cell, corner, pin, output, state, turns, slew, loads, thresholds):
     vdd = corner.vdd
     ramp = ramp_ns(slew, thresholds)
     lines = [f"* {cell.name} {output} from {pin}, transition {slew:g} ns", *header(corner, cell.netlist),
-             f"vdd {cell.power.lower()} 0 {vdd:g}", f"vss {cell.ground.lower()} 0 0", f"vin {pin.lower()} 0 0"]
+             f"vdd {cell.power.lower()} 0 {vdd:g}", f"vss {cell.ground.lower()} 0 0", f"vdrive {pin.lower()} 0 0"]
     for name, value in sorted(state.items()):
-        lines.append(f"v{name.lower()} {name.lower()} 0 {vdd * value:g}")
+        lines.append(f"vpin_{name.lower()} {name.lower()} 0 {vdd * value:g}")
     lines += [instance(cell), f"cload {output.lower()} 0 {loads[0]:g}p", ".control"]
     for index, load in enumerate(loads):
         window = window_ns(slew, load, thresholds)
         rise_at, fall_at = START_NS, START_NS + window
         points = f"0 0 {rise_at:g}n 0 {rise_at + ramp:g}n {vdd:g} {fall_at:g}n {vdd:g} {fall_at + ramp:g}n 0"
-        lines += [f"alter cload {load:g}p", f"alter @vin[pwl] = [ {points} ]",
+        lines += [f"alter cload {load:g}p", f"alter @vdrive[pwl] = [ {points} ]",
                   f"tran 1p {fall_at + window:g}n 0 {max_step_ps(slew, thresholds):g}p"]
         for edge, at in (("rise", rise_at), ("fall", fall_at)):
             out = turns if edge == "rise" else OTHER[turns]
@@ -93,7 +93,7 @@ def measure_edge(tag, pin, output, edge, out, at, window, vdd, thresholds):
         f"meas tran low_{tag} when v({output})={level['slew_lower_threshold_pct']:g} {out}=1 td={at:g}n",
         f"meas tran high_{tag} when v({output})={level['slew_upper_threshold_pct']:g} {out}=1 td={at:g}n",
         f"meas tran supply_{tag} integ i(vdd) from={at:g}n to={end:g}n",
-        f"meas tran input_{tag} integ i(vin) from={at:g}n to={end:g}n",
+        f"meas tran input_{tag} integ i(vdrive) from={at:g}n to={end:g}n",
         f"meas tran rest_{tag} find i(vdd) at={end:g}n",
     ]
     return lines + [f'echo "KU {name}_{tag} $&{name}_{tag}"' for name in EDGE_MEASURES]
@@ -114,11 +114,11 @@ def leakage_deck(cell, corner, states):
         for index, state in enumerate(states):
             level = vdd * state[pin]
             points += [f"{index * hold + (ramp if index else 0):g}n {level:g}", f"{(index + 1) * hold:g}n {level:g}"]
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
+        lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
     lines += [instance(cell), ".control", f"tran 1p {len(states) * hold:g}n 0 10p"]
     for index in range(len(states)):
         end, start = (index + 1) * hold, (index + 1) * hold - LEAKAGE_AVERAGE_NS
-        for source, tag in [("vdd", f"leak{index}")] + [(f"v{pin.lower()}", f"leak{index}_{pin.lower()}") for pin in cell.inputs]:
+        for source, tag in [("vdd", f"leak{index}")] + [(f"vpin_{pin.lower()}", f"leak{index}_{pin.lower()}") for pin in cell.inputs]:
             lines += [f"meas tran {tag} avg i({source}) from={start:g}n to={end:g}n", f'echo "KU {tag} $&{tag}"']
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
