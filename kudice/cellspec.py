@@ -90,20 +90,22 @@ def read_cellspec(path, circuit):
         function = entry.get("function", "")
         if not isinstance(function, str) or (function and direction != "output"):
             fail("pins", f"pin {entry['name']}: a function is a Liberty expression, given for outputs only", line)
-        if function:
-            try:
-                used = pins_of(parse_function(function))
-            except FunctionError as error:
-                fail("pins", f"pin {entry['name']}: {error}", line)
-            unknown = sorted(used - set(circuit.ports))
-            if unknown:
-                fail("pins", f"pin {entry['name']}: function {function!r} names {unknown[0]}, which is no port", line)
         pins.append(Pin(entry["name"], direction, use, column, line, function))
     if [pin.name for pin in pins] != circuit.ports:
         fail("pins", f"the pins are {' '.join(pin.name for pin in pins)}; they must list the ports {' '.join(circuit.ports)} in order")
     for use in ("power", "ground"):
         if sum(pin.use == use for pin in pins) != 1:
             fail("pins", f"a cell has exactly one {use} pin")
+    inputs = {pin.name for pin in pins if pin.direction == "input" and pin.use not in ("power", "ground")}
+    for pin in pins:
+        if pin.function:
+            try:
+                used = pins_of(parse_function(pin.function))
+            except FunctionError as error:
+                fail("pins", f"pin {pin.name}: {error}", pin.line)
+            unknown = sorted(used - inputs)
+            if unknown:
+                fail("pins", f"pin {pin.name}: function {pin.function!r} names {unknown[0]}, which is no input", pin.line)
 
     devices = {device.name for device in circuit.devices}
     nets = set(circuit.nets)

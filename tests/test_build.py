@@ -127,7 +127,7 @@ def test_a_rule_moves_the_drawing(built, tmp_path):
     ("bad_width", "bad_width.cdl:3: device MN0: '0.7x' is not a number"),
     ("thick_oxide", "thick_oxide.cdl:3: device MN0 is a sg13_hv_nmos, not sg13_lv_nmos or sg13_lv_pmos"),
     ("unknown_pin", "unknown_pin.yaml:5: unknown pin Z"),
-    ("bad_function", "bad_function.yaml:5: pin Y: function '!B' names B, which is no port"),
+    ("bad_function", "bad_function.yaml:5: pin Y: function '!B' names B, which is no input"),
     ("wide_finger", "wide_finger.cdl:4: device MN0: a finger 50000 nm wide does not fit the nMOS row (1240 nm)"),
     ("shared_column", "cannot be routed"),
 ])

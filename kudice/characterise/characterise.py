@@ -62,11 +62,7 @@ def load_cell(name, sources="cells", netlists="build/extracted", lefs="build/lef
         if pin.direction == "output":
             if not pin.function:
                 raise CharacteriseError(f"{spec.path}:{pin.line}: output {pin.name} has no function")
-            tree = function.parse(pin.function)
-            unknown = sorted(function.pins(tree) - set(inputs))
-            if unknown:
-                raise CharacteriseError(f"{spec.path}:{pin.line}: the function of {pin.name} reads {unknown[0]}, which is no input")
-            outputs.append(Output(pin.name, pin.function, tree))
+            outputs.append(Output(pin.name, pin.function, function.parse(pin.function)))
     return Cell(name, spec.kind, spec.pins, inputs, outputs, spec.supplies["power"], spec.supplies["ground"], netlist,
                 float(size.group(1)), float(size.group(2)), spec.compare, circuit_description(circuit.path))
 

@@ -1,7 +1,6 @@
 from . import function, liberty
 
-# each specify delay is the Liberty entry at the second input transition (0.0966 ns) and the second load (0.0234 pF),
-# about four kit inputs and a short wire behind a gate of the same drive
+# each specify delay is the Liberty entry at the second input transition (0.0966 ns) and the second load (0.0234 pF)
 SPECIFY_POINT = (1, 1)
 
 
