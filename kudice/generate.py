@@ -12,7 +12,7 @@ from .dims import Dims
 from .layers import DBU_UM, box, layer
 from .netlist import read_cdl
 from .place import Placer
-from .route import Board, Net, RoutingError, Shape, route
+from .route import METAL1, POLY, Counter, GateColumn, Grid, Net, Router, RoutingError, Shape, finish
 from .selfcheck import violations
 
 
@@ -35,13 +35,12 @@ class Cell:
 
 def check_rows(dims):
     """The template's fixed edges against the rules they must keep."""
-    height, gate = dims("cell_height"), dims("gate_y", "device_rows.gate_track * metal1_tracks.pitch + metal1_tracks.offset")
-    pad = dims("poly_pad_half", "(Cnt.a + 2*Cnt.d) / 2")
-    cut = dims("contact_half", "Cnt.a / 2")
+    height = dims("cell_height")
     nmos, pmos = (dims("device_rows.nmos.0"), dims("device_rows.nmos.1")), (dims("device_rows.pmos.0"), dims("device_rows.pmos.1"))
     well, implant = dims("nwell_edge"), (dims("psd_edges.pmos.0"), dims("psd_edges.pmos.1"))
     band = dims("tap_band_half", "tap_bands.activ / 2")
     tap_implant = dims("tap_implant_half", "tap_bands.implant / 2")
+    cut = dims("contact_half", "Cnt.a / 2")
     checks = [
         ("NW.d", well - nmos[1], "NMOS row top to the NWell edge"),
         ("NW.c", pmos[0] - well, "NWell edge to the PMOS row"),
@@ -51,10 +50,6 @@ def check_rows(dims):
         ("pSD.d", height - band - implant[1], "PMOS implant to the VDD tap band"),
         ("pSD.j", nmos[0] - tap_implant, "VSS tap band implant to the NMOS row"),
         ("Act.b", height - band - pmos[1], "PMOS row to the VDD tap band"),
-        ("Cnt.e", gate - cut - nmos[1], "NMOS row to a gate contact"),
-        ("Cnt.e", pmos[0] - gate - cut, "gate contact to the PMOS row"),
-        ("Gat.d", gate - pad - nmos[1], "NMOS row to a gate pad"),
-        ("Gat.d", pmos[0] - gate - pad, "gate pad to the PMOS row"),
         ("Cnt.c", band - cut, "tap band Activ around its contacts"),
         ("pSD.c1", tap_implant - band, "tap band implant around its Activ"),
     ]
@@ -64,7 +59,6 @@ def check_rows(dims):
     area = (dims("site.width") + 2 * dims("pSD.c1")) * 2 * tap_implant
     if area < dims("pSD.k"):
         raise GenerationError(f"{dims.template.path}: the tap band implant of one site is {area / 1e6:g} um2, below pSD.k")
-    return gate
 
 
 def tracks(dims):
@@ -90,6 +84,7 @@ class Drawing:
         self.fixed = []
         self.terminals = {}
         self.columns = set()
+        self.gates = {}
         self.pins = {}
 
     def shape(self, name, shape):
@@ -98,21 +93,60 @@ class Drawing:
     def terminal(self, net, nodes):
         self.terminals.setdefault(net, []).append(nodes)
 
-    def devices(self, gate_y):
+    def gate_lines(self, ys):
+        """Each gate column's net and the tracks its GatPoly may take, and how far each gate leaves its Activ.
+
+        A column with both devices has one line across the band. A column with one device has a line that reaches
+        the nearest gate track and may be carried on by the router."""
+        dims = self.dims
+        reach = dims("Gat.c")
+        tops, bottoms = {}, {}
+        for strip in self.plan.strips:
+            for index in strip.columns:
+                (tops if strip.kind == "n" else bottoms)[index] = strip.bottom + (strip.width if strip.kind == "n" else 0)
+        ends = {}
+        for index, column in enumerate(self.plan.columns):
+            half = column.length // 2
+            x = self.plan.gates[index] + half
+            if index in tops and index in bottoms:
+                middle = (tops[index] + bottoms[index]) // 2 // dims.grid * dims.grid
+                ends[index] = {"n": middle - tops[index], "p": bottoms[index] - middle}
+                tracks = [track for track, y in enumerate(ys) if tops[index] < y < bottoms[index]]
+                fixed = tracks
+            elif index in tops:
+                tracks = [track for track, y in enumerate(ys) if y + half >= tops[index] + reach]
+                fixed = tracks[:1]
+                ends[index] = {"n": ys[tracks[0]] + half - tops[index]} if tracks else {}
+            else:
+                tracks = [track for track, y in enumerate(ys) if y - half <= bottoms[index] - reach]
+                fixed = tracks[-1:]
+                ends[index] = {"p": bottoms[index] - ys[tracks[-1]] + half} if tracks else {}
+            if not fixed:
+                raise GenerationError(f"{self.circuit.path}: gate {column.gate} at x = {x / 1000:g} um reaches no gate track")
+            self.gates[x] = GateColumn(column.gate, half, tracks)
+            self.gates[x].fixed = fixed
+        return ends
+
+    def devices(self, ends):
         dims = self.dims
         stubs = []
         for strip in self.plan.strips:
-            if strip.kind == "n":
-                ext_bottom, ext_top = dims("Gat.c"), gate_y - strip.bottom - strip.width
-            else:
-                ext_bottom, ext_top = strip.bottom - gate_y, dims("Gat.c")
-            if min(ext_bottom, ext_top) < dims("Gat.c"):
-                raise GenerationError(f"{self.circuit.path}: a gate does not reach its contact row")
+            far = [ends[index][strip.kind] for index in strip.columns]
+            ext_bottom, ext_top = (dims("Gat.c"), far) if strip.kind == "n" else (far, dims("Gat.c"))
             parameters = {"kind": strip.kind, "width": strip.width, "length": strip.length,
                           "regions": ",".join(map(str, strip.regions)), "contacts": ",".join(str(int(flag)) for flag in strip.contacts),
-                          "ext_bottom": ext_bottom, "ext_top": ext_top}
+                          "ext_bottom": ",".join(map(str, ext_bottom)) if isinstance(ext_bottom, list) else str(ext_bottom),
+                          "ext_top": ",".join(map(str, ext_top)) if isinstance(ext_top, list) else str(ext_top)}
             pcells.place(self.top, "ku_mos", parameters, strip.left, strip.bottom)
-            _, terminals = pcells.mos_shapes(dims, strip.kind, strip.width, strip.length, strip.regions, strip.contacts, ext_bottom, ext_top)
+            shapes, terminals = pcells.mos_shapes(dims, strip.kind, strip.width, strip.length, strip.regions, strip.contacts, ext_bottom, ext_top)
+            gates = []
+            for index, (name, shape) in enumerate(item for item in shapes if item[0] == "GatPoly"):
+                moved = shape.moved(db.Vector(strip.left, strip.bottom))
+                column = self.plan.columns[strip.columns[index]]
+                self.fixed.append(Shape("GatPoly", column.gate, (moved.left, moved.bottom, moved.right, moved.top)))
+                gates.append(moved.center().x)
+            activ = next(shape for name, shape in shapes if name == "Activ").moved(db.Vector(strip.left, strip.bottom))
+            self.fixed.append(Shape("Activ", None, (activ.left, activ.bottom, activ.right, activ.top), tuple(gates)))
             for terminal in terminals:
                 stub = terminal.stub.moved(db.Vector(strip.left, strip.bottom))
                 stubs.append((strip.nets[terminal.region], strip.kind, terminal.x + strip.left, stub))
@@ -138,98 +172,134 @@ class Drawing:
                 self.columns.add(x)
         return signal
 
-    def gate_contacts(self, gate_y):
-        dims = self.dims
-        pad = dims("poly_pad_half")
-        for contact in self.plan.contacts:
-            pcells.place(self.top, "ku_contact", {"kind": "poly"}, contact.x, gate_y)
-            self.shape("GatPoly", box(contact.left, gate_y - pad, contact.right, gate_y + pad))
-            metal = next(shape for name, shape in pcells.contact_shapes(dims, "poly") if name == "Metal1").moved(db.Vector(contact.x, gate_y))
-            self.fixed.append(Shape("Metal1", contact.net, (metal.left, metal.bottom, metal.right, metal.top)))
-            self.columns.add(contact.x)
-
     def wells(self):
         dims = self.dims
-        band = dims("tap_band_half")
+        band = dims("tap_band_half", "tap_bands.activ / 2")
         well_top = dims("nwell_top", "cell_height + tap_bands.activ / 2 + side_overhangs.nwell")
         overhang = dims("side_overhangs.nwell")
         self.shape("NWell", box(-overhang, dims("nwell_edge"), self.width + overhang, well_top))
+        ringed = self.spec.kind == "flipflop"
         if any(strip.kind == "p" for strip in self.plan.strips):
-            self.shape("pSD", box(0, dims("psd_edges.pmos.0"), self.width, dims("psd_edges.pmos.1")))
-        if self.spec.kind in ("tap", "flipflop"):
+            implant = db.Region(box(0, dims("psd_edges.pmos.0"), self.width, dims("psd_edges.pmos.1")))
+            # the PMOS implant stops pSD.d short of every ntap bar, and at the sides short of the side bars
+            cut, bar = dims("pSD.d"), dims("guard_rings.width")
+            for left in self.plan.bars if ringed else ():
+                low, high = left - cut, left + bar + cut
+                if left == self.plan.bars[0]:
+                    low = 0
+                if left == self.plan.bars[-1]:
+                    high = self.width
+                implant -= db.Region(box(low, dims("psd_edges.pmos.0"), high, dims("psd_edges.pmos.1")))
+            for polygon in implant.each():
+                self.top.shapes(layer(self.layout, "pSD")).insert(polygon)
+        contacts = metal2_columns(dims, self.width)
+        if ringed:
+            low = max([strip.bottom + strip.width for strip in self.plan.strips if strip.kind == "n"], default=dims("device_rows.nmos.1"))
+            high = min([strip.bottom for strip in self.plan.strips if strip.kind == "p"], default=dims("device_rows.pmos.0"))
+            bars = ",".join(map(str, self.plan.bars))
+            pcells.place(self.top, "ku_ring", {"kind": "ptap", "width": self.width, "height": low, "open": True, "bars": bars,
+                                               "contacts": ",".join(map(str, contacts))}, 0, 0)
+            pcells.place(self.top, "ku_ring", {"kind": "ntap", "width": self.width, "height": self.height - high, "open": True,
+                                               "bars": bars, "contacts": ",".join(map(str, contacts))}, 0, self.height)
+            bar = dims("guard_rings.width")
+            for left in self.plan.bars:
+                self.fixed.append(Shape("Activ", None, (left, 0, left + bar, low)))
+                self.fixed.append(Shape("Activ", None, (left, high, left + bar, self.height)))
+        elif self.spec.kind == "tap":
             implant, side = dims("tap_implant_half"), dims("side_overhangs.psd")
             self.shape("Activ", box(0, -band, self.width, band))
             self.shape("pSD", box(-side, -implant, self.width + side, implant))
             self.shape("Activ", box(0, self.height - band, self.width, self.height + band))
-            for x in metal2_columns(dims, self.width):
+            for x in contacts:
                 pcells.place(self.top, "ku_contact", {"kind": "activ"}, x, 0)
                 pcells.place(self.top, "ku_contact", {"kind": "activ"}, x, self.height)
         self.shape("prBoundary", box(0, 0, self.width, self.height))
 
-    def nodes_of_stub(self, board, x, stub, kind):
-        half = board.half["Metal1"]
-        column = board.xs.index(x)
-        inside = [index for index, y in enumerate(board.ys) if stub.bottom <= y - half and y + half <= stub.top]
+    def nodes_of_stub(self, grid, x, stub, kind):
+        half = grid.half["Metal1"]
+        column = grid.xs.index(x)
+        inside = [index for index, y in enumerate(grid.ys) if stub.bottom <= y - half and y + half <= stub.top]
         if inside:
-            return {(1, column, index) for index in inside}, None
-        ordered = sorted(range(len(board.ys)), key=lambda index: abs(board.ys[index] - (stub.top if kind == "n" else stub.bottom)))
+            return [(METAL1, column, index) for index in inside], None
+        ordered = sorted(range(len(grid.ys)), key=lambda index: abs(grid.ys[index] - (stub.top if kind == "n" else stub.bottom)))
         for index in ordered:
-            y = board.ys[index]
+            y = grid.ys[index]
             if (kind == "n" and y < stub.top) or (kind == "p" and y > stub.bottom):
                 continue
-            return {(1, column, index)}, box(stub.left, min(stub.bottom, y - half), stub.right, max(stub.top, y + half))
+            return [(METAL1, column, index)], box(stub.left, min(stub.bottom, y - half), stub.right, max(stub.top, y + half))
         raise GenerationError(f"{self.circuit.path}: a terminal at x = {x / 1000:g} um reaches no routing track")
 
 
-def draw(name, circuit, spec, dims, plan, gate_y):
+def draw(name, circuit, spec, dims, plan, counter):
     drawing = Drawing(name, circuit, spec, dims, plan)
-    stubs = drawing.supplies(drawing.devices(gate_y))
-    drawing.gate_contacts(gate_y)
+    ys = tracks(dims)
+    ends = drawing.gate_lines(ys)
+    stubs = drawing.supplies(drawing.devices(ends))
     drawing.wells()
 
     width = plan.width
     columns = metal2_columns(dims, width)
-    board = Board(dims, width, drawing.height, tracks(dims), sorted(drawing.columns | set(columns)), columns, spec.kind == "flipflop")
-    for shape in drawing.fixed:
-        board.add(shape)
-
+    xs = sorted(drawing.columns | set(columns) | set(drawing.gates))
     for net, kind, x, stub in stubs:
-        nodes, reach = drawing.nodes_of_stub(board, x, stub, kind)
-        if reach:
-            board.add(Shape("Metal1", net, (reach.left, reach.bottom, reach.right, reach.top)))
-        drawing.terminal(net, nodes)
-    track_index = board.ys.index(gate_y)
-    for contact in plan.contacts:
-        drawing.terminal(contact.net, {(1, board.xs.index(contact.x), track_index)})
+        half = dims("metal1_half", "M1.a / 2")
+        inside = [y for y in ys if stub.bottom <= y - half and y + half <= stub.top]
+        if not inside:
+            target = min((y for y in ys if (y >= stub.top if kind == "n" else y <= stub.bottom)),
+                         key=lambda y: abs(y - (stub.top if kind == "n" else stub.bottom)), default=None)
+            if target is None:
+                raise GenerationError(f"{circuit.path}: a terminal at x = {x / 1000:g} um reaches no routing track")
+            reach = box(stub.left, min(stub.bottom, target - half), stub.right, max(stub.top, target + half))
+            drawing.fixed.append(Shape("Metal1", net, (reach.left, reach.bottom, reach.right, reach.top)))
+            drawing.shape("Metal1", reach)
 
     pins = [pin for pin in spec.pins if pin.use not in ("power", "ground")]
+    bars = {}
+    for pin in pins:
+        if pin.column is not None:
+            if pin.column >= len(columns):
+                raise GenerationError(f"{spec.path}:{pin.line}: pin {pin.name} is on Metal2 track {pin.column}, outside the cell")
+            bars[pin.name] = ([columns[pin.column]], dims.template.value("pin_tracks.min_tracks"))
+        else:
+            bars[pin.name] = (None, dims.template.value("pin_tracks.min_tracks"))
+    grid = Grid(dims, width, drawing.height, xs, ys, columns, spec.kind == "flipflop", drawing.gates, drawing.fixed, bars)
+
+    for net, kind, x, stub in stubs:
+        nodes, _ = drawing.nodes_of_stub(grid, x, stub, kind)
+        drawing.terminal(net, {grid.node_of[node] for node in nodes})
+    for x, gate in sorted(drawing.gates.items()):
+        column = xs.index(x)
+        drawing.terminal(gate.net, {grid.node_of[(POLY, column, track)] for track in gate.fixed})
     for pin in pins:
         if pin.name not in drawing.terminals:
             raise GenerationError(f"{spec.path}:{pin.line}: pin {pin.name} connects to no device")
-    board.freeze()
 
-    limit = dims.template.value("search.reroutes")
     nets = []
     for net in sorted(drawing.terminals):
         groups = list(drawing.terminals[net])
-        pin = next((pin for pin in pins if pin.name == net), None)
-        columns = None
-        if pin is not None and pin.column is not None:
-            if pin.column >= len(columns_of_metal2 := sorted(board.metal2)):
-                raise GenerationError(f"{spec.path}:{pin.line}: pin {pin.name} is on Metal2 track {pin.column}, outside the cell")
-            columns = [columns_of_metal2[pin.column]]
-        if len(groups) > 1 or pin is not None:
-            nets.append(Net(net, groups, dims.template.value("pin_tracks.min_tracks") if pin else 0, columns))
-    route(board, nets, limit)
-    bars = board.bars
+        if len(groups) > 1 or net in bars:
+            nets.append(Net(net, groups, bars[net][1] if net in bars else 0))
+    search = dims.template.value("search")
+    router = Router(grid, nets, counter, search)
+    used = router.run()
+    sheet, failed = finish(grid, used)
+    if failed:
+        raise RoutingError(failed, f"net {failed}: a gap or a small piece cannot be filled")
 
-    for shapes in board.shapes.values():
-        for shape in shapes:
-            if shape.layer == "Via1":
-                left, bottom, right, top = shape.box
-                pcells.place(drawing.top, "ku_contact", {"kind": "via1"}, (left + right) // 2, (bottom + top) // 2)
-            elif not shape.blockage and shape not in drawing.fixed:
-                drawing.shape(shape.layer, box(*shape.box))
+    for net, elements in sorted(used.items()):
+        for index in elements:
+            element = grid.elements[index]
+            if element.kind in ("via", "contact"):
+                layer_name, (left, bottom, right, top) = element.shapes[0]
+                if element.kind == "contact":
+                    kind = "poly"
+                else:
+                    metal2 = element.shapes[-1][1]
+                    kind = "via1_across" if metal2[2] - metal2[0] > metal2[3] - metal2[1] else "via1"
+                pcells.place(drawing.top, "ku_contact", {"kind": kind}, (left + right) // 2, (bottom + top) // 2)
+    fixed = {id(shape) for shape in drawing.fixed}
+    for shape in sheet.shapes:
+        if id(shape) not in fixed and shape.layer in ("Metal1", "Metal2", "GatPoly"):
+            drawing.shape(shape.layer, box(*shape.box))
 
     text = dims("label_size", "Cnt.a")
     for pin in spec.pins:
@@ -238,7 +308,7 @@ def draw(name, circuit, spec, dims, plan, gate_y):
             y = 0 if pin.use == "ground" else drawing.height
             shape = box(0, y - rail, width, y + rail)
         else:
-            shape = box(*bars[pin.name].box)
+            shape = box(*grid.elements[router.bars[pin.name]].shapes[0][1])
         drawing.shape("Metal1.pin", shape)
         label = db.Text(pin.name, db.Trans(shape.center().to_v()))
         label.size = text
@@ -246,7 +316,10 @@ def draw(name, circuit, spec, dims, plan, gate_y):
         drawing.pins[pin.name] = shape
     if spec.labels:
         for net in sorted(set(drawing.terminals) - {pin.name for pin in spec.pins}):
-            first = next(shape for shape in drawing.fixed if shape.net == net and shape.layer == "Metal1")
+            first = next((shape for shape in drawing.fixed if shape.net == net and shape.layer == "Metal1"), None)
+            first = first or next((shape for shape in sheet.shapes if shape.net == net and shape.layer == "Metal1"), None)
+            if first is None:
+                continue
             label = db.Text(net, db.Trans(box(*first.box).center().to_v()))
             label.size = text
             drawing.top.shapes(layer(drawing.layout, "Metal1.text")).insert(label)
@@ -264,22 +337,26 @@ def generate(name, cells_dir, rules, template):
     circuit = read_cdl(cells_dir / f"{name}.cdl", name)
     spec = read_cellspec(cells_dir / f"{name}.yaml", circuit)
     dims = Dims(rules, template)
-    gate_y = check_rows(dims)
+    check_rows(dims)
     for device in circuit.devices:
         body = spec.supplies["ground"] if device.kind == "n" else spec.supplies["power"]
         if device.body != body:
             raise GenerationError(f"{circuit.path}:{device.line}: device {device.name} has its body on {device.body}, not {body}")
     pcells.register(dims)
     placer = Placer(circuit, spec, dims)
+    search = dims.template.value("search")
+    counter = Counter(search["expansions"])
     failed = None
-    for extra in range(dims.template.value("search.extra_sites") + 1):
-        plan = placer.place(extra)
-        try:
-            return draw(name, circuit, spec, dims, plan, gate_y)
-        except RoutingError as error:
-            failed = error
-    raise GenerationError(f"{circuit.path}: net {failed.net} cannot be routed, even with "
-                          f"{dims.template.value('search.extra_sites')} more sites")
+    for extra in range(search["extra_sites"] + 1):
+        for plan in placer.place(extra):
+            try:
+                return draw(name, circuit, spec, dims, plan, counter)
+            except RoutingError as error:
+                if error.spent:
+                    raise GenerationError(f"{circuit.path}: {error}") from None
+                failed = error
+    raise GenerationError(f"{circuit.path}: net {failed.net} cannot be routed in the best {search['routed_orders']} orders, "
+                          f"even with {search['extra_sites']} more sites ({failed})")
 
 
 def write_gds(cell, path):

@@ -31,8 +31,12 @@ def contact_rows(dims, width):
 
 
 def mos_shapes(dims, kind, width, length, regions, contacts, ext_bottom, ext_top):
-    """Shapes of a strip of fingers, its origin at the lower left corner of its Activ, and its contacted terminals."""
+    """Shapes of a strip of fingers, its origin at the lower left corner of its Activ, and its contacted terminals.
+
+    The gate extensions are one length for every gate or a list with one per gate."""
     gates = len(regions) - 1
+    bottoms = ext_bottom if isinstance(ext_bottom, list) else [ext_bottom] * gates
+    tops = ext_top if isinstance(ext_top, list) else [ext_top] * gates
     shapes, terminals = [], []
     total = sum(regions) + gates * length
     shapes.append(("Activ", box(0, 0, total, width)))
@@ -54,7 +58,7 @@ def mos_shapes(dims, kind, width, length, regions, contacts, ext_bottom, ext_top
             terminals.append(Terminal(index, left + size // 2, stub))
         x += region
         if index < gates:
-            shapes.append(("GatPoly", box(x, -ext_bottom, x + length, width + ext_top)))
+            shapes.append(("GatPoly", box(x, -bottoms[index], x + length, width + tops[index])))
             x += length
     if kind == "p":
         shapes.append(("pSD", box(-dims("pSD.c"), -dims("pSD.i"), total + dims("pSD.c"), width + dims("pSD.i"))))
@@ -74,11 +78,13 @@ def contact_shapes(dims, kind):
         cut = half(dims, "contact_half", "Cnt.a")
         return [("Activ", box(-pad, -pad, pad, pad)), ("Cont", box(-cut, -cut, cut, cut)),
                 ("Metal1", box(-cut - dims("M1.c1"), -cut - dims("M1.c"), cut + dims("M1.c1"), cut + dims("M1.c")))]
-    if kind == "via1":
+    if kind in ("via1", "via1_across"):
+        # Metal1 always ends along the column; Metal2 along the column, or along the track for a horizontal wire
         cut = half(dims, "via_half", "V1.a")
+        side, end = (dims("M2.c1"), dims("M2.c")) if kind == "via1_across" else (dims("M2.c"), dims("M2.c1"))
         return [("Via1", box(-cut, -cut, cut, cut)),
-                ("Metal1", box(-cut - dims("V1.c1"), -cut - dims("V1.c"), cut + dims("V1.c1"), cut + dims("V1.c"))),
-                ("Metal2", box(-cut - dims("M2.c"), -cut - dims("M2.c1"), cut + dims("M2.c"), cut + dims("M2.c1")))]
+                ("Metal1", box(-cut - dims("V1.c"), -cut - dims("V1.c1"), cut + dims("V1.c"), cut + dims("V1.c1"))),
+                ("Metal2", box(-cut - side, -cut - end, cut + side, cut + end))]
     raise ValueError(f"no contact of kind {kind}")
 
 
@@ -110,6 +116,25 @@ def ring_shapes(dims, kind, width, height):
     return shapes
 
 
+def open_ring_shapes(dims, kind, width, reach, bars, contacts):
+    """A tap band along a rail at y = 0, contacted at the given x, with bars of tap diffusion that leave it toward the
+    device rows (up for ptap, down for ntap) and stop reach away from it, open toward the gate band."""
+    band, implant = dims("tap_band_half", "tap_bands.activ / 2"), dims("tap_implant_half", "tap_bands.implant / 2")
+    cut, bar, enclosure = dims("contact_half", "Cnt.a / 2"), dims("guard_rings.width"), dims("pSD.c1")
+    sense = 1 if kind == "ptap" else -1
+    shapes = [("Activ", box(0, -band, width, band))]
+    if kind == "ptap":
+        shapes.append(("pSD", box(-dims("side_overhangs.psd"), -implant, width + dims("side_overhangs.psd"), implant)))
+    for x in contacts:
+        shapes.append(("Cont", box(x - cut, -cut, x + cut, cut)))
+        shapes.append(("Metal1", box(x - cut - dims("M1.c1"), -cut - dims("M1.c"), x + cut + dims("M1.c1"), cut + dims("M1.c"))))
+    for left in bars:
+        shapes.append(("Activ", box(left, 0, left + bar, sense * reach)))
+        if kind == "ptap":
+            shapes.append(("pSD", box(left - enclosure, 0, left + bar + enclosure, reach + enclosure)))
+    return shapes
+
+
 def _draw(cell, shapes):
     for name, shape in shapes:
         cell.shapes(layer(cell.layout(), name)).insert(shape)
@@ -127,22 +152,24 @@ class KuMos(db.PCellDeclarationHelper):
         self.param("length", self.TypeInt, "gate length (nm)", default=0)
         self.param("regions", self.TypeString, "source and drain lengths (nm), comma separated", default="")
         self.param("contacts", self.TypeString, "1 where a region is contacted, comma separated", default="")
-        self.param("ext_bottom", self.TypeInt, "gate extension below Activ (nm)", default=0)
-        self.param("ext_top", self.TypeInt, "gate extension above Activ (nm)", default=0)
+        self.param("ext_bottom", self.TypeString, "gate extensions below Activ (nm), one or one per gate", default="0")
+        self.param("ext_top", self.TypeString, "gate extensions above Activ (nm), one or one per gate", default="0")
 
     def display_text_impl(self):
         return f"ku_mos {self.kind} w={self.width} l={self.length}"
 
     def produce_impl(self):
+        bottoms, tops = _numbers(str(self.ext_bottom)), _numbers(str(self.ext_top))
         shapes, _ = mos_shapes(_dims["dims"], self.kind, self.width, self.length, _numbers(self.regions),
-                               [bool(flag) for flag in _numbers(self.contacts)], self.ext_bottom, self.ext_top)
+                               [bool(flag) for flag in _numbers(self.contacts)], bottoms if len(bottoms) > 1 else bottoms[0],
+                               tops if len(tops) > 1 else tops[0])
         _draw(self.cell, shapes)
 
 
 class KuContact(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
-        self.param("kind", self.TypeString, "poly, activ or via1", default="poly")
+        self.param("kind", self.TypeString, "poly, activ, via1 or via1_across", default="poly")
 
     def display_text_impl(self):
         return f"ku_contact {self.kind}"
@@ -156,13 +183,20 @@ class KuRing(db.PCellDeclarationHelper):
         super().__init__()
         self.param("kind", self.TypeString, "ptap or ntap", default="ptap")
         self.param("width", self.TypeInt, "outer width (nm)", default=0)
-        self.param("height", self.TypeInt, "outer height (nm)", default=0)
+        self.param("height", self.TypeInt, "outer height (nm), or the reach of the bars of an open ring", default=0)
+        self.param("open", self.TypeBoolean, "a band with bars, open toward the gate band", default=False)
+        self.param("bars", self.TypeString, "left x of each bar of an open ring (nm), comma separated", default="")
+        self.param("contacts", self.TypeString, "x of each band contact of an open ring (nm), comma separated", default="")
 
     def display_text_impl(self):
-        return f"ku_ring {self.kind}"
+        return f"ku_ring {self.kind}{' open' if self.open else ''}"
 
     def produce_impl(self):
-        _draw(self.cell, ring_shapes(_dims["dims"], self.kind, self.width, self.height))
+        dims = _dims["dims"]
+        if self.open:
+            _draw(self.cell, open_ring_shapes(dims, self.kind, self.width, self.height, _numbers(self.bars), _numbers(self.contacts)))
+        else:
+            _draw(self.cell, ring_shapes(dims, self.kind, self.width, self.height))
 
 
 def register(dims):

@@ -47,23 +47,20 @@ class Strip:
 
 
 @dataclass
-class GateContact:
-    net: str
-    x: int
-    left: int
-    right: int
-    columns: list
-
-
-@dataclass
 class Plan:
     columns: list
     gates: list
     strips: list
-    contacts: list
     width: int
     breaks: int
+    bars: list = field(default_factory=list)
     short: list = field(default_factory=list)
+    demand: list = field(default_factory=list)
+    capacity: list = field(default_factory=list)
+
+    @property
+    def over(self):
+        return any(need > room for need, room in zip(self.demand, self.capacity))
 
 
 def fingers_of(circuit, dims):
@@ -174,7 +171,27 @@ class Placer:
     def contacted(self, net):
         return net in self.ports or net in self.gate_nets or self.terminals.get(net, 0) > 2
 
+    def needs_contact(self, order):
+        """Columns that must hold their gate net's contact: those alone in their run, and one end of a run of two."""
+        runs, start = [], 0
+        for index in range(1, len(order) + 1):
+            if index == len(order) or order[index].gate != order[start].gate:
+                runs.append((start, index - 1))
+                start = index
+        need = [False] * len(order)
+        for first, last in runs:
+            if first == last:
+                need[first] = True
+        for first, last in runs:
+            if last == first + 1:
+                need[last if first and need[first - 1] else first] = True
+        return need
+
+    def walled(self, order, index):
+        return self.spec.kind == "flipflop" and index > 0 and order[index].group != order[index - 1].group
+
     def gate_positions(self, order):
+        """Left edge of every gate, the cell width and the left edge of every tap bar."""
         dims = self.dims
         end = dims("sd_end", "max(Cnt.c + Cnt.a + Cnt.f, Act.c)")
         contacted = dims("sd_contacted", "2*Cnt.f + Cnt.a")
@@ -182,12 +199,31 @@ class Placer:
         broken = dims("sd_break", "2*max(Cnt.c + Cnt.a + Cnt.f, Act.c) + Act.b")
         keepout = {"n": dims("side_keepouts.n_activ"), "p": dims("side_keepouts.p_activ")}
         gate_keepout = {"n": dims("side_keepouts.n_gate"), "p": dims("side_keepouts.p_gate")}
+        # two gates whose contact pads would each face the other's line (R12)
+        apart = dims("contact_pitch_half", "(Cnt.a + 2*Cnt.d) / 2 + Gat.b")
+        ringed = self.spec.kind == "flipflop"
+        bar, inset = dims("guard_rings.width"), dims("ring_inset", "pSD.b / 2 + pSD.c1")
+        wall = dims("ring_wall", "guard_rings.width + 2*pSD.d")
+        need = self.needs_contact(order)
+
+        def reach(last):
+            edge = 0
+            for kind, (index, at) in last.items():
+                edge = max(edge, at + order[index].fingers[kind].length + end + keepout[kind], at + order[index].length + gate_keepout[kind])
+            return edge
+
+        floor = inset + bar + dims("pSD.d") if ringed else 0
+        bars = [inset] if ringed else []
         positions, last = [], {}
         for index, column in enumerate(order):
-            least = max(gate_keepout[kind] for kind in column.fingers)
+            if self.walled(order, index):
+                edge = reach(last)
+                bars.append(edge + dims("pSD.d"))
+                floor, last = edge + wall, {}
+            least = floor + max(gate_keepout[kind] for kind in column.fingers)
             for kind, finger in column.fingers.items():
                 if kind not in last:
-                    least = max(least, keepout[kind] + end)
+                    least = max(least, floor + keepout[kind] + end)
                     continue
                 before, at = last[kind]
                 previous = order[before].fingers[kind]
@@ -196,18 +232,21 @@ class Placer:
                 else:
                     region = broken
                 least = max(least, positions[before] + previous.length + region)
-            if index:
-                least = max(least, positions[-1] + order[index - 1].length + dims("Gat.b"))
+            if index and not self.walled(order, index):
+                previous = order[index - 1]
+                least = max(least, positions[-1] + previous.length + dims("Gat.b"))
+                if need[index] and need[index - 1] and set(previous.fingers) & set(column.fingers):
+                    centre = positions[-1] + previous.length // 2 + apart + max(previous.length, column.length) // 2
+                    least = max(least, centre - column.length // 2)
             positions.append(least)
             for kind in column.fingers:
                 last[kind] = (index, positions[-1])
-        right = 0
-        for kind, (index, at) in last.items():
-            right = max(right, at + order[index].fingers[kind].length + end + keepout[kind])
-            right = max(right, at + order[index].length + gate_keepout[kind])
+        right = reach(last) + (bar + inset + dims("pSD.d") if ringed else 0)
         site = dims("site.width")
         width = max(site, math.ceil(right / site) * site)
-        return positions, width
+        if ringed:
+            bars.append(width - inset - bar)
+        return positions, width, bars
 
     def strips(self, order, positions):
         dims = self.dims
@@ -222,7 +261,7 @@ class Placer:
                     current = None
                     continue
                 previous = order[index - 1].fingers.get(kind) if index and current else None
-                if current and joined(previous, finger):
+                if current and joined(previous, finger) and not self.walled(order, index):
                     gap = positions[index] - positions[index - 1] - previous.length
                     current.regions.append(gap)
                     current.nets.append(finger.left)
@@ -240,60 +279,63 @@ class Placer:
                     strip.contacts.append(True)
         return strips
 
-    def quiet(self, strips, left, right):
-        """Whether no diffusion between x = left and right carries a net other than a supply."""
-        for strip in strips:
+    def lay_out(self, order, extra_sites=0):
+        positions, width, bars = self.gate_positions(order)
+        width += extra_sites * self.dims("site.width")
+        if bars:
+            bars[-1] += extra_sites * self.dims("site.width")
+        strips = self.strips(order, positions)
+        breaks = row_breaks(order, "n") + row_breaks(order, "p")
+        plan = Plan(order, positions, strips, width, breaks, bars)
+        plan.demand, plan.capacity = self.demand(plan)
+        return plan
+
+    def gate_tracks(self, strips):
+        """Metal1 tracks in the gate band, where a contact pad keeps its spacings to the tallest strips."""
+        dims = self.dims
+        pad, cut = dims("poly_pad_half", "(Cnt.a + 2*Cnt.d) / 2"), dims("contact_half", "Cnt.a / 2")
+        low = max([strip.bottom + strip.width for strip in strips if strip.kind == "n"], default=dims("device_rows.nmos.0"))
+        high = min([strip.bottom for strip in strips if strip.kind == "p"], default=dims("device_rows.pmos.1"))
+        pitch, offset, height = dims("metal1_tracks.pitch"), dims("metal1_tracks.offset"), dims("cell_height")
+        blocked = set(dims.template.value("metal1_tracks.blocked"))
+        ys = [index * pitch + offset for index in range(1, height // pitch) if index not in blocked]
+        return [y for y in ys if y - max(pad + dims("Gat.d"), cut + dims("Cnt.e")) >= low
+                and y + max(pad + dims("Gat.d"), cut + dims("Cnt.e")) <= high]
+
+    def demand(self, plan):
+        """Nets with terminals on both sides of each cut between neighbouring gates, and the tracks that cross it."""
+        spans = {}
+
+        def mark(net, x):
+            if net not in self.supplies:
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x), max(high, x))
+
+        for index, column in enumerate(plan.columns):
+            mark(column.gate, plan.gates[index] + column.length // 2)
+        for strip in plan.strips:
             x = strip.left
             for region, net in zip(strip.regions, strip.nets):
-                if x < right and x + region > left and net not in self.supplies:
-                    return False
+                mark(net, x + region // 2)
                 x += region + strip.length
-        return True
+        site = self.dims("site.width")
+        pins = {pin.name: pin.column * site + site // 2 for pin in self.spec.pins if pin.column is not None}
+        for net, x in pins.items():
+            mark(net, x)
+        ringed = self.spec.kind == "flipflop"
+        base = len(self.gate_tracks(plan.strips)) + (len(self.tracks()) if ringed else 0)
+        bar = self.dims.template.value("pin_tracks.min_tracks")
+        cuts = [(plan.gates[index] + plan.columns[index].length + plan.gates[index + 1]) // 2 for index in range(len(plan.columns) - 1)]
+        demand = [sum(1 for low, high in spans.values() if low < cut < high) for cut in cuts]
+        # a pin bar takes its Metal1 tracks, and in a flip-flop the Metal2 kept clear above it, where it stands near a cut
+        capacity = [base - sum(bar * (1 + ringed) for x in pins.values() if abs(x - cut) < site) for cut in cuts]
+        return demand, capacity
 
-    def gate_contacts(self, order, positions, strips, width):
+    def tracks(self):
         dims = self.dims
-        pad = dims("poly_pad_half", "(Cnt.a + 2*Cnt.d) / 2")
-        shift = dims("contact_from_gate", "Cnt.f + Cnt.a / 2")
-        space, side = dims("Gat.b"), dims("poly_side", "Gat.b / 2")
-        runs, start = [], 0
-        for index in range(1, len(order) + 1):
-            if index == len(order) or order[index].gate != order[start].gate:
-                runs.append((start, index - 1))
-                start = index
-        lines = [(positions[index], positions[index] + column.length, column.gate) for index, column in enumerate(order)]
-        chosen = []
-        for first, last in runs:
-            net, left_edge = order[first].gate, positions[first]
-            right_edge = positions[last] + order[last].length
-            candidates = []
-            for index in range(first, last):
-                middle = (positions[index] + order[index].length + positions[index + 1]) // 2 // dims.grid * dims.grid
-                if self.quiet(strips, middle - pad, middle + pad):
-                    candidates.append(middle)
-            for x in (left_edge - shift, right_edge + shift):
-                if self.quiet(strips, x - pad, x + pad):
-                    candidates.append(x)
-            candidates += sorted((positions[index] + order[index].length // 2 for index in range(first, last + 1)),
-                                 key=lambda x: not self.quiet(strips, x - pad - shift, x + pad + shift))
-            for x in candidates:
-                strap = (min(left_edge, x - pad), max(right_edge, x + pad))
-                clash = any(other != net and strap[0] - space < right and left < strap[1] + space for left, right, other in lines)
-                clash = clash or any(contact.net != net and strap[0] - space < contact.right and contact.left < strap[1] + space
-                                     for contact in chosen)
-                if not clash and strap[0] >= side and strap[1] <= width - side:
-                    chosen.append(GateContact(net, x, strap[0], strap[1], list(range(first, last + 1))))
-                    break
-            else:
-                raise PlacementError(f"{self.spec.path}: no room for a contact to gate net {net} at columns {first} to {last}")
-        return chosen
-
-    def lay_out(self, order, extra_sites=0):
-        positions, width = self.gate_positions(order)
-        width += extra_sites * self.dims("site.width")
-        strips = self.strips(order, positions)
-        contacts = self.gate_contacts(order, positions, strips, width)
-        breaks = row_breaks(order, "n") + row_breaks(order, "p")
-        return Plan(order, positions, strips, contacts, width, breaks)
+        pitch, height = dims("metal1_tracks.pitch"), dims("cell_height")
+        blocked = set(dims.template.value("metal1_tracks.blocked"))
+        return [index for index in range(1, height // pitch) if index not in blocked]
 
     def pair_distance(self, plan, pair):
         """Least distance, edge to edge, between the drain diffusions of the two nets of a pair."""
@@ -308,37 +350,47 @@ class Placer:
                      for a in boxes[pair[0]] for b in boxes[pair[1]]]
         return min(distances) if distances else math.inf
 
+    def rank(self, plan):
+        return (len(plan.short), max(plan.demand, default=0), sum(plan.demand), plan.breaks, plan.width)
+
     def place(self, extra_sites=0):
-        """The best plan found, widened by extra_sites; the search over orders runs once per placer."""
+        """The best few plans, widened by extra_sites; the search over orders runs once per placer.
+
+        Orders are ranked by pairs kept too close, then by routing demand, then by diffusion breaks and width. An
+        order whose demand at some cut exceeds the tracks there is dropped: widening adds no horizontal track."""
         if self.order is not None:
-            return self.lay_out(self.order, extra_sites)
+            return [self.lay_out(order, extra_sites) for order in self.order]
         columns = columns_of(self.circuit, self.spec, self.dims)
         if not columns:
-            return Plan([], [], [], [], self.dims("site.width") * (1 + extra_sites), 0)
-        limit = self.dims.template.value("search.orders")
+            self.order = []
+            return [Plan([], [], [], self.dims("site.width") * (1 + extra_sites), 0)]
+        search = self.dims.template.value("search")
+        limit, keep = search["orders"], search["routed_orders"]
         spacing = self.dims("pair_spacing")
-        best, best_key, failures = None, None, []
-        for order in search_orders(columns, limit):
-            # an order with more breaks than the best one so far cannot win unless pairs are to be kept apart
-            breaks = row_breaks(order, "n") + row_breaks(order, "p")
-            if best_key is not None and not self.spec.pairs and breaks > best_key[1]:
-                continue
+        ranked, failures, crowded, short = [], [], None, None
+        for seen, order in enumerate(search_orders(columns, limit)):
             try:
                 plan = self.lay_out(order)
             except PlacementError as error:
                 failures.append(str(error))
                 continue
             plan.short = [pair for pair in self.spec.pairs if self.pair_distance(plan, pair) < spacing]
-            key = (len(plan.short), plan.breaks, plan.width)
-            if best_key is None or key < best_key:
-                best, best_key = plan, key
-            if key[0] == 0 and key[1] == 0:
-                break
-        if best is None:
+            if plan.short:
+                short = short or plan.short[0]
+                continue
+            if plan.over:
+                crowded = crowded or plan
+                continue
+            ranked.append((self.rank(plan), seen, plan))
+            ranked = sorted(ranked)[:keep]
+        if not ranked:
+            if short:
+                raise PlacementError(f"{self.spec.path}: sensitive pair {short[0]} {short[1]} is closer than "
+                                     f"{spacing / 1000:g} um in every order tried ({limit} at most)")
+            if crowded:
+                cut = next(index for index, (need, room) in enumerate(zip(crowded.demand, crowded.capacity)) if need > room)
+                raise PlacementError(f"{self.spec.path}: {crowded.demand[cut]} nets cross the cut after gate {cut}, where "
+                                     f"{crowded.capacity[cut]} tracks do, in every order tried ({limit} at most)")
             raise PlacementError(failures[0] if failures else f"{self.spec.path}: no placement found")
-        if best.short:
-            pair = best.short[0]
-            raise PlacementError(f"{self.spec.path}: sensitive pair {pair[0]} {pair[1]} is closer than "
-                                 f"{spacing / 1000:g} um in every order tried ({limit} at most)")
-        self.order = best.columns
-        return self.lay_out(self.order, extra_sites)
+        self.order = [plan.columns for _, _, plan in ranked]
+        return [self.lay_out(order, extra_sites) for order in self.order]

@@ -1,16 +1,19 @@
 import heapq
 import math
-from collections import deque
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
+import klayout.db as db
 
-OTHER = {1: 2, 2: 1}
+POLY, METAL1, METAL2 = 0, 1, 2
+LAYER_OF = {POLY: "GatPoly", METAL1: "Metal1", METAL2: "Metal2"}
+BLOCKED = object()
 
 
 class RoutingError(ValueError):
-    def __init__(self, net, message):
+    def __init__(self, net, message, spent=False):
         super().__init__(message)
         self.net = net
+        self.spent = spent
 
 
 @dataclass(frozen=True)
@@ -18,7 +21,7 @@ class Shape:
     layer: str
     net: str
     box: tuple
-    blockage: bool = False
+    gates: tuple = ()
 
 
 @dataclass
@@ -27,6 +30,23 @@ class Net:
     terminals: list
     bar: int = 0
     columns: list = None
+
+
+@dataclass
+class GateColumn:
+    net: str
+    half: int
+    tracks: list
+
+
+@dataclass
+class Element:
+    kind: str
+    shapes: list
+    base: int
+    nodes: tuple = ()
+    owner: object = None
+    conflicts: list = field(default_factory=list)
 
 
 def touching(a, b):
@@ -52,291 +72,486 @@ def distance(a, b):
     return math.hypot(max(0, b[0] - a[2], a[0] - b[2]), max(0, b[1] - a[3], a[1] - b[3]))
 
 
-class Board:
-    """Fixed and routed shapes of Metal1, Via1 and Metal2, with the spacings the router keeps."""
+class Counter:
+    """Node expansions left for one cell, shared by every order and width tried."""
 
-    def __init__(self, dims, width, height, tracks, columns, metal2_columns, metal2_across=False):
-        self.dims = dims
-        self.width = width
-        self.height = height
-        self.bars = {}
-        self.ys = tracks
-        self.xs = columns
-        self.metal2 = set(metal2_columns)
-        self.across = metal2_across
-        self.space = {"Metal1": dims("M1.b"), "Metal2": dims("M2.b"), "Via1": dims("V1.b")}
-        self.margin = {"Metal1": dims("metal1_side", "M1.b / 2"), "Metal2": dims("metal2_side", "M2.b / 2"),
-                       "Via1": dims("via1_side", "V1.b / 2")}
-        self.half = {"Metal1": dims("metal1_half", "M1.a / 2"), "Metal2": dims("metal2_half", "M2.a / 2")}
-        via = dims("via_half", "V1.a / 2")
-        self.via = {"Via1": (via, via), "Metal1": (via + dims("V1.c1"), via + dims("V1.c")),
-                    "Metal2": (via + dims("M2.c"), via + dims("M2.c1"))}
-        self.via_cost = dims("via_cost", "metal2_tracks.pitch")
-        self.rip_cost = dims("search.rip_cost")
-        self.ripped = {}
-        self.soft = False
-        self.shapes = {"Metal1": [], "Metal2": [], "Via1": []}
-        self.fixed = {layer: 0 for layer in self.shapes}
-        self.pinned = set()
-        self.bucket = dims("search_bucket", "2*metal2_tracks.pitch")
-        self.index = {layer: {} for layer in self.shapes}
+    def __init__(self, limit):
+        self.limit = limit
+        self.used = 0
 
-    def conflicts(self, shape):
-        """The routed nets that the shape comes too close to, or None where it meets fixed metal or a cell side.
+    def spend(self):
+        self.used += 1
+        return self.used <= self.limit
 
-        Metal of the same net may come close; the gaps it leaves are filled once the net is routed."""
-        left, bottom, right, top = shape.box
-        margin = self.margin[shape.layer]
-        if left < margin or right > self.width - margin:
-            return None
-        space, found, seen = self.space[shape.layer], set(), set()
-        buckets = self.index[shape.layer]
-        for key in self.keys(shape.box, space):
-            for other in buckets.get(key, ()):
-                if id(other) in seen or other is shape:
-                    continue
-                seen.add(id(other))
-                if other.net == shape.net and shape.layer != "Via1" and not other.blockage:
-                    continue
-                if other.box[0] >= right + space or other.box[2] <= left - space or other.box[1] >= top + space or other.box[3] <= bottom - space:
-                    continue
-                if distance(shape.box, other.box) < space:
-                    if id(other) in self.pinned or other.net == shape.net:
-                        return None
-                    found.add(other.net)
-        return found
+
+class Rules:
+    """Spacings between shapes of two layers, and each layer's distance from the cell sides."""
+
+    def __init__(self, dims):
+        self.space = {("Metal1", "Metal1"): dims("M1.b"), ("Metal2", "Metal2"): dims("M2.b"), ("Via1", "Via1"): dims("V1.b"),
+                      ("GatPoly", "GatPoly"): dims("Gat.b"), ("Cont", "Cont"): dims("Cnt.b"),
+                      ("GatPoly", "Activ"): dims("Gat.d"), ("Cont", "Activ"): dims("Cnt.e")}
+        self.side = {"Metal1": dims("metal1_side", "M1.b / 2"), "Metal2": dims("metal2_side", "M2.b / 2"),
+                     "Via1": dims("via1_side", "V1.b / 2"), "GatPoly": dims("poly_side", "Gat.b / 2"),
+                     "Cont": dims("contact_side", "Cnt.b / 2")}
+        self.reach = max(self.space.values())
+
+    def between(self, first, second):
+        return self.space.get((first, second), self.space.get((second, first)))
+
+
+class Buckets:
+    """Boxes of each layer filed under the squares of a coarse grid, for finding neighbours."""
+
+    def __init__(self, size):
+        self.size = size
+        self.files = {}
 
     def keys(self, box, reach):
-        return range((box[0] - reach) // self.bucket, (box[2] + reach) // self.bucket + 1)
+        size = self.size
+        return [(column, row) for column in range((box[0] - reach) // size, (box[2] + reach) // size + 1)
+                for row in range((box[1] - reach) // size, (box[3] + reach) // size + 1)]
 
-    def reindex(self):
-        self.index = {layer: {} for layer in self.shapes}
-        for shapes in self.shapes.values():
-            for shape in shapes:
-                self.enter(shape)
+    def add(self, layer, box, item):
+        for key in self.keys(box, 0):
+            self.files.setdefault((layer, key), []).append(item)
 
-    def enter(self, shape):
-        buckets = self.index[shape.layer]
-        for key in self.keys(shape.box, 0):
-            buckets.setdefault(key, []).append(shape)
+    def near(self, layer, box, reach):
+        seen = set()
+        for key in self.keys(box, reach):
+            for item in self.files.get((layer, key), ()):
+                if id(item) not in seen:
+                    seen.add(id(item))
+                    yield item
 
-    def clear(self, shape):
-        """Whether the shape keeps its layer's spacing to all other metal and to the cell's sides."""
-        return self.conflicts(shape) == set()
 
-    def remove(self, net):
-        """Take every routed shape of the net off the board."""
-        for layer, shapes in self.shapes.items():
-            shapes[self.fixed[layer]:] = [shape for shape in shapes[self.fixed[layer]:] if shape.net != net]
-        self.bars.pop(net, None)
-        self.reindex()
+class Grid:
+    """The routing graph of one cell: GatPoly, Metal1 and Metal2 nodes on the track grid, the wires, contacts, vias
+    and pin bars between them, and for each the set of others whose shapes would break a spacing rule against its own."""
 
-    def fill(self, net):
-        """Fill each gap narrower than the spacing between two pieces of the net; False if a filler would touch another net."""
-        for layer in ("Metal1", "Metal2"):
-            space = self.space[layer]
-            changed = True
-            while changed:
-                changed = False
-                mine = [shape for shape in self.shapes[layer] if shape.net == net]
-                for index, first in enumerate(mine):
-                    for second in mine[index + 1:]:
-                        if touching(first.box, second.box) or distance(first.box, second.box) >= space:
-                            continue
-                        gap = gap_between(first.box, second.box)
-                        if gap is None:
-                            a, b = sorted((first.box, second.box))
-                            gap = (a[2], min(a[1], b[1]), b[0], max(a[3], b[3]))
-                        if any(covers(third.box, gap) for third in mine):
-                            continue
-                        filler = Shape(layer, net, gap)
-                        near = self.conflicts(filler)
-                        if near is None or (near and not self.soft):
-                            return False
-                        self.add(filler)
-                        changed = True
-                        break
-                    if changed:
-                        break
-        return True
-
-    def add(self, shape):
-        self.shapes[shape.layer].append(shape)
-        self.enter(shape)
-
-    def freeze(self):
-        self.fixed = {layer: len(shapes) for layer, shapes in self.shapes.items()}
-        self.pinned = {id(shape) for shapes in self.shapes.values() for shape in shapes}
-
-    def reset(self):
-        for layer, shapes in self.shapes.items():
-            del shapes[self.fixed[layer]:]
-        self.reindex()
+    def __init__(self, dims, width, height, xs, ys, metal2, across, gates, fixed, pins=None):
+        self.dims, self.width, self.height = dims, width, height
+        self.xs, self.ys = list(xs), list(ys)
+        self.metal2 = sorted(metal2)
+        self.across = across
+        self.gates = gates
+        self.rules = Rules(dims)
+        self.size = dims("search_bucket", "metal2_tracks.pitch")
+        self.half = {"Metal1": dims("metal1_half", "M1.a / 2"), "Metal2": dims("metal2_half", "M2.a / 2")}
+        self.via_cost = dims("via_cost", "metal2_tracks.pitch")
+        self.elements = []
+        self.node_of = {}
+        self.links = {}
         self.bars = {}
+        self.fixed = list(fixed)
+        self.build()
+        for net, (columns, count) in sorted((pins or {}).items()):
+            self.pin_bars(net, columns, count)
+        self.own_fixed()
+        for net, sites in self.bars.items():
+            for site, inside in list(sites.items()):
+                if any(not self.usable(index, net) for index in inside):
+                    self.elements[site].owner = BLOCKED
+        self.find_conflicts()
 
-    def wire(self, layer, net, start, end):
-        half = self.half[layer]
+    # graph
+
+    def add(self, kind, shapes, base, nodes=(), owner=None):
+        self.elements.append(Element(kind, shapes, base, nodes, owner))
+        return len(self.elements) - 1
+
+    def node(self, layer, column, track, shapes, owner=None):
+        index = self.add("node", shapes, 0, ((layer, column, track),), owner)
+        self.node_of[(layer, column, track)] = index
+        self.links[index] = []
+
+    def link(self, kind, first, second, shapes, base, owner=None):
+        if first not in self.node_of or second not in self.node_of:
+            return
+        index = self.add(kind, shapes, base, (first, second), owner)
+        a, b = self.node_of[first], self.node_of[second]
+        self.links[a].append((index, b))
+        self.links[b].append((index, a))
+
+    @staticmethod
+    def wire(layer, start, end, half):
         (x0, y0), (x1, y1) = start, end
-        return Shape(layer, net, (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+        return (layer, (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
 
-    def via_shapes(self, net, x, y):
-        return [Shape(layer, net, (x - across, y - along, x + across, y + along)) for layer, (across, along) in self.via.items()]
+    def via_shapes(self, x, y, across):
+        """A via whose Metal1 runs along the column and whose Metal2 runs along the column or, with across, the track."""
+        dims = self.dims
+        cut = dims("via_half", "V1.a / 2")
+        side, end = dims("M2.c"), dims("M2.c1")
+        if across:
+            side, end = end, side
+        return [("Via1", (x - cut, y - cut, x + cut, y + cut)),
+                ("Metal1", (x - cut - dims("V1.c"), y - cut - dims("V1.c1"), x + cut + dims("V1.c"), y + cut + dims("V1.c1"))),
+                ("Metal2", (x - cut - side, y - cut - end, x + cut + side, y + cut + end))]
 
-    def point(self, node):
-        layer, column, track = node
+    def contact_shapes(self, x, y):
+        dims = self.dims
+        pad, cut = dims("poly_pad_half", "(Cnt.a + 2*Cnt.d) / 2"), dims("contact_half", "Cnt.a / 2")
+        return [("GatPoly", (x - pad, y - pad, x + pad, y + pad)), ("Cont", (x - cut, y - cut, x + cut, y + cut)),
+                ("Metal1", (x - cut - dims("M1.c"), y - cut - dims("M1.c1"), x + cut + dims("M1.c"), y + cut + dims("M1.c1")))]
+
+    def build(self):
+        xs, ys = self.xs, self.ys
+        m1, m2 = self.half["Metal1"], self.half["Metal2"]
+        for column, x in enumerate(xs):
+            for track, y in enumerate(ys):
+                self.node(METAL1, column, track, [self.wire("Metal1", (x, y), (x, y), m1)])
+                if x in self.metal2:
+                    self.node(METAL2, column, track, [self.wire("Metal2", (x, y), (x, y), m2)])
+            gate = self.gates.get(x)
+            for track in gate.tracks if gate else ():
+                self.node(POLY, column, track, [self.wire("GatPoly", (x, ys[track]), (x, ys[track]), gate.half)], gate.net)
+
+        for column, x in enumerate(xs):
+            for track, y in enumerate(ys):
+                if column + 1 < len(xs):
+                    self.link("wire", (METAL1, column, track), (METAL1, column + 1, track),
+                              [self.wire("Metal1", (x, y), (xs[column + 1], y), m1)], xs[column + 1] - x)
+                if track + 1 < len(ys):
+                    step = ys[track + 1] - y
+                    self.link("wire", (METAL1, column, track), (METAL1, column, track + 1), [self.wire("Metal1", (x, y), (x, y + step), m1)], step)
+                    self.link("wire", (METAL2, column, track), (METAL2, column, track + 1), [self.wire("Metal2", (x, y), (x, y + step), m2)], step)
+                self.link("via", (METAL1, column, track), (METAL2, column, track), self.via_shapes(x, y, False), self.via_cost)
+                if self.across:
+                    self.link("via", (METAL1, column, track), (METAL2, column, track), self.via_shapes(x, y, True), self.via_cost)
+        if self.across:
+            columns = [xs.index(x) for x in self.metal2]
+            for left, right in zip(columns, columns[1:]):
+                for track, y in enumerate(ys):
+                    self.link("wire", (METAL2, left, track), (METAL2, right, track),
+                              [self.wire("Metal2", (xs[left], y), (xs[right], y), m2)], xs[right] - xs[left])
+
+        # gate lines run up or down their own column, straps join neighbouring columns of one net
+        gate_columns = sorted(xs.index(x) for x in self.gates)
+        for column in gate_columns:
+            x, gate = xs[column], self.gates[xs[column]]
+            for track in gate.tracks:
+                y = ys[track]
+                self.link("contact", (POLY, column, track), (METAL1, column, track), self.contact_shapes(x, y), self.via_cost, gate.net)
+                if track + 1 < len(ys):
+                    step = ys[track + 1] - y
+                    self.link("wire", (POLY, column, track), (POLY, column, track + 1),
+                              [self.wire("GatPoly", (x, y), (x, y + step), gate.half)], 2 * step, gate.net)
+        strap = self.dims("strap_half", "Gat.a / 2")
+        for left, right in zip(gate_columns, gate_columns[1:]):
+            first, second = self.gates[xs[left]], self.gates[xs[right]]
+            if first.net != second.net:
+                continue
+            for track in sorted(set(first.tracks) & set(second.tracks)):
+                self.link("strap", (POLY, left, track), (POLY, right, track),
+                          [self.wire("GatPoly", (xs[left], ys[track]), (xs[right], ys[track]), strap)], 2 * (xs[right] - xs[left]), first.net)
+
+    def pin_bars(self, net, columns, count):
+        """Places of a pin bar: Metal1 over count tracks on a Metal2 column, with the Metal2 above it kept clear for
+        the block router's landing."""
+        m1, m2 = self.half["Metal1"], self.half["Metal2"]
+        sites = {}
+        for x in columns if columns is not None else self.metal2:
+            column = self.xs.index(x)
+            for first in range(len(self.ys) - count + 1):
+                last = first + count - 1
+                box = (x - m1, self.ys[first] - m1, x + m1, self.ys[last] + m1)
+                index = self.add("bar", [("Metal1", box), ("Metal2", (x - m2, box[1], x + m2, box[3]))], 0, (), net)
+                sites[index] = [self.node_of[(METAL1, column, track)] for track in range(first, last + 1)]
+        self.bars[net] = sites
+
+    # rules against the fixed shapes
+
+    def own_fixed(self):
+        """Give each element the net of the fixed metal it comes near, or block it where that is two nets, Activ or a side."""
+        files = Buckets(self.size)
+        for shape in self.fixed:
+            files.add(shape.layer, shape.box, shape)
+        rules = self.rules
+        for element in self.elements:
+            for layer, box in element.shapes:
+                margin = rules.side.get(layer)
+                if margin is not None and (box[0] < margin or box[2] > self.width - margin):
+                    element.owner = BLOCKED
+                for other in ("Activ", layer):
+                    space = rules.between(layer, other)
+                    if space is None or element.owner is BLOCKED:
+                        continue
+                    for shape in files.near(other, box, space):
+                        if distance(box, shape.box) >= space:
+                            continue
+                        # a gate line where it leaves its own Activ
+                        if other == "Activ" and element.kind in ("node", "wire") and (box[0] + box[2]) // 2 in shape.gates:
+                            continue
+                        if shape.net is None or element.owner not in (None, shape.net):
+                            element.owner = BLOCKED
+                            break
+                        element.owner = shape.net
+
+    def find_conflicts(self):
+        files = Buckets(self.size)
+        for index, element in enumerate(self.elements):
+            if element.owner is not BLOCKED:
+                for layer, box in element.shapes:
+                    files.add(layer, box, (index, box))
+        for index, element in enumerate(self.elements):
+            if element.owner is BLOCKED:
+                continue
+            found = {index}
+            for layer, box in element.shapes:
+                space = self.rules.between(layer, layer)
+                for other, other_box in files.near(layer, box, space):
+                    if other not in found and distance(box, other_box) < space:
+                        found.add(other)
+            element.conflicts = sorted(found)
+
+    def point(self, index):
+        element = self.elements[index]
+        if element.kind == "bar":
+            box = element.shapes[0][1]
+            return (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+        layer, column, track = element.nodes[0]
         return self.xs[column], self.ys[track]
 
-    def moves(self, node, net):
-        """(next node, cost, shapes) for each legal step out of node."""
-        layer, column, track = node
-        x, y = self.point(node)
-        steps = []
-        name = "Metal1" if layer == 1 else "Metal2"
-        if layer == 1:
-            for other in (column - 1, column + 1):
-                if 0 <= other < len(self.xs):
-                    steps.append(((1, other, track), [self.wire(name, net, (x, y), (self.xs[other], y))]))
-        elif self.across:
-            row = sorted(index for index, value in enumerate(self.xs) if value in self.metal2)
-            position = row.index(column)
-            for other in (position - 1, position + 1):
-                if 0 <= other < len(row):
-                    steps.append(((2, row[other], track), [self.wire(name, net, (x, y), (self.xs[row[other]], y))]))
-        for other in (track - 1, track + 1):
-            if 0 <= other < len(self.ys) and (layer == 1 or x in self.metal2):
-                steps.append(((layer, column, other), [self.wire(name, net, (x, y), (x, self.ys[other]))]))
-        if x in self.metal2:
-            steps.append(((OTHER[layer], column, track), self.via_shapes(net, x, y)))
-        found = []
-        for target, shapes in steps:
-            hits = set()
-            for shape in shapes:
-                near = self.conflicts(shape)
-                if near is None:
-                    break
-                hits |= near
-            else:
-                if hits and not self.soft:
-                    continue
-                tx, ty = self.point(target)
-                cost = abs(tx - x) + abs(ty - y) + (self.via_cost if target[0] != layer else 0)
-                cost += sum(self.rip_cost * (1 + self.ripped.get(other, 0)) for other in hits)
-                found.append((target, cost, shapes))
-        return found
+    def usable(self, index, net):
+        owner = self.elements[index].owner
+        return owner is None or owner == net
 
-    def search(self, net, sources, targets):
-        """Cheapest path from any source node to any target node, as (nodes, shapes), or None."""
-        goal = [self.point(node) for node in targets]
 
-        def estimate(node):
-            x, y = self.point(node)
+class Router:
+    """Negotiated congestion over conflict sets: nets that share a set are ripped up and routed again, at a cost that
+    rises with the other nets present there and with how often the set was contested before."""
+
+    def __init__(self, grid, nets, counter, search):
+        self.grid, self.nets, self.counter = grid, sorted(nets, key=lambda net: net.name), counter
+        self.passes, self.present_step, self.history_step = search["passes"], search["present_cost"], search["history_cost"]
+        self.growth = search["present_growth"]
+        self.unit = grid.via_cost
+        self.margin = grid.dims("search.margin")
+        self.near = {}
+        self.history = {}
+        self.used = {}
+        self.bars = {}
+
+    def occupy(self, net, elements):
+        for index in elements:
+            for other in self.grid.elements[index].conflicts:
+                counts = self.near.setdefault(other, {})
+                counts[net] = counts.get(net, 0) + 1
+        self.used[net] = elements
+
+    def release(self, net):
+        for index in self.used.pop(net, ()):
+            for other in self.grid.elements[index].conflicts:
+                counts = self.near[other]
+                counts[net] -= 1
+                if not counts[net]:
+                    del counts[net]
+        self.bars.pop(net, None)
+
+    def cost(self, index, net, present):
+        others = sum(1 for name in self.near.get(index, ()) if name != net)
+        element = self.grid.elements[index]
+        return (element.base + self.unit * (1 + self.history.get(index, 0) * self.history_step)) * (1 + present * others) - self.unit
+
+    def search(self, net, sources, targets, present, bounds, bars):
+        """Cheapest path from the tree to any target, as [target, step, node, ..., source], None, or "spent"."""
+        grid = self.grid
+        goal = [grid.point(index) for index in targets]
+        low, high = bounds
+
+        def estimate(index):
+            x, y = grid.point(index)
             return min(abs(x - gx) + abs(y - gy) for gx, gy in goal)
 
         queue, best, came, count = [], {}, {}, 0
-        for node in sorted(sources):
-            best[node] = 0
-            heapq.heappush(queue, (estimate(node), count, node))
+        for index in sorted(sources):
+            best[index] = 0
+            heapq.heappush(queue, (estimate(index), count, index))
             count += 1
+        done = set()
         while queue:
-            _, _, node = heapq.heappop(queue)
-            if node in targets:
-                path, shapes = [node], []
-                while node in came:
-                    node, step = came[node]
-                    path.append(node)
-                    shapes.extend(step)
-                return path[::-1], shapes
-            for target, cost, shapes in self.moves(node, net):
-                total = best[node] + cost
+            _, _, index = heapq.heappop(queue)
+            if index in done:
+                continue
+            done.add(index)
+            if not self.counter.spend():
+                return "spent"
+            if index in targets:
+                path = [index]
+                while index in came:
+                    index, step = came[index]
+                    path += [step, index]
+                return path
+            for step, target in grid.links.get(index, ()) + bars.get(index, []):
+                if not grid.usable(step, net) or not grid.usable(target, net) or not low <= grid.point(target)[0] <= high:
+                    continue
+                total = best[index] + self.cost(step, net, present) + (self.cost(target, net, present) if target != step else 0)
                 if total < best.get(target, math.inf):
                     best[target] = total
-                    came[target] = (node, shapes)
+                    came[target] = (index, step)
                     count += 1
                     heapq.heappush(queue, (total + estimate(target), count, target))
         return None
 
-    def bar_sites(self, net):
-        """{node: the pin bar through it} for every free place of a pin bar of the net."""
-        half, sites = self.half["Metal1"], {}
-        reach = self.half["Metal2"] + self.space["Metal2"]
-        columns = net.columns if net.columns is not None else sorted(self.metal2)
-        for x in columns:
-            users = {other.net for index, other in enumerate(self.shapes["Metal2"]) if other.box[0] < x + reach and x - reach < other.box[2]
-                     and (index < self.fixed["Metal2"] or other.net == net.name or not self.soft)}
-            if users:
-                continue
-            column = self.xs.index(x)
-            for first in range(len(self.ys) - net.bar + 1):
-                last = first + net.bar - 1
-                shape = Shape("Metal1", net.name, (x - half, self.ys[first] - half, x + half, self.ys[last] + half))
-                near = self.conflicts(shape)
-                if near == set() or (self.soft and near is not None):
-                    for track in range(first, last + 1):
-                        sites.setdefault((1, column, track), shape)
-        return sites
-
-    def connect(self, net):
-        """Route one net, terminal after terminal, then its pin bar, onto the board; the name of the failed net, or None."""
-        groups = [set(group) for group in net.terminals if group]
-        tree = set(groups[0])
-        for group in groups[1:]:
-            if tree & group:
-                tree |= group
-                continue
-            found = self.search(net.name, tree, group)
-            if found is None:
-                return net.name
-            nodes, shapes = found
-            for shape in shapes:
-                self.add(shape)
-            tree |= set(nodes) | group
-        if net.bar:
-            sites = self.bar_sites(net)
-            if not sites:
-                return net.name
-            found = self.search(net.name, tree, set(sites))
-            if found is None:
-                return net.name
-            nodes, shapes = found
-            for shape in shapes:
-                self.add(shape)
-            bar = sites[nodes[-1]]
-            self.add(bar)
-            self.bars[net.name] = bar
-            x = (bar.box[0] + bar.box[2]) // 2
-            self.add(Shape("Metal2", net.name, (x - self.half["Metal2"], 0, x + self.half["Metal2"], self.height), True))
-        if not self.fill(net.name):
-            return net.name
+    def find(self, net, tree, targets, present, boxes, bars):
+        for bounds in boxes:
+            path = self.search(net, tree, targets, present, bounds, bars)
+            if path is not None:
+                return path
         return None
 
+    def connect(self, net, present):
+        """Join the net's terminal groups nearest first, then reach its pin bar; None, "no path" or "spent"."""
+        grid = self.grid
+        groups = [set(group) for group in net.terminals if group]
+        xs = [grid.point(index)[0] for group in groups for index in group]
+        sites = {site: inside for site, inside in grid.bars.get(net.name, {}).items() if grid.usable(site, net.name)}
+        xs += [grid.point(site)[0] for site in sites]
+        boxes = [(min(xs) - self.margin, max(xs) + self.margin), (0, grid.width)]
+        tree, left, elements = set(groups[0]), groups[1:], set()
+        while left:
+            path = self.find(net.name, tree, set().union(*left), present, boxes, {})
+            if path is None or path == "spent":
+                return path or "no path"
+            group = next(group for group in left if path[0] in group)
+            left.remove(group)
+            tree |= group | {index for index in path[::2]}
+            elements.update(path)
+        if net.bar:
+            bars = {}
+            for site, inside in sites.items():
+                for index in inside:
+                    bars.setdefault(index, []).append((site, site))
+            path = self.find(net.name, tree, set(sites), present, boxes, bars)
+            if path is None or path == "spent":
+                return path or "no path"
+            self.bars[net.name] = path[0]
+            elements.update(path)
+        self.occupy(net.name, sorted(elements))
+        return None
 
-def route(board, nets, limit):
-    """Route every net in a fixed order. A net that finds no free path takes the cheapest path through routed
-    nets instead, those nets are ripped up and routed again later, and each rip-up makes the ripped net dearer."""
-    by_name = {net.name: net for net in nets}
-    queue = deque(net.name for net in nets)
-    board.reset()
-    board.ripped = {}
-    rips = 0
-    while queue:
-        name = queue.popleft()
-        if board.connect(by_name[name]) is None:
-            continue
-        board.remove(name)
-        if rips >= limit:
-            raise RoutingError(name, f"net {name} cannot be routed ({limit} rip-ups tried)")
-        board.soft = True
-        failed = board.connect(by_name[name])
-        board.soft = False
-        # only what this attempt laid down; the net's fixed stubs and pads were legal before routing began
-        mine = [shape for shapes in board.shapes.values() for shape in shapes if shape.net == name and id(shape) not in board.pinned]
-        hit = sorted({net for shape in mine if (near := board.conflicts(shape)) for net in near} - {name})
-        if failed or any(board.conflicts(shape) is None for shape in mine):
-            board.remove(name)
-            raise RoutingError(name, f"net {name} cannot be routed")
-        for other in hit:
-            board.remove(other)
-            board.ripped[other] = board.ripped.get(other, 0) + 1
-            queue.append(other)
-        rips += 1
-    return [net.name for net in nets]
+    def contested(self):
+        found = set()
+        for net, elements in self.used.items():
+            for index in elements:
+                if any(name != net for name in self.near.get(index, ())):
+                    found.add(net)
+                    self.history[index] = self.history.get(index, 0) + 1
+        return sorted(found)
+
+    def run(self):
+        """{net: elements used}; every net in name order first, then only the contested ones again."""
+        present = self.present_step
+        pending = [net.name for net in self.nets]
+        by_name = {net.name: net for net in self.nets}
+        for _ in range(self.passes):
+            for name in pending:
+                self.release(name)
+                failed = self.connect(by_name[name], present)
+                if failed == "spent":
+                    raise RoutingError(name, f"net {name} is still contested when the count of node expansions "
+                                             f"({self.counter.limit}) is spent", spent=True)
+                if failed:
+                    raise RoutingError(name, f"net {name} has no path")
+            pending = self.contested()
+            if not pending:
+                return self.used
+            present *= self.growth
+        raise RoutingError(pending[0], f"net {pending[0]} is still contested after {self.passes} passes")
+
+
+def drawn(grid, used):
+    """The shapes each net's elements draw, as Shape records."""
+    shapes = []
+    for net, elements in sorted(used.items()):
+        for index in elements:
+            element = grid.elements[index]
+            for layer, box in element.shapes:
+                if element.kind == "bar" and layer == "Metal2":
+                    continue
+                shapes.append(Shape(layer, net, box))
+    return shapes
+
+
+class Sheet:
+    """Every fixed and routed shape of a cell, for the gap filling and area growth done after routing."""
+
+    def __init__(self, grid, shapes):
+        self.grid, self.rules = grid, grid.rules
+        self.files = Buckets(grid.size)
+        self.shapes = []
+        for shape in list(grid.fixed) + list(shapes):
+            self.put(shape)
+
+    def put(self, shape):
+        self.shapes.append(shape)
+        self.files.add(shape.layer, shape.box, shape)
+
+    def clear(self, shape):
+        """Whether the shape keeps its spacings to other nets, to Activ and to the cell's sides."""
+        box, layer = shape.box, shape.layer
+        margin = self.rules.side.get(layer, 0)
+        if box[0] < margin or box[2] > self.grid.width - margin:
+            return False
+        for other in ("Activ", layer):
+            space = self.rules.between(layer, other)
+            if space is None:
+                continue
+            for near in self.files.near(other, box, space):
+                if (near.net != shape.net or other == "Activ") and distance(box, near.box) < space:
+                    return False
+        return True
+
+    def fill(self, net, layer):
+        """Close every gap and notch of the net narrower than the layer's spacing; False if a filler would come near
+        another net."""
+        space = self.rules.between(layer, layer)
+        half = -(-space // 2 // self.grid.dims.grid) * self.grid.dims.grid
+        region = db.Region([db.Box(*shape.box) for shape in self.shapes if shape.net == net and shape.layer == layer]).merged()
+        added = region.sized(half).sized(-half) - region
+        for polygon in added.each():
+            for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                box = part.bbox()
+                filler = Shape(layer, net, (box.left, box.bottom, box.right, box.top))
+                if not self.clear(filler):
+                    return False
+                self.put(filler)
+        return True
+
+    def grow(self, net, layer, least):
+        """Lengthen each piece of the net smaller than the layer's least area along its long side; False if it can't."""
+        region = db.Region([db.Box(*shape.box) for shape in self.shapes if shape.net == net and shape.layer == layer]).merged()
+        for polygon in region.each():
+            area = polygon.area()
+            if area >= least:
+                continue
+            box = polygon.bbox()
+            grid = self.grid.dims.grid
+            wide = box.width() >= box.height()
+            extra = -(-(least - area) // (box.height() if wide else box.width()))
+            extra = -(-extra // grid) * grid
+            # the filler takes in the whole bounding box, so a stepped piece leaves no notch
+            if wide:
+                options = [(box.left, box.bottom, box.right + extra, box.top), (box.left - extra, box.bottom, box.right, box.top)]
+            else:
+                options = [(box.left, box.bottom, box.right, box.top + extra), (box.left, box.bottom - extra, box.right, box.top)]
+            for option in options:
+                filler = Shape(layer, net, option)
+                if self.clear(filler):
+                    self.put(filler)
+                    break
+            else:
+                return False
+        return True
+
+
+def finish(grid, used):
+    """Routed shapes with the gaps of each net filled and small pieces grown; the failed net, or None."""
+    sheet = Sheet(grid, drawn(grid, used))
+    areas = {"Metal1": grid.dims("M1.d"), "Metal2": grid.dims("M2.d"), "GatPoly": grid.dims("Gat.e")}
+    for net in sorted(used):
+        for layer in ("GatPoly", "Metal1", "Metal2"):
+            if not sheet.fill(net, layer) or not sheet.grow(net, layer, areas[layer]):
+                return sheet, net
+    return sheet, None

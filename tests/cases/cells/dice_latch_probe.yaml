@@ -1,5 +1,5 @@
 cell: dice_latch_probe
-kind: combinational
+kind: flipflop
 pins:
   - {name: D, direction: input}
   - {name: CLK, direction: input, use: clock}

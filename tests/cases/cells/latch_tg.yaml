@@ -1,0 +1,8 @@
+cell: latch_tg
+kind: flipflop
+pins:
+  - {name: D, direction: input}
+  - {name: CLK, direction: input, use: clock}
+  - {name: Q, direction: output}
+  - {name: VDD, direction: inout, use: power}
+  - {name: VSS, direction: inout, use: ground}
