@@ -2,8 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CELLS := ku_inv_x1 ku_buf_x4 ku_tap
 CONFIG := signoff/kudice.toml
+CASES := mux2_tg latch_tg dffr_ms dice_latch_probe
 
-.PHONY: all deps rules gds lef views extract lib verilog datasheets test unit signoff benchmark clean
+.PHONY: all deps rules gds lef cases views extract lib verilog datasheets test unit signoff signoff-cases benchmark clean
 
 all: deps gds lib verilog datasheets
 
@@ -17,6 +18,11 @@ rules:
 # one run of the generator writes the GDS, LEF and dimension trace of every cell
 gds lef: deps
 	$(PYTHON) -m kudice $(CELLS)
+
+# the generator's own cases, with the tap cell beside them for abutment
+cases: deps
+	$(PYTHON) -m kudice $(CASES) --sources tests/cases/cells --gds build/cases/gds --lef build/cases/lef --trace build/cases/trace
+	$(PYTHON) -m kudice ku_tap --gds build/cases/gds --lef build/cases/lef --trace build/cases/trace
 
 views: lef lib verilog datasheets
 	cp build/lef/*.lef lef/
@@ -46,10 +52,15 @@ signoff: gds lib verilog datasheets
 	@grep -v '^#' signoff/pending | sed 's/^/  /'
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit signoff
+# a case that does not come out clean is listed in signoff/pending with its reason
+signoff-cases: cases
+	$(SIGNOFF) run signoff/cases.toml --only drc,lvs,lef,abutment
+
+test: unit signoff-cases signoff
 
 benchmark: deps extract
 	$(PYTHON) benchmarks/layout.py --runs 7 $(CELLS)
+	$(PYTHON) benchmarks/layout.py --runs 5 --sources tests/cases/cells $(CASES)
 	$(PYTHON) benchmarks/characterise.py --runs 5 $(CELLS)
 
 clean:

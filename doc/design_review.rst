@@ -39,7 +39,7 @@ Findings of the first review
      - Three free horizontal tracks against at least nine nets across the densest cut
      - high
      - Metal2 in both directions inside flip-flops, the column above each pin kept free
-     - The router has both (``Board`` with Metal2 across, the pin column blocked), run on the first cells; drc, lvs and lef of the flip-flops (step 3); not yet run
+     - The router has both (horizontal Metal2 in cells of kind flipflop, the Metal2 above each pin bar kept clear over its span); drc, lvs, lef and abutment of the generator's flip-flop cases in ``signoff/cases.toml`` passed; the library's flip-flops (steps 3, 5 and 8) not yet built
    * - R5
      - Characterisation over its budget
      - About 11,600 bisection runs, 54 minutes on 8 cores against 12
@@ -226,3 +226,82 @@ Findings while drawing the first cells
      - Sketch: 50.7 fC delivered for 45 fC requested
      - medium
      - A one-shot PULSE source places a time point at each strike; in ``doc/hardening.rst``; with the first bench (step 4)
+
+Layout synthesis for sequential cells
+-------------------------------------
+
+The placer and router were rewritten for cells with internal feedback. The generator's own cases (``tests/cases/cells``: a 2:1 multiplexer with transmission gates, a transparent latch with clocked feedback, a master-slave flip-flop with asynchronous reset, and the DICE latch probe) are judged by ``signoff run signoff/cases.toml --only drc,lvs,lef,abutment``, which ``make test`` runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 25 8 20 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A gate contact has no room beside a series gate
+     - Series gates on an uncontacted diffusion stand 0.31 um apart, and a 0.30 um pad is 0.095 um from the neighbouring line
+     - high
+     - Neighbouring gate columns that both need a contact and share a row stand at least 0.395 um apart; the router puts their pads on tracks that keep Gat.b
+     - ``tests/test_place.py`` (two-gate series stack); the latch and flip-flop cases clean in drc and lvs
+   * - R13
+     - Congestion on single nodes misses clashes between different nodes
+     - Columns 0.255 um apart, below the Metal1 pitch of 0.34 um
+     - high
+     - Every node, wire, contact, via and pin bar has the set of others whose shapes break a rule against its own, from the rule table; congestion is counted on these sets
+     - ``tests/test_route.py`` (conflict sets on each side of M1.a + M1.b, two nets on neighbouring columns); the multiplexer case clean
+   * - R14
+     - Pin columns and added sites give a false capacity
+     - A pin column kept clear over the whole height stops every horizontal Metal2 track
+     - high
+     - Metal2 kept clear over the pin bar's span alone; capacity at a cut less the tracks of a nearby fixed pin; orders over capacity dropped before routing
+     - ``tests/test_place.py`` (a pin inside a dense group, an order over capacity); ku_dicedff4_x1 (step 8) not yet built
+   * - R15
+     - Pass counts bound the work only loosely
+     - About 5 hours for a cell that cannot be routed
+     - medium
+     - A* inside each net's box plus a margin, only contested nets routed again, a count of node expansions per cell in ``tech/template.yaml``
+     - ``tests/test_route.py`` (a case that stops by its expansion count, with the net's name); ``make benchmark``
+   * - R16
+     - Closed guard rings cut the gates off from the band
+     - 0.21 um between the NMOS strip top and the ring, where a contact needs 0.44 um
+     - medium
+     - Open rings in cells of kind flipflop: the rail tap bands joined by side bars and by bars between device groups
+     - drc and lvs of the latch, flip-flop and DICE latch probe cases in ``signoff/cases.toml``; ku_dicedff_x1 (step 3) not yet built
+
+Findings while drawing the sequential cases
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 8 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix and cover
+   * - D4
+     - A side bar of an open ring flush with the cell side is not clean beside every neighbour
+     - With the bar's pSD over the side by pSD.c1, a neighbour's N+ Activ at its side keep-out (pSD.d) is 0.15 um from it. With the pSD at the side, two flip-flops leave their bars' Activ 0.06 um apart, below Act.b
+     - medium
+     - Side bars stand pSD.b/2 + pSD.c1 (0.185 um) inside the cell, and the PMOS implant stops pSD.d short of every ntap bar; abutment of the cases in every flip with ku_tap passed
+   * - D5
+     - A via whose Metal2 ends along the column blocks horizontal Metal2 on the neighbouring track
+     - The via's Metal2 is 0.29 um tall, 0.175 um from Metal2 on the next track, below M2.b; the DICE latch probe stayed contested after 60 passes
+     - medium
+     - In flip-flops each via may also end its Metal2 along the track (``ku_contact`` kind ``via1_across``); the probe then routed
+   * - D6
+     - An added site at the right side gives the router nothing where it is crowded
+     - The multiplexer stayed contested in the best four orders at every width up to six added sites
+     - medium
+     - Added sites go into the cuts of highest demand, one each; the multiplexer routed one site wider
+   * - D7
+     - A piece grown to its least area along its bounding box edge left a notch
+     - A via pad and a contact pad 50 nm apart gave a stepped piece, and the filler above it left a 15 nm notch (M1.a)
+     - low
+     - Growth fills the piece's whole bounding box, and gaps and notches of a net are closed by sizing up and down by half the spacing

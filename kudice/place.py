@@ -172,10 +172,11 @@ class Placer:
         return net in self.ports or net in self.gate_nets or self.terminals.get(net, 0) > 2
 
     def needs_contact(self, order):
-        """Columns that must hold their gate net's contact: those alone in their run, and one end of a run of two."""
+        """Columns that must hold their gate net's contact: those alone in their run, and one end of a run of two.
+        A tap bar ends a run, so the gates on either side of it each take their own contact."""
         runs, start = [], 0
         for index in range(1, len(order) + 1):
-            if index == len(order) or order[index].gate != order[start].gate:
+            if index == len(order) or order[index].gate != order[start].gate or self.walled(order, index):
                 runs.append((start, index - 1))
                 start = index
         need = [False] * len(order)
@@ -190,8 +191,9 @@ class Placer:
     def walled(self, order, index):
         return self.spec.kind == "flipflop" and index > 0 and order[index].group != order[index - 1].group
 
-    def gate_positions(self, order):
-        """Left edge of every gate, the cell width and the left edge of every tap bar."""
+    def gate_positions(self, order, spread=None):
+        """Left edge of every gate, the cell width and the left edge of every tap bar; spread adds room before the
+        gates it names."""
         dims = self.dims
         end = dims("sd_end", "max(Cnt.c + Cnt.a + Cnt.f, Act.c)")
         contacted = dims("sd_contacted", "2*Cnt.f + Cnt.a")
@@ -232,6 +234,8 @@ class Placer:
                 else:
                     region = broken
                 least = max(least, positions[before] + previous.length + region)
+            if spread and index in spread:
+                least += spread[index]
             if index and not self.walled(order, index):
                 previous = order[index - 1]
                 least = max(least, positions[-1] + previous.length + dims("Gat.b"))
@@ -280,14 +284,26 @@ class Placer:
         return strips
 
     def lay_out(self, order, extra_sites=0):
+        """The plan of one order. Extra sites go into the busiest cuts, one each, where they give the router columns
+        and contact room among the nets that need it."""
         positions, width, bars = self.gate_positions(order)
-        width += extra_sites * self.dims("site.width")
-        if bars:
-            bars[-1] += extra_sites * self.dims("site.width")
         strips = self.strips(order, positions)
         breaks = row_breaks(order, "n") + row_breaks(order, "p")
         plan = Plan(order, positions, strips, width, breaks, bars)
         plan.demand, plan.capacity = self.demand(plan)
+        if extra_sites and len(order) > 1:
+            busiest = sorted(range(len(plan.demand)), key=lambda cut: (-plan.demand[cut], cut))
+            spread = {}
+            for step in range(extra_sites):
+                cut = busiest[step % len(busiest)]
+                spread[cut + 1] = spread.get(cut + 1, 0) + self.dims("site.width")
+            positions, width, bars = self.gate_positions(order, spread)
+            plan = Plan(order, positions, self.strips(order, positions), width, breaks, bars)
+            plan.demand, plan.capacity = self.demand(plan)
+        elif extra_sites:
+            plan.width += extra_sites * self.dims("site.width")
+            if plan.bars:
+                plan.bars[-1] += extra_sites * self.dims("site.width")
         return plan
 
     def gate_tracks(self, strips):

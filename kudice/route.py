@@ -7,6 +7,7 @@ import klayout.db as db
 POLY, METAL1, METAL2 = 0, 1, 2
 LAYER_OF = {POLY: "GatPoly", METAL1: "Metal1", METAL2: "Metal2"}
 BLOCKED = object()
+LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
 
 
 class RoutingError(ValueError):
@@ -144,6 +145,9 @@ class Grid:
         self.links = {}
         self.bars = {}
         self.fixed = list(fixed)
+        for shape in self.fixed:
+            if shape.layer not in LAYERS:
+                raise ValueError(f"a fixed shape of net {shape.net} is on {shape.layer}, which the router does not know")
         self.build()
         for net, (columns, count) in sorted((pins or {}).items()):
             self.pin_bars(net, columns, count)
@@ -324,6 +328,9 @@ class Router:
 
     def __init__(self, grid, nets, counter, search):
         self.grid, self.nets, self.counter = grid, sorted(nets, key=lambda net: net.name), counter
+        for first, second in zip(self.nets, self.nets[1:]):
+            if first.name == second.name:
+                raise RoutingError(first.name, f"net {first.name} is given twice")
         self.passes, self.present_step, self.history_step = search["passes"], search["present_cost"], search["history_cost"]
         self.growth = search["present_growth"]
         self.unit = grid.via_cost
@@ -419,6 +426,8 @@ class Router:
             tree |= group | {index for index in path[::2]}
             elements.update(path)
         if net.bar:
+            if not sites:
+                return "no path"
             bars = {}
             for site, inside in sites.items():
                 for index in inside:
@@ -507,7 +516,8 @@ class Sheet:
         """Close every gap and notch of the net narrower than the layer's spacing; False if a filler would come near
         another net."""
         space = self.rules.between(layer, layer)
-        half = -(-space // 2 // self.grid.dims.grid) * self.grid.dims.grid
+        # a gap of exactly the spacing is legal and stays open
+        half = (space - 1) // 2
         region = db.Region([db.Box(*shape.box) for shape in self.shapes if shape.net == net and shape.layer == layer]).merged()
         added = region.sized(half).sized(-half) - region
         for polygon in added.each():

@@ -1,6 +1,7 @@
 import ast
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,13 +10,16 @@ import klayout.db as db
 import pytest
 
 from kudice.dims import NAME, Dims
+from kudice.generate import tracks
 from kudice.layers import LAYERS
+from kudice.netlist import read_cdl
 from kudice.rules import load_rules
 from kudice.template import load_template
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cells"
 CELLS = ["ku_inv_x1", "ku_buf_x4", "ku_tap"]
+GENERATED = ["mux2_tg", "latch_tg", "dffr_ms", "dice_latch_probe"]
 DRAWING_MODULES = ["pcells.py", "place.py", "route.py", "generate.py", "selfcheck.py"]
 
 
@@ -34,6 +38,18 @@ def built(tmp_path_factory):
     return folder
 
 
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cases")
+    result = build(folder, GENERATED, sources="tests/cases/cells")
+    assert result.returncode == 0, result.stderr
+    return folder
+
+
+def make_dims():
+    return Dims(load_rules(ROOT / "tech" / "rules.yaml"), load_template(ROOT / "tech" / "template.yaml"))
+
+
 def region(path, name):
     layout = db.Layout()
     layout.read(str(path))
@@ -50,24 +66,74 @@ def test_same_bytes_from_two_processes(built, tmp_path):
         assert (built / "gds" / f"{cell}.gds").read_bytes() == (tmp_path / "gds" / f"{cell}.gds").read_bytes(), cell
 
 
+def test_same_flip_flop_bytes_from_two_processes(cases, tmp_path):
+    again = build(tmp_path, ["dffr_ms"], sources="tests/cases/cells", seed="4242")
+    assert again.returncode == 0, again.stderr
+    assert (cases / "gds" / "dffr_ms.gds").read_bytes() == (tmp_path / "gds" / "dffr_ms.gds").read_bytes()
+
+
+# the generator's own cases
+
+def test_the_generator_cases_build(cases):
+    site = make_dims()("site.width")
+    for cell in GENERATED:
+        assert (cases / "gds" / f"{cell}.gds").stat().st_size > 0, cell
+        assert (cases / "trace" / f"{cell}.json").exists(), cell
+        size = re.search(r"  SIZE (\S+) BY 5\.04 ;", (cases / "lef" / f"{cell}.lef").read_text())
+        assert size and round(float(size.group(1)) * 1000) % site == 0, cell
+
+
+def test_two_pins_on_one_column_stand_one_above_the_other(tmp_path):
+    result = build(tmp_path, ["shared_column"], sources="tests/cases/cells")
+    assert result.returncode == 0, result.stderr
+    dims = make_dims()
+    layout, top, pins = region(tmp_path / "gds" / "shared_column.gds", "Metal1.pin")
+    texts = top.shapes(layout.layer(*LAYERS["Metal1.text"])).each()
+    labels = {text.text.string: db.Point(text.text.trans.disp) for text in texts}
+    boxes = {name: next(pin.bbox() for pin in pins.each() if pin.bbox().contains(at)) for name, at in labels.items()}
+    site, least = dims("site.width"), dims.template.value("pin_tracks.min_tracks")
+    low, high = sorted((boxes["A"], boxes["Y"]), key=lambda box: box.bottom)
+
+    assert boxes["A"].center().x == boxes["Y"].center().x == site + site // 2
+    assert low.top < high.bottom
+    for box in (low, high):
+        assert sum(box.bottom < y < box.top for y in tracks(dims)) >= least
+
+
 # straight gates
 
-@pytest.mark.parametrize("cell", ["ku_inv_x1", "ku_buf_x4"])
-def test_every_gate_is_one_rectangle_across_its_activ(built, cell):
-    layout, top, activ = region(built / "gds" / f"{cell}.gds", "Activ")
+def fingers(cell):
+    source = (ROOT / "cells" if cell in CELLS else CASES) / f"{cell}.cdl"
+    return sum(device.fingers * device.copies for device in read_cdl(source, cell).devices)
+
+
+@pytest.mark.parametrize("folder, cell", [("built", "ku_inv_x1"), ("built", "ku_buf_x4")]
+                         + [("cases", name) for name in GENERATED])
+def test_every_gate_is_one_rectangle_across_its_activ(request, folder, cell):
+    """Transistor Activ is the Activ a gate splits in two; the tap bands and bars of a flip-flop merge into larger
+    polygons that no gate may touch."""
+    layout, top, activ = region(request.getfixturevalue(folder) / "gds" / f"{cell}.gds", "Activ")
     activ = activ.merged()
+    shapes = list(top.shapes(layout.layer(*LAYERS["GatPoly"])).each())
+    strips = db.Region()
+    for shape in shapes:
+        for polygon in activ.overlapping(db.Region(shape.polygon)).each():
+            if (db.Region(polygon) - db.Region(shape.polygon)).merged().count() == 2:
+                strips.insert(polygon)
+    strips.merge()
     gates = 0
-    for shape in top.shapes(layout.layer(*LAYERS["GatPoly"])).each():
-        over = [polygon for polygon in activ.each() if polygon.bbox().overlaps(shape.bbox())]
-        if not over:
+    for shape in shapes:
+        over = activ.overlapping(db.Region(shape.polygon))
+        if over.is_empty():
             continue
+        assert (over - strips).is_empty(), f"a GatPoly shape lies on Activ it does not cross, or on a tap: {shape}"
         gates += 1
         assert shape.is_box(), f"a GatPoly shape over Activ is not a rectangle: {shape}"
-        for polygon in over:
+        for polygon in over.each():
             edge, box = polygon.bbox(), shape.box
             assert box.bottom < edge.bottom and box.top > edge.top, f"{box} does not cross {edge}"
             assert box.left > edge.left and box.right < edge.right, f"{box} lies on the end of {edge}"
-    assert gates > 0
+    assert gates == fingers(cell)
 
 
 def test_gate_count_matches_fingers(built):
@@ -129,7 +195,6 @@ def test_a_rule_moves_the_drawing(built, tmp_path):
     ("unknown_pin", "unknown_pin.yaml:5: unknown pin Z"),
     ("bad_function", "bad_function.yaml:5: pin Y: function '!B' names B, which is no input"),
     ("wide_finger", "wide_finger.cdl:4: device MN0: a finger 50000 nm wide does not fit the nMOS row (1240 nm)"),
-    ("shared_column", "cannot be routed"),
 ])
 def test_bad_sources_stop_the_build(tmp_path, cell, message):
     (tmp_path / "gds").mkdir()
@@ -142,8 +207,15 @@ def test_bad_sources_stop_the_build(tmp_path, cell, message):
 
 
 def test_unroutable_net_is_named(tmp_path):
-    result = build(tmp_path, ["shared_column"], sources="tests/cases/cells")
-    assert "net A cannot be routed" in result.stderr or "net Y cannot be routed" in result.stderr
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / "no_room.gds").write_text("stale")
+    result = build(tmp_path, ["no_room"], sources="tests/cases/cells")
+    assert result.returncode == 1
+    named = re.search(r"net (\w+) cannot be routed", result.stderr)
+    assert named, result.stderr
+    assert "no_room.cdl" in result.stderr and named.group(1) in read_cdl(CASES / "no_room.cdl", "no_room").ports
+    assert not (tmp_path / "gds" / "no_room.gds").exists()
+    assert not (tmp_path / "lef" / "no_room.lef").exists()
 
 
 def test_missing_rule_table_stops_the_build(tmp_path):
@@ -168,12 +240,3 @@ def test_lef_pins_are_the_drawn_pins(built):
 def test_committed_lef_equals_the_built(built):
     for path in sorted((ROOT / "lef").glob("*.lef")):
         assert path.read_text() == (built / "lef" / path.name).read_text(), path.name
-
-
-# listed misses (signoff/pending, library:miss:*)
-
-@pytest.mark.xfail(strict=True, reason="listed miss library:miss:dice_latch_probe: every gate contact sits on the one gate "
-                                       "track, so few columns cross it, and the router gives up on this 20-device latch")
-def test_a_dice_latch_routes(tmp_path):
-    result = build(tmp_path, ["dice_latch_probe"], sources="tests/cases/cells")
-    assert result.returncode == 0, result.stderr

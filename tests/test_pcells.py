@@ -142,6 +142,36 @@ def test_ring_contacts_keep_spacing_at_corners(dims):
     assert region(shapes, "Cont").space_check(dims("Cnt.b")).is_empty()
 
 
+@pytest.mark.parametrize("kind, sense", [("ptap", 1), ("ntap", -1)])
+def test_open_ring_bars_leave_the_band_toward_the_rows(dims, kind, sense):
+    bar, reach = dims("guard_rings.width"), 1000
+    shapes = pcells.open_ring_shapes(dims, kind, 4800, reach, [500, 3000], [240, 720])
+    activ = region(shapes, "Activ")
+
+    # band and bars are one diffusion, open toward the gate band
+    assert activ.count() == 1 and next(activ.each()).holes() == 0
+    for left in (500, 3000):
+        assert activ.interacting(db.Region(db.Box(left, sense * (reach - 1), left + bar, sense * reach))).count() == 1
+        assert activ.interacting(db.Region(db.Box(left + bar + 1, sense * (reach - 1), left + bar + 2, sense * reach))).is_empty()
+    assert (activ.bbox().top if kind == "ptap" else -activ.bbox().bottom) == reach
+    # the bars carry no metal, so horizontal tracks may cross them
+    assert (region(shapes, "Metal1") & db.Region(db.Box(0, sense * 300, 4800, sense * reach))).is_empty()
+    assert len(boxes(shapes, "Cont")) == 2
+    implant = region(shapes, "pSD")
+    assert (activ - implant).is_empty() if kind == "ptap" else implant.is_empty()
+
+
+def test_registered_open_ring_matches_shapes(dims):
+    pcells.register(dims)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    pcells.place(top, "ku_ring", {"kind": "ptap", "width": 2400, "height": 900, "open": True, "bars": "300", "contacts": "240"}, 0, 0)
+    drawn = db.Region(top.begin_shapes_rec(layout.layer(1, 0))).merged()
+    shapes = pcells.open_ring_shapes(dims, "ptap", 2400, 900, [300], [240])
+    assert (drawn ^ region(shapes, "Activ")).is_empty()
+
+
 def test_contact_of_unknown_kind_raises(dims):
     with pytest.raises(ValueError, match="diffusion"):
         pcells.contact_shapes(dims, "diffusion")

@@ -8,13 +8,15 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from kudice.dims import Dims  # noqa: E402
-from kudice.route import Board, Net, RoutingError, Shape, distance, gap_between, route, touching  # noqa: E402
+from kudice.route import (BLOCKED, METAL1, METAL2, Counter, GateColumn, Grid, Net, Router, RoutingError, Shape,  # noqa: E402
+                          Sheet, distance, gap_between, touching)
 from kudice.rules import load_rules  # noqa: E402
 from kudice.template import load_template  # noqa: E402
 
-WIDTH, HEIGHT = 2000, 2000
-TRACKS = [420, 840, 1260]
-COLUMNS = [240, 720, 1200]
+WIDTH, HEIGHT = 2400, 2100
+TRACKS = [420, 840, 1260, 1680]
+GATE_STEP = 255
+SEARCH = {"passes": 8, "present_cost": 0.5, "present_growth": 1.5, "history_cost": 1.0}
 
 
 @pytest.fixture(scope="module")
@@ -22,17 +24,33 @@ def dims():
     return Dims(load_rules(REPO / "tech" / "rules.yaml"), load_template(REPO / "tech" / "template.yaml"))
 
 
-def empty_board(dims):
-    return Board(dims, WIDTH, HEIGHT, TRACKS, COLUMNS, [])
+def make_grid(dims, xs, ys=TRACKS, metal2=(), fixed=(), gates=None, pins=None, across=False):
+    return Grid(dims, WIDTH, HEIGHT, xs, ys, metal2, across, gates or {}, list(fixed), pins)
 
 
-def right_of(box, gap, net="b", layer="Metal1"):
-    left, bottom, right, top = box
-    return Shape(layer, net, (right + gap, bottom, right + gap + (right - left), top))
+def node(grid, column, track, layer=METAL1):
+    return grid.node_of[(layer, column, track)]
 
 
-def merged(board, layer, net):
-    return db.Region([db.Box(*shape.box) for shape in board.shapes[layer] if shape.net == net]).merged()
+def wire_of(grid, layer, first, second):
+    """The wire element joining two nodes."""
+    ends = {(layer,) + first, (layer,) + second}
+    return next(index for index, element in enumerate(grid.elements) if element.kind == "wire" and set(element.nodes) == ends)
+
+
+def pair_case(dims, xs):
+    """Net a runs up column 0 from track 0 to 3, net b up column 1 from track 1 to 2, one gate step to the right."""
+    grid = make_grid(dims, xs)
+    nets = [Net("a", [{node(grid, 0, 0)}, {node(grid, 0, 3)}]), Net("b", [{node(grid, 1, 1)}, {node(grid, 1, 2)}])]
+    return grid, nets
+
+
+def clashes(grid, used, first, second):
+    return [(mine, theirs) for mine in used[first] for theirs in used[second] if theirs in grid.elements[mine].conflicts]
+
+
+def merged(sheet, net, layer="Metal1"):
+    return db.Region([db.Box(*shape.box) for shape in sheet.shapes if shape.net == net and shape.layer == layer]).merged()
 
 
 # distance between boxes
@@ -67,143 +85,322 @@ def test_touching_and_gap_in_both_orders():
     assert gap_between(a, corner) is None
 
 
-# spacing to other nets
+# conflict sets
 
-@pytest.mark.parametrize("layer, rule", [("Metal1", "M1.b"), ("Metal2", "M2.b")])
-@pytest.mark.parametrize("step, passes", [(0, True), (-5, False), (5, True)])
-def test_clear_at_spacing(dims, layer, rule, step, passes):
-    board = empty_board(dims)
-    mine = Shape(layer, "a", (500, 500, 700, 700))
-    board.add(right_of(mine.box, dims(rule) + step, layer=layer))
+@pytest.mark.parametrize("step, clash", [(335, True), (340, False)])
+def test_metal1_nodes_conflict_below_metal1_spacing(dims, step, clash):
+    grid = make_grid(dims, [600, 600 + step], ys=[420])
+    left, right = node(grid, 0, 0), node(grid, 1, 0)
 
-    assert board.clear(mine) is passes
-
-
-@pytest.mark.parametrize("near, passes", [(180, True), (175, False)])
-def test_clear_takes_least_distance_in_either_order(dims, near, passes):
-    mine = Shape("Metal1", "a", (500, 500, 700, 700))
-    close = right_of(mine.box, near)
-    far = Shape("Metal1", "c", (500, 700 + 400, 700, 1300))
-    for others in ((close, far), (far, close)):
-        board = empty_board(dims)
-        for other in others:
-            board.add(other)
-        assert board.clear(mine) is passes
+    assert (right in grid.elements[left].conflicts) is clash
+    assert (left in grid.elements[right].conflicts) is clash
 
 
-def test_clear_ignores_metal_of_same_net(dims):
-    board = empty_board(dims)
-    mine = Shape("Metal1", "a", (500, 500, 700, 700))
-    board.add(right_of(mine.box, 50, net="a"))
+@pytest.mark.parametrize("step, clash", [(405, True), (410, False)])
+def test_metal2_nodes_conflict_below_metal2_spacing(dims, step, clash):
+    xs = [600, 600 + step]
+    grid = make_grid(dims, xs, ys=[420], metal2=xs)
+    left, right = node(grid, 0, 0, METAL2), node(grid, 1, 0, METAL2)
 
-    assert board.clear(mine)
-
-
-@pytest.mark.parametrize("step, passes", [(0, True), (-5, False)])
-def test_via_of_same_net_keeps_spacing(dims, step, passes):
-    board = empty_board(dims)
-    via = Shape("Via1", "a", (500, 500, 690, 690))
-    board.add(right_of(via.box, dims("V1.b") + step, net="a", layer="Via1"))
-
-    assert board.clear(via) is passes
+    assert (right in grid.elements[left].conflicts) is clash
+    assert (left in grid.elements[right].conflicts) is clash
 
 
-@pytest.mark.parametrize("layer, rule", [("Metal1", "M1.b"), ("Metal2", "M2.b"), ("Via1", "V1.b")])
-@pytest.mark.parametrize("step, passes", [(0, True), (-5, False), (5, True)])
-def test_clear_keeps_half_spacing_from_cell_sides(dims, layer, rule, step, passes):
-    board = empty_board(dims)
-    margin = dims(rule) // 2 + step
+def test_conflict_set_holds_element_itself(dims):
+    grid = make_grid(dims, [600, 1080])
 
-    assert board.clear(Shape(layer, "a", (margin, 500, margin + 200, 700))) is passes
-    assert board.clear(Shape(layer, "a", (WIDTH - margin - 200, 500, WIDTH - margin, 700))) is passes
+    for index, element in enumerate(grid.elements):
+        assert index in element.conflicts
+        assert element.conflicts == sorted(element.conflicts)
 
 
-def test_clear_of_unknown_layer_raises(dims):
-    with pytest.raises(KeyError):
-        empty_board(dims).clear(Shape("Metal3", "a", (500, 500, 700, 700)))
+# nets one gate step apart
+
+def test_straight_routes_one_gate_step_apart_clash(dims):
+    grid, _ = pair_case(dims, [600, 600 + GATE_STEP])
+    mine = wire_of(grid, METAL1, (0, 1), (0, 2))
+    theirs = wire_of(grid, METAL1, (1, 1), (1, 2))
+
+    assert theirs in grid.elements[mine].conflicts
 
 
-# filling same-net gaps
+def test_router_keeps_nets_one_gate_step_apart_out_of_conflict(dims):
+    grid, nets = pair_case(dims, [600, 600 + GATE_STEP, 600 + GATE_STEP + 480])
+    used = Router(grid, nets, Counter(100000), SEARCH).run()
+
+    assert sorted(used) == ["a", "b"]
+    assert not clashes(grid, used, "a", "b")
+    assert not clashes(grid, used, "b", "a")
+
+
+def test_routes_do_not_depend_on_order_of_nets(dims):
+    xs = [600, 600 + GATE_STEP, 600 + GATE_STEP + 480]
+    grid, nets = pair_case(dims, xs)
+    forward = Router(grid, nets, Counter(100000), SEARCH).run()
+    grid, nets = pair_case(dims, xs)
+    backward = Router(grid, nets[::-1], Counter(100000), SEARCH).run()
+
+    assert forward == backward
+
+
+def test_router_fails_naming_net_when_both_need_one_narrow_place(dims):
+    grid, nets = pair_case(dims, [600, 600 + GATE_STEP])
+
+    with pytest.raises(RoutingError) as caught:
+        Router(grid, nets, Counter(100000), SEARCH).run()
+    assert caught.value.net in ("a", "b")
+    assert f"net {caught.value.net} " in str(caught.value)
+    assert not caught.value.spent
+
+
+# work bounded by a count
+
+@pytest.mark.parametrize("limit", [1, 5, 10])
+def test_small_counter_is_spent_naming_net(dims, limit):
+    grid, nets = pair_case(dims, [600, 600 + GATE_STEP, 600 + GATE_STEP + 480])
+    counter = Counter(limit)
+
+    with pytest.raises(RoutingError) as caught:
+        Router(grid, nets, counter, SEARCH).run()
+    assert caught.value.spent
+    assert f"net {caught.value.net} " in str(caught.value)
+    assert counter.used <= limit + 1
+
+
+def test_large_counter_routes_within_its_limit(dims):
+    grid, nets = pair_case(dims, [600, 600 + GATE_STEP, 600 + GATE_STEP + 480])
+    counter = Counter(100000)
+
+    assert sorted(Router(grid, nets, counter, SEARCH).run()) == ["a", "b"]
+    assert 0 < counter.used <= counter.limit
+
+
+def test_terminal_walled_in_by_other_net_has_no_path(dims):
+    # a ring of net wall 0.18 um clear of the terminal at column 1, track 0
+    ring = [(780, 120, 1380, 160), (780, 680, 1380, 720), (780, 120, 820, 720), (1340, 120, 1380, 720)]
+    grid = make_grid(dims, [600, 1080, 1560], fixed=[Shape("Metal1", "wall", box) for box in ring])
+    inside = node(grid, 1, 0)
+    assert grid.usable(inside, "a")
+
+    with pytest.raises(RoutingError) as caught:
+        Router(grid, [Net("a", [{inside}, {node(grid, 2, 3)}])], Counter(100000), SEARCH).run()
+    assert caught.value.net == "a"
+    assert "net a has no path" in str(caught.value)
+    assert not caught.value.spent
+
+
+# ownership against fixed shapes
+
+def test_element_near_fixed_metal_of_one_net_is_owned_by_it(dims):
+    grid = make_grid(dims, [600, 1080], ys=[420], fixed=[Shape("Metal1", "a", (700, 340, 800, 500))])
+
+    assert grid.elements[node(grid, 0, 0)].owner == "a"
+    assert grid.usable(node(grid, 0, 0), "a")
+    assert not grid.usable(node(grid, 0, 0), "b")
+
+
+def test_element_between_fixed_metal_of_two_nets_is_blocked(dims):
+    fixed = [Shape("Metal1", "a", (460, 340, 550, 500)), Shape("Metal1", "b", (780, 340, 870, 500))]
+    for order in (fixed, fixed[::-1]):
+        grid = make_grid(dims, [600, 1200], ys=[420], fixed=order)
+        assert grid.elements[node(grid, 0, 0)].owner is BLOCKED
+        assert grid.elements[node(grid, 1, 0)].owner is None
+
+
+@pytest.mark.parametrize("x, blocked", [(165, True), (170, False), (WIDTH - 170, False), (WIDTH - 165, True)])
+def test_element_within_half_spacing_of_cell_side_is_blocked(dims, x, blocked):
+    # the Metal1 node is 0.16 um wide, half of M1.b is 0.09 um
+    grid = make_grid(dims, [x], ys=[420])
+
+    assert (grid.elements[node(grid, 0, 0)].owner is BLOCKED) is blocked
+
+
+@pytest.mark.parametrize("gap, blocked", [(65, True), (70, False)])
+def test_gate_contact_within_gate_spacing_of_activ_is_blocked(dims, gap, blocked):
+    # the poly pad reaches 0.15 um from the contact centre
+    x, y = 600, 420
+    activ = Shape("Activ", None, (400, y + 150 + gap, 800, y + 1000), (x,))
+    grid = make_grid(dims, [x], ys=[y], gates={x: GateColumn("g", 65, [0])}, fixed=[activ])
+    contact = next(element for element in grid.elements if element.kind == "contact")
+
+    assert (contact.owner is BLOCKED) is blocked
+    if not blocked:
+        assert contact.owner == "g"
+
+
+# pin bars
+
+def pin_case(dims):
+    """A pin bar for net a on the middle Metal2 column; the Metal2 nodes beside it stand 0.205 um and 0.21 um from its Metal2."""
+    x = 1080
+    xs = [x - 405, x, x + 410]
+    grid = make_grid(dims, xs, metal2=xs, across=True, pins={"a": ([x], 2)})
+    return grid, x
+
+
+def test_router_reaches_pin_bar_on_its_column(dims):
+    grid, x = pin_case(dims)
+    router = Router(grid, [Net("a", [{node(grid, 0, 3)}], 2)], Counter(100000), SEARCH)
+    used = router.run()
+    bar = grid.elements[router.bars["a"]]
+
+    assert bar.kind == "bar"
+    assert router.bars["a"] in used["a"]
+    left, bottom, right, top = bar.shapes[0][1]
+    assert (left + right) // 2 == x
+    assert len([y for y in TRACKS if bottom < y < top]) == 2
+
+
+def test_pin_bar_keeps_metal2_clear_within_spacing_only(dims):
+    grid, _ = pin_case(dims)
+    router = Router(grid, [Net("a", [{node(grid, 0, 3)}], 2)], Counter(100000), SEARCH)
+    router.run()
+    bar = grid.elements[router.bars["a"]]
+    _, bottom, _, top = bar.shapes[1][1]
+    tracks = [track for track, y in enumerate(TRACKS) if bottom < y < top]
+
+    for track in tracks:
+        assert node(grid, 0, track, METAL2) in bar.conflicts
+        assert node(grid, 2, track, METAL2) not in bar.conflicts
+
+
+def test_pin_with_every_bar_place_blocked_has_no_path(dims):
+    xs = [600, 1080]
+    grid = make_grid(dims, xs, metal2=xs, across=True, pins={"a": ([1080], 2)},
+                     fixed=[Shape("Metal1", "b", (1180, 0, 1240, HEIGHT))])
+    assert all(grid.elements[site].owner is BLOCKED for site in grid.bars["a"])
+
+    with pytest.raises(RoutingError) as caught:
+        Router(grid, [Net("a", [{node(grid, 0, 0)}], 2)], Counter(100000), SEARCH).run()
+    assert caught.value.net == "a"
+
+
+# gap filling and area growth
+
+def sheet_of(dims, shapes):
+    return Sheet(make_grid(dims, [600], ys=[420]), shapes)
+
 
 @pytest.mark.parametrize("gap", [100, 175])
-def test_fill_closes_narrow_gap(dims, gap):
-    board = empty_board(dims)
-    first = Shape("Metal1", "a", (200, 400, 400, 560))
-    board.add(first)
-    board.add(right_of(first.box, gap, net="a"))
+def test_fill_closes_gap_narrower_than_spacing(dims, gap):
+    sheet = sheet_of(dims, [Shape("Metal1", "a", (200, 400, 400, 560)), Shape("Metal1", "a", (400 + gap, 400, 600 + gap, 560))])
 
-    assert board.fill("a")
-    assert merged(board, "Metal1", "a").count() == 1
-    assert Shape("Metal1", "a", (400, 400, 400 + gap, 560)) in board.shapes["Metal1"]
+    assert sheet.fill("a", "Metal1")
+    assert merged(sheet, "a").count() == 1
+    assert Shape("Metal1", "a", (400, 400, 400 + gap, 560)) in sheet.shapes
 
 
-def test_fill_leaves_gap_at_spacing(dims):
-    board = empty_board(dims)
-    first = Shape("Metal1", "a", (200, 400, 400, 560))
-    board.add(first)
-    board.add(right_of(first.box, dims("M1.b"), net="a"))
+def test_fill_leaves_gap_at_spacing_open(dims):
+    space = dims("M1.b")
+    sheet = sheet_of(dims, [Shape("Metal1", "a", (200, 400, 400, 560)), Shape("Metal1", "a", (400 + space, 400, 600 + space, 560))])
 
-    assert board.fill("a")
-    assert len(board.shapes["Metal1"]) == 2
+    assert sheet.fill("a", "Metal1")
+    assert len(sheet.shapes) == 2
 
 
 @pytest.mark.parametrize("step, fills", [(0, True), (-5, False)])
 def test_fill_refuses_filler_near_other_net(dims, step, fills):
-    board = empty_board(dims)
-    board.add(Shape("Metal1", "a", (200, 400, 400, 560)))
-    board.add(Shape("Metal1", "a", (500, 400, 700, 560)))
     above = 560 + dims("M1.b") + step
-    board.add(Shape("Metal1", "b", (400, above, 500, above + 200)))
+    sheet = sheet_of(dims, [Shape("Metal1", "a", (200, 400, 400, 560)), Shape("Metal1", "a", (500, 400, 700, 560)),
+                            Shape("Metal1", "b", (400, above, 500, above + 200))])
 
-    assert board.fill("a") is fills
-
-
-def test_fill_ends_for_diagonal_pieces(dims):
-    board = empty_board(dims)
-    board.add(Shape("Metal1", "a", (200, 400, 400, 600)))
-    board.add(Shape("Metal1", "a", (500, 700, 700, 900)))
-    added = []
-
-    def add(shape):
-        added.append(shape)
-        if len(added) > 10:
-            raise RuntimeError("fill does not end")
-        Board.add(board, shape)
-
-    board.add = add
-    assert board.fill("a")
-    assert merged(board, "Metal1", "a").count() == 1
+    assert sheet.fill("a", "Metal1") is fills
 
 
-# routing
+def test_grow_lengthens_small_piece_to_least_area(dims):
+    least = dims("M1.d")
+    sheet = sheet_of(dims, [Shape("Metal1", "a", (1000, 800, 1400, 960))])
 
-def tiny_board(dims):
-    return Board(dims, 1440, 1680, TRACKS, COLUMNS, [])
-
-
-def test_route_connects_two_terminals(dims):
-    board = tiny_board(dims)
-    net = Net("a", [{(1, 0, 0)}, {(1, 2, 0)}])
-
-    assert route(board, [net], 4) == ["a"]
-    wire = merged(board, "Metal1", "a")
-    assert wire.count() == 1
-    for x in (240, 1200):
-        assert wire.interacting(db.Region(db.Box(x - 1, 419, x + 1, 421))).count() == 1
+    assert sheet.grow("a", "Metal1", least)
+    region = merged(sheet, "a")
+    assert region.count() == 1
+    assert region.area() >= least
 
 
-def test_route_names_net_blocked_by_wall(dims):
-    board = tiny_board(dims)
-    board.add(Shape("Metal1", "wall", (620, 0, 820, 1680)))
-    board.freeze()
-    nets = [Net("b", [{(1, 0, 1)}, {(1, 0, 2)}]), Net("a", [{(1, 0, 0)}, {(1, 2, 0)}])]
+@pytest.mark.parametrize("blocker, grown", [
+    ((1740, 800, 1900, 960), (835, 800, 1400, 960)),
+    ((600, 800, 660, 960), (1000, 800, 1565, 960)),
+])
+def test_grow_takes_free_end_on_either_side(dims, blocker, grown):
+    sheet = sheet_of(dims, [Shape("Metal1", "a", (1000, 800, 1400, 960)), Shape("Metal1", "b", blocker)])
 
-    with pytest.raises(RoutingError) as caught:
-        route(board, nets, 4)
-    assert caught.value.net == "a"
-    assert "net a " in str(caught.value)
+    assert sheet.grow("a", "Metal1", dims("M1.d"))
+    assert merged(sheet, "a").bbox() == db.Box(*grown)
 
 
-def test_route_of_terminal_off_board_raises(dims):
+@pytest.mark.parametrize("right, left, grows", [(1745, 655, True), (1740, 660, False)])
+def test_grow_refuses_when_both_ends_blocked(dims, right, left, grows):
+    blockers = [Shape("Metal1", "b", (right, 800, 1900, 960)), Shape("Metal1", "b", (500, 800, left, 960))]
+    sheet = sheet_of(dims, [Shape("Metal1", "a", (1000, 800, 1400, 960))] + blockers)
+
+    assert sheet.grow("a", "Metal1", dims("M1.d")) is grows
+
+
+@pytest.mark.parametrize("layer, rule", [("Metal1", "M1.b"), ("Metal2", "M2.b")])
+@pytest.mark.parametrize("step, passes", [(0, True), (-5, False), (5, True)])
+def test_clear_at_spacing(dims, layer, rule, step, passes):
+    gap = dims(rule) + step
+    sheet = sheet_of(dims, [Shape(layer, "b", (700 + gap, 500, 900 + gap, 700))])
+
+    assert sheet.clear(Shape(layer, "a", (500, 500, 700, 700))) is passes
+
+
+@pytest.mark.parametrize("near, passes", [(180, True), (175, False)])
+def test_clear_takes_least_distance_in_either_order(dims, near, passes):
+    close = Shape("Metal1", "b", (700 + near, 500, 900 + near, 700))
+    far = Shape("Metal1", "c", (500, 1100, 700, 1300))
+    for others in ([close, far], [far, close]):
+        assert sheet_of(dims, others).clear(Shape("Metal1", "a", (500, 500, 700, 700))) is passes
+
+
+def test_clear_ignores_metal_of_same_net(dims):
+    sheet = sheet_of(dims, [Shape("Metal1", "a", (750, 500, 950, 700))])
+
+    assert sheet.clear(Shape("Metal1", "a", (500, 500, 700, 700)))
+
+
+@pytest.mark.parametrize("layer, rule", [("Metal1", "M1.b"), ("Metal2", "M2.b")])
+@pytest.mark.parametrize("step, passes", [(0, True), (-5, False), (5, True)])
+def test_clear_keeps_half_spacing_from_cell_sides(dims, layer, rule, step, passes):
+    sheet = sheet_of(dims, [])
+    margin = dims(rule) // 2 + step
+
+    assert sheet.clear(Shape(layer, "a", (margin, 500, margin + 200, 700))) is passes
+    assert sheet.clear(Shape(layer, "a", (WIDTH - margin - 200, 500, WIDTH - margin, 700))) is passes
+
+
+# missing or garbled input
+
+def test_terminal_off_grid_raises(dims):
+    grid = make_grid(dims, [600, 1080])
+
     with pytest.raises(IndexError):
-        route(tiny_board(dims), [Net("a", [{(1, 0, 0)}, {(1, 7, 0)}])], 4)
+        Router(grid, [Net("a", [{node(grid, 0, 0)}, {len(grid.elements) + 7}])], Counter(1000), SEARCH).run()
+
+
+def test_net_without_terminals_raises(dims):
+    with pytest.raises(ValueError):
+        Router(make_grid(dims, [600, 1080]), [Net("a", [])], Counter(1000), SEARCH).run()
+
+
+def test_pin_bar_off_the_columns_raises(dims):
+    with pytest.raises(ValueError):
+        make_grid(dims, [600, 1080], metal2=[600, 1080], pins={"a": ([1560], 2)})
+
+
+def test_gate_track_off_grid_raises(dims):
+    with pytest.raises(IndexError):
+        make_grid(dims, [600], gates={600: GateColumn("g", 65, [len(TRACKS)])})
+
+
+def test_two_nets_of_one_name_raise(dims):
+    grid = make_grid(dims, [600, 1080])
+    nets = [Net("a", [{node(grid, 0, 0)}, {node(grid, 0, 3)}]), Net("a", [{node(grid, 1, 0)}, {node(grid, 1, 3)}])]
+
+    with pytest.raises(ValueError):
+        Router(grid, nets, Counter(1000), SEARCH).run()
+
+
+def test_fixed_shape_on_unknown_layer_raises(dims):
+    with pytest.raises(ValueError):
+        make_grid(dims, [600, 1080], fixed=[Shape("Metall", "b", (500, 0, 700, HEIGHT))])

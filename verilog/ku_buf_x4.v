@@ -8,7 +8,7 @@ module ku_buf_x4 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.0949, 0.0984);
+    (A => X) = (0.0943, 0.0978);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module ku_inv_x1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.1201, 0.1065);
+    (A => Y) = (0.1203, 0.1067);
   endspecify
 endmodule
 `endcelldefine

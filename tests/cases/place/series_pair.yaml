@@ -1,0 +1,8 @@
+cell: series_pair
+kind: combinational
+pins:
+  - {name: A, direction: input}
+  - {name: B, direction: input}
+  - {name: Y, direction: output}
+  - {name: VDD, direction: inout, use: power}
+  - {name: VSS, direction: inout, use: ground}

@@ -1,0 +1,13 @@
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_case_schematics_work_in_ngspice():
+    result = subprocess.run(["bash", str(ROOT / "benches" / "cases" / "run.sh")], capture_output=True, text=True, timeout=300)
+    lines = result.stdout.splitlines()
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert not [line for line in lines if line.startswith("FAIL")]
+    for case in ("mux2_tg", "latch_tg", "dffr_ms"):
+        assert any(line.startswith(f"PASS {case} ") for line in lines), case

@@ -14,8 +14,8 @@ The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Del
 
 | Cell | Area (um2) | Delay rise / fall (ns) | A capacitance (fF) | Kit cell | Kit area (um2) | Kit delay rise / fall (ns) | Kit A capacitance (fF) |
 |---|---|---|---|---|---|---|---|
-| `ku_inv_x1` | 7.258 | 0.1201 / 0.1065 | 3.075 | `sg13g2_inv_1` | 5.443 | 0.1274 / 0.1178 | 2.867 |
-| `ku_buf_x4` | 19.35 | 0.0949 / 0.0984 | 5.981 | `sg13g2_buf_4` | 14.52 | 0.1311 / 0.1156 | 3.702 |
+| `ku_inv_x1` | 7.258 | 0.1203 / 0.1067 | 3.079 | `sg13g2_inv_1` | 5.443 | 0.1274 / 0.1178 | 2.867 |
+| `ku_buf_x4` | 19.35 | 0.0944 / 0.0978 | 6.132 | `sg13g2_buf_4` | 14.52 | 0.1311 / 0.1156 | 3.702 |
 | `ku_tap` | 2.419 | | | none | | | |
 
 The hardened flip-flops and the other cells are not built yet. `signoff/pending` lists every open item. Each cell has a datasheet in `doc/datasheets/`.
@@ -25,7 +25,7 @@ The hardened flip-flops and the other cells are not built yet. `signoff/pending`
 Two commands do all the set-up on a fresh machine:
 
     make        # installs the pinned Python packages, then draws every cell (build/gds, build/lef)
-    make test   # unit tests, then the whole sign-off run
+    make test   # unit tests, the generator's cases in the kit's DRC and LVS, then the whole sign-off run
 
 `make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, and `make benchmark` times the layout and the characterisation of every cell.
 
@@ -42,7 +42,7 @@ Two commands do all the set-up on a fresh machine:
 
 Each Verilog model takes its delays from the typical Liberty file, at the second input transition (0.0966 ns) and the second load (0.0234 pF), rise before fall.
 
-The characterisation of the three cells at both corners took a median of 17.3 s over 5 runs (`make benchmark` on an 8-core machine, 2026-12-20), against a budget of 12 minutes on 8 cores for every cell of the library.
+The characterisation of the three cells at both corners took a median of 14.2 s over 5 runs (`make benchmark` on an 8-core machine, 2026-12-20), against a budget of 12 minutes on 8 cores for every cell of the library.
 
 ## Sign-off
 
@@ -54,6 +54,22 @@ The flow uses these installed tools, which it does not install itself: `signoff`
 
 ## Layout of the cells
 
-The generator pairs NMOS and PMOS fingers by gate net into columns, orders the columns so that neighbouring fingers share diffusion, and routes on Metal1 tracks (0.42 um pitch) and Metal2 tracks (0.48 um pitch, on the site centres). Each dimension it draws is a rule of `tech/rules.yaml` or an entry of `tech/template.yaml`, and `build/trace/CELL.json` records the expression that gave each one. Pins are vertical Metal1 bars on Metal2 tracks, two Metal1 tracks long, and the Metal2 track above each pin is kept free.
+The generator pairs NMOS and PMOS fingers by gate net into columns and orders the columns so that neighbouring fingers share diffusion. Orders that keep a sensitive pair too close are never routed. The rest are ranked by routing demand (the nets that cross each cut between two gates), then by diffusion breaks and width, and an order whose demand exceeds the tracks at some cut is dropped. The best few orders (`search.routed_orders` in `tech/template.yaml`) go to the router in turn, and only when all fail is a site added, in the busiest cut.
 
-The layout of the three cells took a median of 0.43 s over 7 runs (`make benchmark` on an 8-core machine, 2026-12-20), against a budget of 60 s for every cell of the library.
+Between the NMOS and PMOS strips lies the gate band. Each gate runs straight up or down its own column to a gate track of the router's choosing, where it takes its contact, and neighbouring columns of one gate net may be joined by a GatPoly strap. Neighbouring gate columns that both need a contact stand at least 0.395 um apart. The router works on one graph of GatPoly, Metal1 (0.42 um track pitch) and Metal2 (0.48 um pitch, on the site centres) nodes. Every node, wire, contact, via and pin bar carries the set of others whose shapes would break a rule of `tech/rules.yaml` against its own, and all nets are routed together by negotiated congestion over these sets. The work is bounded by a count of node expansions per cell (`search.expansions`), and a net that cannot be routed stops the build with its name. Each dimension drawn is a rule or a template entry, and `build/trace/CELL.json` records the expression that gave each one.
+
+Pins are vertical Metal1 bars on Metal2 tracks, two Metal1 tracks long, and the Metal2 above each bar is kept clear over the bar's span for the block router's landing. Cells of kind flipflop also route Metal2 horizontally and carry open tap rings: the rail tap bands joined by bars of tap diffusion at both sides and between device groups, open toward the gate band. Every internal net of a flip-flop carries a Metal1 label.
+
+The generator is also judged on circuits of its own, in `tests/cases/cells`: a 2:1 multiplexer with transmission gates (`mux2_tg`), a transparent latch with clocked feedback (`latch_tg`), a master-slave flip-flop with asynchronous reset (`dffr_ms`) and a DICE latch (`dice_latch_probe`). `make test` draws them into `build/cases/` and runs `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` on them after the unit tests. The SPICE decks in `benches/cases` show that the three new schematics work.
+
+Layout times are from `make benchmark` on an 8-core machine on 2026-12-20. Each run draws one cell in a fresh Python process on one core, about 0.4 s of which is start-up, and the figure is the median of the runs. The seven cells together took 13.4 s, against a budget of 60 s on 8 cores for every cell of the library.
+
+| Cell | Width (um) | Runs | Layout (s) |
+|---|---|---|---|
+| `ku_inv_x1` | 1.44 | 7 | 0.46 |
+| `ku_buf_x4` | 3.84 | 7 | 0.79 |
+| `ku_tap` | 0.48 | 7 | 0.43 |
+| `mux2_tg` (case) | 5.76 | 5 | 4.18 |
+| `latch_tg` (case) | 8.16 | 5 | 1.26 |
+| `dffr_ms` (case) | 13.44 | 5 | 1.86 |
+| `dice_latch_probe` (case) | 12.00 | 5 | 4.41 |
