@@ -234,15 +234,13 @@ class Placer:
                 else:
                     region = broken
                 least = max(least, positions[before] + previous.length + region)
-            if spread and index in spread:
-                least += spread[index]
             if index and not self.walled(order, index):
                 previous = order[index - 1]
                 least = max(least, positions[-1] + previous.length + dims("Gat.b"))
                 if need[index] and need[index - 1] and set(previous.fingers) & set(column.fingers):
                     centre = positions[-1] + previous.length // 2 + apart + max(previous.length, column.length) // 2
                     least = max(least, centre - column.length // 2)
-            positions.append(least)
+            positions.append(least + (spread or {}).get(index, 0))
             for kind in column.fingers:
                 last[kind] = (index, positions[-1])
         right = reach(last) + (bar + inset + dims("pSD.d") if ringed else 0)
