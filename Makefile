@@ -4,7 +4,7 @@ CELLS := ku_inv_x1 ku_buf_x4 ku_tap
 CONFIG := signoff/kudice.toml
 CASES := mux2_tg latch_tg dffr_ms dice_latch_probe
 
-.PHONY: all deps rules gds lef cases views extract lib verilog datasheets test unit signoff signoff-cases benchmark clean
+.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing test unit signoff signoff-cases benchmark clean
 
 all: deps gds lib verilog datasheets
 
@@ -42,6 +42,10 @@ verilog: lib
 
 datasheets: lib verilog
 	$(PYTHON) -m kudice.characterise datasheets $(CELLS)
+
+# sensitive pairs of every cell, measured on its GDS
+spacing: gds
+	$(PYTHON) -m kudice.harden spacing $(CELLS)
 
 # the cross-checks of the characteriser simulate the extracted netlists against the built Liberty files
 unit: deps extract lib

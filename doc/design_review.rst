@@ -305,3 +305,18 @@ Findings while drawing the sequential cases
      - A via pad and a contact pad 50 nm apart gave a stepped piece, and the filler above it left a 15 nm notch (M1.a)
      - low
      - Growth fills the piece's whole bounding box, and gaps and notches of a net are closed by sizing up and down by half the spacing
+   * - D8
+     - The search over whole orders of a flip-flop never leaves the first choices of its first groups
+     - All 2,000 orders tried for ku_dicedff_x1 kept the same order inside the first groups, with 24 diffusion breaks and series-stack middles joined in metal
+     - medium
+     - The groups of a flip-flop share no diffusion across their bars, so each group's order is searched apart, every first column getting its share, and ranked by breaks and then by series middles split; 14 breaks and 27.84 um (``tests/test_place.py``, ``stack_group``)
+   * - D9
+     - A bar alone does not hold a same-value pair at its spacing
+     - Two inverters whose outputs are a pair, in two groups, stood 1.1 um apart across the bar
+     - medium
+     - The group after a bar moves over as far as the pairs across it need (``tests/test_place.py``, ``split_pair``)
+   * - D10
+     - The router does not route ku_dicedff_x1
+     - In the best four orders at every width up to six added sites, two to six nets stay contested after 30 passes, also with 100 million node expansions; the busiest cut has 11 nets
+     - high
+     - Open: listed miss ``library:miss:dicedff_route`` with a strict expected failure in ``tests/test_build.py``

@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import yaml
 
@@ -13,8 +14,22 @@ USES = ("signal", "clock", "power", "ground")
 KEYS = {"cell", "kind", "pins", "groups", "sensitive_pairs", "storage", "hold", "labels", "compare"}
 
 
+# a neighbouring ring pair upsets its ring when the first net is raised and the second lowered
+PAIR_MEASURES = {"same": "every diffusion", "neighbour": "p+ to n+", "branch": "every diffusion", "clock": "every diffusion"}
+
+
 class CellSpecError(ValueError):
     pass
+
+
+class Pair(NamedTuple):
+    first: str
+    second: str
+    kind: str = "same"
+
+    @property
+    def measure(self):
+        return PAIR_MEASURES[self.kind]
 
 
 @dataclass
@@ -116,13 +131,28 @@ def read_cellspec(path, circuit):
         for name in group:
             if name not in devices:
                 fail("groups", f"unknown device {name} in a group")
-    pairs = data.get("sensitive_pairs", [])
-    if not isinstance(pairs, list) or not all(isinstance(pair, list) and len(pair) == 2 for pair in pairs):
+    entries = data.get("sensitive_pairs", [])
+    if not isinstance(entries, list):
         fail("sensitive_pairs", "sensitive_pairs must be a list of net pairs")
-    for pair in pairs:
-        for net in pair:
+    pair_nodes = dict(root.value).get(next((key for key in dict(root.value) if key.value == "sensitive_pairs"), None))
+    pairs = []
+    for index, entry in enumerate(entries):
+        line = pair_nodes.value[index].start_mark.line + 1 if isinstance(pair_nodes, yaml.SequenceNode) else None
+        if isinstance(entry, dict):
+            unknown = sorted(set(entry) - {"nets", "kind"})
+            if unknown:
+                fail("sensitive_pairs", f"unknown key {unknown[0]} in a sensitive pair", line)
+            names, sort = entry.get("nets"), entry.get("kind", "same")
+        else:
+            names, sort = entry, "same"
+        if not isinstance(names, list) or len(names) != 2 or not all(isinstance(net, str) for net in names):
+            fail("sensitive_pairs", "a sensitive pair names two nets", line)
+        if sort not in PAIR_MEASURES:
+            fail("sensitive_pairs", f"pair kind {sort!r} is not one of {', '.join(PAIR_MEASURES)}", line)
+        for net in names:
             if net not in nets:
-                fail("sensitive_pairs", f"unknown net {net} in a sensitive pair")
+                fail("sensitive_pairs", f"unknown net {net} in a sensitive pair", line)
+        pairs.append(Pair(names[0], names[1], sort))
     storage = data.get("storage", [])
     if not isinstance(storage, list) or any(net not in nets for net in storage):
         fail("storage", "storage must list nets of the schematic")
@@ -132,5 +162,5 @@ def read_cellspec(path, circuit):
     compare = data.get("compare", "")
     if not isinstance(compare, str):
         fail("compare", "compare names the kit cell of the same function")
-    return CellSpec(circuit.name, path, kind, pins, [list(group) for group in groups], [tuple(pair) for pair in pairs],
+    return CellSpec(circuit.name, path, kind, pins, [list(group) for group in groups], pairs,
                     bool(data.get("labels", kind == "flipflop")), compare)

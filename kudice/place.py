@@ -123,11 +123,12 @@ def orientations(column):
     return [Column(column.gate, column.group, option) for option in options]
 
 
-def search_orders(columns, limit):
+def search_orders(columns, limit, start=()):
     """Orders of the columns, in the order a depth-first search meets them, that keep each group together.
 
     Each column may be turned in each row, so a finished order is a pair of Euler trails through the two
-    diffusion graphs; a column that continues the diffusion of both rows is tried first."""
+    diffusion graphs. Groups come in the order listed, and within a group a column that continues the diffusion
+    of both rows is tried first."""
     groups = sorted({column.group for column in columns})
     tried = 0
 
@@ -146,13 +147,14 @@ def search_orders(columns, limit):
         open_group = order[-1].group if order and any(column.group == order[-1].group for column in left) else None
         candidates = [index for index, column in enumerate(left) if open_group is None or column.group == open_group]
         choices = [(index, turned) for index in candidates for turned in orientations(left[index])]
-        choices.sort(key=lambda choice: (continuing(order, choice[1]), groups.index(choice[1].group)))
+        # groups in the order the cell description lists them, then the column that continues both rows
+        choices.sort(key=lambda choice: (groups.index(choice[1].group), continuing(order, choice[1])))
         for index, turned in choices:
             yield from extend(order + [turned], left[:index] + left[index + 1:])
             if tried >= limit:
                 return
 
-    yield from extend([], list(columns))
+    yield from extend(list(start), list(columns))
 
 
 class Placer:
@@ -282,27 +284,54 @@ class Placer:
         return strips
 
     def lay_out(self, order, extra_sites=0):
-        """The plan of one order. Extra sites go into the busiest cuts, one each, where they give the router columns
-        and contact room among the nets that need it."""
-        positions, width, bars = self.gate_positions(order)
-        strips = self.strips(order, positions)
-        breaks = row_breaks(order, "n") + row_breaks(order, "p")
-        plan = Plan(order, positions, strips, width, breaks, bars)
-        plan.demand, plan.capacity = self.demand(plan)
+        """The plan of one order. In a flip-flop, the group after a tap bar moves over as far as a sensitive pair
+        across the bar needs. Extra sites go into the busiest cuts, one each, where they give the router columns and
+        contact room among the nets that need it."""
+        spread = {}
+        plan = self.plan_of(order, spread)
+        for _ in self.spec.pairs if self.spec.kind == "flipflop" else ():
+            room = self.pair_room(plan)
+            if not room:
+                break
+            for index, length in room.items():
+                spread[index] = spread.get(index, 0) + length
+            plan = self.plan_of(order, spread)
         if extra_sites and len(order) > 1:
             busiest = sorted(range(len(plan.demand)), key=lambda cut: (-plan.demand[cut], cut))
-            spread = {}
             for step in range(extra_sites):
                 cut = busiest[step % len(busiest)]
                 spread[cut + 1] = spread.get(cut + 1, 0) + self.dims("site.width")
-            positions, width, bars = self.gate_positions(order, spread)
-            plan = Plan(order, positions, self.strips(order, positions), width, breaks, bars)
-            plan.demand, plan.capacity = self.demand(plan)
+            plan = self.plan_of(order, spread)
         elif extra_sites:
             plan.width += extra_sites * self.dims("site.width")
             if plan.bars:
                 plan.bars[-1] += extra_sites * self.dims("site.width")
         return plan
+
+    def plan_of(self, order, spread):
+        positions, width, bars = self.gate_positions(order, spread)
+        strips = self.strips(order, positions)
+        plan = Plan(order, positions, strips, width, row_breaks(order, "n") + row_breaks(order, "p"), bars)
+        plan.demand, plan.capacity = self.demand(plan)
+        return plan
+
+    def pair_room(self, plan):
+        """{first gate after a tap bar: added room} that keeps each sensitive pair across a bar at the pair spacing."""
+        spacing, grid = self.dims("pair_spacing"), self.dims.grid
+        walls = [index for index in range(1, len(plan.columns)) if self.walled(plan.columns, index)]
+        room = {}
+        for pair in self.spec.pairs:
+            distance, near, far = self.closest(plan, pair)
+            if distance >= spacing:
+                continue
+            near, far = sorted((near, far))
+            across = [index for index, bar in zip(walls, plan.bars[1:-1]) if near[2] <= bar and bar <= far[0]]
+            if not across:
+                continue
+            rise = max(0, far[1] - near[3], near[1] - far[3])
+            need = math.ceil(math.sqrt(spacing ** 2 - rise ** 2) / grid) * grid
+            room[across[0]] = max(room.get(across[0], 0), need - (far[0] - near[2]))
+        return room
 
     def gate_tracks(self, strips):
         """Metal1 tracks in the gate band, where a contact pad keeps its spacings to the tallest strips."""
@@ -352,17 +381,67 @@ class Placer:
         return [index for index in range(1, height // pitch) if index not in blocked]
 
     def pair_distance(self, plan, pair):
-        """Least distance, edge to edge, between the drain diffusions of the two nets of a pair."""
-        boxes = {net: [] for net in pair}
+        """Least distance, edge to edge, between the diffusions on the two nets of a pair: every diffusion of either,
+        or for a neighbouring ring pair the p+ of the first to the n+ of the second."""
+        return self.closest(plan, pair)[0]
+
+    def closest(self, plan, pair):
+        """(distance, box, box) of the closest diffusions of a pair, or (inf, None, None) where a net has none."""
+        first, second = pair[0], pair[1]
+        rows = ("p", "n") if getattr(pair, "kind", "same") == "neighbour" else ("np", "np")
+        boxes = {first: [], second: []}
         for strip in plan.strips:
             x = strip.left
             for region, net in zip(strip.regions, strip.nets):
-                if net in boxes:
-                    boxes[net].append((x, strip.bottom, x + region, strip.bottom + strip.width))
+                for name, row in ((first, rows[0]), (second, rows[1])):
+                    if net == name and strip.kind in row:
+                        boxes[name].append((x, strip.bottom, x + region, strip.bottom + strip.width))
                 x += region + strip.length
-        distances = [math.hypot(max(0, b[0] - a[2], a[0] - b[2]), max(0, b[1] - a[3], a[1] - b[3]))
-                     for a in boxes[pair[0]] for b in boxes[pair[1]]]
-        return min(distances) if distances else math.inf
+        found = [(math.hypot(max(0, b[0] - a[2], a[0] - b[2]), max(0, b[1] - a[3], a[1] - b[3])), a, b)
+                 for a in boxes[first] for b in boxes[second]]
+        return min(found) if found else (math.inf, None, None)
+
+    def walled_orders(self, columns, limit, keep):
+        """Orders of a flip-flop, whose groups share no diffusion across the tap bars between them: each group's
+        own order is searched apart, and the best of each (fewest breaks, then least gate length) are joined in the
+        order the groups are listed. The first order joins every group's best; each next one takes one group's
+        next best in turn."""
+        best = []
+        for group in sorted({column.group for column in columns}):
+            mine = [column for column in columns if column.group == group]
+            found = {}
+            # each first column and turn gets its share of the search, so that no one start takes all of it
+            starts = [(index, turned) for index, column in enumerate(mine) for turned in orientations(column)]
+            share = max(1, limit // len(starts))
+            for order in (order for index, turned in starts
+                          for order in search_orders(mine[:index] + mine[index + 1:], share, [turned])):
+                key = tuple((column.gate, tuple(sorted((kind, finger.device, finger.index, finger.left) for kind, finger in column.fingers.items())))
+                            for column in order)
+                if key not in found:
+                    found[key] = ((row_breaks(order, "n") + row_breaks(order, "p"), self.split_series(order), len(found)), order)
+            best.append([order for _, order in sorted(found.values(), key=lambda item: item[0])[:keep]])
+        yield [column for orders in best for column in orders[0]]
+        for step in range(1, keep):
+            for index, orders in enumerate(best):
+                if step < len(orders):
+                    yield [column for other, choices in enumerate(best) for column in (orders[step] if other == index else choices[0])]
+
+    def split_series(self, order):
+        """Nets that live in diffusion alone, such as the middle of a series stack, but fall into two regions, so that
+        metal has to join them."""
+        regions = {}
+        for kind in "np":
+            previous = None
+            for column in order:
+                finger = column.fingers.get(kind)
+                if finger is None:
+                    previous = None
+                    continue
+                for net in ((finger.right,) if joined(previous, finger) else (finger.left, finger.right)):
+                    regions[net] = regions.get(net, 0) + 1
+                previous = finger
+        return sum(1 for net, count in regions.items()
+                   if count > 1 and net not in self.gate_nets and net not in self.ports and net not in self.supplies)
 
     def rank(self, plan):
         return (len(plan.short), max(plan.demand, default=0), sum(plan.demand), plan.breaks, plan.width)
@@ -382,7 +461,8 @@ class Placer:
         limit, keep = search["orders"], search["routed_orders"]
         spacing = self.dims("pair_spacing")
         ranked, failures, crowded, short = [], [], None, None
-        for seen, order in enumerate(search_orders(columns, limit)):
+        for seen, order in enumerate(self.walled_orders(columns, limit, keep) if self.spec.kind == "flipflop"
+                                     else search_orders(columns, limit)):
             try:
                 plan = self.lay_out(order)
             except PlacementError as error:

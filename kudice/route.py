@@ -332,7 +332,7 @@ class Router:
             if first.name == second.name:
                 raise RoutingError(first.name, f"net {first.name} is given twice")
         self.passes, self.present_step, self.history_step = search["passes"], search["present_cost"], search["history_cost"]
-        self.growth = search["present_growth"]
+        self.growth, self.ceiling = search["present_growth"], search["present_ceiling"]
         self.unit = grid.via_cost
         self.margin = grid.dims("search.margin")
         self.near = {}
@@ -454,8 +454,10 @@ class Router:
         present = self.present_step
         pending = [net.name for net in self.nets]
         by_name = {net.name: net for net in self.nets}
-        for _ in range(self.passes):
-            for name in pending:
+        for count in range(self.passes):
+            # every other pass takes the contested nets the other way round, which breaks a tie that two nets
+            # would otherwise repeat, each taking the place the other needs
+            for name in pending[::-1] if count % 2 else pending:
                 self.release(name)
                 failed = self.connect(by_name[name], present)
                 if failed == "spent":
@@ -466,7 +468,7 @@ class Router:
             pending = self.contested()
             if not pending:
                 return self.used
-            present *= self.growth
+            present = min(present * self.growth, self.ceiling)
         raise RoutingError(pending[0], f"net {pending[0]} is still contested after {self.passes} passes")
 
 

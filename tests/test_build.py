@@ -240,3 +240,13 @@ def test_lef_pins_are_the_drawn_pins(built):
 def test_committed_lef_equals_the_built(built):
     for path in sorted((ROOT / "lef").glob("*.lef")):
         assert path.read_text() == (built / "lef" / path.name).read_text(), path.name
+
+
+# listed misses (signoff/pending, library:miss:*)
+
+@pytest.mark.xfail(strict=True, reason="listed miss library:miss:dicedff_route: in its best orders and up to six added sites "
+                                       "two to six nets of ku_dicedff_x1 stay contested, and the count of node expansions "
+                                       "runs out")
+def test_the_hardened_flip_flop_routes(tmp_path):
+    result = build(tmp_path, ["ku_dicedff_x1"])
+    assert result.returncode == 0, result.stderr

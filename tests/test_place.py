@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import subprocess
 import sys
@@ -9,7 +10,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
-from kudice.cellspec import CellSpecError, read_cellspec  # noqa: E402
+from kudice.cellspec import CellSpecError, Pair, read_cellspec  # noqa: E402
 from kudice.dims import Dims  # noqa: E402
 from kudice.netlist import NetlistError, read_cdl  # noqa: E402
 from kudice.place import Column, Placer, PlacementError, Plan, Strip, columns_of, row_breaks  # noqa: E402
@@ -341,3 +342,65 @@ def test_pair_spacing_limit(tmp_path, spacing, places):
     else:
         with pytest.raises(PlacementError, match="X Y"):
             place.place()
+
+
+# pair kinds and room between groups
+
+def test_neighbour_pair_is_measured_from_p_of_first_to_n_of_second():
+    nmos = strip("n", 0, 0, 500, [300, 300], ["P", "Q"], 130)
+    pmos = strip("p", 3000, 2500, 750, [300, 300], ["P", "Q"], 130)
+    plan = Plan([], [], [nmos, pmos], 4000, 0)
+    place = placer("split_finger")
+
+    # p+ of P starts 2270 right of the end of Q's n+ and 2000 above it; p+ of Q starts 3130 right of P's n+
+    assert place.pair_distance(plan, Pair("P", "Q", "neighbour")) == pytest.approx(math.hypot(2270, 2000))
+    assert place.pair_distance(plan, Pair("Q", "P", "neighbour")) == pytest.approx(math.hypot(3130, 2000))
+    assert place.pair_distance(plan, Pair("P", "Q", "same")) == 130
+
+
+def test_group_after_a_bar_moves_until_the_pair_keeps_its_spacing():
+    place = placer("split_pair")
+    order = place.place()[0].columns
+    bare = place.plan_of(order, {})
+    plan = place.lay_out(order)
+    spacing = place.dims("pair_spacing")
+
+    assert place.pair_distance(bare, place.spec.pairs[0]) < spacing
+    assert place.pair_distance(plan, place.spec.pairs[0]) == spacing
+    assert plan.gates[1] > bare.gates[1] and plan.bars[:2] == bare.bars[:2] and len(plan.bars) == 3
+
+
+def test_group_search_keeps_series_middles_in_diffusion():
+    place = placer("stack_group")
+    plan = place.place()[0]
+    nets = {net for item in plan.strips for net in item.nets}
+
+    assert place.split_series(plan.columns) == 0
+    assert {"XP", "XN"} <= nets
+    assert sum(net == "XP" for item in plan.strips for net in item.nets) == 1
+    assert sum(net == "XN" for item in plan.strips for net in item.nets) == 1
+
+
+def pair_spec(tmp_path, entry):
+    (tmp_path / "split_pair.cdl").write_text((CASES / "split_pair.cdl").read_text())
+    text = (CASES / "split_pair.yaml").read_text().replace("  - {nets: [X, Y], kind: same}", entry)
+    (tmp_path / "split_pair.yaml").write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("entry, message", [
+    ("  - {nets: [X, Y], kind: nearby}", r"split_pair.yaml:\d+: pair kind 'nearby'"),
+    ("  - {nets: [X, Y], sort: same}", r"split_pair.yaml:\d+: unknown key sort"),
+    ("  - {nets: [X, Y, A], kind: same}", r"split_pair.yaml:\d+: a sensitive pair names two nets"),
+    ("  - [X]", r"split_pair.yaml:\d+: a sensitive pair names two nets"),
+])
+def test_garbled_pair_is_refused_with_its_line(tmp_path, entry, message):
+    with pytest.raises(CellSpecError, match=message):
+        placer("split_pair", pair_spec(tmp_path, entry))
+
+
+def test_pair_given_as_a_list_is_a_same_value_pair(tmp_path):
+    spec = placer("split_pair", pair_spec(tmp_path, "  - [X, Y]")).spec
+
+    assert spec.pairs == [Pair("X", "Y", "same")] and spec.pairs[0].measure == "every diffusion"
+    assert spec.kind == "flipflop"

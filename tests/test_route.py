@@ -16,7 +16,7 @@ from kudice.template import load_template  # noqa: E402
 WIDTH, HEIGHT = 2400, 2100
 TRACKS = [420, 840, 1260, 1680]
 GATE_STEP = 255
-SEARCH = {"passes": 8, "present_cost": 0.5, "present_growth": 1.5, "history_cost": 1.0}
+SEARCH = {"passes": 8, "present_cost": 0.5, "present_growth": 1.5, "present_ceiling": 1000, "history_cost": 2.0}
 
 
 @pytest.fixture(scope="module")

@@ -18,7 +18,7 @@ The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Del
 | `ku_buf_x4` | 19.35 | 0.0944 / 0.0978 | 6.132 | `sg13g2_buf_4` | 14.52 | 0.1311 / 0.1156 | 3.702 |
 | `ku_tap` | 2.419 | | | none | | | |
 
-The hardened flip-flops and the other cells are not built yet. `signoff/pending` lists every open item. Each cell has a datasheet in `doc/datasheets/`.
+`ku_dicedff_x1`, the first hardened flip-flop, has its schematic, cell description and a function bench (`benches/dicedff`), but the generator does not route its layout yet. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
@@ -27,7 +27,7 @@ Two commands do all the set-up on a fresh machine:
     make        # installs the pinned Python packages, then draws every cell (build/gds, build/lef)
     make test   # unit tests, the generator's cases in the kit's DRC and LVS, then the whole sign-off run
 
-`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, and `make benchmark` times the layout and the characterisation of every cell.
+`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv`, and `make benchmark` times the layout and the characterisation of every cell.
 
 ## Characterisation
 
@@ -54,7 +54,7 @@ The flow uses these installed tools, which it does not install itself: `signoff`
 
 ## Layout of the cells
 
-The generator pairs NMOS and PMOS fingers by gate net into columns and orders the columns so that neighbouring fingers share diffusion. Orders that keep a sensitive pair too close are never routed. The rest are ranked by routing demand (the nets that cross each cut between two gates), then by diffusion breaks and width, and an order whose demand exceeds the tracks at some cut is dropped. The best few orders (`search.routed_orders` in `tech/template.yaml`) go to the router in turn, and only when all fail is a site added, in the busiest cut.
+The generator pairs NMOS and PMOS fingers by gate net into columns and orders the columns so that neighbouring fingers share diffusion. Orders that keep a sensitive pair too close are never routed. The rest are ranked by routing demand (the nets that cross each cut between two gates), then by diffusion breaks and width, and an order whose demand exceeds the tracks at some cut is dropped. The best few orders (`search.routed_orders` in `tech/template.yaml`) go to the router in turn, and only when all fail is a site added, in the busiest cut. In a flip-flop the device groups stand in the order that the cell description lists them, with a tap bar between each two, so each group's own order is searched apart, and a group moves over where a sensitive pair across a bar needs the room. A pair is measured between every diffusion on its two nets, or for a neighbouring pair of a DICE ring from the p+ of the first net to the n+ of the second.
 
 Between the NMOS and PMOS strips lies the gate band. Each gate runs straight up or down its own column to a gate track of the router's choosing, where it takes its contact, and neighbouring columns of one gate net may be joined by a GatPoly strap. Neighbouring gate columns that both need a contact stand at least 0.395 um apart. The router works on one graph of GatPoly, Metal1 (0.42 um track pitch) and Metal2 (0.48 um pitch, on the site centres) nodes. Every node, wire, contact, via and pin bar carries the set of others whose shapes would break a rule of `tech/rules.yaml` against its own, and all nets are routed together by negotiated congestion over these sets. The work is bounded by a count of node expansions per cell (`search.expansions`), and a net that cannot be routed stops the build with its name. Each dimension drawn is a rule or a template entry, and `build/trace/CELL.json` records the expression that gave each one.
 
@@ -62,14 +62,14 @@ Pins are vertical Metal1 bars on Metal2 tracks, two Metal1 tracks long, and the 
 
 The generator is also judged on circuits of its own, in `tests/cases/cells`: a 2:1 multiplexer with transmission gates (`mux2_tg`), a transparent latch with clocked feedback (`latch_tg`), a master-slave flip-flop with asynchronous reset (`dffr_ms`) and a DICE latch (`dice_latch_probe`). `make test` draws them into `build/cases/` and runs `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` on them after the unit tests. The SPICE decks in `benches/cases` show that the three new schematics work.
 
-Layout times are from `make benchmark` on an 8-core machine on 2026-12-20. Each run draws one cell in a fresh Python process on one core, about 0.4 s of which is start-up, and the figure is the median of the runs. The seven cells together took 13.4 s, against a budget of 60 s on 8 cores for every cell of the library.
+Layout times are from `make benchmark` on an 8-core machine on 2026-12-20. Each run draws one cell in a fresh Python process on one core, about 0.4 s of which is start-up, and the figure is the median of the runs. The seven cells together took 9.2 s, against a budget of 60 s on 8 cores for every cell of the library.
 
 | Cell | Width (um) | Runs | Layout (s) |
 |---|---|---|---|
-| `ku_inv_x1` | 1.44 | 7 | 0.46 |
-| `ku_buf_x4` | 3.84 | 7 | 0.79 |
-| `ku_tap` | 0.48 | 7 | 0.43 |
-| `mux2_tg` (case) | 5.76 | 5 | 4.18 |
-| `latch_tg` (case) | 8.16 | 5 | 1.26 |
-| `dffr_ms` (case) | 13.44 | 5 | 1.86 |
-| `dice_latch_probe` (case) | 12.00 | 5 | 4.41 |
+| `ku_inv_x1` | 1.44 | 7 | 0.43 |
+| `ku_buf_x4` | 3.84 | 7 | 0.88 |
+| `ku_tap` | 0.48 | 7 | 0.41 |
+| `mux2_tg` (case) | 5.76 | 5 | 3.40 |
+| `latch_tg` (case) | 8.16 | 5 | 1.21 |
+| `dffr_ms` (case) | 12.96 | 5 | 1.60 |
+| `dice_latch_probe` (case) | 10.56 | 5 | 1.30 |
