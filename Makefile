@@ -1,6 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CELLS := ku_inv_x1 ku_buf_x4 ku_tap
+CELLS := ku_inv_x1 ku_buf_x4 ku_tap ku_dicedff_x1
+# cells with Liberty, Verilog and datasheets; the flip-flop's are step 4
+LIB_CELLS := ku_inv_x1 ku_buf_x4 ku_tap
 CONFIG := signoff/kudice.toml
 CASES := mux2_tg latch_tg dffr_ms dice_latch_probe
 
@@ -35,13 +37,13 @@ extract: gds
 
 # every corner in one pool of ngspice runs, one per core
 lib: extract
-	$(PYTHON) -m kudice.characterise lib $(CELLS)
+	$(PYTHON) -m kudice.characterise lib $(LIB_CELLS)
 
 verilog: lib
-	$(PYTHON) -m kudice.characterise verilog $(CELLS)
+	$(PYTHON) -m kudice.characterise verilog $(LIB_CELLS)
 
 datasheets: lib verilog
-	$(PYTHON) -m kudice.characterise datasheets $(CELLS)
+	$(PYTHON) -m kudice.characterise datasheets $(LIB_CELLS)
 
 # sensitive pairs of every cell, measured on its GDS
 spacing: gds
@@ -51,7 +53,7 @@ spacing: gds
 unit: deps extract lib
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds lib verilog datasheets
+signoff: gds lib verilog datasheets spacing
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed 's/^/  /'
 	$(SIGNOFF) run $(CONFIG)
@@ -65,7 +67,7 @@ test: unit signoff-cases signoff
 benchmark: deps extract
 	$(PYTHON) benchmarks/layout.py --runs 7 $(CELLS)
 	$(PYTHON) benchmarks/layout.py --runs 5 --sources tests/cases/cells $(CASES)
-	$(PYTHON) benchmarks/characterise.py --runs 5 $(CELLS)
+	$(PYTHON) benchmarks/characterise.py --runs 5 $(LIB_CELLS)
 
 clean:
 	rm -rf build

@@ -316,7 +316,12 @@ Findings while drawing the sequential cases
      - medium
      - The group after a bar moves over as far as the pairs across it need (``tests/test_place.py``, ``split_pair``)
    * - D10
-     - The router does not route ku_dicedff_x1
-     - In the best four orders at every width up to six added sites, two to six nets stay contested after 30 passes, also with 100 million node expansions; the busiest cut has 11 nets
+     - The router did not route ku_dicedff_x1
+     - In the best four orders at every width up to six added sites, two to six nets stayed contested after 30 passes, also with 100 million node expansions; the busiest cut has 11 nets
      - high
-     - Open: listed miss ``library:miss:dicedff_route`` with a strict expected failure in ``tests/test_build.py``
+     - The present cost of congestion starts at 0.2 and grows by 1.1 a pass, up to 150 passes, the contested nets are taken in reverse order every other pass, and a net whose gaps cannot be filled counts as contested; ku_dicedff_x1 then routed at 27.84 um, clean in drc, lvs, lef and abutment (``signoff run``, ``tests/test_build.py``)
+   * - D11
+     - Without the pair constraint ku_dicedff_x1 does not route
+     - The planted fault ``no_pair_spacing`` leaves the groups 0.96 um closer, and no order or width routes, so its build stops before the spacing row
+     - medium
+     - Open: the fault is a listed miss in ``signoff/pending``; the room that the pairs need is also room the router needs

@@ -12,7 +12,7 @@ from .dims import Dims
 from .layers import DBU_UM, box, layer
 from .netlist import read_cdl
 from .place import Placer
-from .route import METAL1, POLY, Counter, GateColumn, Grid, Net, Router, RoutingError, Shape, finish
+from .route import METAL1, POLY, Counter, GateColumn, Grid, Net, Router, RoutingError, Shape
 from .selfcheck import violations
 
 
@@ -280,10 +280,7 @@ def draw(name, circuit, spec, dims, plan, counter):
             nets.append(Net(net, groups, bars[net][1] if net in bars else 0))
     search = dims.template.value("search")
     router = Router(grid, nets, counter, search)
-    used = router.run()
-    sheet, failed = finish(grid, used)
-    if failed:
-        raise RoutingError(failed, f"net {failed}: a gap or a small piece cannot be filled")
+    used, sheet = router.run()
 
     for net, elements in sorted(used.items()):
         for index in elements:

@@ -450,7 +450,8 @@ class Router:
         return sorted(found)
 
     def run(self):
-        """{net: elements used}; every net in name order first, then only the contested ones again."""
+        """({net: elements used}, sheet of the finished shapes); every net in name order first, then only the
+        contested ones again. A net whose gaps cannot be filled counts as contested."""
         present = self.present_step
         pending = [net.name for net in self.nets]
         by_name = {net.name: net for net in self.nets}
@@ -467,7 +468,12 @@ class Router:
                     raise RoutingError(name, f"net {name} has no path")
             pending = self.contested()
             if not pending:
-                return self.used
+                sheet, failed = finish(self.grid, self.used)
+                if failed is None:
+                    return self.used, sheet
+                for index in self.used[failed]:
+                    self.history[index] = self.history.get(index, 0) + 1
+                pending = [failed]
             present = min(present * self.growth, self.ceiling)
         raise RoutingError(pending[0], f"net {pending[0]} is still contested after {self.passes} passes")
 

@@ -103,11 +103,11 @@ def test_two_pins_on_one_column_stand_one_above_the_other(tmp_path):
 # straight gates
 
 def fingers(cell):
-    source = (ROOT / "cells" if cell in CELLS else CASES) / f"{cell}.cdl"
+    source = (ROOT / "cells" if (ROOT / "cells" / f"{cell}.cdl").exists() else CASES) / f"{cell}.cdl"
     return sum(device.fingers * device.copies for device in read_cdl(source, cell).devices)
 
 
-@pytest.mark.parametrize("folder, cell", [("built", "ku_inv_x1"), ("built", "ku_buf_x4")]
+@pytest.mark.parametrize("folder, cell", [("built", "ku_inv_x1"), ("built", "ku_buf_x4"), ("hardened", "ku_dicedff_x1")]
                          + [("cases", name) for name in GENERATED])
 def test_every_gate_is_one_rectangle_across_its_activ(request, folder, cell):
     """Transistor Activ is the Activ a gate splits in two; the tap bands and bars of a flip-flop merge into larger
@@ -237,16 +237,40 @@ def test_lef_pins_are_the_drawn_pins(built):
     assert "SITE KuSite" in site and "SIZE 0.48 BY 5.04 ;" in site and "SYMMETRY Y ;" in site
 
 
-def test_committed_lef_equals_the_built(built):
-    for path in sorted((ROOT / "lef").glob("*.lef")):
-        assert path.read_text() == (built / "lef" / path.name).read_text(), path.name
+def test_committed_lef_equals_the_built(built, hardened):
+    paths = sorted((ROOT / "lef").glob("*.lef"))
+    assert {path.name for path in paths} == {f"{cell}.lef" for cell in CELLS + ["ku_dicedff_x1"]} | {"kudice_site.lef"}
+    for path in paths:
+        folder = hardened if path.name == "ku_dicedff_x1.lef" else built
+        assert path.read_text() == (folder / "lef" / path.name).read_text(), path.name
 
 
-# listed misses (signoff/pending, library:miss:*)
+# the hardened flip-flop
 
-@pytest.mark.xfail(strict=True, reason="listed miss library:miss:dicedff_route: in its best orders and up to six added sites "
-                                       "two to six nets of ku_dicedff_x1 stay contested, and the count of node expansions "
-                                       "runs out")
-def test_the_hardened_flip_flop_routes(tmp_path):
-    result = build(tmp_path, ["ku_dicedff_x1"])
+@pytest.fixture(scope="module")
+def hardened(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hardened")
+    result = build(folder, ["ku_dicedff_x1"])
     assert result.returncode == 0, result.stderr
+    return folder
+
+
+def test_closest_pair_on_the_layout_is_the_placer_s(hardened, tmp_path):
+    """The spacing report measures Activ outside GatPoly on the GDS; the placer measured its own strip regions."""
+    from kudice.cellspec import read_cellspec
+    from kudice.harden.spacing import report
+    from kudice.place import Placer
+
+    lines = report(["ku_dicedff_x1"], "cells", hardened / "gds", tmp_path / "spacing.csv")
+    rows = [line.split(",") for line in (tmp_path / "spacing.csv").read_text().splitlines()[2:]]
+    closest = min(rows, key=lambda row: float(row[5]))
+    circuit = read_cdl(ROOT / "cells" / "ku_dicedff_x1.cdl", "ku_dicedff_x1")
+    spec = read_cellspec(ROOT / "cells" / "ku_dicedff_x1.yaml", circuit)
+    place = Placer(circuit, spec, make_dims())
+    plan = place.place()[0]
+    pair = next(pair for pair in spec.pairs if [pair.first, pair.second] == closest[1:3])
+
+    assert lines == [f"ku_dicedff_x1_min_pair_um = {closest[5]}"]
+    assert float(closest[5]) >= 2.0
+    assert round(place.pair_distance(plan, pair)) == round(float(closest[5]) * 1000)
+    assert len(rows) == len(spec.pairs) == 48

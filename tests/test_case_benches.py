@@ -23,3 +23,15 @@ def test_hardened_flip_flop_schematic_works(corner):
     assert result.returncode == 0, result.stdout + result.stderr
     assert not [line for line in lines if line.startswith("FAIL")]
     assert sum(line.startswith("PASS ku_dicedff_x1 ") for line in lines) == 28
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_hardened_flip_flop_works_after_extraction(corner):
+    netlist = ROOT / "build" / "extracted" / "ku_dicedff_x1.spice"
+    assert netlist.is_file(), "make extract writes the extracted netlist"
+    result = subprocess.run(["bash", str(ROOT / "benches" / "dicedff" / "run.sh"), str(netlist), corner],
+                            capture_output=True, text=True, timeout=300)
+    lines = result.stdout.splitlines()
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert not [line for line in lines if line.startswith("FAIL")]
+    assert sum(line.startswith("PASS ku_dicedff_x1 ") for line in lines) == 28

@@ -126,7 +126,7 @@ def test_straight_routes_one_gate_step_apart_clash(dims):
 
 def test_router_keeps_nets_one_gate_step_apart_out_of_conflict(dims):
     grid, nets = pair_case(dims, [600, 600 + GATE_STEP, 600 + GATE_STEP + 480])
-    used = Router(grid, nets, Counter(100000), SEARCH).run()
+    used = Router(grid, nets, Counter(100000), SEARCH).run()[0]
 
     assert sorted(used) == ["a", "b"]
     assert not clashes(grid, used, "a", "b")
@@ -136,9 +136,9 @@ def test_router_keeps_nets_one_gate_step_apart_out_of_conflict(dims):
 def test_routes_do_not_depend_on_order_of_nets(dims):
     xs = [600, 600 + GATE_STEP, 600 + GATE_STEP + 480]
     grid, nets = pair_case(dims, xs)
-    forward = Router(grid, nets, Counter(100000), SEARCH).run()
+    forward = Router(grid, nets, Counter(100000), SEARCH).run()[0]
     grid, nets = pair_case(dims, xs)
-    backward = Router(grid, nets[::-1], Counter(100000), SEARCH).run()
+    backward = Router(grid, nets[::-1], Counter(100000), SEARCH).run()[0]
 
     assert forward == backward
 
@@ -171,7 +171,7 @@ def test_large_counter_routes_within_its_limit(dims):
     grid, nets = pair_case(dims, [600, 600 + GATE_STEP, 600 + GATE_STEP + 480])
     counter = Counter(100000)
 
-    assert sorted(Router(grid, nets, counter, SEARCH).run()) == ["a", "b"]
+    assert sorted(Router(grid, nets, counter, SEARCH).run()[0]) == ["a", "b"]
     assert 0 < counter.used <= counter.limit
 
 
@@ -241,7 +241,7 @@ def pin_case(dims):
 def test_router_reaches_pin_bar_on_its_column(dims):
     grid, x = pin_case(dims)
     router = Router(grid, [Net("a", [{node(grid, 0, 3)}], 2)], Counter(100000), SEARCH)
-    used = router.run()
+    used = router.run()[0]
     bar = grid.elements[router.bars["a"]]
 
     assert bar.kind == "bar"

@@ -89,6 +89,7 @@ def test_horizontal_and_diagonal_as_a_bench(tmp_path):
     fixture(tmp_path, "fixture", [("A", "B", "same"), ("A", "C", "same")],
             [(0, 0, ["VSS", "A"]), (2430, 0, ["B"]), (2130, 2100, ["C"])])
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    environment.pop("SIGNOFF_NETLIST", None)
     result = subprocess.run([sys.executable, "-m", "kudice.harden", "spacing", "fixture"], cwd=tmp_path, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -226,3 +227,33 @@ def test_net_with_two_labels_fails(tmp_path, capsys):
     code, out, err = run(tmp_path, capsys, "fixture")
     assert code == 1 and out == ""
     assert err == f"kudice.harden: error: {path}: one net carries the labels A and B\n"
+
+
+# the netlist that sign-off simulates
+
+def netlist_run(folder, capsys, text):
+    fixture(folder, "fixture", [("A", "B", "same")], [(0, 0, ["VSS", "A"]), (2430, 0, ["B"])])
+    path = folder / "fixture.spice"
+    if text is not None:
+        path.write_text(text)
+    code = main(["spacing", "fixture", "--sources", str(folder / "cells"), "--gds", str(folder / "build" / "gds"),
+                 "--out", str(folder / "spacing.csv"), "--netlist", str(path)])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def test_pair_nets_found_in_the_extracted_netlist(tmp_path, capsys):
+    text = ".subckt fixture G VDD VSS\nX0 a g VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nX1 b g VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends\n"
+    assert netlist_run(tmp_path, capsys, text) == (0, "fixture_min_pair_um = 1.500\n", "")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt fixture G VDD VSS\nX0 a g VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends\n", "net B of a sensitive pair of fixture is not in the netlist"),
+    (".subckt other G VDD VSS\nX0 a b VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends\n", "no subcircuit fixture in the netlist"),
+    (None, "cannot read the netlist"),
+])
+def test_pair_net_missing_from_the_netlist_fails(tmp_path, capsys, text, message):
+    code, out, err = netlist_run(tmp_path, capsys, text)
+    assert code == 1 and out == ""
+    assert "fixture.spice" in err and message in err
+    assert not (tmp_path / "spacing.csv").exists()

@@ -173,11 +173,53 @@ def spacing_csv(spacings):
     return GENERATED + text.getvalue()
 
 
-def report(cells, sources="cells", gds="build/gds", out="build/reports/spacing.csv"):
-    """Write the spacing report of the cells; the printed lines, one for each cell, come back only once it is written."""
+def circuit_nets(path, name):
+    """Nets of the subcircuit name in a SPICE netlist, in lower case as an extractor may write them."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpacingError(f"{path}: cannot read the netlist: {getattr(error, 'strerror', None) or error}") from None
+    nets, inside = set(), False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("+"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            if inside:
+                nets.update(word.lower() for word in words[2:] if "=" not in word)
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm":
+            # device nodes stand between the instance name and the first word that names a model or a parameter
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+            nets.update(node.lower() for node in nodes)
+    if not nets:
+        raise SpacingError(f"{path}: no subcircuit {name} in the netlist")
+    return nets
+
+
+def check_nets(spacings, netlist, name):
+    """Every net of the measured pairs must be a net of the circuit that sign-off simulates."""
+    nets = circuit_nets(netlist, name)
+    for spacing in spacings:
+        for net in (spacing.pair.first, spacing.pair.second):
+            if net.lower() not in nets:
+                raise SpacingError(f"{netlist}: net {net} of a sensitive pair of {name} is not in the netlist")
+
+
+def report(cells, sources="cells", gds="build/gds", out="build/reports/spacing.csv", netlist=None):
+    """Write the spacing report of the cells; the printed lines, one for each cell, come back only once it is written.
+    With a netlist of one cell, the nets of its pairs are checked against it."""
     out = Path(out)
     out.unlink(missing_ok=True)
     found = {name: measure_cell(name, sources, gds) for name in cells}
+    if netlist is not None:
+        if len(cells) != 1:
+            raise SpacingError(f"{netlist}: a netlist is checked against one cell, not {len(cells)}")
+        check_nets(found[cells[0]], netlist, cells[0])
     write_text(out, spacing_csv([spacing for spacings in found.values() for spacing in spacings]))
     lines = []
     for name, spacings in found.items():

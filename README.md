@@ -9,6 +9,7 @@ KuDice is a library of upset-hardened register cells for IHP SG13G2, with the co
 | `ku_inv_x1` | inverter | 1.44 by 5.04 | layout, LEF, Liberty, Verilog, datasheet |
 | `ku_buf_x4` | buffer, two stages, four-finger output | 3.84 by 5.04 | layout, LEF, Liberty, Verilog, datasheet |
 | `ku_tap` | well and substrate tap, one site | 0.48 by 5.04 | layout, LEF, Liberty (physical only), Verilog, datasheet |
+| `ku_dicedff_x1` | rising-edge D flip-flop, master and slave latches each a clock-gating based DICE, two clock branches | 27.84 by 5.04 | layout, LEF, spacing report |
 
 The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Delays are from A to the output at an input transition of 0.0966 ns and a load of 0.0234 pF, rise and fall. The KuDice figures are from `lib/kudice_tt_1p20V_25C.lib` as written by `make lib` on 2026-12-20. The kit's figures are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, and its rows are 3.78 um high.
 
@@ -18,7 +19,7 @@ The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Del
 | `ku_buf_x4` | 19.35 | 0.0944 / 0.0978 | 6.132 | `sg13g2_buf_4` | 14.52 | 0.1311 / 0.1156 | 3.702 |
 | `ku_tap` | 2.419 | | | none | | | |
 
-`ku_dicedff_x1`, the first hardened flip-flop, has its schematic, cell description and a function bench (`benches/dicedff`), but the generator does not route its layout yet. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each cell has a datasheet in `doc/datasheets/`.
+`ku_dicedff_x1` is 140.3 um2 (`signoff run`, 2026-12-20), against 52.62 um2 for the kit's unhardened `sg13g2_dfrbp_1` (2.7 times). Its 48 sensitive pairs keep at least 2.0 um (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its Liberty, Verilog model, datasheet and hardening benches come next. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
@@ -62,14 +63,15 @@ Pins are vertical Metal1 bars on Metal2 tracks, two Metal1 tracks long, and the 
 
 The generator is also judged on circuits of its own, in `tests/cases/cells`: a 2:1 multiplexer with transmission gates (`mux2_tg`), a transparent latch with clocked feedback (`latch_tg`), a master-slave flip-flop with asynchronous reset (`dffr_ms`) and a DICE latch (`dice_latch_probe`). `make test` draws them into `build/cases/` and runs `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` on them after the unit tests. The SPICE decks in `benches/cases` show that the three new schematics work.
 
-Layout times are from `make benchmark` on an 8-core machine on 2026-12-20. Each run draws one cell in a fresh Python process on one core, about 0.4 s of which is start-up, and the figure is the median of the runs. The seven cells together took 9.2 s, against a budget of 60 s on 8 cores for every cell of the library.
+Layout times are from `benchmarks/layout.py` (the script of `make benchmark`) on an 8-core machine on 2026-12-20, while the unit tests ran beside it. Each run draws one cell in a fresh Python process on one core, about 0.3 s of which is start-up, and the figure is the median of 5 runs. The four cells of the library took 21.1 s together, against a budget of 60 s on 8 cores for every cell of the library, and the generator's four cases 14.6 s.
 
-| Cell | Width (um) | Runs | Layout (s) |
-|---|---|---|---|
-| `ku_inv_x1` | 1.44 | 7 | 0.43 |
-| `ku_buf_x4` | 3.84 | 7 | 0.88 |
-| `ku_tap` | 0.48 | 7 | 0.41 |
-| `mux2_tg` (case) | 5.76 | 5 | 3.40 |
-| `latch_tg` (case) | 8.16 | 5 | 1.21 |
-| `dffr_ms` (case) | 12.96 | 5 | 1.60 |
-| `dice_latch_probe` (case) | 10.56 | 5 | 1.30 |
+| Cell | Width (um) | Layout (s) |
+|---|---|---|
+| `ku_inv_x1` | 1.44 | 0.42 |
+| `ku_buf_x4` | 3.84 | 0.83 |
+| `ku_tap` | 0.48 | 0.28 |
+| `ku_dicedff_x1` | 27.84 | 19.53 |
+| `mux2_tg` (case) | 5.76 | 9.37 |
+| `latch_tg` (case) | 8.16 | 1.09 |
+| `dffr_ms` (case) | 12.96 | 2.40 |
+| `dice_latch_probe` (case) | 10.56 | 1.78 |
