@@ -39,7 +39,7 @@ Findings of the first review
      - Three free horizontal tracks against at least nine nets across the densest cut
      - high
      - Metal2 in both directions inside flip-flops, the column above each pin kept free
-     - The router has both (horizontal Metal2 in cells of kind flipflop, the Metal2 above each pin bar kept clear over its span); drc, lvs, lef and abutment of the generator's flip-flop cases in ``signoff/cases.toml`` passed; the library's flip-flops (steps 3, 5 and 8) not yet built
+     - The router has both (horizontal Metal2 in cells of kind flipflop, the Metal2 above each pin bar kept clear over its span); drc, lvs, lef and abutment of ku_dicedff_x1 and of the generator's flip-flop cases in ``signoff/cases.toml`` passed; the other flip-flops (steps 5 and 8) not yet built
    * - R5
      - Characterisation over its budget
      - About 11,600 bisection runs, 54 minutes on 8 cores against 12
@@ -69,7 +69,7 @@ Findings of the first review
      - The clean layout reports 0.00 um, since one strip joins every net
      - medium
      - Source and drain regions as Activ outside GatPoly, nets from their contacts, no tracing through supplies
-     - A unit test on an inverter and the spacing fault entry, with the spacing report (step 3); not yet run
+     - ``tests/test_spacing.py`` keeps an inverter's Y drain and VSS source apart, and ``make spacing`` finds every pair of ku_dicedff_x1 at 2.0 um or more; the spacing fault entry is a listed miss (D11)
    * - R10
      - Double-strike recovery depends on a narrow P/N ratio band
      - Recovery after a strike on (N4, N5) held only between ratios of about 1.8 and 2.2
@@ -103,13 +103,13 @@ The five cases were found by reading the plan. Case S1 was run as a sketch; the 
      - Sketch ring at tt (``benches/sketch/dice_pair_strike.py``): each neighbouring pair flipped the ring at one stored value, from 6 fC; the listed pairs from 10 fC
      - high
      - Every neighbouring pair listed, direction from the gate connections, 2.0 um
-     - The spacing rows of every flip-flop (steps 3, 5 and 8); not yet run
+     - The spacing row of ku_dicedff_x1 passes (2.000 um, its neighbouring pairs at 2.817 um or more); those of the other flip-flops (steps 5 and 8) not yet run
    * - S2
      - Clock branches spaced only between their CK nets
      - Reasoning: two NCK nets pulled low open both slave write paths, the mechanism of R2
      - high
      - All four net pairs of every two branches listed
-     - The spacing rows (steps 3, 5 and 8); not yet run
+     - The spacing row of ku_dicedff_x1 passes (its branch pairs at 23.28 um or more, its branch and storage pairs at 2.000 um or more); those of the other flip-flops (steps 5 and 8) not yet run
    * - S3
      - One pair per double-node class struck, sparing N6
      - Reasoning on the class lists; not simulated
@@ -247,7 +247,7 @@ The placer and router were rewritten for cells with internal feedback. The gener
      - Series gates on an uncontacted diffusion stand 0.31 um apart, and a 0.30 um pad is 0.095 um from the neighbouring line
      - high
      - Neighbouring gate columns that both need a contact and share a row stand at least 0.395 um apart; the router puts their pads on tracks that keep Gat.b
-     - ``tests/test_place.py`` (two-gate series stack); the latch and flip-flop cases clean in drc and lvs
+     - ``tests/test_place.py`` (two-gate series stack); ku_dicedff_x1 and the latch and flip-flop cases clean in drc and lvs
    * - R13
      - Congestion on single nodes misses clashes between different nodes
      - Columns 0.255 um apart, below the Metal1 pitch of 0.34 um
@@ -271,7 +271,7 @@ The placer and router were rewritten for cells with internal feedback. The gener
      - 0.21 um between the NMOS strip top and the ring, where a contact needs 0.44 um
      - medium
      - Open rings in cells of kind flipflop: the rail tap bands joined by side bars and by bars between device groups
-     - drc and lvs of the latch, flip-flop and DICE latch probe cases in ``signoff/cases.toml``; ku_dicedff_x1 (step 3) not yet built
+     - drc and lvs of ku_dicedff_x1 in ``signoff run``, and of the latch, flip-flop and DICE latch probe cases in ``signoff/cases.toml``
 
 Findings while drawing the sequential cases
 -------------------------------------------

@@ -1,7 +1,7 @@
 Hardening rules for the flip-flops and their benches
 ====================================================
 
-The rules below apply to parts that are not built yet: ku_dicedff_x1, ku_scdrldff_x1, ku_dicedff2_x1, ku_dicedff4_x1 and the ``seu_*`` benches. They refine the architecture's sections on flip-flop circuits, multi-bit flip-flops and hardening benches, and they hold from the first commit of each part. Each open item is listed in ``signoff/pending``. The findings that led to them are in the project's design review.
+The rules below apply to ku_dicedff_x1, ku_scdrldff_x1, ku_dicedff2_x1, ku_dicedff4_x1 and the ``seu_*`` benches. Of these, only ku_dicedff_x1 is built so far, with its layout and its spacing report. They refine the architecture's sections on flip-flop circuits, multi-bit flip-flops and hardening benches, and they hold from the first commit of each part. Each open item is listed in ``signoff/pending``. The findings that led to them are in the project's design review.
 
 Sensitive pairs of a DICE ring
 ------------------------------
