@@ -11,7 +11,7 @@ from .cellspec import read_cellspec
 from .dims import Dims
 from .layers import DBU_UM, box, layer
 from .netlist import read_cdl
-from .place import Placer
+from .place import Placer, tracks
 from .route import METAL1, POLY, Counter, GateColumn, Grid, Net, Router, RoutingError, Shape
 from .selfcheck import violations
 
@@ -61,12 +61,6 @@ def check_rows(dims):
         raise GenerationError(f"{dims.template.path}: the tap band implant of one site is {area / 1e6:g} um2, below pSD.k")
 
 
-def tracks(dims):
-    pitch, offset, height = dims("metal1_tracks.pitch"), dims("metal1_tracks.offset"), dims("cell_height")
-    blocked = set(dims.template.value("metal1_tracks.blocked"))
-    return [index * pitch + offset for index in range(1, height // pitch) if index not in blocked]
-
-
 def metal2_columns(dims, width):
     pitch, offset = dims("metal2_tracks.pitch"), dims("metal2_tracks.offset")
     return [offset + index * pitch for index in range((width - offset) // pitch + 1) if offset + index * pitch < width]
@@ -111,19 +105,19 @@ class Drawing:
             if index in tops and index in bottoms:
                 middle = (tops[index] + bottoms[index]) // 2 // dims.grid * dims.grid
                 ends[index] = {"n": middle - tops[index], "p": bottoms[index] - middle}
-                tracks = [track for track, y in enumerate(ys) if tops[index] < y < bottoms[index]]
-                fixed = tracks
+                own = [track for track, y in enumerate(ys) if tops[index] < y < bottoms[index]]
+                fixed = own
             elif index in tops:
-                tracks = [track for track, y in enumerate(ys) if y + half >= tops[index] + reach]
-                fixed = tracks[:1]
-                ends[index] = {"n": ys[tracks[0]] + half - tops[index]} if tracks else {}
+                own = [track for track, y in enumerate(ys) if y + half >= tops[index] + reach]
+                fixed = own[:1]
+                ends[index] = {"n": ys[own[0]] + half - tops[index]} if own else {}
             else:
-                tracks = [track for track, y in enumerate(ys) if y - half <= bottoms[index] - reach]
-                fixed = tracks[-1:]
-                ends[index] = {"p": bottoms[index] - ys[tracks[-1]] + half} if tracks else {}
+                own = [track for track, y in enumerate(ys) if y - half <= bottoms[index] - reach]
+                fixed = own[-1:]
+                ends[index] = {"p": bottoms[index] - ys[own[-1]] + half} if own else {}
             if not fixed:
                 raise GenerationError(f"{self.circuit.path}: gate {column.gate} at x = {x / 1000:g} um reaches no gate track")
-            self.gates[x] = GateColumn(column.gate, half, tracks)
+            self.gates[x] = GateColumn(column.gate, half, own)
             self.gates[x].fixed = fixed
         return ends
 
@@ -215,19 +209,18 @@ class Drawing:
                 pcells.place(self.top, "ku_contact", {"kind": "activ"}, x, self.height)
         self.shape("prBoundary", box(0, 0, self.width, self.height))
 
-    def nodes_of_stub(self, grid, x, stub, kind):
-        half = grid.half["Metal1"]
-        column = grid.xs.index(x)
-        inside = [index for index, y in enumerate(grid.ys) if stub.bottom <= y - half and y + half <= stub.top]
+    def stub_tracks(self, ys, x, stub, kind):
+        """Tracks whose Metal1 node lies within a source or drain stub, or else the nearest track toward the gate band
+        and the Metal1 that carries the stub to it."""
+        half = self.dims("metal1_half", "M1.a / 2")
+        inside = [index for index, y in enumerate(ys) if stub.bottom <= y - half and y + half <= stub.top]
         if inside:
-            return [(METAL1, column, index) for index in inside], None
-        ordered = sorted(range(len(grid.ys)), key=lambda index: abs(grid.ys[index] - (stub.top if kind == "n" else stub.bottom)))
-        for index in ordered:
-            y = grid.ys[index]
-            if (kind == "n" and y < stub.top) or (kind == "p" and y > stub.bottom):
-                continue
-            return [(METAL1, column, index)], box(stub.left, min(stub.bottom, y - half), stub.right, max(stub.top, y + half))
-        raise GenerationError(f"{self.circuit.path}: a terminal at x = {x / 1000:g} um reaches no routing track")
+            return inside, None
+        toward = [index for index, y in enumerate(ys) if (y >= stub.top if kind == "n" else y <= stub.bottom)]
+        if not toward:
+            raise GenerationError(f"{self.circuit.path}: a terminal at x = {x / 1000:g} um reaches no routing track")
+        index = min(toward, key=lambda index: abs(ys[index] - (stub.top if kind == "n" else stub.bottom)))
+        return [index], box(stub.left, min(stub.bottom, ys[index] - half), stub.right, max(stub.top, ys[index] + half))
 
 
 def draw(name, circuit, spec, dims, plan, counter):
@@ -240,17 +233,13 @@ def draw(name, circuit, spec, dims, plan, counter):
     width = plan.width
     columns = metal2_columns(dims, width)
     xs = sorted(drawing.columns | set(columns) | set(drawing.gates))
+    reached = []
     for net, kind, x, stub in stubs:
-        half = dims("metal1_half", "M1.a / 2")
-        inside = [y for y in ys if stub.bottom <= y - half and y + half <= stub.top]
-        if not inside:
-            target = min((y for y in ys if (y >= stub.top if kind == "n" else y <= stub.bottom)),
-                         key=lambda y: abs(y - (stub.top if kind == "n" else stub.bottom)), default=None)
-            if target is None:
-                raise GenerationError(f"{circuit.path}: a terminal at x = {x / 1000:g} um reaches no routing track")
-            reach = box(stub.left, min(stub.bottom, target - half), stub.right, max(stub.top, target + half))
+        indices, reach = drawing.stub_tracks(ys, x, stub, kind)
+        if reach:
             drawing.fixed.append(Shape("Metal1", net, (reach.left, reach.bottom, reach.right, reach.top)))
             drawing.shape("Metal1", reach)
+        reached.append((net, x, indices))
 
     pins = [pin for pin in spec.pins if pin.use not in ("power", "ground")]
     bars = {}
@@ -263,9 +252,8 @@ def draw(name, circuit, spec, dims, plan, counter):
             bars[pin.name] = (None, dims.template.value("pin_tracks.min_tracks"))
     grid = Grid(dims, width, drawing.height, xs, ys, columns, spec.kind == "flipflop", drawing.gates, drawing.fixed, bars)
 
-    for net, kind, x, stub in stubs:
-        nodes, _ = drawing.nodes_of_stub(grid, x, stub, kind)
-        drawing.terminal(net, {grid.node_of[node] for node in nodes})
+    for net, x, indices in reached:
+        drawing.terminal(net, {grid.node_of[(METAL1, xs.index(x), index)] for index in indices})
     for x, gate in sorted(drawing.gates.items()):
         column = xs.index(x)
         drawing.terminal(gate.net, {grid.node_of[(POLY, column, track)] for track in gate.fixed})

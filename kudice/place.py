@@ -157,6 +157,13 @@ def search_orders(columns, limit, start=()):
     yield from extend(list(start), list(columns))
 
 
+def tracks(dims):
+    """The y of every Metal1 track that the rails leave free."""
+    pitch, offset, height = dims("metal1_tracks.pitch"), dims("metal1_tracks.offset"), dims("cell_height")
+    blocked = set(dims.template.value("metal1_tracks.blocked"))
+    return [index * pitch + offset for index in range(1, height // pitch) if index not in blocked]
+
+
 class Placer:
     def __init__(self, circuit, spec, dims):
         self.circuit, self.spec, self.dims = circuit, spec, dims
@@ -339,10 +346,7 @@ class Placer:
         pad, cut = dims("poly_pad_half", "(Cnt.a + 2*Cnt.d) / 2"), dims("contact_half", "Cnt.a / 2")
         low = max([strip.bottom + strip.width for strip in strips if strip.kind == "n"], default=dims("device_rows.nmos.0"))
         high = min([strip.bottom for strip in strips if strip.kind == "p"], default=dims("device_rows.pmos.1"))
-        pitch, offset, height = dims("metal1_tracks.pitch"), dims("metal1_tracks.offset"), dims("cell_height")
-        blocked = set(dims.template.value("metal1_tracks.blocked"))
-        ys = [index * pitch + offset for index in range(1, height // pitch) if index not in blocked]
-        return [y for y in ys if y - max(pad + dims("Gat.d"), cut + dims("Cnt.e")) >= low
+        return [y for y in tracks(dims) if y - max(pad + dims("Gat.d"), cut + dims("Cnt.e")) >= low
                 and y + max(pad + dims("Gat.d"), cut + dims("Cnt.e")) <= high]
 
     def demand(self, plan):
@@ -366,19 +370,13 @@ class Placer:
         for net, x in pins.items():
             mark(net, x)
         ringed = self.spec.kind == "flipflop"
-        base = len(self.gate_tracks(plan.strips)) + (len(self.tracks()) if ringed else 0)
+        base = len(self.gate_tracks(plan.strips)) + (len(tracks(self.dims)) if ringed else 0)
         bar = self.dims.template.value("pin_tracks.min_tracks")
         cuts = [(plan.gates[index] + plan.columns[index].length + plan.gates[index + 1]) // 2 for index in range(len(plan.columns) - 1)]
         demand = [sum(1 for low, high in spans.values() if low < cut < high) for cut in cuts]
         # a pin bar takes its Metal1 tracks, and in a flip-flop the Metal2 kept clear above it, where it stands near a cut
         capacity = [base - sum(bar * (1 + ringed) for x in pins.values() if abs(x - cut) < site) for cut in cuts]
         return demand, capacity
-
-    def tracks(self):
-        dims = self.dims
-        pitch, height = dims("metal1_tracks.pitch"), dims("cell_height")
-        blocked = set(dims.template.value("metal1_tracks.blocked"))
-        return [index for index in range(1, height // pitch) if index not in blocked]
 
     def pair_distance(self, plan, pair):
         """Least distance, edge to edge, between the diffusions on the two nets of a pair: every diffusion of either,
@@ -403,7 +401,7 @@ class Placer:
 
     def walled_orders(self, columns, limit, keep):
         """Orders of a flip-flop, whose groups share no diffusion across the tap bars between them: each group's
-        own order is searched apart, and the best of each (fewest breaks, then least gate length) are joined in the
+        own order is searched apart, and the best of each (fewest breaks, then fewest series middles split) are joined in the
         order the groups are listed. The first order joins every group's best; each next one takes one group's
         next best in turn."""
         best = []

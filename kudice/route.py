@@ -50,25 +50,6 @@ class Element:
     conflicts: list = field(default_factory=list)
 
 
-def touching(a, b):
-    across = min(a[2], b[2]) - max(a[0], b[0])
-    along = min(a[3], b[3]) - max(a[1], b[1])
-    return (across > 0 and along >= 0) or (along > 0 and across >= 0)
-
-
-def gap_between(a, b):
-    """The rectangle between two boxes that face each other across one axis, or None."""
-    if min(a[3], b[3]) > max(a[1], b[1]) and (a[2] < b[0] or b[2] < a[0]):
-        return (min(a[2], b[2]), max(a[1], b[1]), max(a[0], b[0]), min(a[3], b[3]))
-    if min(a[2], b[2]) > max(a[0], b[0]) and (a[3] < b[1] or b[3] < a[1]):
-        return (max(a[0], b[0]), min(a[3], b[3]), min(a[2], b[2]), max(a[1], b[1]))
-    return None
-
-
-def covers(outer, inner):
-    return outer[0] <= inner[0] and outer[1] <= inner[1] and outer[2] >= inner[2] and outer[3] >= inner[3]
-
-
 def distance(a, b):
     return math.hypot(max(0, b[0] - a[2], a[0] - b[2]), max(0, b[1] - a[3], a[1] - b[3]))
 

@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from kudice.dims import NAME, Dims
-from kudice.generate import tracks
+from kudice.place import tracks
 from kudice.layers import LAYERS
 from kudice.netlist import read_cdl
 from kudice.rules import load_rules

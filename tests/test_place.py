@@ -13,7 +13,7 @@ sys.path.insert(0, str(REPO))
 from kudice.cellspec import CellSpecError, Pair, read_cellspec  # noqa: E402
 from kudice.dims import Dims  # noqa: E402
 from kudice.netlist import NetlistError, read_cdl  # noqa: E402
-from kudice.place import Column, Placer, PlacementError, Plan, Strip, columns_of, row_breaks  # noqa: E402
+from kudice.place import Column, Placer, PlacementError, Plan, Strip, columns_of, row_breaks, tracks  # noqa: E402
 from kudice.rules import load_rules  # noqa: E402
 from kudice.template import load_template  # noqa: E402
 
@@ -198,7 +198,7 @@ def test_pin_column_takes_tracks_from_the_cuts_beside_it():
         ends = [gate + column.length for gate, column in zip(plan.gates, plan.columns)]
         cuts = [(end + gate) / 2 for end, gate in zip(ends, plan.gates[1:])]
         near = [abs(cut - x) < site for cut in cuts]
-        far = len(place.gate_tracks(plan.strips)) + len(place.tracks())
+        far = len(place.gate_tracks(plan.strips)) + len(tracks(place.dims))
         assert any(near) and not all(near)
         assert plan.capacity == [far - 2 * bar if close else far for close in near]
         assert not plan.over

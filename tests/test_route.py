@@ -9,7 +9,7 @@ sys.path.insert(0, str(REPO))
 
 from kudice.dims import Dims  # noqa: E402
 from kudice.route import (BLOCKED, METAL1, METAL2, Counter, GateColumn, Grid, Net, Router, RoutingError, Shape,  # noqa: E402
-                          Sheet, distance, gap_between, touching)
+                          Sheet, distance)
 from kudice.rules import load_rules  # noqa: E402
 from kudice.template import load_template  # noqa: E402
 
@@ -70,19 +70,6 @@ def test_distance_is_symmetric(a, b, expected):
 def test_distance_of_garbled_box_raises():
     with pytest.raises(IndexError):
         distance((0, 0, 100), (200, 0, 300, 100))
-
-
-def test_touching_and_gap_in_both_orders():
-    a, b = (0, 0, 200, 160), (300, 0, 500, 160)
-    assert gap_between(a, b) == gap_between(b, a) == (200, 0, 300, 160)
-    assert not touching(a, b) and not touching(b, a)
-
-    beside = (200, 100, 400, 300)
-    assert touching(a, beside) and touching(beside, a)
-
-    corner = (200, 160, 400, 300)
-    assert not touching(a, corner) and not touching(corner, a)
-    assert gap_between(a, corner) is None
 
 
 # conflict sets
