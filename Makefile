@@ -3,6 +3,8 @@ SIGNOFF ?= signoff
 CELLS := ku_inv_x1 ku_buf_x4 ku_tap ku_dicedff_x1
 # cells with Liberty, Verilog and datasheets; the flip-flop's are step 4
 LIB_CELLS := ku_inv_x1 ku_buf_x4 ku_tap
+# cells not characterised yet, whose Verilog model gives their function alone
+MODEL_CELLS := ku_dicedff_x1
 CONFIG := signoff/kudice.toml
 CASES := mux2_tg latch_tg dffr_ms dice_latch_probe
 
@@ -41,6 +43,7 @@ lib: extract
 
 verilog: lib
 	$(PYTHON) -m kudice.characterise verilog $(LIB_CELLS)
+	$(PYTHON) -m kudice.characterise verilog --functional $(MODEL_CELLS)
 
 datasheets: lib verilog
 	$(PYTHON) -m kudice.characterise datasheets $(LIB_CELLS)

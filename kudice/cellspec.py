@@ -11,7 +11,8 @@ KINDS = {"combinational": "CORE", "clock": "CORE", "flipflop": "CORE", "tap": "C
          "fill": "CORE SPACER", "tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "clock", "power", "ground")
-KEYS = {"cell", "kind", "pins", "groups", "sensitive_pairs", "storage", "hold", "labels", "compare"}
+KEYS = {"cell", "kind", "pins", "ff", "groups", "sensitive_pairs", "storage", "hold", "labels", "compare"}
+FF_KEYS = ("state", "clocked_on", "next_state")
 
 
 # a neighbouring ring pair upsets its ring when the first net is raised and the second lowered
@@ -43,6 +44,16 @@ class Pin:
 
 
 @dataclass
+class FlipFlop:
+    """The stored state of an edge-triggered cell, as Liberty's ff group gives it: the state's name, the clock
+    expression whose rising edge stores, and the function of the inputs that is stored."""
+    state: str
+    clocked_on: str
+    next_state: str
+    line: int
+
+
+@dataclass
 class CellSpec:
     name: str
     path: Path
@@ -52,6 +63,7 @@ class CellSpec:
     pairs: list = field(default_factory=list)
     labels: bool = False
     compare: str = ""
+    ff: FlipFlop | None = None
 
     @property
     def lef_class(self):
@@ -112,15 +124,18 @@ def read_cellspec(path, circuit):
         if sum(pin.use == use for pin in pins) != 1:
             fail("pins", f"a cell has exactly one {use} pin")
     inputs = {pin.name for pin in pins if pin.direction == "input" and pin.use not in ("power", "ground")}
+    ff = read_ff(data.get("ff"), lines.get("ff"), {pin.name for pin in pins} | set(circuit.nets), inputs,
+                 lambda message: fail("ff", message))
     for pin in pins:
         if pin.function:
             try:
                 used = pins_of(parse_function(pin.function))
             except FunctionError as error:
                 fail("pins", f"pin {pin.name}: {error}", pin.line)
-            unknown = sorted(used - inputs)
+            unknown = sorted(used - inputs - ({ff.state} if ff else set()))
             if unknown:
-                fail("pins", f"pin {pin.name}: function {pin.function!r} names {unknown[0]}, which is no input", pin.line)
+                fail("pins", f"pin {pin.name}: function {pin.function!r} names {unknown[0]}, which is no input"
+                     + (" nor the state" if ff else ""), pin.line)
 
     devices = {device.name for device in circuit.devices}
     nets = set(circuit.nets)
@@ -163,4 +178,26 @@ def read_cellspec(path, circuit):
     if not isinstance(compare, str):
         fail("compare", "compare names the kit cell of the same function")
     return CellSpec(circuit.name, path, kind, pins, [list(group) for group in groups], pairs,
-                    bool(data.get("labels", kind == "flipflop")), compare)
+                    bool(data.get("labels", kind == "flipflop")), compare, ff)
+
+
+def read_ff(entry, line, names, inputs, fail):
+    """The ff entry: a state named apart from every pin and net, stored on a clock edge from the inputs."""
+    if entry is None:
+        return None
+    if not isinstance(entry, dict) or sorted(entry) != sorted(FF_KEYS) or not all(isinstance(entry[key], str) for key in FF_KEYS):
+        fail(f"ff gives {', '.join(FF_KEYS)}, each as text")
+    state = entry["state"]
+    try:
+        tree = parse_function(state)
+        if tree[0] != "pin":
+            fail(f"ff state {state!r} is not a name")
+        for key in ("clocked_on", "next_state"):
+            unknown = sorted(pins_of(parse_function(entry[key])) - inputs)
+            if unknown:
+                fail(f"ff {key} {entry[key]!r} names {unknown[0]}, which is no input")
+    except FunctionError as error:
+        fail(f"ff: {error}")
+    if state in names:
+        fail(f"ff state {state} is also the name of a pin or net")
+    return FlipFlop(state, entry["clocked_on"], entry["next_state"], line)

@@ -42,10 +42,15 @@ def verilog(args):
     outputs = {name: Path(args.out) / f"{name}.v" for name in args.cells}
     for path in outputs.values():
         path.unlink(missing_ok=True)
-    library = read(args.liberty)
+    library = None if args.functional else read(args.liberty)
     cells = [load_cell(name, args.sources, args.extracted, args.lef) for name in args.cells]
-    command = "make verilog (python3 -m kudice.characterise verilog)"
-    write_all({outputs[cell.name]: write_model(cell, library, Path(args.liberty).name, command) for cell in cells})
+    if args.functional:
+        command = "make verilog (python3 -m kudice.characterise verilog --functional)"
+        texts = {outputs[cell.name]: write_model(cell, None, f"{cell.name}.yaml", command) for cell in cells}
+    else:
+        command = "make verilog (python3 -m kudice.characterise verilog)"
+        texts = {outputs[cell.name]: write_model(cell, library, Path(args.liberty).name, command) for cell in cells}
+    write_all(texts)
     print(f"kudice.characterise: wrote {len(cells)} Verilog models to {args.out}")
 
 
@@ -84,6 +89,8 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/char", help="folder of the run folders, one per worker")
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs side by side (default: one per core)")
     parser.add_argument("--liberty", default="build/lib/kudice_tt_1p20V_25C.lib", help="the typical Liberty file, for verilog")
+    parser.add_argument("--functional", action="store_true",
+                        help="for verilog: models of cells not characterised yet, their function alone and no Liberty read")
     parser.add_argument("--libraries", default="build/lib", help="folder of the built Liberty files, for datasheets")
     parser.add_argument("--gds", default="build/gds", help="folder of the layouts, for the datasheets' pictures")
     parser.add_argument("--out", default=None)

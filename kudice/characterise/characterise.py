@@ -37,6 +37,7 @@ class Cell:
     height: float
     compare: str = ""
     description: str = ""
+    ff: object = None
 
     @property
     def area(self):
@@ -64,7 +65,7 @@ def load_cell(name, sources="cells", netlists="build/extracted", lefs="build/lef
                 raise CharacteriseError(f"{spec.path}:{pin.line}: output {pin.name} has no function")
             outputs.append(Output(pin.name, pin.function, function.parse(pin.function)))
     return Cell(name, spec.kind, spec.pins, inputs, outputs, spec.supplies["power"], spec.supplies["ground"], netlist,
-                float(size.group(1)), float(size.group(2)), spec.compare, circuit_description(circuit.path))
+                float(size.group(1)), float(size.group(2)), spec.compare, circuit_description(circuit.path), spec.ff)
 
 
 def circuit_description(path):
@@ -184,6 +185,9 @@ class Plan:
 
 def characterise(cells, corners, grids, pool):
     """Figures of every cell at every corner, from one pool of runs."""
+    for cell in cells:
+        if cell.ff:
+            raise CharacteriseError(f"{cell.name} stores a state; the characteriser measures combinational cells only")
     plans = [Plan(cell, corner, grids[corner.name]) for corner in corners for cell in cells]
     runs = [run for plan in plans for run in plan.runs]
     results = pool.run_all(runs)

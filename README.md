@@ -9,7 +9,7 @@ KuDice is a library of upset-hardened register cells for IHP SG13G2, with the co
 | `ku_inv_x1` | inverter | 1.44 by 5.04 | layout, LEF, Liberty, Verilog, datasheet |
 | `ku_buf_x4` | buffer, two stages, four-finger output | 3.84 by 5.04 | layout, LEF, Liberty, Verilog, datasheet |
 | `ku_tap` | well and substrate tap, one site | 0.48 by 5.04 | layout, LEF, Liberty (physical only), Verilog, datasheet |
-| `ku_dicedff_x1` | rising-edge D flip-flop, master and slave latches each a clock-gating based DICE, two clock branches | 27.84 by 5.04 | layout, LEF, spacing report |
+| `ku_dicedff_x1` | rising-edge D flip-flop, master and slave latches each a clock-gating based DICE, two clock branches | 27.84 by 5.04 | layout, LEF, Verilog (function alone), spacing report |
 
 The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Delays are from A to the output at an input transition of 0.0966 ns and a load of 0.0234 pF, rise and fall. The KuDice figures are from `lib/kudice_tt_1p20V_25C.lib` as written by `make lib` on 2026-12-20. The kit's figures are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, and its rows are 3.78 um high.
 
@@ -19,7 +19,7 @@ The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Del
 | `ku_buf_x4` | 19.35 | 0.0944 / 0.0978 | 6.132 | `sg13g2_buf_4` | 14.52 | 0.1311 / 0.1156 | 3.702 |
 | `ku_tap` | 2.419 | | | none | | | |
 
-`ku_dicedff_x1` is 140.3 um2 (`signoff run`, 2026-12-20), against 52.62 um2 for the kit's unhardened `sg13g2_dfrbp_1` (2.7 times). Its 48 sensitive pairs keep at least 2.0 um (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its Liberty, Verilog model, datasheet and hardening benches come next. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
+`ku_dicedff_x1` is 140.3 um2 (`signoff run`, 2026-12-20), against 52.62 um2 for the kit's unhardened `sg13g2_dfrbp_1` (2.7 times). Its 48 sensitive pairs keep at least 2.0 um (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its Verilog model gives its function alone, a state stored on the rising edge of CLK, with no delays; the `logic` check of `signoff run` (2026-12-20) simulated its extracted netlist against that model in 48 steps at each of tt and ss, and all agreed. Its Liberty, the model's delays, datasheet and hardening benches come next. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
@@ -28,7 +28,7 @@ Two commands do all the set-up on a fresh machine:
     make        # installs the pinned Python packages, then draws every cell (build/gds, build/lef)
     make test   # unit tests, the generator's cases in the kit's DRC and LVS, then the whole sign-off run
 
-`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv`, and `make benchmark` times the layout and the characterisation of every cell.
+`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`; a cell that is not characterised yet gets a Verilog model of its function alone, from the `ff` entry and output functions of its description. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv`, and `make benchmark` times the layout and the characterisation of every cell.
 
 ## Characterisation
 
