@@ -41,7 +41,7 @@ Two commands do all the set-up on a fresh machine:
 | Input capacitance | charge over swing of the input source during each edge, averaged over the table (rise and fall apart, with their range) |
 | Leakage | static power of every source, the inputs included, in each input state, held in a transient |
 
-Each Verilog model takes its delays from the typical Liberty file, at the second input transition (0.0966 ns) and the second load (0.0234 pF), rise before fall.
+Each Verilog model of a characterised cell takes its delays from the typical Liberty file, at the second input transition (0.0966 ns) and the second load (0.0234 pF), rise before fall.
 
 The characterisation of the three cells at both corners took a median of 14.2 s over 5 runs (`make benchmark` on an 8-core machine, 2026-12-20), against a budget of 12 minutes on 8 cores for every cell of the library.
 
