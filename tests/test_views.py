@@ -152,7 +152,7 @@ def test_functional_model_says_it_has_no_delays():
 
 
 def test_characteriser_refuses_a_flop():
-    with pytest.raises(CharacteriseError, match="made_up_dff stores a state"):
+    with pytest.raises(CharacteriseError, match="made_up_dff stores a state, which the characteriser does not measure yet"):
         characterise([made_up_flop()], [], {}, None)
 
 

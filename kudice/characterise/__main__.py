@@ -44,13 +44,9 @@ def verilog(args):
         path.unlink(missing_ok=True)
     library = None if args.functional else read(args.liberty)
     cells = [load_cell(name, args.sources, args.extracted, args.lef) for name in args.cells]
-    if args.functional:
-        command = "make verilog (python3 -m kudice.characterise verilog --functional)"
-        texts = {outputs[cell.name]: write_model(cell, None, f"{cell.name}.yaml", command) for cell in cells}
-    else:
-        command = "make verilog (python3 -m kudice.characterise verilog)"
-        texts = {outputs[cell.name]: write_model(cell, library, Path(args.liberty).name, command) for cell in cells}
-    write_all(texts)
+    command = f"make verilog (python3 -m kudice.characterise verilog{' --functional' if args.functional else ''})"
+    write_all({outputs[cell.name]: write_model(cell, library, f"{cell.name}.yaml" if args.functional else Path(args.liberty).name, command)
+               for cell in cells})
     print(f"kudice.characterise: wrote {len(cells)} Verilog models to {args.out}")
 
 

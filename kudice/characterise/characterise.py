@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..cellspec import read_cellspec
+from ..cellspec import FlipFlop, read_cellspec
 from ..netlist import read_cdl
 from . import function, spice
 from .measure import MeasureError, edge_figures, spread, worst
@@ -37,7 +37,7 @@ class Cell:
     height: float
     compare: str = ""
     description: str = ""
-    ff: object = None
+    ff: FlipFlop | None = None
 
     @property
     def area(self):
@@ -187,7 +187,7 @@ def characterise(cells, corners, grids, pool):
     """Figures of every cell at every corner, from one pool of runs."""
     for cell in cells:
         if cell.ff:
-            raise CharacteriseError(f"{cell.name} stores a state; the characteriser measures combinational cells only")
+            raise CharacteriseError(f"{cell.name} stores a state, which the characteriser does not measure yet")
     plans = [Plan(cell, corner, grids[corner.name]) for corner in corners for cell in cells]
     runs = [run for plan in plans for run in plan.runs]
     results = pool.run_all(runs)
