@@ -324,7 +324,7 @@ Findings while drawing the sequential cases
      - Without the pair constraint ku_dicedff_x1 does not route
      - The planted fault ``no_pair_spacing`` leaves out the only room that the pairs add, 0.98 um before the clock branch C group, and none of the best four orders at 0 to 6 added sites routes in 150 passes (28 plans), so its build stops before the spacing row
      - medium
-     - Open: the fault is a listed miss in ``signoff/pending``; the room that the pairs need is also room the router needs. Tried on 2026-12-20 in copies of the router that were not kept, each on the first plans of ku_dicedff_x1 and of the fault copy: routing every net again in each pass, also ripping up every net within 0.5 to 2 um of a contested set, ripping up only the contested paths of a net, Metal2 on every column, tracks at half the pitch with 400 passes, the via cost halved and tripled, a box margin of 3.84 um, and four other group orders (12 plans each). None routed the fault copy, and all but the wider margin lost ku_dicedff_x1 itself. With added sites at the tap bars instead of the busiest cuts, one of the fault copy's 28 plans routed (three sites, the third order), but only with a fresh count of node expansions for each plan
+     - Open: the fault is a listed miss in ``signoff/pending``; the room that the pairs need is also room the router needs. Tried on 2026-12-20 in copies of the generator that were not kept, each on the first plans of ku_dicedff_x1 and of the fault copy: routing every net again in each pass, also ripping up every net within 0.5 to 2 um of a contested set, ripping up only the contested paths of a net, Metal2 on every column, tracks at half the pitch with 400 passes, the via cost halved and tripled, a box margin of 3.84 um, and four other group orders (12 plans each). None routed the fault copy, and all but the wider margin lost ku_dicedff_x1 itself. With added sites at the tap bars instead of the busiest cuts, one of the fault copy's 28 plans routed (three sites, the third order), but only with a fresh count of node expansions for each plan
    * - D12
      - ku_dicedff_x1 routes in one of its plans only
      - Given 150 passes and a fresh count each, the first of the 12 plans at 0 to 2 added sites routes, at pass 126, and the other 11 do not. In the fault copy's first plan at pass 150, at the highest congestion cost, nets still overlapped: the Metal1 of storage net MB ran up the gate column of CKA through its gate contact
