@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import yaml
 
-from .characterise.function import FunctionError, parse as parse_function, pins as pins_of
+from .function import FunctionError, parse as parse_function, pins as pins_of
 from .yamlfile import read_yaml
 
 KINDS = {"combinational": "CORE", "clock": "CORE", "flipflop": "CORE", "tap": "CORE WELLTAP",

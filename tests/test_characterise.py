@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from kudice.characterise import function, liberty
+from kudice import function
+from kudice.characterise import liberty
 from kudice.characterise.corners import LIMITS, Corner, CornerError, kit_grid, load_corners
 from kudice.characterise.measure import MeasureError, edge_figures, spread, worst
 from kudice.characterise.pool import Pool, Run, SimulationError, read_results

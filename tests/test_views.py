@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from kudice.cellspec import CellSpecError, FlipFlop, Pin, read_cellspec
-from kudice.characterise import function, liberty
+from kudice import function
+from kudice.characterise import liberty
 from kudice.characterise.characterise import Arc, Cell, CharacteriseError, Figures, Output, characterise, load_cell
 from kudice.characterise.corners import DELAY_TEMPLATE, POWER_TEMPLATE, kit_grid, load_corners
 from kudice.characterise.verilog import SPECIFY_POINT, module, write_model

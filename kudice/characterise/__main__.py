@@ -7,7 +7,7 @@ from ..files import write_text
 from ..netlist import NetlistError
 from .characterise import CharacteriseError, characterise, load_cell
 from .corners import DELAY_TEMPLATE, POWER_TEMPLATE, CornerError, kit_grid, load_corners
-from .function import FunctionError
+from ..function import FunctionError
 from .liberty import LibertyError, read, write_library
 from .measure import MeasureError
 from .pool import Pool, SimulationError

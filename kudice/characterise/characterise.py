@@ -5,7 +5,8 @@ from pathlib import Path
 
 from ..cellspec import FlipFlop, read_cellspec
 from ..netlist import read_cdl
-from . import function, spice
+from .. import function
+from . import spice
 from .measure import MeasureError, edge_figures, spread, worst
 from .pool import Run
 

@@ -1,7 +1,8 @@
 from pathlib import Path
 
 from ..layers import LAYERS
-from . import function, liberty
+from .. import function
+from . import liberty
 
 # table points shown, as (transition index, load index) of the kit's 7 by 7 grid
 POINTS = ((0, 0), (1, 1), (3, 3), (6, 6))

@@ -1,4 +1,5 @@
-from . import function, liberty
+from .. import function
+from . import liberty
 
 # each specify delay is the Liberty entry at the second input transition (0.0966 ns) and the second load (0.0234 pF)
 SPECIFY_POINT = (1, 1)
