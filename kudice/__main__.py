@@ -33,18 +33,28 @@ def main(argv=None):
         rules = load_rules(args.rules)
         template = load_template(args.template)
         write_text(Path(args.lef) / "kudice_site.lef", site_lef(template))
-        for name in args.cells:
-            for path in outputs[name]:
-                path.unlink(missing_ok=True)
+    except FAULTS as error:
+        print(f"kudice: error: {error}", file=sys.stderr)
+        return 1
+
+    # a bad cell is named and left out, and the cells after it are still drawn
+    failed = False
+    for name in args.cells:
+        for path in outputs[name]:
+            path.unlink(missing_ok=True)
+        try:
             cell = generate(name, args.sources, rules, template)
             write_gds(cell, outputs[name][0])
             write_text(outputs[name][1], cell_lef(cell, template))
             write_trace(cell, outputs[name][2])
-            print(f"kudice: {name}: {cell.width / 1000:g} by {cell.height / 1000:g} um")
-    except FAULTS as error:
-        print(f"kudice: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        except FAULTS as error:
+            for path in outputs[name]:
+                path.unlink(missing_ok=True)
+            print(f"kudice: error: {name}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print(f"kudice: {name}: {cell.width / 1000:g} by {cell.height / 1000:g} um")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

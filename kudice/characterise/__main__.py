@@ -23,19 +23,41 @@ def write_all(texts):
         write_text(path, text)
 
 
+def each_cell(names, work):
+    """work(name) for every cell apart: the results of the cells that succeed, and a line naming each that fails."""
+    done, failures = {}, []
+    for name in names:
+        try:
+            done[name] = work(name)
+        except FAULTS as error:
+            failures.append(f"{name}: {error}")
+    return done, failures
+
+
 def lib(args):
     corners = load_corners(args.limits)
     outputs = {corner.name: Path(args.out) / f"{corner.library}.lib" for corner in corners}
     for path in outputs.values():
         path.unlink(missing_ok=True)
-    cells = [load_cell(name, args.sources, args.extracted, args.lef) for name in args.cells]
+
+    def measurable(name):
+        cell = load_cell(name, args.sources, args.extracted, args.lef)
+        if cell.ff:
+            raise CharacteriseError("stores a state, which the characteriser does not measure yet; "
+                                    "make verilog writes a model of its function alone with --functional")
+        return cell
+
+    cells, failures = each_cell(args.cells, measurable)
+    if not cells:
+        return failures
     grids = {corner.name: kit_grid(corner) for corner in corners}
-    found = characterise(cells, corners, grids, Pool(args.runs, args.workers))
+    found = characterise(list(cells.values()), corners, grids, Pool(args.runs, args.workers))
     command = "make lib (python3 -m kudice.characterise lib)"
     write_all({outputs[corner.name]: write_library(corner, grids[corner.name], found[corner.name], (DELAY_TEMPLATE, POWER_TEMPLATE), command)
                for corner in corners})
     for corner in corners:
         print(f"kudice.characterise: wrote {outputs[corner.name]} ({len(cells)} cells)")
+    return failures
 
 
 def verilog(args):
@@ -43,11 +65,19 @@ def verilog(args):
     for path in outputs.values():
         path.unlink(missing_ok=True)
     library = None if args.functional else read(args.liberty)
-    cells = [load_cell(name, args.sources, args.extracted, args.lef) for name in args.cells]
     command = f"make verilog (python3 -m kudice.characterise verilog{' --functional' if args.functional else ''})"
-    write_all({outputs[cell.name]: write_model(cell, library, f"{cell.name}.yaml" if args.functional else Path(args.liberty).name, command)
-               for cell in cells})
-    print(f"kudice.characterise: wrote {len(cells)} Verilog models to {args.out}")
+
+    def model(name):
+        cell = load_cell(name, args.sources, args.extracted, args.lef)
+        if library is not None and library.find("cell", name) is None:
+            raise CharacteriseError(f"{args.liberty} has no cell {name}, which is not characterised yet; "
+                                    "--functional writes a model of its function alone")
+        text = write_model(cell, library, f"{name}.yaml" if args.functional else Path(args.liberty).name, command)
+        write_text(outputs[name], text)
+
+    written, failures = each_cell(args.cells, model)
+    print(f"kudice.characterise: wrote {len(written)} Verilog models to {args.out}")
+    return failures
 
 
 def datasheets(args):
@@ -57,21 +87,34 @@ def datasheets(args):
         for path in paths:
             path.unlink(missing_ok=True)
     corners = load_corners(args.limits)
-    libraries = {corner.name: read(Path(args.libraries) / f"{corner.library}.lib") for corner in corners}
+    paths = {corner.name: Path(args.libraries) / f"{corner.library}.lib" for corner in corners}
+    libraries = {name: read(path) for name, path in paths.items()}
     kits = {corner.name: read(corner.kit_liberty) for corner in corners}
     names = {corner.name: corner.library for corner in corners}
-    cells = [load_cell(name, args.sources, args.extracted, args.lef) for name in args.cells]
-    texts = {outputs[cell.name][0]: page(cell, libraries, kits, f"{cell.name}.png", names) for cell in cells}
-    out.mkdir(parents=True, exist_ok=True)
-    for cell in cells:
-        temporary = outputs[cell.name][1].with_name(f"{cell.name}.part.png")
+
+    def sheet(name):
+        cell = load_cell(name, args.sources, args.extracted, args.lef)
+        for corner, library in libraries.items():
+            if library.find("cell", name) is None:
+                raise CharacteriseError(f"{paths[corner]} has no cell {name}, which is not characterised yet, so it has no datasheet")
+        text = page(cell, libraries, kits, f"{name}.png", names)
+        markdown, image = outputs[name]
+        image.parent.mkdir(parents=True, exist_ok=True)
+        temporary = image.with_name(f"{name}.part.png")
         try:
-            picture(Path(args.gds) / f"{cell.name}.gds", temporary)
-            temporary.replace(outputs[cell.name][1])
+            picture(Path(args.gds) / f"{name}.gds", temporary)
+            temporary.replace(image)
         finally:
             temporary.unlink(missing_ok=True)
-    write_all(texts)
-    print(f"kudice.characterise: wrote {len(cells)} datasheets to {out}")
+        try:
+            write_text(markdown, text)
+        except OSError:
+            image.unlink(missing_ok=True)
+            raise
+
+    written, failures = each_cell(args.cells, sheet)
+    print(f"kudice.characterise: wrote {len(written)} datasheets to {out}")
+    return failures
 
 
 def main(argv=None):
@@ -93,11 +136,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.out = args.out or {"lib": "build/lib", "verilog": "build/verilog", "datasheets": "build/datasheets"}[args.step]
     try:
-        {"lib": lib, "verilog": verilog, "datasheets": datasheets}[args.step](args)
+        failures = {"lib": lib, "verilog": verilog, "datasheets": datasheets}[args.step](args)
     except FAULTS as error:
         print(f"kudice.characterise: error: {error}", file=sys.stderr)
         return 1
-    return 0
+    for failure in failures:
+        print(f"kudice.characterise: error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
