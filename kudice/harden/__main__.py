@@ -2,11 +2,10 @@ import argparse
 import os
 import sys
 
-from ..cellspec import CellSpecError
-from ..netlist import NetlistError
+from ..template import TemplateError
 from .spacing import SpacingError, report
 
-FAULTS = (CellSpecError, NetlistError, SpacingError, OSError)
+FAULTS = (SpacingError, TemplateError, OSError)
 
 
 def main(argv=None):
@@ -15,19 +14,22 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", help="cell names, each with its sources and its layout")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
     parser.add_argument("--sources", default="cells", help="folder of CELL.cdl and CELL.yaml")
-    parser.add_argument("--out", default="build/reports/spacing.csv")
+    parser.add_argument("--template", default="tech/template.yaml", help="template whose pair_spacing is the limit")
+    parser.add_argument("--out", default="build/reports/spacing.csv", help="report, with a note of the same stem ending .txt")
     # under sign-off, the extracted netlist of the cell on trial
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="SPICE netlist whose nets must hold every net of the measured pairs")
     args = parser.parse_args(argv)
     try:
-        lines = report(args.cells, args.sources, args.gds, args.out, args.netlist)
+        lines, faults = report(args.cells, args.sources, args.gds, args.out, args.netlist, args.template)
     except FAULTS as error:
         print(f"kudice.harden: error: {error}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)
-    return 0
+    for name, error in faults.items():
+        print(f"kudice.harden: error: {name}: {error}", file=sys.stderr)
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":
