@@ -1,4 +1,5 @@
 import ast
+import csv
 import json
 import os
 import re
@@ -261,16 +262,18 @@ def test_closest_pair_on_the_layout_is_the_placer_s(hardened, tmp_path):
     from kudice.harden.spacing import report
     from kudice.place import Placer
 
-    lines = report(["ku_dicedff_x1"], "cells", hardened / "gds", tmp_path / "spacing.csv")
-    rows = [line.split(",") for line in (tmp_path / "spacing.csv").read_text().splitlines()[2:]]
-    closest = min(rows, key=lambda row: float(row[5]))
+    lines, faults = report(["ku_dicedff_x1"], "cells", hardened / "gds", tmp_path / "spacing.csv")
+    with open(tmp_path / "spacing.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    closest = min(rows, key=lambda row: float(row["distance_um"]))
     circuit = read_cdl(ROOT / "cells" / "ku_dicedff_x1.cdl", "ku_dicedff_x1")
     spec = read_cellspec(ROOT / "cells" / "ku_dicedff_x1.yaml", circuit)
     place = Placer(circuit, spec, make_dims())
     plan = place.place()[0]
-    pair = next(pair for pair in spec.pairs if [pair.first, pair.second] == closest[1:3])
+    pair = next(pair for pair in spec.pairs if (pair.first, pair.second) == (closest["first"], closest["second"]))
 
-    assert lines == [f"ku_dicedff_x1_min_pair_um = {closest[5]}"]
-    assert float(closest[5]) >= 2.0
-    assert round(place.pair_distance(plan, pair)) == round(float(closest[5]) * 1000)
+    assert faults == {}
+    assert lines == [f"ku_dicedff_x1_min_pair_um = {closest['distance_um']}"]
+    assert float(closest["distance_um"]) >= 2.0
+    assert round(place.pair_distance(plan, pair)) == round(float(closest["distance_um"]) * 1000)
     assert len(rows) == len(spec.pairs) == 48
