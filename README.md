@@ -11,12 +11,12 @@ KuDice is a library of upset-hardened register cells for IHP SG13G2, with the co
 | `ku_tap` | well and substrate tap, one site | 0.48 by 5.04 | layout, LEF, Liberty (physical only), Verilog, datasheet |
 | `ku_dicedff_x1` | rising-edge D flip-flop, master and slave latches each a clock-gating based DICE, two clock branches | 27.84 by 5.04 | layout, LEF, Verilog (function alone), spacing report |
 
-The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Delays are from A to the output at an input transition of 0.0966 ns and a load of 0.0234 pF, rise and fall. The KuDice figures are from `lib/kudice_tt_1p20V_25C.lib` as written by `make lib` on 2026-12-20. The kit's figures are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, and its rows are 3.78 um high.
+The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Delays are from A to the output at an input transition of 0.0966 ns and a load of 0.0234 pF, rise and fall. The KuDice figures are from `lib/kudice_tt_1p20V_25C.lib` as written by `make lib` on 2026-12-20. The kit's figures are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, interpolated where its load index differs, and its rows are 3.78 um high. `tests/test_readme.py` compares every figure of this table with those two files, and every size above with the committed LEF, to the digits printed.
 
 | Cell | Area (um2) | Delay rise / fall (ns) | A capacitance (fF) | Kit cell | Kit area (um2) | Kit delay rise / fall (ns) | Kit A capacitance (fF) |
 |---|---|---|---|---|---|---|---|
 | `ku_inv_x1` | 7.258 | 0.1203 / 0.1067 | 3.079 | `sg13g2_inv_1` | 5.443 | 0.1274 / 0.1178 | 2.867 |
-| `ku_buf_x4` | 19.35 | 0.0944 / 0.0978 | 6.132 | `sg13g2_buf_4` | 14.52 | 0.1311 / 0.1156 | 3.702 |
+| `ku_buf_x4` | 19.35 | 0.0942 / 0.0976 | 6.055 | `sg13g2_buf_4` | 14.52 | 0.1311 / 0.1156 | 3.702 |
 | `ku_tap` | 2.419 | | | none | | | |
 
 `ku_dicedff_x1` is 140.3 um2 (`signoff run`, 2026-12-20), against 52.62 um2 for the kit's unhardened `sg13g2_dfrbp_1` (2.7 times). Its 48 sensitive pairs keep at least 2.0 um (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its Verilog model gives its function alone, a state stored on the rising edge of CLK, with no delays; the `logic` check of `signoff run` (2026-12-20) simulated its extracted netlist against that model in 48 steps at each of tt and ss, and all agreed. Its Liberty, the model's delays, datasheet and hardening benches come next. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
