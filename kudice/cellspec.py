@@ -64,6 +64,8 @@ class CellSpec:
     labels: bool = False
     compare: str = ""
     ff: FlipFlop | None = None
+    storage: dict = field(default_factory=dict)
+    hold: dict = field(default_factory=dict)
 
     @property
     def lef_class(self):
@@ -82,12 +84,21 @@ def read_cellspec(path, circuit):
     root, data = read_yaml(path, CellSpecError, "the cell description")
     if not isinstance(data, dict):
         raise CellSpecError(f"{path}: the cell description is not a mapping")
-    lines = {key.value: key.start_mark.line + 1 for key, _ in root.value}
+    lines = {}
 
     def fail(key, message, line=None):
         raise CellSpecError(f"{path}:{line or lines.get(key, 1)}: {message}")
 
-    for key in sorted(set(data) - KEYS):
+    def node_of(key):
+        return next((value for name, value in root.value if name.value == key), None)
+
+    # a repeated key would leave the loaded data and the node tree at odds, and the lines wrong
+    for key, _ in root.value:
+        name = name_of(key) or shown(key)
+        if name in lines:
+            fail(name, f"key {name} is given twice, first at line {lines[name]}", line_of(key))
+        lines[name] = line_of(key)
+    for key in sorted(set(lines) - KEYS):
         fail(key, f"unknown key {key}")
     if data.get("cell") != circuit.name:
         fail("cell", f"cell is {data.get('cell')!r}, the schematic is {circuit.name}")
@@ -95,7 +106,7 @@ def read_cellspec(path, circuit):
     if kind not in KINDS:
         fail("kind", f"kind {kind!r} is not one of {', '.join(KINDS)}")
 
-    pin_nodes = dict(root.value).get(next((key for key in dict(root.value) if key.value == "pins"), None))
+    pin_nodes = node_of("pins")
     if not isinstance(data.get("pins"), list) or not isinstance(pin_nodes, yaml.SequenceNode):
         fail("pins", "pins must be a list")
     pins = []
@@ -137,22 +148,33 @@ def read_cellspec(path, circuit):
                 fail("pins", f"pin {pin.name}: function {pin.function!r} names {unknown[0]}, which is no input"
                      + (" nor the state" if ff else ""), pin.line)
 
-    devices = {device.name for device in circuit.devices}
+    devices = [device.name for device in circuit.devices]
     nets = set(circuit.nets)
     groups = data.get("groups", [])
-    if not isinstance(groups, list) or not all(isinstance(group, list) for group in groups):
+    if not isinstance(groups, list):
         fail("groups", "groups must be a list of lists of device names")
-    for group in groups:
-        for name in group:
+    placed = {}
+    for group, group_node in zip(groups, node_of("groups").value if groups else []):
+        if not isinstance(group, list) or not group:
+            fail("groups", "a group is a list of device names", line_of(group_node))
+        for name, name_node in zip(group, group_node.value):
+            line = line_of(name_node)
             if name not in devices:
-                fail("groups", f"unknown device {name} in a group")
+                fail("groups", f"unknown device {name} in a group", line)
+            if name in placed:
+                fail("groups", f"device {name} is named twice in the groups, first at line {placed[name]}", line)
+            placed[name] = line
+    left_out = [name for name in devices if name not in placed]
+    if groups and left_out:
+        fail("groups", f"{'device' if len(left_out) == 1 else 'devices'} {' '.join(left_out)} of {circuit.path.name} "
+             f"{'is' if len(left_out) == 1 else 'are'} in no group")
+
     entries = data.get("sensitive_pairs", [])
     if not isinstance(entries, list):
         fail("sensitive_pairs", "sensitive_pairs must be a list of net pairs")
-    pair_nodes = dict(root.value).get(next((key for key in dict(root.value) if key.value == "sensitive_pairs"), None))
-    pairs = []
-    for index, entry in enumerate(entries):
-        line = pair_nodes.value[index].start_mark.line + 1 if isinstance(pair_nodes, yaml.SequenceNode) else None
+    pairs, given = [], {}
+    for entry, node in zip(entries, node_of("sensitive_pairs").value if entries else []):
+        line = line_of(node)
         if isinstance(entry, dict):
             unknown = sorted(set(entry) - {"nets", "kind"})
             if unknown:
@@ -167,18 +189,89 @@ def read_cellspec(path, circuit):
         for net in names:
             if net not in nets:
                 fail("sensitive_pairs", f"unknown net {net} in a sensitive pair", line)
+        if names[0] == names[1]:
+            fail("sensitive_pairs", f"sensitive pair {names[0]} {names[1]} names one net twice", line)
+        # a neighbouring pair is measured one way only, so its reverse is a pair of its own
+        measure = PAIR_MEASURES[sort]
+        both = measure, tuple(names) if measure == "p+ to n+" else frozenset(names)
+        if both in given:
+            fail("sensitive_pairs", f"sensitive pair {names[0]} {names[1]} repeats the pair at line {given[both]}", line)
+        given[both] = line
         pairs.append(Pair(names[0], names[1], sort))
-    storage = data.get("storage", [])
-    if not isinstance(storage, list) or any(net not in nets for net in storage):
-        fail("storage", "storage must list nets of the schematic")
-    hold = data.get("hold", {})
-    if not isinstance(hold, dict) or any(phase not in ("low", "high") for phase in hold.values()):
-        fail("hold", "hold gives each latch the CLK level, low or high, at which it holds")
+
+    storage, storage_lines = read_storage(node_of("storage"), lines.get("storage"), nets, circuit.path.name,
+                                          lambda message, line: fail("storage", message, line))
+    hold = read_hold(node_of("hold"), lines.get("hold"), storage, storage_lines,
+                     lambda message, line: fail("hold", message, line))
     compare = data.get("compare", "")
     if not isinstance(compare, str):
         fail("compare", "compare names the kit cell of the same function")
     return CellSpec(circuit.name, path, kind, pins, [list(group) for group in groups], pairs,
-                    bool(data.get("labels", kind == "flipflop")), compare, ff)
+                    bool(data.get("labels", kind == "flipflop")), compare, ff, storage, hold)
+
+
+def line_of(node):
+    return node.start_mark.line + 1
+
+
+def name_of(node):
+    """The text of a plain name in the node tree, or None for a number, list or anything else."""
+    if isinstance(node, yaml.ScalarNode) and node.tag == "tag:yaml.org,2002:str":
+        return node.value
+    return None
+
+
+def shown(node):
+    return repr(node.value) if isinstance(node, yaml.ScalarNode) else "a list" if isinstance(node, yaml.SequenceNode) else "a mapping"
+
+
+def read_storage(node, line, nets, schematic, fail):
+    """({latch: its storage nets}, {latch: line}); each net belongs to one latch."""
+    if node is None:
+        return {}, {}
+    if not isinstance(node, yaml.MappingNode):
+        fail("storage maps each latch to the list of its storage nets", line)
+    storage, lines, owners = {}, {}, {}
+    for key, value in node.value:
+        latch, where = name_of(key), line_of(key)
+        if latch is None:
+            fail(f"storage: latch {shown(key)} is not a name", where)
+        if latch in storage:
+            fail(f"latch {latch} is given twice in storage, first at line {lines[latch]}", where)
+        if not isinstance(value, yaml.SequenceNode) or not value.value:
+            fail(f"latch {latch}: its storage nets must be a list of nets", where)
+        for item in value.value:
+            net = name_of(item)
+            if net not in nets:
+                fail(f"storage net {shown(item) if net is None else net} of latch {latch} is not a net of {schematic}", line_of(item))
+            if net in owners:
+                fail(f"storage net {net} of latch {latch} is named already in latch {owners[net]}", line_of(item))
+            owners[net] = latch
+        storage[latch], lines[latch] = tuple(name_of(item) for item in value.value), where
+    return storage, lines
+
+
+def read_hold(node, line, storage, storage_lines, fail):
+    """{latch: the CLK level, low or high, at which it holds}, for exactly the latches of storage."""
+    if node is None:
+        node = yaml.MappingNode("tag:yaml.org,2002:map", [])
+    if not isinstance(node, yaml.MappingNode):
+        fail("hold gives each latch the CLK level, low or high, at which it holds", line)
+    hold = {}
+    for key, value in node.value:
+        latch, where = name_of(key), line_of(key)
+        if latch not in storage:
+            fail(f"hold names latch {shown(key) if latch is None else latch}, which storage does not list", where)
+        if latch in hold:
+            fail(f"latch {latch} is given twice in hold, first at line {hold[latch][1]}", where)
+        level = name_of(value)
+        if level not in ("low", "high"):
+            fail(f"latch {latch} holds at CLK {shown(value)}, which is neither low nor high", line_of(value))
+        hold[latch] = level, where
+    for latch in storage:
+        if latch not in hold:
+            fail(f"latch {latch} of storage has no hold level", storage_lines[latch])
+    return {latch: level for latch, (level, _) in hold.items()}
 
 
 def read_ff(entry, line, names, inputs, fail):

@@ -1,4 +1,6 @@
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -182,3 +184,76 @@ def test_committed_flop_state():
 def test_garbled_flop_state_is_refused_with_its_line(tmp_path, old, new, message):
     with pytest.raises(CellSpecError, match=message):
         flop_spec(tmp_path, old, new)
+
+
+def line_in(path, text):
+    return next(number for number, line in enumerate(path.read_text().splitlines(), 1) if text in line)
+
+
+STORAGE = "storage: {master: [MA, MB, MC, MD], slave: [SA, SB, SC, SD]}"
+HOLD = "hold: {master: high, slave: low}"
+
+
+def test_committed_flop_latches():
+    spec = read_cellspec(ROOT / "cells" / "ku_dicedff_x1.yaml", read_cdl(ROOT / "cells" / "ku_dicedff_x1.cdl", "ku_dicedff_x1"))
+
+    assert spec.storage == {"master": ("MA", "MB", "MC", "MD"), "slave": ("SA", "SB", "SC", "SD")}
+    assert spec.hold == {"master": "high", "slave": "low"}
+
+
+# old text, new text, the text on the line named, the text on the line given as first, message
+@pytest.mark.parametrize("old, new, at, first, message", [
+    ("[MA, MC], kind: same", "[MA, MA], kind: same", "[MA, MA]", None, "sensitive pair MA MA names one net twice"),
+    ("[MB, MD], kind: same", "[MC, MA], kind: same", "[MC, MA]", "[MA, MC]", "sensitive pair MC MA repeats the pair at line {first}"),
+    ("[MB, MD], kind: same", "[MA, MC], kind: clock", "[MA, MC], kind: clock", "[MA, MC], kind: same",
+     "sensitive pair MA MC repeats the pair at line {first}"),
+    ("[MC, MD], kind: neighbour", "[MA,  MB], kind: neighbour", "[MA,  MB]", "[MA, MB], kind: neighbour",
+     "sensitive pair MA MB repeats the pair at line {first}"),
+    ("[MN_I, MP_I]", "[MN_I]", "groups:", None, "device MP_I of ku_dicedff_x1.cdl is in no group"),
+    ("  - [MN_I, MP_I]\n", "", "groups:", None, "devices MN_I MP_I of ku_dicedff_x1.cdl are in no group"),
+    ("[MN_I, MP_I]", "[MN_I, MP_I, MN_C1]", "[MN_C1, MP_C1", "[MN_I, MP_I, MN_C1]",
+     "device MN_C1 is named twice in the groups, first at line {first}"),
+    ("[MN_I, MP_I]", "[MN_I, MP_I, MN_I]", "[MN_I, MP_I, MN_I]", "[MN_I, MP_I, MN_I]",
+     "device MN_I is named twice in the groups, first at line {first}"),
+    ("[MN_I, MP_I]", "[MN_I, MP_I, MN_X]", "MN_X", None, "unknown device MN_X in a group"),
+    ("[MN_I, MP_I]", "MN_I", "- MN_I", None, "a group is a list of device names"),
+    ("[MA, MB, MC, MD]", "[MA, MB, MX, MD]", "storage:", None, "storage net MX of latch master is not a net of ku_dicedff_x1.cdl"),
+    (STORAGE, "storage:\n  master: [MA, MB, MC, MD]\n  slave: [SA, SB, SX, SD]", "SX", None,
+     "storage net SX of latch slave is not a net of ku_dicedff_x1.cdl"),
+    ("[SA, SB, SC, SD]", "[SA, SB, SC, SD, MB]", "storage:", None, "storage net MB of latch slave is named already in latch master"),
+    (STORAGE, "storage: [MA, MB, MC, MD, SA, SB, SC, SD]", "storage:", None,
+     "storage maps each latch to the list of its storage nets"),
+    ("master: [MA, MB, MC, MD]", "master: MA", "storage:", None, "latch master: its storage nets must be a list of nets"),
+    (HOLD, "hold: {master: high}", "storage:", None, "latch slave of storage has no hold level"),
+    (HOLD + "\n", "", "storage:", None, "latch master of storage has no hold level"),
+    (HOLD, "hold: {master: high, slave: low, spare: high}", "hold:", None, "hold names latch spare, which storage does not list"),
+    (HOLD, "hold: {master: high, slave: falling}", "hold:", None, "latch slave holds at CLK 'falling', which is neither low nor high"),
+    ("compare: sg13g2_dfrbp_1", "compare: sg13g2_dfrbp_1\ncompare:  sg13g2_dfrbp_1", "compare:  ", "compare: sg13g2",
+     "key compare is given twice, first at line {first}"),
+])
+def test_faulty_pairs_groups_and_latches_are_refused_with_their_line(tmp_path, old, new, at, first, message):
+    with pytest.raises(CellSpecError) as caught:
+        flop_spec(tmp_path, old, new)
+
+    path = tmp_path / "ku_dicedff_x1.yaml"
+    expected = message.format(first=first and line_in(path, first))
+    assert str(caught.value) == f"{path}:{line_in(path, at)}: {expected}"
+
+
+def test_spacing_refuses_a_pair_of_one_net_before_measuring(tmp_path):
+    sources = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", sources)
+    path = sources / "ku_dicedff_x1.yaml"
+    text = path.read_text()
+    assert "{nets: [MA, MC], kind: same}" in text
+    path.write_text(text.replace("{nets: [MA, MC], kind: same}", "{nets: [MA, MA], kind: same}"))
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    environment.pop("SIGNOFF_NETLIST", None)
+
+    result = subprocess.run([sys.executable, "-m", "kudice.harden", "spacing", "ku_dicedff_x1", "--sources", str(sources),
+                             "--gds", str(tmp_path / "gds"), "--out", str(tmp_path / "spacing.csv")],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True)
+
+    assert result.returncode != 0
+    assert result.stderr == f"kudice.harden: error: {path}:{line_in(path, '[MA, MA]')}: sensitive pair MA MA names one net twice\n"
+    assert not (tmp_path / "spacing.csv").exists()
