@@ -120,8 +120,10 @@ def test_report_starts_with_its_header(tmp_path, capsys):
 
 def test_closest_points_give_the_distance(tmp_path, capsys):
     # F 1.201 um right of E and 1.599 um above it, 1999.8 nm corner to corner
-    fixture(tmp_path, "fixture", [("E", "F", "same"), ("F", "E", "same")], [(0, 0, ["E"]), (WIDTH + 1201, HEIGHT + 1599, ["F"])])
-    code, out, err = run(tmp_path, capsys, "fixture")
+    # a pair and its reverse are one pair to the cell description, so each order is a cell of its own
+    for name, pair in (("forward", ("E", "F", "same")), ("backward", ("F", "E", "same"))):
+        fixture(tmp_path, name, [pair], [(0, 0, ["E"]), (WIDTH + 1201, HEIGHT + 1599, ["F"])])
+    code, out, err = run(tmp_path, capsys, "forward", "backward")
     assert code == 0, err
     found = rows(tmp_path / "spacing.csv")
     assert [summary(row) for row in found] == [("E", "F", "1.999", "0.400", "0.500", "1.601", "2.099"),
@@ -197,10 +199,11 @@ def test_least_of_several_regions(tmp_path, capsys, order):
     # A lies 3.0 um right of B, 1.2 um above and below it and 2.5 um left of it; the tie goes to the lower
     strips = [(0, 0, ["B"]), (WIDTH + 3000, 0, ["A", "VSS"]), (0, HEIGHT + 1200, ["A"]), (-2500 - WIDTH, 0, ["A"]),
               (0, -1200 - HEIGHT, ["A"])]
-    fixture(tmp_path, "fixture", [("A", "B", "same"), ("B", "A", "same")], strips[::order])
-    code, out, err = run(tmp_path, capsys, "fixture")
+    for name, pair in (("forward", ("A", "B", "same")), ("backward", ("B", "A", "same"))):
+        fixture(tmp_path, name, [pair], strips[::order])
+    code, out, err = run(tmp_path, capsys, "forward", "backward")
     assert code == 0, err
-    assert out == "fixture_min_pair_um = 1.200\n"
+    assert out == "forward_min_pair_um = 1.200\nbackward_min_pair_um = 1.200\n"
     assert [summary(row) for row in rows(tmp_path / "spacing.csv")] == [("A", "B", "1.200", "0.000", "-1.200", "0.000", "0.000"),
                                                                         ("B", "A", "1.200", "0.000", "0.000", "0.000", "-1.200")]
 

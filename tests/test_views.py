@@ -251,9 +251,10 @@ def test_spacing_refuses_a_pair_of_one_net_before_measuring(tmp_path):
     environment.pop("SIGNOFF_NETLIST", None)
 
     result = subprocess.run([sys.executable, "-m", "kudice.harden", "spacing", "ku_dicedff_x1", "--sources", str(sources),
-                             "--gds", str(tmp_path / "gds"), "--out", str(tmp_path / "spacing.csv")],
+                             "--gds", str(tmp_path / "gds"), "--out", str(tmp_path / "spacing.csv"),
+                             "--template", str(ROOT / "tech" / "template.yaml")],
                             cwd=tmp_path, env=environment, capture_output=True, text=True)
 
     assert result.returncode != 0
-    assert result.stderr == f"kudice.harden: error: {path}:{line_in(path, '[MA, MA]')}: sensitive pair MA MA names one net twice\n"
+    assert result.stderr == f"kudice.harden: error: ku_dicedff_x1: {path}:{line_in(path, '[MA, MA]')}: sensitive pair MA MA names one net twice\n"
     assert not (tmp_path / "spacing.csv").exists()
