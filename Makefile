@@ -5,28 +5,72 @@ CELLS := ku_inv_x1 ku_buf_x4 ku_tap ku_dicedff_x1
 LIB_CELLS := ku_inv_x1 ku_buf_x4 ku_tap
 # cells not characterised yet, whose Verilog model gives their function alone
 MODEL_CELLS := ku_dicedff_x1
+TAP := ku_tap
 CONFIG := signoff/kudice.toml
+LIMITS := signoff/kudice.limits.toml
 CASES := mux2_tg latch_tg dffr_ms dice_latch_probe
 
-.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing test unit signoff signoff-cases benchmark clean
+# built files
+DEPS := build/deps.stamp
+GDS := $(CELLS:%=build/gds/%.gds)
+TRACES := $(CELLS:%=build/trace/%.json)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/kudice_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+TYPICAL := build/lib/kudice_tt_1p20V_25C.lib
+LIBERTY := $(TYPICAL) build/lib/kudice_ss_1p08V_125C.lib
+MODELS := $(LIB_CELLS:%=build/verilog/%.v)
+FUNCTIONAL_MODELS := $(MODEL_CELLS:%=build/verilog/%.v)
+DATASHEETS := $(LIB_CELLS:%=build/datasheets/%.md) $(LIB_CELLS:%=build/datasheets/%.png)
+SPACING := build/reports/spacing.csv
+CASE_VIEWS := $(foreach cell,$(CASES) $(TAP),build/cases/gds/$(cell).gds build/cases/lef/$(cell).lef build/cases/trace/$(cell).json) build/cases/lef/kudice_site.lef
+CASE_FOLDERS := --gds build/cases/gds --lef build/cases/lef --trace build/cases/trace
 
-all: deps gds lib verilog datasheets
+# code of each step, with the modules of the layout package that the later steps import
+LAYOUT_CODE := $(wildcard kudice/*.py)
+READER_CODE := $(addprefix kudice/,__init__.py cellspec.py files.py function.py layers.py netlist.py yamlfile.py)
+CHARACTERISE_CODE := $(wildcard kudice/characterise/*.py) $(READER_CODE)
+HARDEN_CODE := $(wildcard kudice/harden/*.py) $(READER_CODE) kudice/template.py
+LAYOUT_INPUTS := tech/rules.yaml tech/template.yaml $(LAYOUT_CODE) $(DEPS)
+
+sources = $(foreach cell,$(1),cells/$(cell).cdl cells/$(cell).yaml)
+
+.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing test unit signoff signoff-cases benchmark clean
+.DELETE_ON_ERROR:
+.NOTINTERMEDIATE:
+
+# every run of the generator writes the site LEF through the same temporary file, so two runs at once collide
+.NOTPARALLEL:
+
+all: gds lef lib verilog datasheets
+
+deps: $(DEPS)
 
 # pip leaves a package alone only when the installed release is the pinned one
-deps:
+$(DEPS): requirements.txt
 	@$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D) && touch $@
 
 rules:
 	$(PYTHON) tech/import_rules.py
 
-# one run of the generator writes the GDS, LEF and dimension trace of every cell
-gds lef: deps
-	$(PYTHON) -m kudice $(CELLS)
+# layout, one run of the generator for each cell; the site LEF goes with the tap
+gds: $(GDS) $(TRACES)
+lef: $(LEF)
+
+build/gds/%.gds build/lef/%.lef build/trace/%.json: cells/%.cdl cells/%.yaml $(LAYOUT_INPUTS)
+	$(PYTHON) -m kudice $*
+
+build/gds/$(TAP).gds build/lef/$(TAP).lef build/trace/$(TAP).json build/lef/kudice_site.lef &: $(call sources,$(TAP)) $(LAYOUT_INPUTS)
+	$(PYTHON) -m kudice $(TAP)
 
 # the generator's own cases, with the tap cell beside them for abutment
-cases: deps
-	$(PYTHON) -m kudice $(CASES) --sources tests/cases/cells --gds build/cases/gds --lef build/cases/lef --trace build/cases/trace
-	$(PYTHON) -m kudice ku_tap --gds build/cases/gds --lef build/cases/lef --trace build/cases/trace
+cases: $(CASE_VIEWS)
+
+build/cases/gds/%.gds build/cases/lef/%.lef build/cases/trace/%.json: tests/cases/cells/%.cdl tests/cases/cells/%.yaml $(LAYOUT_INPUTS)
+	$(PYTHON) -m kudice $* --sources tests/cases/cells $(CASE_FOLDERS)
+
+build/cases/gds/$(TAP).gds build/cases/lef/$(TAP).lef build/cases/trace/$(TAP).json build/cases/lef/kudice_site.lef &: $(call sources,$(TAP)) $(LAYOUT_INPUTS)
+	$(PYTHON) -m kudice $(TAP) $(CASE_FOLDERS)
 
 views: lef lib verilog datasheets
 	cp build/lef/*.lef lef/
@@ -34,23 +78,36 @@ views: lef lib verilog datasheets
 	cp build/verilog/*.v verilog/
 	cp build/datasheets/* doc/datasheets/
 
-extract: gds
-	$(SIGNOFF) extract $(CONFIG)
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl $(CONFIG) $(LIMITS)
+	$(SIGNOFF) extract $(CONFIG) $*
 
 # every corner in one pool of ngspice runs, one per core
-lib: extract
+lib: $(LIBERTY)
+
+$(LIBERTY) &: $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=build/lef/%.lef) $(call sources,$(LIB_CELLS)) $(LIMITS) $(CHARACTERISE_CODE)
 	$(PYTHON) -m kudice.characterise lib $(LIB_CELLS)
 
-verilog: lib
+# a model reads neither the netlist nor the LEF, but the characteriser's cell reader wants both to be there
+verilog: $(MODELS) $(FUNCTIONAL_MODELS)
+
+$(MODELS) &: $(TYPICAL) $(call sources,$(LIB_CELLS)) $(CHARACTERISE_CODE) | $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=build/lef/%.lef)
 	$(PYTHON) -m kudice.characterise verilog $(LIB_CELLS)
+
+$(FUNCTIONAL_MODELS) &: $(call sources,$(MODEL_CELLS)) $(CHARACTERISE_CODE) | $(MODEL_CELLS:%=build/extracted/%.spice) $(MODEL_CELLS:%=build/lef/%.lef)
 	$(PYTHON) -m kudice.characterise verilog --functional $(MODEL_CELLS)
 
-datasheets: lib verilog
+datasheets: $(DATASHEETS)
+
+$(DATASHEETS) &: $(LIBERTY) $(LIB_CELLS:%=build/gds/%.gds) $(LIB_CELLS:%=build/lef/%.lef) $(call sources,$(LIB_CELLS)) $(LIMITS) $(CHARACTERISE_CODE) | $(LIB_CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m kudice.characterise datasheets $(LIB_CELLS)
 
 # sensitive pairs of every cell, measured on its GDS
-spacing: gds
-	$(PYTHON) -m kudice.harden spacing $(CELLS)
+spacing: $(SPACING)
+
+$(SPACING): $(GDS) $(call sources,$(CELLS)) tech/template.yaml $(HARDEN_CODE)
+	$(PYTHON) -m kudice.harden spacing $(CELLS) --out $@
 
 # the cross-checks of the characteriser simulate the extracted netlists against the built Liberty files
 unit: deps extract lib

@@ -25,8 +25,10 @@ The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Del
 
 Two commands do all the set-up on a fresh machine:
 
-    make        # installs the pinned Python packages, then draws every cell (build/gds, build/lef)
+    make        # installs the pinned Python packages, then builds every cell and its views under build/
     make test   # unit tests, the generator's cases in the kit's DRC and LVS, then the whole sign-off run
+
+`make` draws the cells into `build/gds` and `build/lef`, extracts them with `signoff extract`, characterises them in ngspice and writes their Liberty files, Verilog models and datasheets, so it needs `signoff` and ngspice as well as Python. Each target remakes only the files whose inputs have changed since they were built, such as a cell's sources, `tech/rules.yaml`, `tech/template.yaml`, `requirements.txt`, the specification or the code of that step. Make does not see a new release of the kit or of `signoff`, so run `make clean` after one.
 
 `make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`; a cell that is not characterised yet gets a Verilog model of its function alone, from the `ff` entry and output functions of its description. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv`, and `make benchmark` times the layout and the characterisation of every cell.
 
