@@ -341,3 +341,16 @@ def test_pair_net_missing_from_the_netlist_fails(tmp_path, capsys, text, message
     assert code == 1 and out == ""
     assert "fixture.spice" in err and message in err
     assert not (tmp_path / "spacing.csv").exists() and not (tmp_path / "spacing.txt").exists()
+
+
+def test_under_sign_off_the_report_goes_to_the_bench_folder(tmp_path, monkeypatch, capsys):
+    fixture(tmp_path, "fixture", [("A", "B", "same")], [(0, 0, ["A"]), (WIDTH + 1500, 0, ["B"])])
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+
+    code = main(["spacing", "fixture", "--sources", str(tmp_path / "cells"), "--gds", str(tmp_path / "build" / "gds"), "--template", str(TEMPLATE)])
+
+    assert (code, capsys.readouterr().out) == (0, "fixture_min_pair_um = 1.500\n")
+    assert [row["cell"] for row in rows(bench / "spacing.csv")] == ["fixture"] and (bench / "spacing.txt").is_file()

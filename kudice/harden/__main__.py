@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
 from ..template import TemplateError
 from .spacing import SpacingError, report
@@ -15,7 +16,9 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
     parser.add_argument("--sources", default="cells", help="folder of CELL.cdl and CELL.yaml")
     parser.add_argument("--template", default="tech/template.yaml", help="template whose pair_spacing is the limit")
-    parser.add_argument("--out", default="build/reports/spacing.csv", help="report, with a note of the same stem ending .txt")
+    # under sign-off, the report goes to the bench's own folder and leaves make's report of every cell alone
+    parser.add_argument("--out", default=str(Path(os.environ["SIGNOFF_DIR"]) / "spacing.csv") if os.environ.get("SIGNOFF_DIR")
+                        else "build/reports/spacing.csv", help="report, with a note of the same stem ending .txt")
     # under sign-off, the extracted netlist of the cell on trial
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="SPICE netlist whose nets must hold every net of the measured pairs")
