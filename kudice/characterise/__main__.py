@@ -11,10 +11,11 @@ from ..function import FunctionError
 from .liberty import LibertyError, read, write_library
 from .measure import MeasureError
 from .pool import Pool, SimulationError
+from .sequential import SearchError
 from .datasheet import page, picture
 from .verilog import write_model
 
-FAULTS = (CellSpecError, CharacteriseError, CornerError, FunctionError, LibertyError, MeasureError, NetlistError, SimulationError, OSError)
+FAULTS = (CellSpecError, CharacteriseError, CornerError, FunctionError, LibertyError, MeasureError, NetlistError, SearchError, SimulationError, OSError)
 
 
 def write_all(texts):
@@ -40,14 +41,7 @@ def lib(args):
     for path in outputs.values():
         path.unlink(missing_ok=True)
 
-    def measurable(name):
-        cell = load_cell(name, args.sources, args.extracted, args.lef)
-        if cell.ff:
-            raise CharacteriseError("stores a state, which the characteriser does not measure yet; "
-                                    "make verilog writes a model of its function alone with --functional")
-        return cell
-
-    cells, failures = each_cell(args.cells, measurable)
+    cells, failures = each_cell(args.cells, lambda name: load_cell(name, args.sources, args.extracted, args.lef))
     if not cells:
         return failures
     grids = {corner.name: kit_grid(corner) for corner in corners}

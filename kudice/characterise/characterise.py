@@ -7,6 +7,8 @@ from ..cellspec import FlipFlop, read_cellspec
 from ..netlist import read_cdl
 from .. import function
 from . import spice
+from .figures import Arc, Constraint, Figures
+from .sequential import SequentialPlan
 from .measure import MeasureError, edge_figures, spread, worst
 from .pool import Run
 
@@ -77,23 +79,6 @@ def circuit_description(path):
     return ""
 
 
-@dataclass
-class Arc:
-    output: str
-    related: str
-    sense: str
-    tables: dict
-
-
-@dataclass
-class Figures:
-    """Everything measured of one cell at one corner, in Liberty units (ns, pF, pJ, pW)."""
-    cell: Cell
-    arcs: list = field(default_factory=list)
-    capacitance: dict = field(default_factory=dict)
-    leakage: list = field(default_factory=list)
-
-
 TIMING = {"rise": ("cell_rise", "rise_transition", "rise_power"), "fall": ("cell_fall", "fall_transition", "fall_power")}
 
 
@@ -128,6 +113,13 @@ class Plan:
             self.runs.append(Run(f"{cell.name} {corner.name} leakage", spice.leakage_deck(cell, corner, self.states),
                                  spice.leakage_names(cell, self.states)))
             self.parts.append(("leakage",))
+
+    def start(self):
+        return list(self.runs)
+
+    def take(self, results):
+        self.results = results
+        return []
 
     def figures(self, results):
         cell, grid, vdd = self.cell, self.grid, self.corner.vdd
@@ -185,16 +177,19 @@ class Plan:
 
 
 def characterise(cells, corners, grids, pool):
-    """Figures of every cell at every corner, from one pool of runs."""
-    for cell in cells:
-        if cell.ff:
-            raise CharacteriseError(f"{cell.name} stores a state, which the characteriser does not measure yet")
-    plans = [Plan(cell, corner, grids[corner.name]) for corner in corners for cell in cells]
-    runs = [run for plan in plans for run in plan.runs]
-    results = pool.run_all(runs)
-    found, at = {}, 0
+    """Figures of every cell at every corner, from one pool of runs; a flip-flop's constraint searches add rounds."""
+    plans = [(SequentialPlan if cell.ff else Plan)(cell, corner, grids[corner.name]) for corner in corners for cell in cells]
+    waiting = [plan.start() for plan in plans]
+    while any(waiting):
+        runs = [run for batch in waiting for run in batch]
+        results = pool.run_all(runs)
+        at = 0
+        for index, plan in enumerate(plans):
+            count = len(waiting[index])
+            waiting[index] = plan.take(results[at:at + count]) if count else []
+            at += count
+    found = {}
     for plan in plans:
-        count = len(plan.runs)
-        found.setdefault(plan.corner.name, []).append(plan.figures(results[at:at + count]))
-        at += count
+        figures = plan.figures(Figures, Arc, Constraint) if plan.cell.ff else plan.figures(plan.results)
+        found.setdefault(plan.corner.name, []).append(figures)
     return found

@@ -1,6 +1,6 @@
 import os
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import liberty
@@ -9,6 +9,9 @@ LIMITS = "signoff/kudice.limits.toml"
 KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C", "ss": "sg13g2_stdcell_slow_1p08V_125C"}
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
+PASSIVE_TEMPLATE = "passive_POWER_7x1ds1"
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
               "slew_upper_threshold_pct_fall", "slew_derate_from_library")
@@ -72,12 +75,21 @@ class Grid:
     max_transition: float
     max_capacitance: float
     kit: liberty.Group
+    data_slews: list = field(default_factory=list)
+    clock_slews: list = field(default_factory=list)
+    pulse_slews: list = field(default_factory=list)
 
     def check(self, slew, load):
         if not self.slews[0] <= slew <= self.max_transition:
             raise CornerError(f"input transition {slew:g} ns lies outside {self.slews[0]:g} to {self.max_transition:g} ns")
         if not self.loads[0] <= load <= self.max_capacitance:
             raise CornerError(f"load {load:g} pF lies outside {self.loads[0]:g} to {self.max_capacitance:g} pF")
+
+    def check_constraint(self, data_slew, clock_slew):
+        for slew, index, what in ((data_slew, self.data_slews, "constrained pin"), (clock_slew, self.clock_slews, "clock")):
+            if not index or not index[0] <= slew <= index[-1]:
+                raise CornerError(f"{what} transition {slew:g} ns lies outside the constraint index "
+                                  f"{index[0] if index else 0:g} to {index[-1] if index else 0:g} ns")
 
 
 def kit_grid(corner, path=None):
@@ -95,8 +107,25 @@ def kit_grid(corner, path=None):
         if len(index) < 2 or index[0] <= 0 or any(b <= a for a, b in zip(index, index[1:])):
             raise CornerError(f"{path}: {DELAY_TEMPLATE} index {index} is not positive and rising")
     thresholds = {key: kit.number(key, where) for key in THRESHOLDS}
-    grid = Grid(slews, loads, thresholds, kit.number("default_max_transition", where), kit.number("default_max_capacitance", where), kit)
+    constraint = kit.one("lu_table_template", CONSTRAINT_TEMPLATE, where)
+    pulse = kit.one("lu_table_template", PULSE_TEMPLATE, where)
+    passive = kit.one("power_lut_template", PASSIVE_TEMPLATE, where)
+    indices = {}
+    for name, group, key in (("data", constraint, "index_1"), ("clock", constraint, "index_2"), ("pulse", pulse, "index_1"),
+                             ("passive", passive, "index_1")):
+        if key not in group.complex:
+            raise CornerError(f"{path}: {group.name} has no {key}")
+        indices[name] = liberty.numbers(" ".join(group.complex[key][0]), f"{path}: {group.name} {key}")
+    if indices["passive"] != slews:
+        raise CornerError(f"{path}: {PASSIVE_TEMPLATE} index_1 differs from the transitions of {DELAY_TEMPLATE}")
+    grid = Grid(slews, loads, thresholds, kit.number("default_max_transition", where), kit.number("default_max_capacitance", where), kit,
+                indices["data"], indices["clock"], indices["pulse"])
     for slew in slews:
         for load in loads:
             grid.check(slew, load)
+    for index in (grid.data_slews, grid.clock_slews, grid.pulse_slews):
+        if len(index) < 2 or index[0] <= 0 or any(b <= a for a, b in zip(index, index[1:])):
+            raise CornerError(f"{path}: constraint index {index} is not positive and rising")
+        if index[-1] > grid.max_transition:
+            raise CornerError(f"{path}: constraint index {index} reaches past the greatest transition {grid.max_transition:g} ns")
     return grid

@@ -203,6 +203,9 @@ def table(group, library, where=""):
     return Table(index["index_1"], index["index_2"], rows)
 
 
+CONSTRAINT = "CONSTRAINT_4x4"
+PULSE = "mpw_CONSTRAINT_4x4"
+PASSIVE = "passive_POWER_7x1ds1"
 UNITS = [("time_unit", '"1ns"'), ("voltage_unit", '"1V"'), ("current_unit", '"1mA"'), ("pulling_resistance_unit", '"1kohm"'),
          ("leakage_power_unit", '"1pW"')]
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -221,6 +224,19 @@ def _index(values):
 def _table(kind, template, values, grid, pad):
     rows = [", ".join(_number(value) for value in row) for row in values]
     lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(grid.slews)});", f"{pad}  index_2 ({_index(grid.loads)});",
+             f"{pad}  values ( \\"]
+    lines += [f'{pad}    "{row}"' + (", \\" if at < len(rows) - 1 else " \\") for at, row in enumerate(rows)]
+    return lines + [f"{pad}  );", f"{pad}}}"]
+
+
+def _row(kind, template, values, index, pad):
+    row = ", ".join(_number(value) for value in values)
+    return [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(index)});", f'{pad}  values ("{row}");', f"{pad}}}"]
+
+
+def _constraint(kind, template, values, grid, pad):
+    rows = [", ".join(_number(value) for value in row) for row in values]
+    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(grid.data_slews)});", f"{pad}  index_2 ({_index(grid.clock_slews)});",
              f"{pad}  values ( \\"]
     lines += [f'{pad}    "{row}"' + (", \\" if at < len(rows) - 1 else " \\") for at, row in enumerate(rows)]
     return lines + [f"{pad}  );", f"{pad}}}"]
@@ -247,6 +263,13 @@ def write_library(corner, grid, figures, templates, command):
     for kind, template, variable in (("lu_table_template", delay, "input_net_transition"), ("power_lut_template", power, "input_transition_time")):
         lines += [f"  {kind} ({template}) {{", f"    variable_1 : {variable};", "    variable_2 : total_output_net_capacitance;",
                   f"    index_1 ({_index(grid.slews)});", f"    index_2 ({_index(grid.loads)});", "  }"]
+    if any(found.constraints for found in figures):
+        lines += [f"  lu_table_template ({CONSTRAINT}) {{", "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;", f"    index_1 ({_index(grid.data_slews)});",
+                  f"    index_2 ({_index(grid.clock_slews)});", "  }",
+                  f"  lu_table_template ({PULSE}) {{", "    variable_1 : constrained_pin_transition;",
+                  f"    index_1 ({_index(grid.pulse_slews)});", "  }",
+                  f"  power_lut_template ({PASSIVE}) {{", "    variable_1 : input_transition_time;", f"    index_1 ({_index(grid.slews)});", "  }"]
     for found in figures:
         lines += _cell(found, grid, templates)
     lines.append("}")
@@ -265,14 +288,40 @@ def _cell(found, grid, templates):
             # no related_pg_pin, because a high input's gate leakage is part of the figure
             lines += ["    leakage_power () {", f"      value : {_number(value)};", f'      when : "{state}";', "    }"]
     lines += _supplies(cell, "    ")
+    if cell.ff:
+        lines += [f"    ff ({cell.ff.state}, {cell.ff.state}N) {{", f'      clocked_on : "{cell.ff.clocked_on}";',
+                  f'      next_state : "{cell.ff.next_state}";', "    }"]
     for pin in cell.inputs:
         rise, fall = found.capacitance[pin]["rise"], found.capacitance[pin]["fall"]
-        lines += [f"    pin ({pin}) {{", "      direction : input;", f'      related_power_pin : "{cell.power}";',
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin in found.pulse_widths:
+            lines.append("      clock : true;")
+        lines += [f'      related_power_pin : "{cell.power}";',
                   f'      related_ground_pin : "{cell.ground}";', f"      max_transition : {_number(grid.max_transition)};",
                   f"      capacitance : {_number((rise[0] + fall[0]) / 2)};",
                   f"      rise_capacitance : {_number(rise[0])};", f"      rise_capacitance_range ({_number(rise[1])}, {_number(rise[2])});",
-                  f"      fall_capacitance : {_number(fall[0])};", f"      fall_capacitance_range ({_number(fall[1])}, {_number(fall[2])});",
-                  "    }"]
+                  f"      fall_capacitance : {_number(fall[0])};", f"      fall_capacitance_range ({_number(fall[1])}, {_number(fall[2])});"]
+        for constraint in found.constraints:
+            if constraint.pin != pin:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{constraint.related}";', f"        timing_type : {constraint.timing_type};"]
+            for kind in ("rise_constraint", "fall_constraint"):
+                lines += _constraint(kind, CONSTRAINT, constraint.tables[kind], grid, "        ")
+            lines.append("      }")
+        if pin in found.pulse_widths:
+            lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+            for kind in ("rise_constraint", "fall_constraint"):
+                lines += _row(kind, PULSE, found.pulse_widths[pin][kind], grid.pulse_slews, "        ")
+            lines.append("      }")
+        for condition, rise_power, fall_power in found.pin_power.get(pin, []):
+            lines.append("      internal_power () {")
+            if condition:
+                lines.append(f'        when : "{condition}";')
+            lines.append(f'        related_pg_pin : "{cell.power}";')
+            lines += _row("rise_power", PASSIVE, rise_power, grid.slews, "        ")
+            lines += _row("fall_power", PASSIVE, fall_power, grid.slews, "        ")
+            lines.append("      }")
+        lines.append("    }")
     for output in cell.outputs:
         lines += [f"    pin ({output.name}) {{", "      direction : output;", f'      function : "{output.function}";',
                   f'      related_power_pin : "{cell.power}";', f'      related_ground_pin : "{cell.ground}";',
@@ -281,7 +330,7 @@ def _cell(found, grid, templates):
             if arc.output != output.name:
                 continue
             lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {arc.timing_type};"]
             for kind in TIMING_TABLES:
                 lines += _table(kind, delay, arc.tables[kind], grid, "        ")
             lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";',

@@ -13,6 +13,7 @@ from .spice import kit_folder, spiceinit
 RESULT = re.compile(r"^KU (\S+) ?(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FAULT = re.compile(r"error|failed|aborted|singular matrix|timestep too small", re.I)
+TOO_SMALL = re.compile(r"timestep too small", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -26,6 +27,8 @@ class Run:
     deck: str
     expected: tuple
     points: dict = field(default_factory=dict)
+    retry: str = ""
+    collect: object = None
 
 
 def at_point(where, text, points):
@@ -100,20 +103,33 @@ class Pool:
                 folders.put(folder)
 
         def simulate(run, folder):
-            (folder / "deck.sp").write_text(run.deck)
-            (folder / "where.txt").write_text(run.where + "\n")
+            log, returncode = ngspice(run.deck, run.where, folder)
+            # ngspice can stop with a time step too small at a PWL corner for one maximum step and pass at another,
+            # so such a run is repeated once with the retry deck, which differs only in its step
+            if run.retry and TOO_SMALL.search(log):
+                log, returncode = ngspice(run.retry, run.where, folder)
+            if returncode:
+                said = next((line.strip() for line in log.splitlines() if FAULT.search(line)), "no error line")
+                raise SimulationError(f"{at_point(run.where, said, run.points)}: ngspice exited with {returncode}: {said} "
+                                      f"(deck in {folder})")
+            try:
+                found = read_results(log, run.expected, run.where, run.points)
+                if run.collect:
+                    found.update(run.collect(folder))
+                return found
+            except SimulationError as error:
+                raise SimulationError(f"{error} (deck in {folder})") from None
+
+        def ngspice(deck, where, folder):
+            for stale in folder.glob("*.txt"):
+                stale.unlink()
+            (folder / "deck.sp").write_text(deck)
+            (folder / "where.txt").write_text(where + "\n")
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(self.environment, SPICE_USERINIT_DIR=str(folder)),
                                     capture_output=True, text=True)
             log = result.stdout + result.stderr
             (folder / "deck.log").write_text(log)
-            if result.returncode:
-                said = next((line.strip() for line in log.splitlines() if FAULT.search(line)), "no error line")
-                raise SimulationError(f"{at_point(run.where, said, run.points)}: ngspice exited with {result.returncode}: {said} "
-                                      f"(deck in {folder})")
-            try:
-                return read_results(log, run.expected, run.where, run.points)
-            except SimulationError as error:
-                raise SimulationError(f"{error} (deck in {folder})") from None
+            return log, result.returncode
 
         with ThreadPoolExecutor(self.workers) as executor:
             futures = [executor.submit(one, run) for run in runs]

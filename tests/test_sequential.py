@@ -1,0 +1,185 @@
+from pathlib import Path
+
+import pytest
+
+from kudice.cellspec import FlipFlop
+from kudice.characterise import liberty, sequential
+from kudice.characterise.characterise import Arc, Cell, Figures, Output
+from kudice.characterise.corners import LIMITS, CornerError, kit_grid, load_corners
+from kudice.characterise.figures import Constraint
+from kudice.characterise.liberty import write_library
+from kudice.characterise.pool import SimulationError, read_results
+from kudice.characterise.sequential import (PUSHOUT, RESOLUTION_NS, Search, SearchError, Capture, constraint_sequence, judge,
+                                            passes, pulse_passes, read_waves)
+from kudice import function
+
+ROOT = Path(__file__).resolve().parents[1]
+WHERE = "ku_dicedff_x1 tt setup_rising D rise against CLK"
+
+
+def run_search(search, boundary):
+    """Drive a search with a flip-flop that passes at boundary ns and above."""
+    while not search.done:
+        offsets = search.offsets()
+        search.take(offsets, [offset >= boundary for offset in offsets])
+    return search.value
+
+
+# the search
+
+@pytest.mark.parametrize("boundary", [0.1734, -0.25, 0.0])
+def test_search_ends_on_the_passing_side_within_its_resolution(boundary):
+    value = run_search(Search(WHERE, -1.0, 1.0), boundary)
+    assert boundary <= value <= boundary + RESOLUTION_NS
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 0.6), (-0.6, -0.5)])
+def test_search_moves_a_bracket_that_misses(low, high):
+    value = run_search(Search(WHERE, low, high), 0.0)
+    assert 0.0 <= value <= RESOLUTION_NS
+
+
+@pytest.mark.parametrize("boundary, says", [(100.0, "fails"), (-100.0, "passes")])
+def test_search_that_cannot_bracket_stops_naming_the_point(boundary, says):
+    with pytest.raises(SearchError, match=rf"{WHERE}: the search does not bracket its answer.*{says}"):
+        run_search(Search(WHERE, 0.0, 0.1), boundary)
+
+
+def test_search_takes_the_offset_above_the_last_failure():
+    search = Search(WHERE, 0.0, 0.7)
+    offsets = search.offsets()
+    search.take(offsets, [False, True, False, True, True, True, True, True])
+    assert (search.low, search.high) == (offsets[2], offsets[3])
+
+
+def test_pulse_search_stops_at_its_floor():
+    assert run_search(Search(WHERE, 0.05, 0.5, floor=0.05), 0.0) == 0.05
+
+
+def test_empty_bracket_is_refused():
+    with pytest.raises(SearchError, match="empty starting bracket"):
+        Search(WHERE, 0.2, 0.2)
+
+
+# the pass criterion
+
+def test_pushout_just_past_the_limit_fails():
+    reference = 0.5
+    results = [(True, reference), (True, reference * (1 + PUSHOUT) - 1e-6), (True, reference * (1 + PUSHOUT) + 1e-6), (False, None),
+               (True, None)]
+    assert passes(results) == [True, False, False, False]
+
+
+def test_reference_that_does_not_store_stops_the_search():
+    with pytest.raises(SearchError, match="reference capture"):
+        passes([(False, None), (True, 0.5)])
+
+
+@pytest.mark.parametrize("ones, zeros", [([True, False], [True, True]), ([True, True], [True, False])])
+def test_pulse_width_needs_both_values_in_either_order(ones, zeros):
+    results = [(True, 0.5)] + [(ok, 0.5) for ok in ones] + [(True, 0.5)] + [(ok, 0.5) for ok in zeros]
+    assert pulse_passes(results, 2) == [True, False]
+
+
+# the waveforms
+
+def test_judge_measures_the_delay_from_the_clock_to_the_output():
+    thresholds = {"input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0}
+    times = [t * 1e-9 for t in (0, 1.0, 1.1, 1.5, 1.7, 3.0)]
+    clock = [0, 0, 1.2, 1.2, 1.2, 1.2]
+    output = [0, 0, 0, 0, 1.2, 1.2]
+    (stored, delay), = judge([times, clock, output], [Capture(1.05, 2.9, 1)], 1.2, thresholds)
+    assert stored and delay == pytest.approx(0.55)
+    (stored, delay), = judge([times, clock, output], [Capture(1.05, 2.9, 0)], 1.2, thresholds)
+    assert not stored and delay is None
+    with pytest.raises(SimulationError, match="does not rise near 2.5 ns"):
+        judge([times, clock, output], [Capture(2.5, 2.9, 1)], 1.2, thresholds)
+
+
+def test_missing_and_garbled_waveforms_fail_naming_the_file(tmp_path):
+    with pytest.raises(SimulationError, match="waves.txt: cannot read"):
+        read_waves(tmp_path / "waves.txt", 2)
+    path = tmp_path / "garbled.txt"
+    path.write_text(" 0 0 0\n 1e-9 1.2 nan0x\n")
+    with pytest.raises(SimulationError, match="garbled.txt:2: cannot read"):
+        read_waves(path, 2)
+    path.write_text(" 0 0 0\n 1e-9 1.2\n")
+    with pytest.raises(SimulationError, match="garbled.txt:2: 2 columns, not 3"):
+        read_waves(path, 2)
+    path.write_text("")
+    with pytest.raises(SimulationError, match="no waveform"):
+        read_waves(path, 2)
+
+
+def test_missing_result_of_a_clock_run_fails():
+    names = ("start_move1_0", "end_move1_0")
+    with pytest.raises(SimulationError, match="printed no end_move1_0"):
+        read_results("KU start_move1_0 0.0\n", names, "ku_dicedff_x1 tt CLK->Q at transition 0.0186 ns")
+    with pytest.raises(SimulationError, match="measure end_move1_0 has no value"):
+        read_results("KU start_move1_0 0.0\nKU end_move1_0 \n", names, "ku_dicedff_x1 tt CLK->Q at transition 0.0186 ns")
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_each_capture_moves_the_data_at_its_offset(kind):
+    offsets = [0.3, 0.1, -0.2]
+    clock, data, tests, end = constraint_sequence(kind, "rise", offsets, 0.05, 0.05, 0.0234)
+    middles = [(a[0] + b[0]) / 2 for a, b in zip(data.points[1::2], data.points[2::2])]
+    for test, offset in zip(tests[1:], offsets):
+        moved = test.edge - offset if kind == "setup" else test.edge + offset
+        assert any(abs(middle - moved) < 1e-6 for middle in middles)
+    reference = tests[0].edge - min(middles, key=lambda middle: abs(middle - tests[0].edge))
+    assert abs(reference) >= max(abs(offset) for offset in offsets) + 1.0
+    assert end >= tests[-1].sample
+
+
+# the grid
+
+@pytest.mark.parametrize("data, clock", [(0.0185, 0.5), (2.5075, 0.5), (0.5, 0.0185), (0.5, 2.5075)])
+def test_constraint_point_just_past_the_index_is_refused(data, clock):
+    grid = kit_grid(load_corners(ROOT / LIMITS)[0])
+    grid.check_constraint(0.0186, 2.5074)
+    with pytest.raises(CornerError, match="outside the constraint index"):
+        grid.check_constraint(data, clock)
+
+
+# the Liberty of a flip-flop
+
+def flip_flop_figures(grid):
+    tree = function.parse("IQ")
+    cell = Cell("ku_test_dff", "flipflop", [], ["D", "CLK"], [Output("Q", "IQ", tree)], "VDD", "VSS", Path("none.spice"), 4.8, 5.04,
+                ff=FlipFlop("IQ", "CLK", "D", 1))
+    table = [[0.1 * (row + 1) + 0.01 * column for column in range(7)] for row in range(7)]
+    tables = {kind: table for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    figures = Figures(cell, [Arc("Q", "CLK", "non_unate", tables, "rising_edge")])
+    figures.capacitance = {"D": {"rise": (0.001, 0.001, 0.001), "fall": (0.001, 0.001, 0.001)},
+                           "CLK": {"rise": (0.002, 0.002, 0.002), "fall": (0.002, 0.002, 0.002)}}
+    figures.leakage = [("!CLK&!D&!Q", 100.0), ("CLK&D&Q", 120.0)]
+    four = [[0.1, 0.2, 0.3, 0.4] for _ in range(4)]
+    figures.constraints = [Constraint("D", "CLK", "setup_rising", {"rise_constraint": four, "fall_constraint": four}),
+                           Constraint("D", "CLK", "hold_rising", {"rise_constraint": four, "fall_constraint": four})]
+    figures.pulse_widths = {"CLK": {"rise_constraint": [0.3] * 4, "fall_constraint": [0.2] * 4}}
+    figures.pin_power = {"CLK": [("", [0.01] * 7, [0.02] * 7)], "D": [("CLK", [0.001] * 7, [0.001] * 7), ("!CLK", [0.003] * 7, [0.003] * 7)]}
+    return figures
+
+
+def test_flip_flop_liberty_has_its_groups():
+    corner = load_corners(ROOT / LIMITS)[0]
+    grid = kit_grid(corner)
+    text = write_library(corner, grid, [flip_flop_figures(grid)], ("TIMING_DELAY_7x7ds1", "POWER_7x7ds1"), "a test")
+    library = liberty.parse(text)
+    cell = library.one("cell", "ku_test_dff")
+    ff = cell.one("ff", "IQ")
+    assert ff.names == ["IQ", "IQN"] and ff.attributes["clocked_on"] == "CLK" and ff.attributes["next_state"] == "D"
+    clock = cell.one("pin", "CLK")
+    assert clock.attributes["clock"] == "true"
+    pulse = clock.one("timing")
+    assert pulse.attributes["timing_type"] == "min_pulse_width"
+    assert liberty.table(pulse.one("rise_constraint"), library).values == [[0.3]] * 4
+    data = cell.one("pin", "D")
+    kinds = [timing.attributes["timing_type"] for timing in data.all("timing")]
+    assert kinds == ["setup_rising", "hold_rising"]
+    setup = liberty.table(data.all("timing")[0].one("fall_constraint"), library)
+    assert setup.index_1 == grid.data_slews and setup.index_2 == grid.clock_slews and setup.values[0] == [0.1, 0.2, 0.3, 0.4]
+    assert [power.attributes.get("when") for power in data.all("internal_power")] == ["CLK", "!CLK"]
+    arc = cell.one("pin", "Q").one("timing")
+    assert arc.attributes["timing_type"] == "rising_edge" and arc.attributes["related_pin"] == "CLK"
