@@ -58,7 +58,8 @@ def test_verilog_writes_the_characterised_cell_and_names_the_remedy(tmp_path, ce
 def test_datasheets_of_the_characterised_cell_are_written(tmp_path, cells):
     out = tmp_path / "datasheets"
 
-    result = characterise("datasheets", cells, out, "--libraries", ROOT / "lib", "--gds", BUILT / "gds")
+    result = characterise("datasheets", cells, out, "--libraries", ROOT / "lib", "--gds", BUILT / "gds",
+                          "--comparison", ROOT / "tests" / "cases" / "characterise" / "comparison")
 
     assert result.returncode == 1
     [line] = result.stderr.splitlines()

@@ -142,9 +142,9 @@ def test_clock_of_two_pins_is_refused():
         module(made_up_flop("CLK & EN"), None)
 
 
-def test_flop_with_a_library_is_refused():
-    with pytest.raises(liberty.LibertyError, match="made_up_dff: the specify block of a cell that stores a state"):
-        module(made_up_flop(), liberty.read(TYPICAL))
+def test_flop_missing_from_the_library_is_refused():
+    with pytest.raises(liberty.LibertyError, match=f"^{re.escape(str(TYPICAL))}: no cell made_up_dff$"):
+        module(made_up_flop(), liberty.read(TYPICAL), TYPICAL)
 
 
 def test_functional_model_says_it_has_no_delays():

@@ -11,7 +11,7 @@ from ..function import FunctionError
 from .liberty import LibertyError, read, write_library
 from .measure import MeasureError
 from .pool import Pool, SimulationError
-from .datasheet import page, picture
+from .datasheet import Source, comparison_library, page, picture
 from .verilog import write_model
 
 FAULTS = (CellSpecError, CharacteriseError, CornerError, FunctionError, LibertyError, MeasureError, NetlistError, SimulationError, OSError)
@@ -72,7 +72,7 @@ def verilog(args):
         if library is not None and library.find("cell", name) is None:
             raise CharacteriseError(f"{args.liberty} has no cell {name}, which is not characterised yet; "
                                     "--functional writes a model of its function alone")
-        text = write_model(cell, library, f"{name}.yaml" if args.functional else Path(args.liberty).name, command)
+        text = write_model(cell, library, f"{name}.yaml" if args.functional else Path(args.liberty).name, command, args.liberty)
         write_text(outputs[name], text)
 
     written, failures = each_cell(args.cells, model)
@@ -87,17 +87,22 @@ def datasheets(args):
         for path in paths:
             path.unlink(missing_ok=True)
     corners = load_corners(args.limits)
-    paths = {corner.name: Path(args.libraries) / f"{corner.library}.lib" for corner in corners}
-    libraries = {name: read(path) for name, path in paths.items()}
-    kits = {corner.name: read(corner.kit_liberty) for corner in corners}
-    names = {corner.name: corner.library for corner in corners}
+    libraries, benches, kits = {}, {}, {}
+    for corner in corners:
+        path = Path(args.libraries) / f"{corner.library}.lib"
+        libraries[corner.name] = Source(path, read(path), "make lib")
+        path = Path(args.comparison) / f"{comparison_library(corner)}.lib"
+        if not path.is_file():
+            raise CharacteriseError(f"{path}: no Liberty file of the kit's cells on the same bench (make comparison)")
+        benches[corner.name] = Source(path, read(path), "make comparison")
+        kits[corner.name] = Source(corner.kit_liberty, read(corner.kit_liberty))
 
     def sheet(name):
         cell = load_cell(name, args.sources, args.extracted, args.lef)
-        for corner, library in libraries.items():
-            if library.find("cell", name) is None:
-                raise CharacteriseError(f"{paths[corner]} has no cell {name}, which is not characterised yet, so it has no datasheet")
-        text = page(cell, libraries, kits, f"{name}.png", names)
+        for source in libraries.values():
+            if source.library.find("cell", name) is None:
+                raise CharacteriseError(f"{source.path} has no cell {name}, which is not characterised yet, so it has no datasheet")
+        text = page(cell, libraries, benches, kits, f"{name}.png")
         markdown, image = outputs[name]
         image.parent.mkdir(parents=True, exist_ok=True)
         temporary = image.with_name(f"{name}.part.png")
@@ -132,6 +137,8 @@ def main(argv=None):
                         help="for verilog: models of cells not characterised yet, their function alone and no Liberty read")
     parser.add_argument("--libraries", default="build/lib", help="folder of the built Liberty files, for datasheets")
     parser.add_argument("--gds", default="build/gds", help="folder of the layouts, for the datasheets' pictures")
+    parser.add_argument("--comparison", default="doc/comparison",
+                        help="folder of the Liberty files of the kit's cells on the same bench, for datasheets")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
     args.out = args.out or {"lib": "build/lib", "verilog": "build/verilog", "datasheets": "build/datasheets"}[args.step]
