@@ -9,6 +9,10 @@ TAP := ku_tap
 CONFIG := signoff/kudice.toml
 LIMITS := signoff/kudice.limits.toml
 CASES := mux2_tg latch_tg dffr_ms dice_latch_probe
+# the kit's cells, characterised on the same bench as comparison figures only
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_4 sg13g2_dfrbp_1
+KIT_WORKERS ?=
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 # built files
 DEPS := build/deps.stamp
@@ -24,6 +28,9 @@ DATASHEETS := $(LIB_CELLS:%=build/datasheets/%.md) $(LIB_CELLS:%=build/datasheet
 SPACING := build/reports/spacing.csv
 CASE_VIEWS := $(foreach cell,$(CASES) $(TAP),build/cases/gds/$(cell).gds build/cases/lef/$(cell).lef build/cases/trace/$(cell).json) build/cases/lef/kudice_site.lef
 CASE_FOLDERS := --gds build/cases/gds --lef build/cases/lef --trace build/cases/trace
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+KIT_LIBERTY := build/kit/kit_bench_tt_1p20V_25C.lib build/kit/kit_bench_ss_1p08V_125C.lib
+COMPARISON := $(KIT_LIBERTY:build/kit/%=doc/comparison/%)
 
 # code of each step, with the modules of the layout package that the later steps import
 LAYOUT_CODE := $(wildcard kudice/*.py)
@@ -34,7 +41,7 @@ LAYOUT_INPUTS := tech/rules.yaml tech/template.yaml $(LAYOUT_CODE) $(DEPS)
 
 sources = $(foreach cell,$(1),cells/$(cell).cdl cells/$(cell).yaml)
 
-.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing test unit signoff signoff-cases benchmark clean
+.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing kit comparison test unit signoff signoff-cases benchmark clean
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
@@ -108,6 +115,28 @@ spacing: $(SPACING)
 
 $(SPACING): $(GDS) $(call sources,$(CELLS)) tech/template.yaml $(HARDEN_CODE)
 	$(PYTHON) -m kudice.harden spacing $(CELLS) --out $@
+
+# the kit's cells on the library's bench; the target fails while a cell is missing from the figures
+kit: $(KIT_LIBERTY)
+	@status=0; for library in $(KIT_LIBERTY); do for cell in $(KIT_CELLS); do \
+	  grep -q "^  cell ($$cell) {" $$library || { echo "$$library: no cell $$cell" >&2; status=1; }; done; done; exit $$status
+
+# the kit's own GDS, extracted beside the library's cells but with its logs and reports apart
+$(KIT_EXTRACTED) &: $(KIT)/gds/sg13g2_stdcell.gds $(KIT)/cdl/sg13g2_stdcell.cdl $(CONFIG) $(LIMITS)
+	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS) --out build/kit/extract
+
+# a cell that the characteriser refuses leaves the others' figures written, so make keeps them when the step fails
+.PRECIOUS: $(KIT_LIBERTY)
+
+$(KIT_LIBERTY) &: $(KIT_EXTRACTED) $(KIT_CELLS:%=benches/kit/%.yaml) $(KIT)/cdl/sg13g2_stdcell.cdl $(KIT)/lef/sg13g2_stdcell.lef \
+		$(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(KIT)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(LIMITS) $(CHARACTERISE_CODE)
+	$(PYTHON) -m kudice.characterise kit $(KIT_CELLS) $(if $(KIT_WORKERS),--workers $(KIT_WORKERS))
+
+comparison: $(COMPARISON)
+
+doc/comparison/%.lib: build/kit/%.lib
+	@mkdir -p $(@D)
+	cp $< $@
 
 # the cross-checks of the characteriser simulate the extracted netlists against the built Liberty files
 unit: deps extract lib

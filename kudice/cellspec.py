@@ -11,7 +11,7 @@ KINDS = {"combinational": "CORE", "clock": "CORE", "flipflop": "CORE", "tap": "C
          "fill": "CORE SPACER", "tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "clock", "power", "ground")
-KEYS = {"cell", "kind", "pins", "ff", "groups", "sensitive_pairs", "storage", "hold", "labels", "compare"}
+KEYS = {"cell", "kind", "pins", "ff", "groups", "sensitive_pairs", "storage", "hold", "labels", "compare", "held"}
 FF_KEYS = ("state", "clocked_on", "next_state")
 
 
@@ -52,6 +52,11 @@ class FlipFlop:
     next_state: str
     line: int
 
+    @property
+    def inverted(self):
+        """The name of the state's complement, as the kit's ff (IQ, IQN) groups name it."""
+        return f"{self.state}N"
+
 
 @dataclass
 class CellSpec:
@@ -66,6 +71,7 @@ class CellSpec:
     ff: FlipFlop | None = None
     storage: dict = field(default_factory=dict)
     hold: dict = field(default_factory=dict)
+    held: dict = field(default_factory=dict)
 
     @property
     def lef_class(self):
@@ -143,7 +149,7 @@ def read_cellspec(path, circuit):
                 used = pins_of(parse_function(pin.function))
             except FunctionError as error:
                 fail("pins", f"pin {pin.name}: {error}", pin.line)
-            unknown = sorted(used - inputs - ({ff.state} if ff else set()))
+            unknown = sorted(used - inputs - ({ff.state, ff.inverted} if ff else set()))
             if unknown:
                 fail("pins", f"pin {pin.name}: function {pin.function!r} names {unknown[0]}, which is no input"
                      + (" nor the state" if ff else ""), pin.line)
@@ -206,8 +212,9 @@ def read_cellspec(path, circuit):
     compare = data.get("compare", "")
     if not isinstance(compare, str):
         fail("compare", "compare names the kit cell of the same function")
+    held = read_held(node_of("held"), lines.get("held"), pins, ff, lambda message, line: fail("held", message, line))
     return CellSpec(circuit.name, path, kind, pins, [list(group) for group in groups], pairs,
-                    bool(data.get("labels", kind == "flipflop")), compare, ff, storage, hold)
+                    bool(data.get("labels", kind == "flipflop")), compare, ff, storage, hold, held)
 
 
 def line_of(node):
@@ -274,6 +281,36 @@ def read_hold(node, line, storage, storage_lines, fail):
     return {latch: level for latch, (level, _) in hold.items()}
 
 
+def read_held(node, line, pins, ff, fail):
+    """{input pin: the level, 0 or 1, at which every run holds it}; a held pin is named in no function."""
+    if node is None:
+        return {}
+    if not isinstance(node, yaml.MappingNode):
+        fail("held maps each held input pin to its level, 0 or 1", line)
+    by_name = {pin.name: pin for pin in pins}
+    functions = [(f"the function of {pin.name}", pin.function) for pin in pins if pin.function]
+    if ff:
+        functions += [("ff clocked_on", ff.clocked_on), ("ff next_state", ff.next_state)]
+    held, lines = {}, {}
+    for key, value in node.value:
+        name, where = name_of(key), line_of(key)
+        if name not in by_name:
+            fail(f"held pin {shown(key) if name is None else name} is not a pin of the cell", where)
+        if name in held:
+            fail(f"pin {name} is given twice in held, first at line {lines[name]}", where)
+        pin = by_name[name]
+        if pin.direction != "input" or pin.use in ("power", "ground"):
+            fail(f"held pin {name} is {'a supply' if pin.use in ('power', 'ground') else 'an ' + pin.direction}, not an input", where)
+        level = value.value if isinstance(value, yaml.ScalarNode) and value.tag == "tag:yaml.org,2002:int" else None
+        if level not in ("0", "1"):
+            fail(f"held pin {name} is held at {shown(value)}, which is neither 0 nor 1", line_of(value))
+        for what, text in functions:
+            if name in pins_of(parse_function(text)):
+                fail(f"held pin {name} is named in {what} {text!r}, so it cannot be held", where)
+        held[name], lines[name] = int(level), where
+    return held
+
+
 def read_ff(entry, line, names, inputs, fail):
     """The ff entry: a state named apart from every pin and net, stored on a clock edge from the inputs."""
     if entry is None:
@@ -291,6 +328,8 @@ def read_ff(entry, line, names, inputs, fail):
                 fail(f"ff {key} {entry[key]!r} names {unknown[0]}, which is no input")
     except FunctionError as error:
         fail(f"ff: {error}")
-    if state in names:
-        fail(f"ff state {state} is also the name of a pin or net")
-    return FlipFlop(state, entry["clocked_on"], entry["next_state"], line)
+    flop = FlipFlop(state, entry["clocked_on"], entry["next_state"], line)
+    for name in (flop.state, flop.inverted):
+        if name in names:
+            fail(f"ff state {name} is also the name of a pin or net")
+    return flop

@@ -91,21 +91,38 @@ def _device(path, number, words):
                   round(values["w"] * 1e9), round(values["l"] * 1e9), int(fingers), int(copies), number)
 
 
+def _read(path, what):
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: cannot read {what}: {getattr(error, 'strerror', None) or error}") from None
+
+
+def _lines(path, text):
+    try:
+        return _logical_lines(text)
+    except NetlistError as error:
+        raise NetlistError(f"{path}:{str(error).removeprefix('line ')}") from None
+
+
+def _checked(path, circuit):
+    if len(set(circuit.ports)) != len(circuit.ports):
+        raise NetlistError(f"{path}:{circuit.line}: a port is named twice")
+    names = [device.name for device in circuit.devices]
+    for device in circuit.devices:
+        if names.count(device.name) > 1:
+            raise NetlistError(f"{path}:{device.line}: device {device.name} is named twice")
+    return circuit
+
+
 def read_cdl(path, cell=None):
     """The one subcircuit of a cell's CDL file."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"{path}: cannot read the schematic: {getattr(error, 'strerror', None) or error}") from None
+    text = _read(path, "the schematic")
 
     circuit = None
     ended = False
-    try:
-        lines = _logical_lines(text)
-    except NetlistError as error:
-        raise NetlistError(f"{path}:{str(error).removeprefix('line ')}") from None
-    for number, line in lines:
+    for number, line in _lines(path, text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -131,10 +148,39 @@ def read_cdl(path, cell=None):
         raise NetlistError(f"{path}:{circuit.line}: .SUBCKT {circuit.name} has no .ENDS")
     if cell and circuit.name != cell:
         raise NetlistError(f"{path}:{circuit.line}: the subcircuit is {circuit.name}, not {cell}")
-    if len(set(circuit.ports)) != len(circuit.ports):
-        raise NetlistError(f"{path}:{circuit.line}: a port is named twice")
-    names = [device.name for device in circuit.devices]
-    for device in circuit.devices:
-        if names.count(device.name) > 1:
-            raise NetlistError(f"{path}:{device.line}: device {device.name} is named twice")
-    return circuit
+    return _checked(path, circuit)
+
+
+def read_cdl_library(path, cell):
+    """One named subcircuit of a library's CDL file, which holds many; the other subcircuits are not read."""
+    path = Path(path)
+    text = _read(path, "the library schematic")
+
+    circuit = None
+    ended = False
+    for number, line in _lines(path, text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            if circuit:
+                raise NetlistError(f"{path}:{number}: a second .SUBCKT {cell}, the first at line {circuit.line}")
+            circuit = Circuit(cell, path, words[2:], line=number)
+        elif not circuit or ended:
+            continue
+        elif keyword == ".subckt":
+            raise NetlistError(f"{path}:{number}: a .SUBCKT inside {cell}, whose .ENDS is missing")
+        elif keyword == ".ends":
+            ended = True
+        elif keyword.startswith("."):
+            raise NetlistError(f"{path}:{number}: unexpected '{words[0]}' in {cell}")
+        elif keyword.startswith("m"):
+            circuit.devices.append(_device(path, number, words))
+        else:
+            raise NetlistError(f"{path}:{number}: '{words[0]}' in {cell} is not a MOS device; "
+                               "only sg13_lv_nmos and sg13_lv_pmos are read")
+
+    if not circuit:
+        raise NetlistError(f"{path}: no .SUBCKT {cell}; the file does not hold that cell")
+    if not ended:
+        raise NetlistError(f"{path}:{circuit.line}: .SUBCKT {cell} has no .ENDS")
+    return _checked(path, circuit)

@@ -1,16 +1,18 @@
 import itertools
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..cellspec import FlipFlop, read_cellspec
-from ..netlist import read_cdl
+from ..netlist import read_cdl, read_cdl_library
 from .. import function
 from . import spice
 from .measure import MeasureError, edge_figures, spread, worst
 from .pool import Run
 
 SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.M)
+KIT_LIBRARY = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 
 
 class CharacteriseError(ValueError):
@@ -39,6 +41,7 @@ class Cell:
     compare: str = ""
     description: str = ""
     ff: FlipFlop | None = None
+    held: dict = field(default_factory=dict)
 
     @property
     def area(self):
@@ -58,15 +61,59 @@ def load_cell(name, sources="cells", netlists="build/extracted", lefs="build/lef
     netlist = Path(netlists) / f"{name}.spice"
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist}: no extracted netlist (make extract)")
-    inputs = [pin.name for pin in spec.pins if pin.direction == "input" and pin.use not in ("power", "ground")]
+    return cell_of(spec, netlist, float(size.group(1)), float(size.group(2)), circuit_description(circuit.path))
+
+
+def cell_of(spec, netlist, width, height, description):
+    inputs = [pin.name for pin in spec.pins if pin.direction == "input" and pin.use not in ("power", "ground")
+              and pin.name not in spec.held]
     outputs = []
     for pin in spec.pins:
         if pin.direction == "output":
             if not pin.function:
                 raise CharacteriseError(f"{spec.path}:{pin.line}: output {pin.name} has no function")
             outputs.append(Output(pin.name, pin.function, function.parse(pin.function)))
-    return Cell(name, spec.kind, spec.pins, inputs, outputs, spec.supplies["power"], spec.supplies["ground"], netlist,
-                float(size.group(1)), float(size.group(2)), spec.compare, circuit_description(circuit.path), spec.ff)
+    return Cell(spec.name, spec.kind, spec.pins, inputs, outputs, spec.supplies["power"], spec.supplies["ground"], netlist,
+                width, height, spec.compare, description, spec.ff, dict(spec.held))
+
+
+def kit_view(folder, suffix):
+    """A view of the kit's standard cells, read in place under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set, so the kit's cells cannot be read")
+    return Path(root, *KIT_LIBRARY, folder, f"sg13g2_stdcell.{suffix}")
+
+
+def load_kit_cell(name, descriptions="benches/kit", netlists="build/extracted", schematic=None, lef=None):
+    """A kit cell for the comparison bench: its description, the kit's schematic and abstract, and its extracted netlist."""
+    circuit = read_cdl_library(schematic or kit_view("cdl", "cdl"), name)
+    spec = read_cellspec(Path(descriptions) / f"{name}.yaml", circuit)
+    width, height = macro_size(Path(lef or kit_view("lef", "lef")), name)
+    netlist = Path(netlists) / f"{name}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist}: no extracted netlist (make kit runs signoff extract on the kit's cells)")
+    return cell_of(spec, netlist, width, height, "")
+
+
+def macro_size(lef, name):
+    """(width, height) of one MACRO of a library's LEF file, from its SIZE line."""
+    try:
+        lines = lef.read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacteriseError(f"{lef}: cannot read the abstract: {getattr(error, 'strerror', None) or error}") from None
+    start = next((number for number, line in enumerate(lines, 1) if line.split() == ["MACRO", name]), None)
+    if start is None:
+        raise CharacteriseError(f"{lef}: no MACRO {name}")
+    for number, line in enumerate(lines[start:], start + 1):
+        if line.split()[:2] == ["END", name] or line.split()[:1] == ["MACRO"]:
+            break
+        size = SIZE.match(line)
+        if size:
+            return float(size.group(1)), float(size.group(2))
+        if line.split()[:1] == ["SIZE"]:
+            raise CharacteriseError(f"{lef}:{number}: MACRO {name}: the SIZE line is not 'SIZE width BY height ;'")
+    raise CharacteriseError(f"{lef}:{start}: MACRO {name} has no SIZE line")
 
 
 def circuit_description(path):

@@ -61,6 +61,7 @@ def arc_deck(cell, corner, pin, output, state, turns, slew, loads, thresholds):
              f"vdd {cell.power.lower()} 0 {vdd:g}", f"vss {cell.ground.lower()} 0 0", f"vdrive {pin.lower()} 0 0"]
     for name, value in sorted(state.items()):
         lines.append(f"vpin_{name.lower()} {name.lower()} 0 {vdd * value:g}")
+    lines += held_sources(cell, vdd)
     lines += [instance(cell), f"cload {output.lower()} 0 {loads[0]:g}p", ".control"]
     for index, load in enumerate(loads):
         window = window_ns(slew, load, thresholds)
@@ -73,6 +74,10 @@ def arc_deck(cell, corner, pin, output, state, turns, slew, loads, thresholds):
             lines += measure_edge(f"{edge}{index}", pin.lower(), output.lower(), edge, out, at, window, vdd, thresholds)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def held_sources(cell, vdd):
+    return [f"vheld_{name.lower()} {name.lower()} 0 {vdd * level:g}" for name, level in sorted(cell.held.items())]
 
 
 OTHER = {"rise": "fall", "fall": "rise"}
@@ -115,6 +120,7 @@ def leakage_deck(cell, corner, states):
             level = vdd * state[pin]
             points += [f"{index * hold + (ramp if index else 0):g}n {level:g}", f"{(index + 1) * hold:g}n {level:g}"]
         lines.append(f"vpin_{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
+    lines += held_sources(cell, vdd)
     lines += [instance(cell), ".control", f"tran 1p {len(states) * hold:g}n 0 10p"]
     for index in range(len(states)):
         end, start = (index + 1) * hold, (index + 1) * hold - LEAKAGE_AVERAGE_NS
