@@ -1,0 +1,297 @@
+import math
+import re
+
+import pytest
+
+from kudice.characterise import liberty
+from test_crosscheck import LIBRARY, VDD, integral, sample, simulate, typical_library
+
+CELL = "ku_dicedff_x1"
+LOAD = 0.0234
+PUSHOUT = 1.1
+# ngspice can stop with "Timestep too small" at a PWL corner for some maximum steps (2 ps on the clock energy deck
+# below, where 1, 3 and 5 ps run), so a deck that stops is run again at the next step
+MAX_STEPS_PS = (5, 4, 3)
+
+
+def find(group, kind, name=None, **attributes):
+    """The one child group of a kind, name and attributes, or a failure naming the Liberty file and line."""
+    found = [child for child in group.all(kind) if (name is None or child.name == name)
+             and all(child.attributes.get(key) == value for key, value in attributes.items())]
+    wanted = " ".join([kind, *([name] if name else []), *(f"{key} {value}" for key, value in attributes.items())])
+    assert len(found) == 1, f"{LIBRARY}:{group.line}: {group.kind} {group.name} has {len(found)} groups {wanted}, not one"
+    return found[0]
+
+
+def lookup(group, kind, library, *point):
+    return liberty.table(find(group, kind), library, f"{LIBRARY}: ").at(*point)
+
+
+def rounded(figures, digits=4):
+    return {key: round(value, digits) for key, value in figures.items()}
+
+
+def ramp_ns(library, slew):
+    """Full swing time of a straight ramp whose 20 to 80 % time is the Liberty transition."""
+    lower, upper = library.number("slew_lower_threshold_pct_rise"), library.number("slew_upper_threshold_pct_rise")
+    return slew * library.number("slew_derate_from_library") * 100 / (upper - lower)
+
+
+def pwl(first, edges, ramp):
+    """A rail-to-rail PWL source from level first, one edge centred on each time of edges (ns)."""
+    points, level = [(0.0, first)], first
+    for at in edges:
+        points += [(at - ramp / 2, level), (at + ramp / 2, VDD - level)]
+        level = VDD - level
+    return " ".join(f"{time * 1000:.3f}p {value:g}" for time, value in points)
+
+
+def stopped(log):
+    return "timestep too small" in log.lower() or "simulation(s) aborted" in log.lower()
+
+
+def transient(folder, name, body, stop, probes):
+    """Waveforms (times in ns) of one transient to stop ns, at the first maximum step at which ngspice runs to the end."""
+    for step in MAX_STEPS_PS:
+        run = folder / f"{name}_{step}ps"
+        run.mkdir()
+        control = [".control", f"tran 1p {stop:g}n 0 {step}p", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc"]
+        if stopped(simulate(run, CELL, [*body, *control])):
+            continue
+        rows = [[float(word) for word in line.split()] for line in (run / "wave.txt").read_text().splitlines()]
+        assert rows and rows[-1][0] * 1e9 > stop - 1e-6, f"{run / 'wave.txt'}: ends before {stop:g} ns"
+        waves = {"time": [row[0] * 1e9 for row in rows]}
+        waves.update((probe, [row[2 * k + 1] for row in rows]) for k, probe in enumerate(probes))
+        return waves
+    raise AssertionError(f"{folder / name}: ngspice stopped with a timestep too small at each maximum step {MAX_STEPS_PS} ps")
+
+
+def crossings(times, values, level, rising, start, end):
+    """Times between start and end at which values cross level in one direction, linear between samples."""
+    found = []
+    for k in range(1, len(times)):
+        before, after = values[k - 1], values[k]
+        if start < times[k] and times[k - 1] < end and (before < level <= after if rising else before > level >= after):
+            at = times[k - 1] + (level - before) / (after - before) * (times[k] - times[k - 1])
+            if start <= at <= end:
+                found.append(at)
+    return found
+
+
+def extremes(times, values, start, end):
+    inside = [value for time, value in zip(times, values) if start <= time <= end]
+    return min(inside), max(inside)
+
+
+def captures(delay, reference):
+    return delay is not None and delay <= PUSHOUT * reference
+
+
+def least_setup(verdicts, where=""):
+    """The least arrival of a sweep above its latest failing one, from (arrival, captured) pairs."""
+    arrivals = sorted(arrival for arrival, _ in verdicts)
+    failing = [arrival for arrival, captured in verdicts if not captured]
+    assert failing, f"{where}the flip-flop captures at every arrival from {arrivals[0]:g} to {arrivals[-1]:g} ns"
+    passing = [arrival for arrival, captured in verdicts if captured and arrival > max(failing)]
+    assert passing, f"{where}the flip-flop fails at the latest arrival, {arrivals[-1]:g} ns"
+    return min(passing)
+
+
+# setup
+SETUP_SLEW = 0.0186
+SETUP_PERIOD = 2.0
+SETTLED = 1.5
+# a trial holds D arrivals from 0.2 ns after the capture edge to 0.2 ns after the clock falls before it
+SETUP_RANGE = (-0.2, 0.8)
+
+
+def setup_sweep(folder, name, library, rising, arrivals):
+    """CLK to Q of one capture per arrival (ns of D before CLK), each after a clock edge that stores the old value.
+
+    The first capture has D settled long before and is the reference. A capture that leaves Q at the old value or
+    off its new rail at the end of the high phase gives None."""
+    ramp = ramp_ns(library, SETUP_SLEW)
+    old = 0.0 if rising else VDD
+    clock, data, captures_at = [], [], []
+    for k, arrival in enumerate([SETTLED, *arrivals]):
+        store = 0.5 + 2 * k * SETUP_PERIOD
+        capture = store + SETUP_PERIOD
+        clock += [store, store + SETUP_PERIOD / 2, capture, capture + SETUP_PERIOD / 2]
+        # D goes back 0.5 ns into the high phase, when the master has long closed
+        data += [capture - arrival, capture + 0.5]
+        captures_at.append(capture)
+    stop = captures_at[-1] + SETUP_PERIOD
+    body = [f"vclk clk 0 pwl({pwl(0.0, clock, ramp)})", f"vd d 0 pwl({pwl(old, data, ramp)})",
+            f"xdut d clk q vdd vss {CELL}", f"cload q 0 {LOAD:g}p"]
+    waves = transient(folder, name, body, stop, ["v(clk)", "v(q)"])
+    times, q = waves["time"], waves["v(q)"]
+    delays = []
+    for capture in captures_at:
+        edge = crossings(times, waves["v(clk)"], VDD / 2, True, capture - 0.1, capture + 0.1)
+        assert len(edge) == 1, f"{folder / name}: CLK crosses {VDD / 2:g} V {len(edge)} times near {capture:g} ns"
+        before = sample(times, q, capture - 0.05)
+        assert abs(before - old) < 0.1 * VDD, f"{folder / name}: Q is at {before:.3g} V before the capture at {capture:g} ns"
+        high_end = capture + SETUP_PERIOD / 2 - 0.05
+        turned = crossings(times, q, VDD / 2, rising, edge[0], high_end)
+        settled = abs(sample(times, q, high_end) - (VDD - old)) < 0.1 * VDD
+        delays.append(turned[0] - edge[0] if turned and settled else None)
+    assert delays[0] is not None, f"{folder / name}: Q does not take D settled {SETTLED:g} ns before the clock"
+    return delays[0], delays[1:]
+
+
+def setup_verdicts(folder, name, library, rising, arrivals):
+    reference, delays = setup_sweep(folder, name, library, rising, arrivals)
+    report = ", ".join(f"{arrival * 1000:.0f}:{'-' if delay is None else f'{delay / reference:.3f}'}"
+                       for arrival, delay in zip(arrivals, delays))
+    print(f"{CELL} {name}: reference CLK to Q {reference * 1000:.2f} ps, arrival ps:CLK to Q ratio {report}")
+    return [(arrival, captures(delay, reference)) for arrival, delay in zip(arrivals, delays)]
+
+
+def simulated_setup(folder, library, rising, expected):
+    """Least setup of one D edge, from a 5 ps sweep over 80 ps around the expected value and then 1 ps inside the
+    step where capture starts."""
+    name = "rise" if rising else "fall"
+    low = min(max(round(expected / 0.005) * 0.005 - 0.04, SETUP_RANGE[0]), SETUP_RANGE[1] - 0.08)
+    coarse = [round(low + k * 0.005, 6) for k in range(17)]
+    verdicts = setup_verdicts(folder, f"setup_{name}_coarse", library, rising, coarse)
+    failing = [arrival for arrival, captured in verdicts if not captured]
+    if failing and max(failing) < verdicts[-1][0]:
+        fine = [round(max(failing) + k * 0.001, 6) for k in range(1, 5)]
+        verdicts += setup_verdicts(folder, f"setup_{name}_fine", library, rising, fine)
+    return least_setup(verdicts, f"{CELL} setup D {name}, Liberty {expected:g} ns: ")
+
+
+def test_setup_matches_swept_arrival(tmp_path):
+    library = typical_library()
+    timing = find(find(find(library, "cell", CELL), "pin", "D"), "timing", related_pin="CLK", timing_type="setup_rising")
+    figures = {edge: lookup(timing, f"{edge}_constraint", library, SETUP_SLEW, SETUP_SLEW) for edge in ("rise", "fall")}
+    simulated = {edge: simulated_setup(tmp_path, library, edge == "rise", figures[edge]) for edge in ("rise", "fall")}
+    message = (f"{CELL} setup at D and CLK transition {SETUP_SLEW:g} ns: Liberty {rounded(figures)} ns, "
+               f"swept arrival {rounded(simulated)} ns")
+    print(message)
+    tolerance = {edge: max(0.003, 0.05 * abs(value)) for edge, value in simulated.items()}
+    # D falling needs about 40 ps more setup than D rising here (0.178 against 0.219 ns at tt, pytest -s on this
+    # file), more than the two tolerances together, so a Liberty file with the edges swapped fails
+    assert abs(simulated["rise"] - simulated["fall"]) > tolerance["rise"] + tolerance["fall"], message
+    for edge in simulated:
+        assert abs(figures[edge] - simulated[edge]) <= tolerance[edge], message
+
+
+# clock energy
+ENERGY_SLEW = 0.0966
+CYCLE = 4.0
+HIGH = 2.0
+
+
+def test_clock_energy_matches_integrated_supply(tmp_path):
+    library = typical_library()
+    clock_pin = find(find(library, "cell", CELL), "pin", "CLK")
+    groups = clock_pin.all("internal_power")
+    assert groups, f"{LIBRARY}:{clock_pin.line}: pin CLK has no internal_power"
+    figures = {group.attributes.get("when", ""): sum(lookup(group, f"{edge}_power", library, ENERGY_SLEW, 0.0)
+                                                      for edge in ("rise", "fall")) for group in groups}
+    assert len(figures) == len(groups) and set(figures) in ({""}, {"D", "!D"}), \
+        f"{LIBRARY}:{clock_pin.line}: pin CLK has internal_power groups when {sorted(figures)}"
+
+    # each measured cycle follows one that stored D, so Q does not move in it
+    ramp = ramp_ns(library, ENERGY_SLEW)
+    held = {"!D": (4.5, 0.0), "D": (14.5, VDD)}
+    clock = [at for first in (0.5, 4.5, 10.5, 14.5) for at in (first, first + HIGH)]
+    stop = held["D"][0] - 0.2 + CYCLE + 0.1
+    body = [f"vclk clk 0 pwl({pwl(0.0, clock, ramp)})", f"vd d 0 pwl({pwl(0.0, [9.0], ramp)})",
+            f"xdut d clk q vdd vss {CELL}", f"cload q 0 {LOAD:g}p"]
+    waves = transient(tmp_path, "energy", body, stop, ["i(vdd)", "v(q)"])
+    times, current = [time * 1e-9 for time in waves["time"]], waves["i(vdd)"]
+    simulated = {}
+    for state, (rise_at, level) in held.items():
+        start, end = rise_at - 0.2, rise_at - 0.2 + CYCLE
+        low, high = extremes(waves["time"], waves["v(q)"], start, end)
+        assert max(abs(low - level), abs(high - level)) < 0.1 * VDD, f"Q moves from {level:g} V with {state} held"
+        supplied = -integral(times, current, start * 1e-9, end * 1e-9) * VDD
+
+        # leakage differs between CLK high and low, so each phase takes the leakage of its own quiet end
+        fall_at = rise_at + HIGH
+        leaking = sum(-integral(times, current, (quiet - 0.5) * 1e-9, quiet * 1e-9) / 0.5 * length * VDD
+                      for quiet, length in ((fall_at - 0.1, HIGH), (end, CYCLE - HIGH)))
+        simulated[state] = (supplied - leaking) * 1e12
+    if set(figures) == {""}:
+        simulated = {"": sum(simulated.values()) / 2, **simulated}
+    message = (f"{CELL} CLK rise_power plus fall_power at {ENERGY_SLEW:g} ns: Liberty {rounded(figures, 6)} pJ, "
+               f"integrated supply over one cycle {rounded(simulated, 6)} pJ")
+    print(message)
+    for state in figures:
+        assert math.isclose(figures[state], simulated[state], rel_tol=0.1), message
+
+
+# clock to Q
+DELAY_SLEW = 0.0966
+
+
+def test_clock_to_q_matches_separate_deck(tmp_path):
+    library = typical_library()
+    timing = find(find(find(library, "cell", CELL), "pin", "Q"), "timing", related_pin="CLK", timing_type="rising_edge")
+    figures = {edge: lookup(timing, f"cell_{edge}", library, DELAY_SLEW, LOAD) for edge in ("rise", "fall")}
+
+    # D changes 0.5 ns into each low phase, 1.5 ns before the edge that captures it
+    ramp = ramp_ns(library, DELAY_SLEW)
+    edges = {"rise": 5.0, "fall": 9.0}
+    body = [f"vclk clk 0 pwl({pwl(0.0, [1.0, 3.0, 5.0, 7.0, 9.0, 11.0], ramp)})",
+            f"vd d 0 pwl({pwl(0.0, [3.5, 7.5], ramp)})", f"xdut d clk q vdd vss {CELL}", f"cload q 0 {LOAD:g}p"]
+    waves = transient(tmp_path, "clock_to_q", body, 12.0, ["v(clk)", "v(q)"])
+    times = waves["time"]
+    simulated = {}
+    for edge, at in edges.items():
+        clock = crossings(times, waves["v(clk)"], VDD / 2, True, at - 0.2, at + 0.2)
+        before = sample(times, waves["v(q)"], at - 0.2)
+        assert abs(before - (0.0 if edge == "rise" else VDD)) < 0.1 * VDD, f"Q is at {before:.3g} V before the {edge}"
+        turned = crossings(times, waves["v(q)"], VDD / 2, edge == "rise", at, at + 1.5)
+        assert len(clock) == 1 and len(turned) == 1, f"{tmp_path}: no single CLK and Q crossing for Q {edge} at {at:g} ns"
+        simulated[edge] = turned[0] - clock[0]
+    message = (f"{CELL} CLK to Q at {DELAY_SLEW:g} ns, {LOAD:g} pF: Liberty {rounded(figures)} ns, "
+               f"separate deck {rounded(simulated)} ns")
+    print(message)
+    for edge in simulated:
+        assert abs(figures[edge] - simulated[edge]) <= max(0.002, 0.03 * simulated[edge]), message
+
+
+# helpers
+def test_capture_takes_a_pushout_up_to_the_limit():
+    assert captures(0.55, 0.5)
+    assert not captures(0.5501, 0.5)
+    assert not captures(None, 0.5)
+
+
+@pytest.mark.parametrize("verdicts", [[(0.17, False), (0.175, False), (0.18, True), (0.185, True)],
+                                      [(0.185, True), (0.18, True), (0.175, False), (0.17, False)]])
+def test_least_setup_in_either_order(verdicts):
+    assert least_setup(verdicts) == 0.18
+
+
+def test_least_setup_lies_above_the_latest_failure():
+    assert least_setup([(0.17, True), (0.175, False), (0.18, True), (0.185, True)]) == 0.18
+
+
+@pytest.mark.parametrize("verdicts, text", [([(0.17, True), (0.18, True)], "captures at every"),
+                                            ([(0.17, True), (0.18, False)], "fails at the latest")])
+def test_least_setup_refuses_a_sweep_that_does_not_bracket(verdicts, text):
+    with pytest.raises(AssertionError, match=text):
+        least_setup(verdicts)
+
+
+def test_crossings_keep_their_direction():
+    times, values = [0.0, 1.0, 2.0, 3.0], [0.0, 1.2, 1.2, 0.0]
+    assert crossings(times, values, 0.6, True, 0.0, 3.0) == [0.5]
+    assert crossings(times, values, 0.6, False, 0.0, 3.0) == [2.5]
+    assert crossings(times, values, 0.6, False, 0.0, 2.4) == []
+
+
+def test_stopped_run_is_noticed():
+    assert stopped('doAnalyses: TRAN:  Timestep too small; time = 1.6e-08: trouble with node "vd#branch"')
+    assert not stopped("No. of Data Rows : 8364")
+
+
+def test_missing_table_names_the_file_and_line():
+    text = f"library (x) {{\n  cell ({CELL}) {{\n    pin (D) {{\n      timing () {{ related_pin : \"CLK\"; }}\n    }}\n  }}\n}}\n"
+    pin = liberty.parse(text).one("cell", CELL).one("pin", "D")
+    with pytest.raises(AssertionError, match=re.escape(f"{LIBRARY}:3: pin D has 0 groups timing timing_type setup_rising")):
+        find(pin, "timing", timing_type="setup_rising")
