@@ -1,10 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CELLS := ku_inv_x1 ku_buf_x4 ku_tap ku_dicedff_x1
-# cells with Liberty, Verilog and datasheets; the flip-flop's are step 4
-LIB_CELLS := ku_inv_x1 ku_buf_x4 ku_tap
-# cells not characterised yet, whose Verilog model gives their function alone
-MODEL_CELLS := ku_dicedff_x1
+# cells with Liberty, Verilog and datasheets
+LIB_CELLS := ku_inv_x1 ku_buf_x4 ku_tap ku_dicedff_x1
 TAP := ku_tap
 CONFIG := signoff/kudice.toml
 LIMITS := signoff/kudice.limits.toml
@@ -23,7 +21,6 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 TYPICAL := build/lib/kudice_tt_1p20V_25C.lib
 LIBERTY := $(TYPICAL) build/lib/kudice_ss_1p08V_125C.lib
 MODELS := $(LIB_CELLS:%=build/verilog/%.v)
-FUNCTIONAL_MODELS := $(MODEL_CELLS:%=build/verilog/%.v)
 DATASHEETS := $(LIB_CELLS:%=build/datasheets/%.md) $(LIB_CELLS:%=build/datasheets/%.png)
 SPACING := build/reports/spacing.csv
 CASE_VIEWS := $(foreach cell,$(CASES) $(TAP),build/cases/gds/$(cell).gds build/cases/lef/$(cell).lef build/cases/trace/$(cell).json) build/cases/lef/kudice_site.lef
@@ -97,17 +94,14 @@ $(LIBERTY) &: $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=build/lef/%.l
 	$(PYTHON) -m kudice.characterise lib $(LIB_CELLS)
 
 # a model reads neither the netlist nor the LEF, but the characteriser's cell reader wants both to be there
-verilog: $(MODELS) $(FUNCTIONAL_MODELS)
+verilog: $(MODELS)
 
 $(MODELS) &: $(TYPICAL) $(call sources,$(LIB_CELLS)) $(CHARACTERISE_CODE) | $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=build/lef/%.lef)
 	$(PYTHON) -m kudice.characterise verilog $(LIB_CELLS)
 
-$(FUNCTIONAL_MODELS) &: $(call sources,$(MODEL_CELLS)) $(CHARACTERISE_CODE) | $(MODEL_CELLS:%=build/extracted/%.spice) $(MODEL_CELLS:%=build/lef/%.lef)
-	$(PYTHON) -m kudice.characterise verilog --functional $(MODEL_CELLS)
-
 datasheets: $(DATASHEETS)
 
-$(DATASHEETS) &: $(LIBERTY) $(LIB_CELLS:%=build/gds/%.gds) $(LIB_CELLS:%=build/lef/%.lef) $(call sources,$(LIB_CELLS)) $(LIMITS) $(CHARACTERISE_CODE) | $(LIB_CELLS:%=build/extracted/%.spice)
+$(DATASHEETS) &: $(LIBERTY) $(COMPARISON) $(LIB_CELLS:%=build/gds/%.gds) $(LIB_CELLS:%=build/lef/%.lef) $(call sources,$(LIB_CELLS)) $(LIMITS) $(CHARACTERISE_CODE) | $(LIB_CELLS:%=build/extracted/%.spice)
 	$(PYTHON) -m kudice.characterise datasheets $(LIB_CELLS)
 
 # sensitive pairs of every cell, measured on its GDS
@@ -116,27 +110,21 @@ spacing: $(SPACING)
 $(SPACING): $(GDS) $(call sources,$(CELLS)) tech/template.yaml $(HARDEN_CODE)
 	$(PYTHON) -m kudice.harden spacing $(CELLS) --out $@
 
-# the kit's cells on the library's bench; the target fails while a cell is missing from the figures
+# the kit's cells on the library's bench
 kit: $(KIT_LIBERTY)
-	@status=0; for library in $(KIT_LIBERTY); do for cell in $(KIT_CELLS); do \
-	  grep -q "^  cell ($$cell) {" $$library || { echo "$$library: no cell $$cell" >&2; status=1; }; done; done; exit $$status
 
 # the kit's own GDS, extracted beside the library's cells but with its logs and reports apart
 $(KIT_EXTRACTED) &: $(KIT)/gds/sg13g2_stdcell.gds $(KIT)/cdl/sg13g2_stdcell.cdl $(CONFIG) $(LIMITS)
 	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS) --out build/kit/extract
 
-# a cell that the characteriser refuses leaves the others' figures written, so make keeps them when the step fails
-.PRECIOUS: $(KIT_LIBERTY)
-
 $(KIT_LIBERTY) &: $(KIT_EXTRACTED) $(KIT_CELLS:%=benches/kit/%.yaml) $(KIT)/cdl/sg13g2_stdcell.cdl $(KIT)/lef/sg13g2_stdcell.lef \
 		$(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(KIT)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(LIMITS) $(CHARACTERISE_CODE)
 	$(PYTHON) -m kudice.characterise kit $(KIT_CELLS) $(if $(KIT_WORKERS),--workers $(KIT_WORKERS))
 
-comparison: $(COMPARISON)
-
-doc/comparison/%.lib: build/kit/%.lib
-	@mkdir -p $(@D)
-	cp $< $@
+# the committed copies are inputs of the datasheets, which CI builds without the kit's runs
+comparison: $(KIT_LIBERTY)
+	@mkdir -p doc/comparison
+	cp $(KIT_LIBERTY) doc/comparison/
 
 # the cross-checks of the characteriser simulate the extracted netlists against the built Liberty files
 unit: deps extract lib

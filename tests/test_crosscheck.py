@@ -33,7 +33,7 @@ def simulate(folder, cell, body):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder)))
     log = result.stdout + result.stderr
-    assert result.returncode == 0 and "error" not in log.lower(), log
+    assert result.returncode == 0 and not any(word in log.lower() for word in ("error", "aborted", "too small")), log
     return log
 
 

@@ -249,14 +249,13 @@ def test_kit_libraries_are_named_apart_from_the_library(corners):
         == ["kit_bench_tt_1p20V_25C", "kit_bench_ss_1p08V_125C"]
 
 
-def test_kit_step_refuses_the_flop_and_a_missing_cell_and_writes_nothing(tmp_path, netlists):
+def test_kit_step_refuses_a_missing_cell_and_writes_nothing(tmp_path, netlists):
     out = tmp_path / "kit"
 
-    result = subprocess.run([sys.executable, "-m", "kudice.characterise", "kit", FLOP, "nokit_nand2_1", "--extracted", str(netlists),
+    result = subprocess.run([sys.executable, "-m", "kudice.characterise", "kit", "nokit_nand2_1", "--extracted", str(netlists),
                              "--out", str(out), "--runs", str(tmp_path / "runs")], cwd=ROOT, capture_output=True, text=True)
 
     assert result.returncode == 1
-    first, second = result.stderr.splitlines()
-    assert first == f"kudice.characterise: error: {FLOP}: stores a state, which the characteriser does not measure yet"
-    assert second.startswith("kudice.characterise: error: nokit_nand2_1: ") and "no .SUBCKT nokit_nand2_1" in second
+    [line] = result.stderr.splitlines()
+    assert line.startswith("kudice.characterise: error: nokit_nand2_1: ") and "no .SUBCKT nokit_nand2_1" in line
     assert not out.exists() or not list(out.iterdir())

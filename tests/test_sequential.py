@@ -9,7 +9,7 @@ from kudice.characterise.corners import LIMITS, CornerError, kit_grid, load_corn
 from kudice.characterise.figures import Constraint
 from kudice.characterise.liberty import write_library
 from kudice.characterise.pool import SimulationError, read_results
-from kudice.characterise.sequential import (PUSHOUT, RESOLUTION_NS, Search, SearchError, Capture, constraint_sequence, judge,
+from kudice.characterise.sequential import (HOLD_NS, PUSHOUT, RESOLUTION_NS, Search, SearchError, Capture, constraint_sequence, judge,
                                             passes, pulse_passes, read_waves)
 from kudice import function
 
@@ -128,7 +128,7 @@ def test_each_capture_moves_the_data_at_its_offset(kind):
         moved = test.edge - offset if kind == "setup" else test.edge + offset
         assert any(abs(middle - moved) < 1e-6 for middle in middles)
     reference = tests[0].edge - min(middles, key=lambda middle: abs(middle - tests[0].edge))
-    assert abs(reference) >= max(abs(offset) for offset in offsets) + 1.0
+    assert abs(reference) >= max(abs(offset) for offset in offsets) + HOLD_NS
     assert end >= tests[-1].sample
 
 
@@ -183,3 +183,43 @@ def test_flip_flop_liberty_has_its_groups():
     assert [power.attributes.get("when") for power in data.all("internal_power")] == ["CLK", "!CLK"]
     arc = cell.one("pin", "Q").one("timing")
     assert arc.attributes["timing_type"] == "rising_edge" and arc.attributes["related_pin"] == "CLK"
+
+
+@pytest.mark.parametrize("corner", load_corners(ROOT / LIMITS), ids=lambda corner: corner.name)
+def test_every_sequence_of_the_grid_is_drawn_with_ramps_apart(corner):
+    grid = kit_grid(corner)
+    ramp = lambda slew: sequential.ramp_of(slew, grid.thresholds)
+    for data_slew in grid.data_slews:
+        for clock_slew in grid.clock_slews:
+            for kind in ("setup", "hold"):
+                low, high = sequential.bracket_start(kind, ramp(data_slew), ramp(clock_slew))
+                for shift in (0.0, -4 * (high - low), 4 * (high - low)):
+                    offsets = Search(WHERE, low + shift, high + shift).offsets()
+                    for edge in ("rise", "fall"):
+                        constraint_sequence(kind, edge, offsets, ramp(data_slew), ramp(clock_slew), sequential.CONSTRAINT_LOAD)
+    for slew in grid.pulse_slews:
+        floor = sequential.PULSE_FLOOR_NS
+        for which in ("high", "low"):
+            for top in (ramp(slew) + 1.0, ramp(slew) + 16.0):
+                sequential.pulse_sequence(which, Search(WHERE, floor, top).offsets(), ramp(slew), ramp(sequential.DATA_SLEW),
+                                          sequential.CONSTRAINT_LOAD)
+
+
+@pytest.mark.parametrize("corner", load_corners(ROOT / LIMITS), ids=lambda corner: corner.name)
+def test_first_round_of_a_flip_flop_holds_every_fixed_run_and_one_run_per_search(corner):
+    grid = kit_grid(corner)
+    plan = sequential.SequentialPlan(flip_flop_figures(grid).cell, corner, grid)
+    runs = plan.start()
+    assert len(runs) == len(grid.slews) + 2 + 2 * 2 * len(grid.data_slews) + 2
+    assert all(run.retry for run in runs if "leakage" not in run.where)
+
+
+@pytest.mark.parametrize("width", [0.1, 0.5, 1.0, 2.0])
+def test_a_pulse_crosses_half_the_swing_width_apart(width):
+    wave = sequential.Waveform(0)
+    wave.pulse(3.0, width, 1, 1.0)
+    times, levels = [time for time, _ in wave.points], [level for _, level in wave.points]
+    found = sequential.crossings(times, levels, 0.5, 0, 10)
+    assert [direction for _, direction in found] == ["rise", "fall"]
+    assert [round(at, 9) for at, _ in found] == [3.0, round(3.0 + width, 9)]
+    assert max(levels) == pytest.approx(min(1.0, 0.5 + width / 2))

@@ -23,6 +23,25 @@ def characterise(step, cells, out, *extra):
 ORDERS = [["ku_inv_x1", "ku_dicedff_x1"], ["ku_dicedff_x1", "ku_inv_x1"]]
 
 
+def without_flip_flop(folder, out):
+    """Copies of the committed Liberty files with the flip-flop's cell group cut out, as before it was characterised."""
+    out.mkdir()
+    for path in sorted(Path(folder).glob("*.lib")):
+        text = path.read_text()
+        start = text.index("  cell (ku_dicedff_x1) {")
+        end = text.index("\n  }\n", start) + len("\n  }\n")
+        (out / path.name).write_text(text[:start] + text[end:])
+    return out
+
+
+def extracted_without_flip_flop(out):
+    out.mkdir()
+    for path in (BUILT / "extracted").glob("ku_*.spice"):
+        if path.name != "ku_dicedff_x1.spice":
+            shutil.copy(path, out)
+    return out
+
+
 @pytest.mark.parametrize("cells", [["ku_inv_x1", "garbled"], ["garbled", "ku_inv_x1"]])
 def test_generator_draws_the_good_cell_and_names_the_bad(tmp_path, cells):
     sources = tmp_path / "sources"
@@ -45,7 +64,8 @@ def test_verilog_writes_the_characterised_cell_and_names_the_remedy(tmp_path, ce
     out.mkdir()
     (out / "ku_dicedff_x1.v").write_text("stale")
 
-    result = characterise("verilog", cells, out, "--liberty", ROOT / "lib" / "kudice_tt_1p20V_25C.lib")
+    libraries = without_flip_flop(ROOT / "lib", tmp_path / "lib")
+    result = characterise("verilog", cells, out, "--liberty", libraries / "kudice_tt_1p20V_25C.lib")
 
     assert result.returncode == 1
     [line] = result.stderr.splitlines()
@@ -58,7 +78,8 @@ def test_verilog_writes_the_characterised_cell_and_names_the_remedy(tmp_path, ce
 def test_datasheets_of_the_characterised_cell_are_written(tmp_path, cells):
     out = tmp_path / "datasheets"
 
-    result = characterise("datasheets", cells, out, "--libraries", ROOT / "lib", "--gds", BUILT / "gds",
+    libraries = without_flip_flop(ROOT / "lib", tmp_path / "lib")
+    result = characterise("datasheets", cells, out, "--libraries", libraries, "--gds", BUILT / "gds",
                           "--comparison", ROOT / "tests" / "cases" / "characterise" / "comparison")
 
     assert result.returncode == 1
@@ -70,12 +91,13 @@ def test_datasheets_of_the_characterised_cell_are_written(tmp_path, cells):
 @pytest.mark.parametrize("cells", [["ku_tap", "ku_dicedff_x1"], ["ku_dicedff_x1", "ku_tap"]])
 def test_liberty_holds_the_cells_that_could_be_characterised(tmp_path, cells):
     out = tmp_path / "lib"
+    extracted = extracted_without_flip_flop(tmp_path / "extracted")
 
-    result = characterise("lib", cells, out, "--runs", tmp_path / "runs")
+    result = characterise("lib", cells, out, "--runs", tmp_path / "runs", "--extracted", extracted)
 
     assert result.returncode == 1
-    assert result.stderr.splitlines() == ["kudice.characterise: error: ku_dicedff_x1: stores a state, which the characteriser "
-                                          "does not measure yet; make verilog writes a model of its function alone with --functional"]
+    assert result.stderr.splitlines() == [f"kudice.characterise: error: ku_dicedff_x1: {extracted / 'ku_dicedff_x1.spice'}: "
+                                          "no extracted netlist (make extract)"]
     for path in sorted(out.glob("*.lib")):
         library = liberty.read(path)
         assert [group.name for group in library.groups if group.kind == "cell"] == ["ku_tap"], path.name
@@ -85,7 +107,9 @@ def test_liberty_holds_the_cells_that_could_be_characterised(tmp_path, cells):
 def test_a_run_of_bad_cells_alone_writes_no_liberty(tmp_path):
     out = tmp_path / "lib"
 
-    result = characterise("lib", ["ku_dicedff_x1", "no_such_cell"], out, "--runs", tmp_path / "runs")
+    extracted = extracted_without_flip_flop(tmp_path / "extracted")
+
+    result = characterise("lib", ["ku_dicedff_x1", "no_such_cell"], out, "--runs", tmp_path / "runs", "--extracted", extracted)
 
     assert result.returncode == 1
     assert [line.split(": ")[2] for line in result.stderr.splitlines()] == ["ku_dicedff_x1", "no_such_cell"]

@@ -18,16 +18,25 @@ RESOLUTION_NS = 0.002
 EXTENSIONS = 3
 MAX_RUNS = 12
 
+PULSE_FLOOR_NS = 0.01
 MARGIN_NS = 0.3
 QUIET_NS = 1.0
-HOLD_NS = 1.0
-CAPTURE_NS = 1.2
-CAPTURE_NS_PER_PF = 40.0
+HOLD_NS = 0.5
+CAPTURE_NS = 1.0
+CAPTURE_NS_PER_PF = 25.0
 DATA_SLEW = 0.0966
 CONSTRAINT_LOAD = 0.0234
-CONSTRAINT_STEP_PS = (10.0, 7.0)
-LEAKAGE_HOLD_NS = 4.0
-LEAKAGE_AVERAGE_NS = 1.0
+CONSTRAINT_STEP_PS = (25.0, 20.0)
+# floating nodes of the series stacks charge through leakage alone, so a state is held for a microsecond
+LEAKAGE_HOLD_NS = 1000.0
+LEAKAGE_AVERAGE_NS = 100.0
+LEAKAGE_SETTLED = 0.05
+LEAKAGE_STEP_PS = 1000.0
+
+CRITERION = (f"setup, hold and min_pulse_width: the least time, found to {RESOLUTION_NS * 1000:g} ps by several offsets in each "
+             f"transient, at which the flip-flop stores the value it should with its clock to output delay at most "
+             f"{PUSHOUT * 100:g} % longer than in a capture of the same transient with the data long settled, the output "
+             f"loaded with {CONSTRAINT_LOAD:g} pF")
 
 
 class SearchError(ValueError):
@@ -55,6 +64,21 @@ class Waveform:
         if start <= self.points[-1][0]:
             raise SearchError(f"a ramp at {middle:g} ns starts before the one before it ends")
         self.points += [(start, self.level), (end, level)]
+
+    def pulse(self, start, width, level, ramp):
+        """A pulse to level and back whose 50 % crossings are width ns apart; one narrower than its ramp is a
+        triangle that stops short of level."""
+        if width > ramp:
+            base = self.level
+            self.ramp(start, level, ramp)
+            self.ramp(start + width, base, ramp)
+            return
+        base = self.level
+        begin, apex, end = rounded(start - ramp / 2), rounded(start + width / 2), rounded(start + width + ramp / 2)
+        if begin <= self.points[-1][0]:
+            raise SearchError(f"a pulse at {start:g} ns starts before the ramp before it ends")
+        peak = base + (level - base) * (0.5 + width / (2 * ramp))
+        self.points += [(begin, base), (apex, peak), (end, base)]
 
     def pwl(self):
         return "pwl(" + " ".join(f"{time:g}n {level:g}" for time, level in self.points) + ")"
@@ -269,29 +293,30 @@ def capture_ns(load):
     return CAPTURE_NS + CAPTURE_NS_PER_PF * load
 
 
-def clock_sequence(cell, output, clock_ramp, data_ramp, load):
-    """Five clock cycles: store a value, store its opposite (the output moves), a cycle with the data held, store
-    the first value again (the output moves back), and a cycle with the data held. The times of each measured window
-    are returned with the waves, in ns."""
+def clock_sequence(cell, output, clock_ramp, data_ramp, load, quiet=True):
+    """Clock cycles that store a value, store its opposite (the output moves) and store the first value again (the
+    output moves back); with quiet, each move is followed by a cycle with the data held. The windows of the measured
+    edges are returned with the waves, in ns."""
     high = clock_ramp + capture_ns(load)
-    low = clock_ramp / 2 + QUIET_NS + data_ramp + HOLD_NS
+    low = clock_ramp + QUIET_NS + data_ramp + HOLD_NS
+    cycles = ["store", "move1", "rise2", "move3", "rise4"] if quiet else ["store", "move1", "move3"]
     first = 1 - output_value(cell, output, 1)
     clock = Waveform(0)
     data = Waveform(data_level(cell, first))
     windows = {}
     edge = data_ramp + HOLD_NS + clock_ramp / 2
     stored = first
-    for cycle in range(5):
+    for index, name in enumerate(cycles):
         clock.ramp(edge, 1, clock_ramp)
         clock.ramp(edge + high, 0, clock_ramp)
         start = edge - clock_ramp / 2
         fall = edge + high - clock_ramp / 2
-        if cycle in (1, 3):
-            windows[f"move{cycle}"] = (start, high, stored)
-        if cycle in (2, 4):
-            windows[f"rise{cycle}"] = (start, high, stored)
-            windows[f"fall{cycle}"] = (fall, clock_ramp + QUIET_NS, stored)
-        if cycle in (0, 2):
+        if name.startswith("move"):
+            windows[name] = (start, high, stored)
+        if name.startswith("rise"):
+            windows[name] = (start, high, stored)
+            windows[f"fall{name[4:]}"] = (fall, clock_ramp + QUIET_NS, stored)
+        if index + 1 < len(cycles) and cycles[index + 1].startswith("move"):
             stored = 1 - stored
             data.ramp(edge + high + clock_ramp / 2 + QUIET_NS + data_ramp / 2, data_level(cell, stored), data_ramp)
         edge += high + low
@@ -321,7 +346,7 @@ def clock_deck(cell, corner, output, slew, loads, thresholds, step):
     lines += [spice.instance(cell), f"cload {output.name.lower()} 0 {loads[0]:g}p", ".control"]
     tags = []
     for index, load in enumerate(loads):
-        clock_wave, data_wave, windows, end = clock_sequence(cell, output, clock_ramp, data_ramp, load)
+        clock_wave, data_wave, windows, end = clock_sequence(cell, output, clock_ramp, data_ramp, load, quiet=index == 0)
         scaled({clock: clock_wave, data: data_wave}, vdd)
         lines += [f"alter cload {load:g}p", f"alter @vdrive[pwl] = [ {clock_wave.pwl()[4:-1]} ]",
                   f"alter @vpin_{data.lower()}[pwl] = [ {data_wave.pwl()[4:-1]} ]", f"tran 1p {end:g}n 0 {step:g}p"]
@@ -380,8 +405,8 @@ def constraint_sequence(kind, edge, offsets, data_ramp, clock_ramp, load):
     each test gives the data level that it must store."""
     times = [-offset if kind == "setup" else offset for offset in offsets]
     early, late = max(0.0, -min(times)), max(0.0, max(times))
-    low = max(early, HOLD_NS) + data_ramp + clock_ramp / 2 + MARGIN_NS + HOLD_NS
-    high = max(late + data_ramp + clock_ramp / 2 + MARGIN_NS, clock_ramp + capture_ns(load)) + HOLD_NS
+    low = max(early + HOLD_NS + data_ramp + clock_ramp / 2, clock_ramp) + MARGIN_NS
+    high = max(late + HOLD_NS + data_ramp + clock_ramp / 2, clock_ramp + capture_ns(load)) + MARGIN_NS
     if kind == "setup":
         reference = -(low - clock_ramp / 2 - data_ramp / 2 - MARGIN_NS)
     else:
@@ -449,19 +474,20 @@ def pulse_sequence(which, widths, clock_ramp, data_ramp, load):
                 clock.ramp(edge_at + high, 0, clock_ramp)
                 data.ramp(edge_at + high + clock_ramp / 2 + QUIET_NS + data_ramp / 2, value, data_ramp)
                 test = edge_at + high + low
-                clock.ramp(test, 1, clock_ramp)
-                clock.ramp(test + (high if width is None else width), 0, clock_ramp)
-                sample = test + high + low - clock_ramp / 2 - MARGIN_NS / 2
+                span = high if width is None else width
+                clock.pulse(test, span, 1, clock_ramp)
+                span = max(span, high) + clock_ramp / 2
+                sample = test + span + low - clock_ramp / 2 - MARGIN_NS / 2
             else:
                 data.ramp(edge_at + settle, value, data_ramp)
                 fall = edge_at + settle + data_ramp / 2 + HOLD_NS + clock_ramp / 2
                 test = fall + (low if width is None else width)
-                clock.ramp(fall, 0, clock_ramp)
-                clock.ramp(test, 1, clock_ramp)
+                clock.pulse(fall, test - fall, 0, clock_ramp)
                 clock.ramp(test + high, 0, clock_ramp)
+                span = high
                 sample = test + high - clock_ramp / 2 - MARGIN_NS / 2
             tests.append(Capture(test, sample, value))
-            edge_at = test + high + low
+            edge_at = test + span + low
     return clock, data, tests, edge_at
 
 
@@ -547,7 +573,7 @@ def leakage_deck(cell, corner, states, thresholds):
     scaled({clock: clock_wave, data: data_wave}, vdd)
     lines = [f"* {cell.name} leakage", *spice.header(corner, cell.netlist),
              *sources(cell, corner, {clock: clock_wave, data: data_wave}), spice.instance(cell), ".control",
-             f"tran 1p {at:g}n 0 10p"]
+             f"tran 1p {at:g}n 0 {LEAKAGE_STEP_PS:g}p"]
     pins = [clock, data]
     names = []
     for index, end in enumerate(ends):
@@ -556,9 +582,11 @@ def leakage_deck(cell, corner, states, thresholds):
                                                          for pin in pins]:
             lines += [f"meas tran {tag} avg i({source}) from={start:g}n to={end:g}n", f'echo "KU {tag} $&{tag}"']
             names.append(tag)
+        before = f"early{index}"
+        lines += [f"meas tran {before} avg i(vdd) from={start - LEAKAGE_AVERAGE_NS:g}n to={start:g}n", f'echo "KU {before} $&{before}"']
         output = cell.outputs[0].name.lower()
         lines += [f"meas tran level{index} find v({output}) at={end:g}n", f'echo "KU level{index} $&level{index}"']
-        names.append(f"level{index}")
+        names += [before, f"level{index}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", tuple(names)
 
@@ -592,6 +620,13 @@ def steps_of(slew, thresholds):
 
 # the runs of one flip-flop at one corner
 
+def built(where, make, *arguments):
+    try:
+        return make(*arguments)
+    except SearchError as error:
+        raise SearchError(f"{where}: {error}") from None
+
+
 class Chain:
     """Searches of one row of a table, each started from the bracket of the point before it."""
 
@@ -607,7 +642,10 @@ class Chain:
 
     def run(self):
         offsets = self.search.offsets()
-        run, tests, judge_of = self.deck(self.points[len(self.values)], offsets, self.search.where)
+        try:
+            run, tests, judge_of = self.deck(self.points[len(self.values)], offsets, self.search.where)
+        except SearchError as error:
+            raise SearchError(f"{self.search.where}: {error}") from None
         self.pending = (offsets, judge_of)
         return run
 
@@ -637,17 +675,19 @@ class SequentialPlan:
         for output in cell.outputs:
             for row, slew in enumerate(grid.slews):
                 step, retry = steps_of(slew, thresholds)
-                deck, names = clock_deck(cell, corner, output, slew, grid.loads, thresholds, step)
-                again, _ = clock_deck(cell, corner, output, slew, grid.loads, thresholds, retry)
                 where = f"{cell.name} {corner.name} {self.clock}->{output.name} at transition {slew:g} ns"
+                deck, names = built(where, clock_deck, cell, corner, output, slew, grid.loads, thresholds, step)
+                again, _ = built(where, clock_deck, cell, corner, output, slew, grid.loads, thresholds, retry)
                 self.fixed.append((("clock", output.name, row), Run(where, deck, names, retry=again)))
         step, retry = steps_of(grid.slews[0], thresholds)
-        deck, names, self.data_windows = data_deck(cell, corner, grid, step)
-        again = data_deck(cell, corner, grid, retry)[0]
-        self.fixed.append((("data",), Run(f"{cell.name} {corner.name} {self.data} with {self.clock} held", deck, names, retry=again)))
+        where = f"{cell.name} {corner.name} {self.data} with {self.clock} held"
+        deck, names, self.data_windows = built(where, data_deck, cell, corner, grid, step)
+        again = built(where, data_deck, cell, corner, grid, retry)[0]
+        self.fixed.append((("data",), Run(where, deck, names, retry=again)))
         self.states = leakage_states(cell)
-        deck, names = leakage_deck(cell, corner, self.states, thresholds)
-        self.fixed.append((("leakage",), Run(f"{cell.name} {corner.name} leakage", deck, names)))
+        where = f"{cell.name} {corner.name} leakage"
+        deck, names = built(where, leakage_deck, cell, corner, self.states, thresholds)
+        self.fixed.append((("leakage",), Run(where, deck, names)))
         self.chains = []
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
@@ -691,14 +731,13 @@ class SequentialPlan:
         return run, tests, passes
 
     def first_pulse(self, point):
-        floor = rounded(ramp_of(point.clock_slew, self.grid.thresholds) + RESOLUTION_NS)
-        return Search(self.where(point), floor, floor + 2.0, floor=floor)
+        _, clock_ramp = self.ramps(point)
+        return Search(self.where(point), PULSE_FLOOR_NS, clock_ramp + 1.0, floor=PULSE_FLOOR_NS)
 
     def next_pulse(self, point, previous, value):
-        floor = rounded(ramp_of(point.clock_slew, self.grid.thresholds) + RESOLUTION_NS)
         _, clock_ramp = self.ramps(point)
         low, high = neighbour_bracket(value, 0.0, clock_ramp, self.ramps(previous)[1])
-        return Search(self.where(point), max(low, floor), max(high, floor + 0.1), floor=floor)
+        return Search(self.where(point), max(low, PULSE_FLOOR_NS), max(high, PULSE_FLOOR_NS + 0.1), floor=PULSE_FLOOR_NS)
 
     def pulse_run(self, point, offsets, where):
         step = CONSTRAINT_STEP_PS
@@ -739,7 +778,7 @@ class SequentialPlan:
                 found = self.found[("clock", output.name, row)]
                 clock_ramp = ramp_of(slew, grid.thresholds)
                 for column, load in enumerate(grid.loads):
-                    _, _, windows, _ = clock_sequence(cell, output, clock_ramp, data_ramp, load)
+                    _, _, windows, _ = clock_sequence(cell, output, clock_ramp, data_ramp, load, quiet=column == 0)
                     for name in ("move1", "move3"):
                         at, window, stored = windows[name]
                         out = "rise" if output_value(cell, output, stored) else "fall"
@@ -786,6 +825,10 @@ class SequentialPlan:
             if abs(found[f"level{index}"] - expected) > SETTLED * vdd:
                 raise MeasureError(f"{cell.name} {corner.name} leakage state {when_of(cell, state)}: the output is at "
                                    f"{found[f'level{index}']:.4g} V, not {expected:g} V")
+            early, late = found[f"early{index}"], found[f"leak{index}"]
+            if abs(early - late) > LEAKAGE_SETTLED * abs(late):
+                raise MeasureError(f"{cell.name} {corner.name} leakage state {when_of(cell, state)}: the supply current is still "
+                                   f"moving, {-early * 1e9:.4g} nA and then {-late * 1e9:.4g} nA over the last two windows")
             power = -found[f"leak{index}"] * vdd - sum(found[f"leak{index}_{pin.lower()}"] * vdd * state[pin]
                                                           for pin in (self.clock, self.data))
             figures.leakage.append((when_of(cell, state), power * 1e12))
