@@ -10,7 +10,7 @@ from kudice.characterise.figures import Constraint
 from kudice.characterise.liberty import write_library
 from kudice.characterise.pool import SimulationError, read_results
 from kudice.characterise.sequential import (HOLD_NS, PUSHOUT, RESOLUTION_NS, Search, SearchError, Capture, constraint_sequence, judge,
-                                            passes, pulse_passes, read_waves)
+                                            judged, passes, read_waves)
 from kudice import function
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,18 +67,28 @@ def test_pushout_just_past_the_limit_fails():
     reference = 0.5
     results = [(True, reference), (True, reference * (1 + PUSHOUT) - 1e-6), (True, reference * (1 + PUSHOUT) + 1e-6), (False, None),
                (True, None)]
-    assert passes(results) == [True, False, False, False]
+    assert judged(results, None, 4) == ([True, False, False, False], [reference])
+    assert passes(results[1:], reference) == [True, False, False, False]
+
+
+def test_a_later_run_is_held_to_the_first_run_s_reference():
+    assert judged([(True, 0.54), (True, 0.56)], [0.5], 2) == ([True, False], [0.5])
 
 
 def test_reference_that_does_not_store_stops_the_search():
     with pytest.raises(SearchError, match="reference capture"):
-        passes([(False, None), (True, 0.5)])
+        judged([(False, None), (True, 0.5)], None, 1)
+
+
+def test_a_run_with_the_wrong_count_of_captures_is_refused():
+    with pytest.raises(SearchError, match="3 captures for 2 offsets"):
+        judged([(True, 0.5)] * 3, [0.5], 2)
 
 
 @pytest.mark.parametrize("ones, zeros", [([True, False], [True, True]), ([True, True], [True, False])])
 def test_pulse_width_needs_both_values_in_either_order(ones, zeros):
     results = [(True, 0.5)] + [(ok, 0.5) for ok in ones] + [(True, 0.5)] + [(ok, 0.5) for ok in zeros]
-    assert pulse_passes(results, 2) == [True, False]
+    assert judged(results, None, 2) == ([True, False], [0.5, 0.5])
 
 
 # the waveforms
@@ -210,7 +220,7 @@ def test_first_round_of_a_flip_flop_holds_every_fixed_run_and_one_run_per_search
     grid = kit_grid(corner)
     plan = sequential.SequentialPlan(flip_flop_figures(grid).cell, corner, grid)
     runs = plan.start()
-    assert len(runs) == len(grid.slews) + 2 + 2 * 2 * len(grid.data_slews) + 2
+    assert len(runs) == len(grid.slews) + 2 + 2 * 2 + 2
     assert all(run.retry for run in runs if "leakage" not in run.where)
 
 
@@ -223,3 +233,35 @@ def test_a_pulse_crosses_half_the_swing_width_apart(width):
     assert [direction for _, direction in found] == ["rise", "fall"]
     assert [round(at, 9) for at, _ in found] == [3.0, round(3.0 + width, 9)]
     assert max(levels) == pytest.approx(min(1.0, 0.5 + width / 2))
+
+
+def test_a_table_is_found_along_its_diagonals_from_predicted_brackets():
+    boundary = {(row, column): 0.2 + 0.1 * row - 0.04 * column for row in range(3) for column in range(3)}
+    points = [[(row, column) for column in range(3)] for row in range(3)]
+    asked = []
+
+    def start(point, key, values):
+        if key == (0, 0):
+            return Search(WHERE, -1.0, 1.0)
+        if key[0] and key[1]:
+            predicted = values[(key[0], key[1] - 1)] + values[(key[0] - 1, key[1])] - values[(key[0] - 1, key[1] - 1)]
+            return Search(WHERE, predicted - 0.03, predicted + 0.03)
+        neighbour = values[(key[0] - 1, key[1])] if key[0] else values[(key[0], key[1] - 1)]
+        return Search(WHERE, neighbour - 0.2, neighbour + 0.2)
+
+    def deck(point, offsets, where, reference):
+        asked.append((point, reference))
+        return reference
+
+    table = sequential.Table("setup", points, start, deck)
+    while not table.done:
+        runs = table.runs()
+        results = []
+        for (key, offsets), reference in zip(table.pending, runs):
+            results.append({"tests": [(True, 0.5)] * reference + [(offset >= boundary[key], 0.5) for offset in offsets]})
+        table.take(results)
+    for key, value in table.values.items():
+        assert boundary[key] <= value <= boundary[key] + RESOLUTION_NS
+    first = {point: index for index, (point, _) in reversed(list(enumerate(asked)))}
+    assert first[(1, 1)] > max(first[(0, 1)], first[(1, 0)])
+    assert sum(1 for point, reference in asked if reference) == 9

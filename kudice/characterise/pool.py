@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import threading
+import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -69,6 +70,7 @@ class Pool:
     def __init__(self, folder, workers=None):
         self.folder = Path(folder)
         self.workers = workers or os.cpu_count() or 1
+        self.timings = []
         self.environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2",
                                 PDK_ROOT=str(kit_folder().parents[2]))
         if shutil.which("ngspice") is None:
@@ -103,6 +105,7 @@ class Pool:
                 folders.put(folder)
 
         def simulate(run, folder):
+            start = time.perf_counter()
             log, returncode = ngspice(run.deck, run.where, folder)
             # ngspice can stop with a time step too small at a PWL corner for one maximum step and pass at another,
             # so such a run is repeated once with the retry deck, which differs only in its step
@@ -116,6 +119,7 @@ class Pool:
                 found = read_results(log, run.expected, run.where, run.points)
                 if run.collect:
                     found.update(run.collect(folder))
+                self.timings.append((run.where, time.perf_counter() - start))
                 return found
             except SimulationError as error:
                 raise SimulationError(f"{error} (deck in {folder})") from None

@@ -13,8 +13,10 @@ PUSHOUT = 0.10
 SETTLED = 0.10
 
 # a constraint search tries this many offsets in one transient, and stops once its bracket is this narrow
-OFFSETS = 8
+OFFSETS = 5
 RESOLUTION_NS = 0.002
+# half the bracket of a point whose row and column neighbours predict it
+PREDICTED_NS = 0.03
 EXTENSIONS = 3
 MAX_RUNS = 12
 
@@ -27,6 +29,7 @@ CAPTURE_NS_PER_PF = 25.0
 DATA_SLEW = 0.0966
 CONSTRAINT_LOAD = 0.0234
 CONSTRAINT_STEP_PS = (25.0, 20.0)
+DATA_STEP_PS = (10.0, 7.0)
 # floating nodes of the series stacks charge through leakage alone, so a state is held for a microsecond
 LEAKAGE_HOLD_NS = 1000.0
 LEAKAGE_AVERAGE_NS = 100.0
@@ -35,8 +38,7 @@ LEAKAGE_STEP_PS = 1000.0
 
 CRITERION = (f"setup, hold and min_pulse_width: the least time, found to {RESOLUTION_NS * 1000:g} ps by several offsets in each "
              f"transient, at which the flip-flop stores the value it should with its clock to output delay at most "
-             f"{PUSHOUT * 100:g} % longer than in a capture of the same transient with the data long settled, the output "
-             f"loaded with {CONSTRAINT_LOAD:g} pF")
+             f"{PUSHOUT * 100:g} % longer than with the data long settled, the output loaded with {CONSTRAINT_LOAD:g} pF")
 
 
 class SearchError(ValueError):
@@ -163,12 +165,16 @@ def judge(waves, tests, vdd, thresholds):
     return found
 
 
-def passes(results):
-    """Whether each test passed, against the first test of the run, which is the reference capture."""
-    stored, reference = results[0]
-    if not stored or reference is None:
+def reference_of(result):
+    """The clock to output delay of a capture with the data long settled, which every capture of the point is held to."""
+    stored, delay = result
+    if not stored or delay is None:
         raise SearchError("the reference capture, with the data long settled, does not store the value")
-    return [bool(ok and delay is not None and delay <= reference * (1 + PUSHOUT)) for ok, delay in results[1:]]
+    return delay
+
+
+def passes(results, reference):
+    return [bool(ok and delay is not None and delay <= reference * (1 + PUSHOUT)) for ok, delay in results]
 
 
 class Search:
@@ -397,20 +403,20 @@ def stored_by(cell):
     return {level: function.evaluate(tree, {pins[0]: level}) for level in (0, 1)}
 
 
-def constraint_sequence(kind, edge, offsets, data_ramp, clock_ramp, load):
+def constraint_sequence(kind, edge, offsets, data_ramp, clock_ramp, load, reference=True):
     """The reference capture and one capture per offset, each after a reset edge that stores the other value.
 
     For setup the data pin makes its edge offset ns before the clock's 50 % crossing and the new level is stored;
     for hold it makes its edge offset ns after it and the level before the edge is stored. Levels are 0 and 1, and
-    each test gives the data level that it must store."""
+    each test gives the data level that it must store. With reference, a capture with the data long settled comes first."""
     times = [-offset if kind == "setup" else offset for offset in offsets]
     early, late = max(0.0, -min(times)), max(0.0, max(times))
     low = max(early + HOLD_NS + data_ramp + clock_ramp / 2, clock_ramp) + MARGIN_NS
     high = max(late + HOLD_NS + data_ramp + clock_ramp / 2, clock_ramp + capture_ns(load)) + MARGIN_NS
     if kind == "setup":
-        reference = -(low - clock_ramp / 2 - data_ramp / 2 - MARGIN_NS)
+        settled = -(low - clock_ramp / 2 - data_ramp / 2 - MARGIN_NS)
     else:
-        reference = high - clock_ramp / 2 - data_ramp / 2 - MARGIN_NS
+        settled = high - clock_ramp / 2 - data_ramp / 2 - MARGIN_NS
     after = 1 if edge == "rise" else 0
     before = 1 - after
     kept = after if kind == "setup" else before
@@ -418,7 +424,7 @@ def constraint_sequence(kind, edge, offsets, data_ramp, clock_ramp, load):
     data = Waveform(1 - kept)
     tests = []
     edge_at = data_ramp + HOLD_NS + clock_ramp / 2
-    for shift in [reference] + times:
+    for shift in ([settled] if reference else []) + times:
         clock.ramp(edge_at, 1, clock_ramp)
         clock.ramp(edge_at + high, 0, clock_ramp)
         test = edge_at + high + low
@@ -449,16 +455,16 @@ def capture_deck(cell, corner, output, title, waves, end, step):
     return "\n".join(lines) + "\n"
 
 
-def constraint_deck(cell, corner, output, kind, edge, offsets, data_slew, clock_slew, thresholds, step):
+def constraint_deck(cell, corner, output, kind, edge, offsets, data_slew, clock_slew, thresholds, step, reference=True):
     data_ramp, clock_ramp = ramp_of(data_slew, thresholds), ramp_of(clock_slew, thresholds)
-    clock, data, tests, end = constraint_sequence(kind, edge, offsets, data_ramp, clock_ramp, CONSTRAINT_LOAD)
+    clock, data, tests, end = constraint_sequence(kind, edge, offsets, data_ramp, clock_ramp, CONSTRAINT_LOAD, reference)
     title = f"{kind} of {data_pins(cell)[0]} {edge} against {clock_pin(cell)}"
     return capture_deck(cell, corner, output, title, (clock, data), end, step), judged_tests(cell, output, tests)
 
 
-def pulse_sequence(which, widths, clock_ramp, data_ramp, load):
+def pulse_sequence(which, widths, clock_ramp, data_ramp, load, reference=True):
     """Captures of both data levels, each after a reset edge, with the clock high (or low) for width ns after (before)
-    the capturing edge; the first capture of each level has full phases and is the reference."""
+    the capturing edge; with reference, a capture with full phases comes first for each level."""
     settle = clock_ramp + capture_ns(load)
     high = settle + HOLD_NS
     low = clock_ramp / 2 + QUIET_NS + data_ramp + HOLD_NS + clock_ramp / 2
@@ -467,7 +473,7 @@ def pulse_sequence(which, widths, clock_ramp, data_ramp, load):
     tests = []
     edge_at = data_ramp + HOLD_NS + clock_ramp / 2
     for value in (1, 0):
-        for width in [None] + widths:
+        for width in ([None] if reference else []) + widths:
             data.ramp(edge_at - low + clock_ramp / 2 + QUIET_NS + data_ramp / 2, 1 - value, data_ramp)
             clock.ramp(edge_at, 1, clock_ramp)
             if which == "high":
@@ -491,17 +497,28 @@ def pulse_sequence(which, widths, clock_ramp, data_ramp, load):
     return clock, data, tests, edge_at
 
 
-def pulse_deck(cell, corner, output, which, widths, slew, thresholds, step):
+def pulse_deck(cell, corner, output, which, widths, slew, thresholds, step, reference=True):
     clock_ramp, data_ramp = ramp_of(slew, thresholds), ramp_of(DATA_SLEW, thresholds)
-    clock, data, tests, end = pulse_sequence(which, widths, clock_ramp, data_ramp, CONSTRAINT_LOAD)
+    clock, data, tests, end = pulse_sequence(which, widths, clock_ramp, data_ramp, CONSTRAINT_LOAD, reference)
     title = f"least {which} pulse of {clock_pin(cell)}"
     return capture_deck(cell, corner, output, title, (clock, data), end, step), judged_tests(cell, output, tests)
 
 
-def pulse_passes(results, count):
-    """A width passes when both stored values pass; each value has its own reference capture first."""
-    ones, zeros = passes(results[:count + 1]), passes(results[count + 1:])
-    return [a and b for a, b in zip(ones, zeros)]
+def judged(results, references, count):
+    """Whether each offset passed: a run of one level or of two (a pulse width passes when both levels pass). Where
+    references is None the run opens each level with its reference capture, whose delays are returned."""
+    levels = len(results) // (count + (references is None))
+    if levels * (count + (references is None)) != len(results):
+        raise SearchError(f"{len(results)} captures for {count} offsets")
+    found, passed = [], [True] * count
+    for level in range(levels):
+        part = results[level * (len(results) // levels):(level + 1) * (len(results) // levels)]
+        if references is None:
+            found.append(reference_of(part[0]))
+            part = part[1:]
+        reference = found[level] if references is None else references[level]
+        passed = [a and b for a, b in zip(passed, passes(part, reference))]
+    return passed, (found if references is None else references)
 
 
 def collector(corner, grid, tests):
@@ -608,8 +625,9 @@ def bracket_start(kind, data_ramp, clock_ramp):
     return -span - 0.8, span + 0.4
 
 
-def neighbour_bracket(value, data_ramp, clock_ramp, previous_ramp):
-    width = 0.05 + 0.3 * abs(clock_ramp - previous_ramp)
+def around(value, step):
+    """A bracket about a neighbour's value, wider the more the ramp differs between the two points."""
+    width = 0.05 + 0.3 * step
     return value - width, value + width
 
 
@@ -627,39 +645,58 @@ def built(where, make, *arguments):
         raise SearchError(f"{where}: {error}") from None
 
 
-class Chain:
-    """Searches of one row of a table, each started from the bracket of the point before it."""
+class Table:
+    """The searches of one table of constraints. A point starts once its neighbours before it in its row and column
+    are done, from the bracket that they predict, so the points of a table are found along its diagonals."""
 
-    def __init__(self, name, points, first, following, deck):
-        self.name, self.points, self.first, self.following, self.deck = name, points, first, following, deck
-        self.values = []
-        self.search = first(points[0])
-        self.pending = None
+    def __init__(self, name, points, start, deck):
+        self.name, self.points, self.start, self.deck = name, points, start, deck
+        self.values, self.searches, self.references, self.pending = {}, {}, {}, []
 
     @property
     def done(self):
-        return len(self.values) == len(self.points)
+        return len(self.values) == sum(len(row) for row in self.points)
 
-    def run(self):
-        offsets = self.search.offsets()
-        try:
-            run, tests, judge_of = self.deck(self.points[len(self.values)], offsets, self.search.where)
-        except SearchError as error:
-            raise SearchError(f"{self.search.where}: {error}") from None
-        self.pending = (offsets, judge_of)
-        return run
+    def ready(self):
+        for row, points in enumerate(self.points):
+            for column, point in enumerate(points):
+                key = (row, column)
+                if key in self.values or key in self.searches:
+                    continue
+                if (row and (row - 1, column) not in self.values) or (column and (row, column - 1) not in self.values):
+                    continue
+                yield key, point
 
-    def take(self, found):
-        offsets, judge_of = self.pending
-        try:
-            passed = judge_of(found["tests"])
-        except SearchError as error:
-            raise SearchError(f"{self.search.where}: {error}") from None
-        self.search.take(offsets, passed)
-        if self.search.done:
-            self.values.append(self.search.value)
-            if not self.done:
-                self.search = self.following(self.points[len(self.values)], self.points[len(self.values) - 1], self.values[-1])
+    def runs(self):
+        for key, point in list(self.ready()):
+            self.searches[key] = self.start(point, key, self.values)
+        self.pending = []
+        found = []
+        for key in sorted(self.searches):
+            search = self.searches[key]
+            offsets = search.offsets()
+            try:
+                run = self.deck(self.points[key[0]][key[1]], offsets, search.where, key not in self.references)
+            except SearchError as error:
+                raise SearchError(f"{search.where}: {error}") from None
+            self.pending.append((key, offsets))
+            found.append(run)
+        return found
+
+    def take(self, results):
+        for (key, offsets), found in zip(self.pending, results):
+            search = self.searches[key]
+            try:
+                passed, self.references[key] = judged(found["tests"], self.references.get(key), len(offsets))
+            except SearchError as error:
+                raise SearchError(f"{search.where}: {error}") from None
+            search.take(offsets, passed)
+            if search.done:
+                self.values[key] = search.value
+                del self.searches[key]
+
+    def rows(self):
+        return [[self.values[(row, column)] for column in range(len(points))] for row, points in enumerate(self.points)]
 
 
 class SequentialPlan:
@@ -679,7 +716,7 @@ class SequentialPlan:
                 deck, names = built(where, clock_deck, cell, corner, output, slew, grid.loads, thresholds, step)
                 again, _ = built(where, clock_deck, cell, corner, output, slew, grid.loads, thresholds, retry)
                 self.fixed.append((("clock", output.name, row), Run(where, deck, names, retry=again)))
-        step, retry = steps_of(grid.slews[0], thresholds)
+        step, retry = DATA_STEP_PS
         where = f"{cell.name} {corner.name} {self.data} with {self.clock} held"
         deck, names, self.data_windows = built(where, data_deck, cell, corner, grid, step)
         again = built(where, data_deck, cell, corner, grid, retry)[0]
@@ -688,16 +725,15 @@ class SequentialPlan:
         where = f"{cell.name} {corner.name} leakage"
         deck, names = built(where, leakage_deck, cell, corner, self.states, thresholds)
         self.fixed.append((("leakage",), Run(where, deck, names)))
-        self.chains = []
+        self.tables = []
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
-                for row, data_slew in enumerate(grid.data_slews):
-                    points = [Point(kind, edge, row, column, data_slew, clock_slew) for column, clock_slew in enumerate(grid.clock_slews)]
-                    self.chains.append(Chain((kind, edge, row), points, self.first_constraint, self.next_constraint, self.constraint_run))
+                points = [[Point(kind, edge, row, column, data_slew, clock_slew) for column, clock_slew in enumerate(grid.clock_slews)]
+                          for row, data_slew in enumerate(grid.data_slews)]
+                self.tables.append(Table((kind, edge), points, self.start_constraint, self.constraint_run))
         for which in ("high", "low"):
-            points = [Point(which, "", 0, column, 0.0, slew) for column, slew in enumerate(grid.pulse_slews)]
-            self.chains.append(Chain((which,), points, self.first_pulse, self.next_pulse, self.pulse_run))
-        self.active = []
+            points = [[Point(which, "", 0, column, 0.0, slew) for column, slew in enumerate(grid.pulse_slews)]]
+            self.tables.append(Table((which,), points, self.start_pulse, self.pulse_run))
         self.started = False
 
     # constraint points
@@ -712,55 +748,58 @@ class SequentialPlan:
         thresholds = self.grid.thresholds
         return ramp_of(point.data_slew or DATA_SLEW, thresholds), ramp_of(point.clock_slew, thresholds)
 
-    def first_constraint(self, point):
-        self.grid.check_constraint(point.data_slew, point.clock_slew)
-        return Search(self.where(point), *bracket_start(point.kind, *self.ramps(point)))
-
-    def next_constraint(self, point, previous, value):
+    def start_constraint(self, point, key, values):
         self.grid.check_constraint(point.data_slew, point.clock_slew)
         data_ramp, clock_ramp = self.ramps(point)
-        return Search(self.where(point), *neighbour_bracket(value, data_ramp, clock_ramp, self.ramps(previous)[1]))
+        row, column = key
+        thresholds = self.grid.thresholds
+        if not row and not column:
+            return Search(self.where(point), *bracket_start(point.kind, data_ramp, clock_ramp))
+        if row and column:
+            predicted = values[(row, column - 1)] + values[(row - 1, column)] - values[(row - 1, column - 1)]
+            return Search(self.where(point), predicted - PREDICTED_NS, predicted + PREDICTED_NS)
+        if row:
+            step = abs(data_ramp - ramp_of(self.grid.data_slews[row - 1], thresholds))
+            return Search(self.where(point), *around(values[(row - 1, column)], step))
+        step = abs(clock_ramp - ramp_of(self.grid.clock_slews[column - 1], thresholds))
+        return Search(self.where(point), *around(values[(row, column - 1)], step))
 
-    def constraint_run(self, point, offsets, where):
-        step = CONSTRAINT_STEP_PS
-        deck, tests = constraint_deck(self.cell, self.corner, self.output, point.kind, point.edge, offsets, point.data_slew,
-                                      point.clock_slew, self.grid.thresholds, step[0])
-        again, _ = constraint_deck(self.cell, self.corner, self.output, point.kind, point.edge, offsets, point.data_slew,
-                                   point.clock_slew, self.grid.thresholds, step[1])
-        run = Run(where, deck, ("done",), retry=again, collect=collector(self.corner, self.grid, tests))
-        return run, tests, passes
+    def constraint_run(self, point, offsets, where, reference):
+        decks = [constraint_deck(self.cell, self.corner, self.output, point.kind, point.edge, offsets, point.data_slew, point.clock_slew,
+                                 self.grid.thresholds, step, reference) for step in CONSTRAINT_STEP_PS]
+        (deck, tests), (again, _) = decks
+        return Run(where, deck, ("done",), retry=again, collect=collector(self.corner, self.grid, tests))
 
-    def first_pulse(self, point):
+    def start_pulse(self, point, key, values):
         _, clock_ramp = self.ramps(point)
-        return Search(self.where(point), PULSE_FLOOR_NS, clock_ramp + 1.0, floor=PULSE_FLOOR_NS)
-
-    def next_pulse(self, point, previous, value):
-        _, clock_ramp = self.ramps(point)
-        low, high = neighbour_bracket(value, 0.0, clock_ramp, self.ramps(previous)[1])
+        column = key[1]
+        if not column:
+            return Search(self.where(point), PULSE_FLOOR_NS, clock_ramp + 1.0, floor=PULSE_FLOOR_NS)
+        step = abs(clock_ramp - ramp_of(self.grid.pulse_slews[column - 1], self.grid.thresholds))
+        low, high = around(values[(0, column - 1)], step)
         return Search(self.where(point), max(low, PULSE_FLOOR_NS), max(high, PULSE_FLOOR_NS + 0.1), floor=PULSE_FLOOR_NS)
 
-    def pulse_run(self, point, offsets, where):
-        step = CONSTRAINT_STEP_PS
-        deck, tests = pulse_deck(self.cell, self.corner, self.output, point.kind, offsets, point.clock_slew, self.grid.thresholds, step[0])
-        again, _ = pulse_deck(self.cell, self.corner, self.output, point.kind, offsets, point.clock_slew, self.grid.thresholds, step[1])
-        count = len(offsets)
-        run = Run(where, deck, ("done",), retry=again, collect=collector(self.corner, self.grid, tests))
-        return run, tests, lambda results: pulse_passes(results, count)
+    def pulse_run(self, point, offsets, where, reference):
+        decks = [pulse_deck(self.cell, self.corner, self.output, point.kind, offsets, point.clock_slew, self.grid.thresholds, step,
+                            reference) for step in CONSTRAINT_STEP_PS]
+        (deck, tests), (again, _) = decks
+        return Run(where, deck, ("done",), retry=again, collect=collector(self.corner, self.grid, tests))
 
     # rounds
     def start(self):
-        self.active = [chain for chain in self.chains if not chain.done]
-        return [run for _, run in self.fixed] + [chain.run() for chain in self.active]
+        self.started = False
+        return [run for _, run in self.fixed] + [run for table in self.tables for run in table.runs()]
 
     def take(self, results):
         count = 0 if self.started else len(self.fixed)
         for (key, _), found in zip(self.fixed[:count], results[:count]):
             self.found[key] = found
         self.started = True
-        for chain, found in zip(self.active, results[count:]):
-            chain.take(found)
-        self.active = [chain for chain in self.chains if not chain.done]
-        return [chain.run() for chain in self.active]
+        at = count
+        for table in self.tables:
+            table.take(results[at:at + len(table.pending)])
+            at += len(table.pending)
+        return [run for table in self.tables for run in table.runs()]
 
     # figures
     def figures(self, figures_class, arc_class, constraint_class):
@@ -833,9 +872,9 @@ class SequentialPlan:
                                                           for pin in (self.clock, self.data))
             figures.leakage.append((when_of(cell, state), power * 1e12))
 
-        chains = {chain.name: chain.values for chain in self.chains}
+        found = {table.name: table.rows() for table in self.tables}
         for kind in ("setup", "hold"):
-            tables = {f"{edge}_constraint": [chains[(kind, edge, row)] for row in range(len(grid.data_slews))] for edge in ("rise", "fall")}
+            tables = {f"{edge}_constraint": found[(kind, edge)] for edge in ("rise", "fall")}
             figures.constraints.append(constraint_class(self.data, self.clock, f"{kind}_rising", tables))
-        figures.pulse_widths[self.clock] = {"rise_constraint": chains[("high",)], "fall_constraint": chains[("low",)]}
+        figures.pulse_widths[self.clock] = {"rise_constraint": found[("high",)][0], "fall_constraint": found[("low",)][0]}
         return figures
