@@ -30,6 +30,7 @@ DATA_SLEW = 0.0966
 CONSTRAINT_LOAD = 0.0234
 CONSTRAINT_STEP_PS = (25.0, 20.0)
 DATA_STEP_PS = (10.0, 7.0)
+CLOCK_STEP_PS = (5.0, 4.0)
 # floating nodes of the series stacks charge through leakage alone, so a state is held for a microsecond
 LEAKAGE_HOLD_NS = 1000.0
 LEAKAGE_AVERAGE_NS = 100.0
@@ -631,10 +632,6 @@ def around(value, step):
     return value - width, value + width
 
 
-def steps_of(slew, thresholds):
-    step = spice.max_step_ps(slew, thresholds)
-    return step, round(step * 0.7, 3)
-
 
 # the runs of one flip-flop at one corner
 
@@ -711,7 +708,7 @@ class SequentialPlan:
         self.fixed, self.found = [], {}
         for output in cell.outputs:
             for row, slew in enumerate(grid.slews):
-                step, retry = steps_of(slew, thresholds)
+                step, retry = CLOCK_STEP_PS
                 where = f"{cell.name} {corner.name} {self.clock}->{output.name} at transition {slew:g} ns"
                 deck, names = built(where, clock_deck, cell, corner, output, slew, grid.loads, thresholds, step)
                 again, _ = built(where, clock_deck, cell, corner, output, slew, grid.loads, thresholds, retry)
