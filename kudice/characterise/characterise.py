@@ -142,7 +142,7 @@ class Plan:
 
     def __init__(self, cell, corner, grid):
         self.cell, self.corner, self.grid = cell, corner, grid
-        self.runs, self.parts = [], []
+        self.runs, self.parts, self.results = [], [], []
         for output in cell.outputs:
             for pin in cell.inputs:
                 states = function.side_states(output.tree, pin, cell.inputs)
