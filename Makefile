@@ -144,7 +144,7 @@ test: unit signoff-cases signoff
 benchmark: deps extract
 	$(PYTHON) benchmarks/layout.py --runs 7 $(CELLS)
 	$(PYTHON) benchmarks/layout.py --runs 5 --sources tests/cases/cells $(CASES)
-	$(PYTHON) benchmarks/characterise.py --runs 5 $(LIB_CELLS)
+	$(PYTHON) benchmarks/characterise.py --runs 3 $(LIB_CELLS)
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ import pytest
 from test_layering import imported
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["Makefile", "requirements.txt", "cells", "tests/cases/cells", "tech", "kudice", "signoff"]
+SOURCES = ["Makefile", "requirements.txt", "cells", "tests/cases/cells", "tech", "kudice", "signoff", "doc/comparison"]
 TYPED = ["gds", "lef", "extract", "lib", "verilog", "datasheets", "spacing", "cases"]
 TAP = "ku_tap"
 BUILT = 1_700_000_000
@@ -89,7 +89,7 @@ def test_a_cell_description_redraws_that_cell_alone(tree, cell, runs):
     assert not current(tree, "lib")
     assert not current(tree, "spacing")
     assert current(tree, "build/extracted/ku_inv_x1.spice")
-    assert current(tree, "build/verilog/ku_dicedff_x1.v")
+    assert current(tree, "build/gds/ku_dicedff_x1.gds")
 
 
 @pytest.mark.parametrize("name", ["tech/rules.yaml", "kudice/place.py"])

@@ -8,8 +8,11 @@ from kudice.characterise.corners import load_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = ROOT / "lib" / "kudice_tt_1p20V_25C.lib"
+BENCH = ROOT / "doc" / "comparison" / "kit_bench_tt_1p20V_25C.lib"
 # the README's delays are at this input transition (ns) and load (pF), between table entries where the kit's index differs
 POINT = (0.0966, 0.0234)
+# setup and hold at this transition of D and of CLK (ns), and the clock energy at this CLK transition
+CONSTRAINT_POINT = (0.0966, 0.0966)
 
 
 def tables(path, header_start):
@@ -66,10 +69,13 @@ def compare(row, columns, found):
     return wrong
 
 
-def test_comparison_table_equals_the_liberty_files():
-    own = liberty.read(TYPICAL)
+def kit_liberty():
     corner = next(corner for corner in load_corners(ROOT / "signoff" / "kudice.limits.toml") if corner.name == "tt")
-    kit = liberty.read(corner.kit_liberty)
+    return liberty.read(corner.kit_liberty)
+
+
+def test_comparison_table_equals_the_liberty_files():
+    own, bench, kit = liberty.read(TYPICAL), liberty.read(BENCH), kit_liberty()
     rows = tables(ROOT / "README.md", "| Cell | Area (um2) |")
     wrong = []
     for row in rows:
@@ -77,10 +83,53 @@ def test_comparison_table_equals_the_liberty_files():
         wrong += [f"{name}: {text}" for text in
                   compare(row, ("Area (um2)", "Delay rise / fall (ns)", "A capacitance (fF)"), figures(own, name))]
         kit_name = row["Kit cell"].strip("`")
-        if kit_name != "none":
-            wrong += [f"{kit_name}: {text}" for text in
-                      compare(row, ("Kit area (um2)", "Kit delay rise / fall (ns)", "Kit A capacitance (fF)"), figures(kit, kit_name))]
+        if kit_name == "none":
+            continue
+        for source, columns in ((bench, ("Kit area (um2)", "Same bench: delay rise / fall (ns)", "Same bench: A capacitance (fF)")),
+                                (kit, ("Kit area (um2)", "Kit Liberty: delay rise / fall (ns)", "Kit Liberty: A capacitance (fF)"))):
+            wrong += [f"{kit_name} in {source.name}: {text}" for text in compare(row, columns, figures(source, kit_name))]
     assert len(rows) == 3
+    assert not wrong, "README figures that are not the Liberty files': " + "; ".join(wrong)
+
+
+def flop_figures(library, name):
+    """The flip-flop table's figures of one cell: {row: [values]} in ns, fJ and fF."""
+    group = library.one("cell", name)
+    found = {"Area (um2)": [group.number("area")]}
+    output = group.one("pin", "Q")
+    [arc] = [timing for timing in output.all("timing") if timing.attributes.get("timing_type") == "rising_edge"]
+    found["CLK to Q rise / fall (ns)"] = [liberty.table(arc.one(kind), library).at(*POINT) for kind in ("cell_rise", "cell_fall")]
+    data = group.one("pin", "D")
+    for kind, row in (("setup_rising", "Setup, D rise / fall (ns)"), ("hold_rising", "Hold, D rise / fall (ns)")):
+        [timing] = [timing for timing in data.all("timing") if timing.attributes.get("timing_type") == kind]
+        found[row] = [liberty.table(timing.one(edge), library).at(*CONSTRAINT_POINT) for edge in ("rise_constraint", "fall_constraint")]
+    clock = group.one("pin", "CLK")
+    [power] = [power for power in clock.all("internal_power") if "when" not in power.attributes]
+    found["Clock energy per cycle (fJ)"] = [1000 * sum(liberty.table(power.one(kind), library).at(CONSTRAINT_POINT[1], 0.0)
+                                                       for kind in ("rise_power", "fall_power"))]
+    found["CLK capacitance (fF)"] = [clock.number("capacitance") * 1000]
+    found["D capacitance (fF)"] = [data.number("capacitance") * 1000]
+    return found
+
+
+def test_flip_flop_table_equals_the_liberty_files():
+    own, bench, kit = liberty.read(TYPICAL), liberty.read(BENCH), kit_liberty()
+    rows = tables(ROOT / "README.md", "| Figure | `ku_dicedff_x1` |")
+    sources = {"`ku_dicedff_x1`": flop_figures(own, "ku_dicedff_x1"), "`sg13g2_dfrbp_1`, same bench": flop_figures(bench, "sg13g2_dfrbp_1"),
+               "`sg13g2_dfrbp_1`, kit Liberty": flop_figures(kit, "sg13g2_dfrbp_1")}
+    wrong = []
+    for row in rows:
+        figure = row["Figure"]
+        for column, found in sources.items():
+            for text, value in zip(row[column].split(" / "), found[figure]):
+                if not agrees(text, value):
+                    wrong.append(f"{figure}, {column}: {text} against {value:g}")
+        ratios = [a / b for a, b in zip(sources["`ku_dicedff_x1`"][figure], sources["`sg13g2_dfrbp_1`, same bench"][figure])]
+        if row["Ratio, same bench"]:
+            for text, value in zip(row["Ratio, same bench"].split(" / "), ratios):
+                if not agrees(text, value):
+                    wrong.append(f"{figure}, ratio: {text} against {value:g}")
+    assert sorted(row["Figure"] for row in rows) == sorted(sources["`ku_dicedff_x1`"])
     assert not wrong, "README figures that are not the Liberty files': " + "; ".join(wrong)
 
 

@@ -12,6 +12,7 @@ from kudice import function
 from kudice.characterise import liberty
 from kudice.characterise.characterise import Arc, Cell, CharacteriseError, Figures, Output, characterise, load_cell
 from kudice.characterise.corners import DELAY_TEMPLATE, POWER_TEMPLATE, kit_grid, load_corners
+from kudice.characterise.sequential import SearchError
 from kudice.characterise.verilog import SPECIFY_POINT, module, write_model
 from kudice.netlist import read_cdl
 
@@ -154,9 +155,12 @@ def test_functional_model_says_it_has_no_delays():
                     "// its function alone, with no delays: the cell is not characterised yet"]
 
 
-def test_characteriser_refuses_a_flop():
-    with pytest.raises(CharacteriseError, match="made_up_dff stores a state, which the characteriser does not measure yet"):
-        characterise([made_up_flop()], [], {}, None)
+@pytest.mark.parametrize("clocked_on, next_state, says", [("!CLK", "D", "clocked_on '!CLK' is not a pin"),
+                                                          ("CLK", "D & CLK", "next_state 'D & CLK' is not a function of one data pin")])
+def test_characteriser_refuses_a_flop_that_it_cannot_measure(clocked_on, next_state, says):
+    corner = load_corners(ROOT / "signoff" / "kudice.limits.toml")[0]
+    with pytest.raises(SearchError, match=f"made_up_dff: {says}"):
+        characterise([made_up_flop(clocked_on, next_state)], [corner], {corner.name: kit_grid(corner)}, None)
 
 
 def flop_spec(tmp_path, old, new):

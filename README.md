@@ -9,17 +9,29 @@ KuDice is a library of upset-hardened register cells for IHP SG13G2, with the co
 | `ku_inv_x1` | inverter | 1.44 by 5.04 | layout, LEF, Liberty, Verilog, datasheet |
 | `ku_buf_x4` | buffer, two stages, four-finger output | 3.84 by 5.04 | layout, LEF, Liberty, Verilog, datasheet |
 | `ku_tap` | well and substrate tap, one site | 0.48 by 5.04 | layout, LEF, Liberty (physical only), Verilog, datasheet |
-| `ku_dicedff_x1` | rising-edge D flip-flop, master and slave latches each a clock-gating based DICE, two clock branches | 27.84 by 5.04 | layout, LEF, Verilog (function alone), spacing report |
+| `ku_dicedff_x1` | rising-edge D flip-flop, master and slave latches each a clock-gating based DICE, two clock branches | 27.84 by 5.04 | layout, LEF, Liberty, Verilog, datasheet, spacing report |
 
-The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Delays are from A to the output at an input transition of 0.0966 ns and a load of 0.0234 pF, rise and fall. The KuDice figures are from `lib/kudice_tt_1p20V_25C.lib` as written by `make lib` on 2026-12-20. The kit's figures are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, interpolated where its load index differs, and its rows are 3.78 um high. `tests/test_readme.py` compares every figure of this table with those two files, and every size above with the committed LEF, to the digits printed.
+The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Each kit cell is given twice. The "same bench" figures are the kit cell run through the project's own characteriser on the netlist that `signoff extract` gives of the kit's GDS, as the KuDice cells are (`doc/comparison/kit_bench_tt_1p20V_25C.lib`, from `make kit` and `make comparison` on 2026-12-20), and only these compare like with like. The "kit Liberty" figures are read from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which was made with a buffer driving each input, so its delays are longer than a straight ramp gives (by 6 to 14 % in these tables). The KuDice figures are from `lib/kudice_tt_1p20V_25C.lib` as written by `make lib` on 2026-12-20. Delays are at an input transition of 0.0966 ns and a load of 0.0234 pF, rise and fall, interpolated where the kit's load index differs, and the kit's rows are 3.78 um high. `tests/test_readme.py` compares every figure of these tables with those three files, and every size above with the committed LEF, to the digits printed.
 
-| Cell | Area (um2) | Delay rise / fall (ns) | A capacitance (fF) | Kit cell | Kit area (um2) | Kit delay rise / fall (ns) | Kit A capacitance (fF) |
-|---|---|---|---|---|---|---|---|
-| `ku_inv_x1` | 7.258 | 0.1203 / 0.1067 | 3.079 | `sg13g2_inv_1` | 5.443 | 0.1274 / 0.1178 | 2.867 |
-| `ku_buf_x4` | 19.35 | 0.0942 / 0.0976 | 6.055 | `sg13g2_buf_4` | 14.52 | 0.1311 / 0.1156 | 3.702 |
-| `ku_tap` | 2.419 | | | none | | | |
+| Cell | Area (um2) | Delay rise / fall (ns) | A capacitance (fF) | Kit cell | Kit area (um2) | Same bench: delay rise / fall (ns) | Same bench: A capacitance (fF) | Kit Liberty: delay rise / fall (ns) | Kit Liberty: A capacitance (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| `ku_inv_x1` | 7.258 | 0.1203 / 0.1067 | 3.079 | `sg13g2_inv_1` | 5.443 | 0.1154 / 0.1030 | 3.093 | 0.1274 / 0.1178 | 2.867 |
+| `ku_buf_x4` | 19.35 | 0.0942 / 0.0976 | 6.055 | `sg13g2_buf_4` | 14.52 | 0.1156 / 0.1042 | 4.132 | 0.1311 / 0.1156 | 3.702 |
+| `ku_tap` | 2.419 | | | none | | | | | |
 
-`ku_dicedff_x1` is 140.3 um2 (`signoff run`, 2026-12-20), against 52.62 um2 for the kit's unhardened `sg13g2_dfrbp_1` (2.7 times). Its 48 sensitive pairs keep at least 2.0 um (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its Verilog model gives its function alone, a state stored on the rising edge of CLK, with no delays; the `logic` check of `signoff run` (2026-12-20) simulated its extracted netlist against that model in 48 steps at each of tt and ss, and all agreed. Its Liberty, the model's delays, datasheet and hardening benches come next. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
+The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held at 1), from the same files. CLK to Q is at a CLK transition of 0.0966 ns and a load of 0.0234 pF. Setup and hold are at a D and CLK transition of 0.0966 ns, interpolated in the 4 by 4 tables, for D rising and falling. The clock energy per cycle is the CLK pin's rise and fall energy with D held, at a CLK transition of 0.0966 ns. No ratio is given for hold, whose figures are negative.
+
+| Figure | `ku_dicedff_x1` | `sg13g2_dfrbp_1`, same bench | `sg13g2_dfrbp_1`, kit Liberty | Ratio, same bench |
+|---|---|---|---|---|
+| Area (um2) | 140.3 | 52.62 | 52.62 | 2.67 |
+| CLK to Q rise / fall (ns) | 0.5360 / 0.5152 | 0.2586 / 0.2472 | 0.2866 / 0.2616 | 2.07 / 2.08 |
+| Setup, D rise / fall (ns) | 0.1974 / 0.2237 | 0.1694 / 0.1548 | 0.1258 / 0.1232 | 1.17 / 1.44 |
+| Hold, D rise / fall (ns) | -0.0060 / -0.0178 | -0.0408 / -0.0475 | -0.0688 / -0.0408 | |
+| Clock energy per cycle (fJ) | 58.09 | 21.41 | 31.02 | 2.71 |
+| CLK capacitance (fF) | 12.13 | 3.317 | 2.796 | 3.66 |
+| D capacitance (fF) | 2.488 | 2.05 | 1.55 | 1.21 |
+
+`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is about twice the kit flip-flop's because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its hardening benches come next. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
@@ -30,7 +42,7 @@ Two commands do all the set-up on a fresh machine:
 
 `make` draws the cells into `build/gds` and `build/lef`, extracts them with `signoff extract`, characterises them in ngspice and writes their Liberty files, Verilog models and datasheets, so it needs `signoff` and ngspice as well as Python. Each target remakes only the files whose inputs have changed since they were built, such as a cell's sources, `tech/rules.yaml`, `tech/template.yaml`, `requirements.txt`, the specification or the code of that step. Make does not see a new release of the kit or of `signoff`, so run `make clean` after one.
 
-`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`; a cell that is not characterised yet gets a Verilog model of its function alone, from the `ff` entry and output functions of its description. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv` (each pair's least distance, its two closest points, the limit and whether it is met, with the columns described in `spacing.txt` beside it), and `make benchmark` times the layout and the characterisation of every cell.
+`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`. `python3 -m kudice.characterise verilog --functional CELL` writes the model of a cell that is drawn but not characterised yet, its function alone from the `ff` entry and output functions of its description. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv` (each pair's least distance, its two closest points, the limit and whether it is met, with the columns described in `spacing.txt` beside it), `make kit` and `make comparison` measure the kit's cells on the library's bench (see Characterisation), and `make benchmark` times the layout and the characterisation of every cell.
 
 The generator (`python3 -m kudice`), the characteriser (`python3 -m kudice.characterise`) and the spacing report (`python3 -m kudice.harden spacing`) take several cells on one command line and treat each apart. A cell that fails is named on its own error line and left out, the files of the other cells are written, and the command exits with 1. A file that holds several cells, such as a Liberty file or the spacing report, then holds the cells that succeeded.
 
@@ -45,7 +57,20 @@ The generator (`python3 -m kudice`), the characteriser (`python3 -m kudice.chara
 | Input capacitance | charge over swing of the input source during each edge, averaged over the table (rise and fall apart, with their range) |
 | Leakage | static power of every source, the inputs included, in each input state, held in a transient |
 
-Each Verilog model of a characterised cell takes its delays from the typical Liberty file, at the second input transition (0.0966 ns) and the second load (0.0234 pF), rise before fall.
+A flip-flop is measured with a straight ramp on CLK and D settled long before each capturing edge. Its tables are CLK to Q delay, transition and internal energy (CLK transition by Q load, 7 by 7), setup and hold of D against the rising CLK for each edge of D (D transition by CLK transition on the kit's constraint index 0.0186 to 2.5074 ns, 4 by 4), and the least pulse width of CLK high and low (by CLK transition). Setup and hold are measured from 50 % of D to 50 % of CLK, and hold may be negative.
+
+| Figure | Definition |
+|---|---|
+| Setup, hold, pulse width | the least time at which the flip-flop stores the value it should with CLK to Q at most 10 % longer than with the data long settled, Q loaded with 0.0234 pF, found to 2 ps; the Liberty files say so in their second line |
+| Clock energy | internal energy of a CLK edge with D held, so that Q does not move, averaged over D at 0 and 1; its rise and fall figures added are the clock energy per cycle |
+| Data energy | internal energy of an edge of D, with CLK held high and held low |
+| Leakage | static power in each state of CLK, D and the stored value, held for 1 us, because the middle nodes of the series stacks charge through leakage alone; a state whose supply current still moves by more than 5 % between the last two 100 ns windows stops characterisation |
+
+Each constraint point is found by transients of five captures each, every capture after a clock edge that stores the other value. The first transient of a point also holds a capture with the data long settled, whose delay the later ones are held to. The first point of a table starts from a bracket as wide as the two ramps, a point with one neighbour done starts from a bracket about that neighbour's value, and a point whose row and column neighbours are done starts 30 ps either side of the value that they predict, so each table is found along its diagonals. A bracket that misses its answer is moved outward at most three times, and a search that still does not bracket it stops characterisation with the cell, arc and point. ngspice can stop with a time step too small at a corner of a PWL source for one maximum step and pass at another, so such a run is repeated once at a smaller step.
+
+Each Verilog model of a characterised cell takes its delays from the typical Liberty file, at the second input transition (0.0966 ns) and the second load (0.0234 pF), rise before fall. The model of a flip-flop also has a `$setuphold` check, whose setup and hold are the greater of the rise and fall figures at a D and CLK transition of 0.0966 ns, interpolated in the 4 by 4 tables.
+
+The kit's `sg13g2_inv_1`, `sg13g2_buf_4` and `sg13g2_dfrbp_1` are measured by the same code on the netlist that `signoff extract` gives of the kit's own GDS, the same kind of netlist as the library's cells, with `RESET_B` held at 1 (`make kit`, from the descriptions in `benches/kit`). Their Liberty files go to `build/kit/` and are copied to `doc/comparison/` by `make comparison`. They are comparison figures only: no kit cell is in `lib/` or in the library's sign-off list. The kit's own Liberty files were made with a buffer driving each input, so their figures are quoted only as a second column.
 
 The characterisation of the three cells at both corners took a median of 14.2 s over 5 runs (`make benchmark` on an 8-core machine, 2026-12-20), against a budget of 12 minutes on 8 cores for every cell of the library.
 

@@ -21,43 +21,43 @@ The kit's sg13g2_buf_4 has an area of 14.515 um2 on its 3.78 um rows.
 
 ![layout of ku_buf_x4](ku_buf_x4.png)
 
-Figures of ku_buf_x4 come from the Liberty files `kudice_tt_1p20V_25C.lib`, `kudice_ss_1p08V_125C.lib` written by `make lib`, which characterises the netlist that `signoff extract` gives of the generated layout. Figures of the kit's cell are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib`.
+Figures of ku_buf_x4 come from the Liberty files `kudice_tt_1p20V_25C.lib`, `kudice_ss_1p08V_125C.lib` written by `make lib`, which characterises the netlist that `signoff extract` gives of the generated layout. The bench columns give the kit's sg13g2_buf_4 run through the same characteriser and benches, from `kit_bench_tt_1p20V_25C.lib`, `kit_bench_ss_1p08V_125C.lib` written by `make comparison`. The kit columns are read from the kit's Liberty files `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib`, which the kit made with a buffer driving each input rather than a straight ramp, so only the bench columns compare like with like.
 
 ## Delay and transition
 
 Delays from 50 % of the input to 50 % of the output, transitions from 20 % to 80 %, in ns.
 
-| Corner | Arc | Input transition (ns) | Load (pF) | Delay | Transition | sg13g2_buf_4 delay | sg13g2_buf_4 transition |
-|---|---|---|---|---|---|---|---|
-| tt | A to X rise | 0.0186 | 0.001 | 0.0419 | 0.01147 | 0.07086 | 0.01916 |
-| tt | A to X rise | 0.0966 | 0.0234 | 0.09416 | 0.03429 | 0.1311 | 0.04317 |
-| tt | A to X rise | 0.3294 | 0.0648 | 0.1852 | 0.08019 | 0.2443 | 0.08853 |
-| tt | A to X rise | 2.507 | 0.3 | 0.5803 | 0.34 | 0.7588 | 0.3396 |
-| tt | A to X fall | 0.0186 | 0.001 | 0.04715 | 0.01247 | 0.06244 | 0.01642 |
-| tt | A to X fall | 0.0966 | 0.0234 | 0.09759 | 0.03015 | 0.1156 | 0.03502 |
-| tt | A to X fall | 0.3294 | 0.0648 | 0.1825 | 0.06638 | 0.2093 | 0.07175 |
-| tt | A to X fall | 2.507 | 0.3 | 0.5144 | 0.266 | 0.5595 | 0.269 |
-| ss | A to X rise | 0.0186 | 0.001 | 0.06356 | 0.01808 | 0.1082 | 0.03035 |
-| ss | A to X rise | 0.0966 | 0.0234 | 0.1292 | 0.0525 | 0.1834 | 0.0645 |
-| ss | A to X rise | 0.3294 | 0.0648 | 0.26 | 0.1215 | 0.3398 | 0.1311 |
-| ss | A to X rise | 2.507 | 0.3 | 0.8433 | 0.5163 | 1.055 | 0.5082 |
-| ss | A to X fall | 0.0186 | 0.001 | 0.07033 | 0.01969 | 0.09177 | 0.0255 |
-| ss | A to X fall | 0.0966 | 0.0234 | 0.1344 | 0.04773 | 0.159 | 0.05338 |
-| ss | A to X fall | 0.3294 | 0.0648 | 0.2591 | 0.1036 | 0.2969 | 0.1092 |
-| ss | A to X fall | 2.507 | 0.3 | 0.7715 | 0.4226 | 0.8411 | 0.4158 |
+| Corner | Arc | Input transition (ns) | Load (pF) | Delay | Transition | Bench delay | Bench transition | Kit delay | Kit transition |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | A to X rise | 0.0186 | 0.001 | 0.0419 | 0.01147 | 0.05965 | 0.01702 | 0.07086 | 0.01916 |
+| tt | A to X rise | 0.0966 | 0.0234 | 0.09416 | 0.03429 | 0.1156 | 0.03716 | 0.1311 | 0.04317 |
+| tt | A to X rise | 0.3294 | 0.0648 | 0.1852 | 0.08019 | 0.2271 | 0.08074 | 0.2443 | 0.08853 |
+| tt | A to X rise | 2.507 | 0.3 | 0.5803 | 0.34 | 0.7234 | 0.3276 | 0.7588 | 0.3396 |
+| tt | A to X fall | 0.0186 | 0.001 | 0.04715 | 0.01247 | 0.05264 | 0.01466 | 0.06244 | 0.01642 |
+| tt | A to X fall | 0.0966 | 0.0234 | 0.09759 | 0.03015 | 0.1042 | 0.03125 | 0.1156 | 0.03502 |
+| tt | A to X fall | 0.3294 | 0.0648 | 0.1825 | 0.06638 | 0.1945 | 0.06634 | 0.2093 | 0.07175 |
+| tt | A to X fall | 2.507 | 0.3 | 0.5144 | 0.266 | 0.5122 | 0.2584 | 0.5595 | 0.269 |
+| ss | A to X rise | 0.0186 | 0.001 | 0.06356 | 0.01808 | 0.0931 | 0.02719 | 0.1082 | 0.03035 |
+| ss | A to X rise | 0.0966 | 0.0234 | 0.1292 | 0.0525 | 0.1616 | 0.05779 | 0.1834 | 0.0645 |
+| ss | A to X rise | 0.3294 | 0.0648 | 0.26 | 0.1215 | 0.3093 | 0.1201 | 0.3398 | 0.1311 |
+| ss | A to X rise | 2.507 | 0.3 | 0.8433 | 0.5163 | 1.013 | 0.4955 | 1.055 | 0.5082 |
+| ss | A to X fall | 0.0186 | 0.001 | 0.07033 | 0.01969 | 0.07863 | 0.02307 | 0.09177 | 0.0255 |
+| ss | A to X fall | 0.0966 | 0.0234 | 0.1344 | 0.04773 | 0.1435 | 0.04953 | 0.159 | 0.05338 |
+| ss | A to X fall | 0.3294 | 0.0648 | 0.2591 | 0.1036 | 0.2732 | 0.1015 | 0.2969 | 0.1092 |
+| ss | A to X fall | 2.507 | 0.3 | 0.7715 | 0.4226 | 0.7904 | 0.4059 | 0.8411 | 0.4158 |
 
 ## Input capacitance
 
-| Corner | Pin | Rise (fF) | Fall (fF) | sg13g2_buf_4 rise (fF) | sg13g2_buf_4 fall (fF) |
-|---|---|---|---|---|---|
-| tt | A | 6.054 | 6.056 | 3.859 | 3.545 |
-| ss | A | 5.83 | 5.832 | 3.629 | 3.299 |
+| Corner | Pin | Rise (fF) | Fall (fF) | Bench rise (fF) | Bench fall (fF) | Kit rise (fF) | Kit fall (fF) |
+|---|---|---|---|---|---|---|---|
+| tt | A | 6.054 | 6.056 | 4.131 | 4.133 | 3.859 | 3.545 |
+| ss | A | 5.83 | 5.832 | 3.983 | 3.985 | 3.629 | 3.299 |
 
 ## Leakage
 
-| Corner | Inputs | Leakage (pW) | sg13g2_buf_4 (pW) |
-|---|---|---|---|
-| tt | !A | 366.2 | 382.8 |
-| tt | A | 287.6 | 291.9 |
-| ss | !A | 2027 | 2049 |
-| ss | A | 1380 | 1258 |
+| Corner | Inputs | Leakage (pW) | Bench (pW) | Kit (pW) |
+|---|---|---|---|---|
+| tt | !A | 366.2 | 359.8 | 382.8 |
+| tt | A | 287.6 | 260.6 | 291.9 |
+| ss | !A | 2027 | 2034 | 2049 |
+| ss | A | 1380 | 1239 | 1258 |

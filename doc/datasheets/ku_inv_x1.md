@@ -21,43 +21,43 @@ The kit's sg13g2_inv_1 has an area of 5.4432 um2 on its 3.78 um rows.
 
 ![layout of ku_inv_x1](ku_inv_x1.png)
 
-Figures of ku_inv_x1 come from the Liberty files `kudice_tt_1p20V_25C.lib`, `kudice_ss_1p08V_125C.lib` written by `make lib`, which characterises the netlist that `signoff extract` gives of the generated layout. Figures of the kit's cell are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib`.
+Figures of ku_inv_x1 come from the Liberty files `kudice_tt_1p20V_25C.lib`, `kudice_ss_1p08V_125C.lib` written by `make lib`, which characterises the netlist that `signoff extract` gives of the generated layout. The bench columns give the kit's sg13g2_inv_1 run through the same characteriser and benches, from `kit_bench_tt_1p20V_25C.lib`, `kit_bench_ss_1p08V_125C.lib` written by `make comparison`. The kit columns are read from the kit's Liberty files `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib`, which the kit made with a buffer driving each input rather than a straight ramp, so only the bench columns compare like with like.
 
 ## Delay and transition
 
 Delays from 50 % of the input to 50 % of the output, transitions from 20 % to 80 %, in ns.
 
-| Corner | Arc | Input transition (ns) | Load (pF) | Delay | Transition | sg13g2_inv_1 delay | sg13g2_inv_1 transition |
-|---|---|---|---|---|---|---|---|
-| tt | A to Y rise | 0.0186 | 0.001 | 0.01996 | 0.01252 | 0.02056 | 0.01263 |
-| tt | A to Y rise | 0.0966 | 0.0234 | 0.1203 | 0.1083 | 0.1274 | 0.1102 |
-| tt | A to Y rise | 0.3294 | 0.0648 | 0.3437 | 0.2929 | 0.3633 | 0.3104 |
-| tt | A to Y rise | 2.507 | 0.3 | 1.985 | 1.503 | 2.055 | 1.667 |
-| tt | A to Y fall | 0.0186 | 0.001 | 0.01837 | 0.009507 | 0.01988 | 0.01037 |
-| tt | A to Y fall | 0.0966 | 0.0234 | 0.1067 | 0.08121 | 0.1178 | 0.08891 |
-| tt | A to Y fall | 0.3294 | 0.0648 | 0.3099 | 0.2237 | 0.3372 | 0.2576 |
-| tt | A to Y fall | 2.507 | 0.3 | 1.841 | 1.209 | 1.924 | 1.43 |
-| ss | A to Y rise | 0.0186 | 0.001 | 0.02756 | 0.01938 | 0.02821 | 0.01791 |
-| ss | A to Y rise | 0.0966 | 0.0234 | 0.1671 | 0.1667 | 0.1722 | 0.1593 |
-| ss | A to Y rise | 0.3294 | 0.0648 | 0.4642 | 0.4389 | 0.4885 | 0.4353 |
-| ss | A to Y rise | 2.507 | 0.3 | 2.547 | 2.06 | 2.697 | 2.211 |
-| ss | A to Y fall | 0.0186 | 0.001 | 0.0255 | 0.0154 | 0.02763 | 0.01487 |
-| ss | A to Y fall | 0.0966 | 0.0234 | 0.1501 | 0.1327 | 0.1622 | 0.1316 |
-| ss | A to Y fall | 0.3294 | 0.0648 | 0.4212 | 0.3502 | 0.4603 | 0.3678 |
-| ss | A to Y fall | 2.507 | 0.3 | 2.368 | 1.68 | 2.582 | 1.949 |
+| Corner | Arc | Input transition (ns) | Load (pF) | Delay | Transition | Bench delay | Bench transition | Kit delay | Kit transition |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | A to Y rise | 0.0186 | 0.001 | 0.01996 | 0.01252 | 0.01917 | 0.01179 | 0.02056 | 0.01263 |
+| tt | A to Y rise | 0.0966 | 0.0234 | 0.1203 | 0.1083 | 0.1154 | 0.1019 | 0.1274 | 0.1102 |
+| tt | A to Y rise | 0.3294 | 0.0648 | 0.3437 | 0.2929 | 0.3313 | 0.2775 | 0.3633 | 0.3104 |
+| tt | A to Y rise | 2.507 | 0.3 | 1.985 | 1.503 | 1.924 | 1.445 | 2.055 | 1.667 |
+| tt | A to Y fall | 0.0186 | 0.001 | 0.01837 | 0.009507 | 0.01776 | 0.00901 | 0.01988 | 0.01037 |
+| tt | A to Y fall | 0.0966 | 0.0234 | 0.1067 | 0.08121 | 0.103 | 0.07684 | 0.1178 | 0.08891 |
+| tt | A to Y fall | 0.3294 | 0.0648 | 0.3099 | 0.2237 | 0.3006 | 0.2132 | 0.3372 | 0.2576 |
+| tt | A to Y fall | 2.507 | 0.3 | 1.841 | 1.209 | 1.791 | 1.172 | 1.924 | 1.43 |
+| ss | A to Y rise | 0.0186 | 0.001 | 0.02756 | 0.01938 | 0.0263 | 0.01804 | 0.02821 | 0.01791 |
+| ss | A to Y rise | 0.0966 | 0.0234 | 0.1671 | 0.1667 | 0.1595 | 0.1564 | 0.1722 | 0.1593 |
+| ss | A to Y rise | 0.3294 | 0.0648 | 0.4642 | 0.4389 | 0.4449 | 0.4124 | 0.4885 | 0.4353 |
+| ss | A to Y rise | 2.507 | 0.3 | 2.547 | 2.06 | 2.461 | 1.955 | 2.697 | 2.211 |
+| ss | A to Y fall | 0.0186 | 0.001 | 0.0255 | 0.0154 | 0.02445 | 0.01434 | 0.02763 | 0.01487 |
+| ss | A to Y fall | 0.0966 | 0.0234 | 0.1501 | 0.1327 | 0.1439 | 0.1246 | 0.1622 | 0.1316 |
+| ss | A to Y fall | 0.3294 | 0.0648 | 0.4212 | 0.3502 | 0.4052 | 0.3298 | 0.4603 | 0.3678 |
+| ss | A to Y fall | 2.507 | 0.3 | 2.368 | 1.68 | 2.296 | 1.601 | 2.582 | 1.949 |
 
 ## Input capacitance
 
-| Corner | Pin | Rise (fF) | Fall (fF) | sg13g2_inv_1 rise (fF) | sg13g2_inv_1 fall (fF) |
-|---|---|---|---|---|---|
-| tt | A | 3.078 | 3.079 | 2.919 | 2.816 |
-| ss | A | 2.966 | 2.968 | 2.759 | 2.646 |
+| Corner | Pin | Rise (fF) | Fall (fF) | Bench rise (fF) | Bench fall (fF) | Kit rise (fF) | Kit fall (fF) |
+|---|---|---|---|---|---|---|---|
+| tt | A | 3.078 | 3.079 | 3.093 | 3.094 | 2.919 | 2.816 |
+| ss | A | 2.966 | 2.968 | 2.974 | 2.975 | 2.759 | 2.646 |
 
 ## Leakage
 
-| Corner | Inputs | Leakage (pW) | sg13g2_inv_1 (pW) |
-|---|---|---|---|
-| tt | !A | 34.9 | 43.54 |
-| tt | A | 74 | 82.47 |
-| ss | !A | 122.3 | 135.3 |
-| ss | A | 445.8 | 477.8 |
+| Corner | Inputs | Leakage (pW) | Bench (pW) | Kit (pW) |
+|---|---|---|---|---|
+| tt | !A | 34.9 | 37.48 | 43.54 |
+| tt | A | 74 | 78.39 | 82.47 |
+| ss | !A | 122.3 | 131.9 | 135.3 |
+| ss | A | 445.8 | 475 | 477.8 |
