@@ -8,7 +8,7 @@ from kudice.characterise.characterise import Arc, Cell, Figures, Output
 from kudice.characterise.corners import LIMITS, CornerError, kit_grid, load_corners
 from kudice.characterise.figures import Constraint
 from kudice.characterise.liberty import write_library
-from kudice.characterise.pool import SimulationError, read_results
+from kudice.characterise.pool import Pool, SimulationError, read_results
 from kudice.characterise.sequential import (HOLD_NS, PUSHOUT, RESOLUTION_NS, Search, SearchError, Capture, constraint_sequence, judge,
                                             judged, passes, read_waves)
 from kudice import function
@@ -265,3 +265,9 @@ def test_a_table_is_found_along_its_diagonals_from_predicted_brackets():
     first = {point: index for index, (point, _) in reversed(list(enumerate(asked)))}
     assert first[(1, 1)] > max(first[(0, 1)], first[(1, 0)])
     assert sum(1 for point, reference in asked if reference) == 9
+
+
+def test_pool_summary_counts_runs_and_their_seconds(tmp_path):
+    pool = Pool(tmp_path / "runs", 2)
+    pool.timings = [("ku_inv_x1 tt leakage", 1.25), ("ku_inv_x1 ss leakage", 2.0)]
+    assert pool.summary() == "2 ngspice runs, 3 s of simulation on 2 workers"

@@ -46,7 +46,9 @@ def lib(args):
     if not cells:
         return failures
     grids = {corner.name: kit_grid(corner) for corner in corners}
-    found = characterise(list(cells.values()), corners, grids, Pool(args.runs, args.workers))
+    pool = Pool(args.runs, args.workers)
+    found = characterise(list(cells.values()), corners, grids, pool)
+    print(f"kudice.characterise: {pool.summary()}")
     command = "make lib (python3 -m kudice.characterise lib)"
     write_all({outputs[corner.name]: write_library(corner, grids[corner.name], found[corner.name], (DELAY_TEMPLATE, POWER_TEMPLATE), command)
                for corner in corners})
@@ -76,7 +78,9 @@ def kit(args):
     if not cells:
         return failures
     grids = {corner.name: kit_grid(corner) for corner in corners}
-    found = characterise(list(cells.values()), corners, grids, Pool(args.runs, args.workers))
+    pool = Pool(args.runs, args.workers)
+    found = characterise(list(cells.values()), corners, grids, pool)
+    print(f"kudice.characterise: {pool.summary()}")
     texts = {}
     for corner in corners:
         text = write_library(corner, grids[corner.name], found[corner.name], (DELAY_TEMPLATE, POWER_TEMPLATE), "make kit")

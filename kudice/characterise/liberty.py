@@ -223,25 +223,17 @@ def _index(values):
     return '"' + ", ".join(_number(value) for value in values) + '"'
 
 
-def _table(kind, template, values, grid, pad):
-    rows = [", ".join(_number(value) for value in row) for row in values]
-    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(grid.slews)});", f"{pad}  index_2 ({_index(grid.loads)});",
+def _table(kind, template, values, rows, columns, pad):
+    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(rows)});", f"{pad}  index_2 ({_index(columns)});",
              f"{pad}  values ( \\"]
-    lines += [f'{pad}    "{row}"' + (", \\" if at < len(rows) - 1 else " \\") for at, row in enumerate(rows)]
+    texts = [", ".join(_number(value) for value in row) for row in values]
+    lines += [f'{pad}    "{text}"' + (", \\" if at < len(texts) - 1 else " \\") for at, text in enumerate(texts)]
     return lines + [f"{pad}  );", f"{pad}}}"]
 
 
 def _row(kind, template, values, index, pad):
     row = ", ".join(_number(value) for value in values)
     return [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(index)});", f'{pad}  values ("{row}");', f"{pad}}}"]
-
-
-def _constraint(kind, template, values, grid, pad):
-    rows = [", ".join(_number(value) for value in row) for row in values]
-    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(grid.data_slews)});", f"{pad}  index_2 ({_index(grid.clock_slews)});",
-             f"{pad}  values ( \\"]
-    lines += [f'{pad}    "{row}"' + (", \\" if at < len(rows) - 1 else " \\") for at, row in enumerate(rows)]
-    return lines + [f"{pad}  );", f"{pad}}}"]
 
 
 def _supplies(cell, pad):
@@ -311,7 +303,7 @@ def _cell(found, grid, templates):
                 continue
             lines += ["      timing () {", f'        related_pin : "{constraint.related}";', f"        timing_type : {constraint.timing_type};"]
             for kind in ("rise_constraint", "fall_constraint"):
-                lines += _constraint(kind, CONSTRAINT, constraint.tables[kind], grid, "        ")
+                lines += _table(kind, CONSTRAINT, constraint.tables[kind], grid.data_slews, grid.clock_slews, "        ")
             lines.append("      }")
         if pin in found.pulse_widths:
             lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
@@ -337,11 +329,11 @@ def _cell(found, grid, templates):
             lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};",
                       f"        timing_type : {arc.timing_type};"]
             for kind in TIMING_TABLES:
-                lines += _table(kind, delay, arc.tables[kind], grid, "        ")
+                lines += _table(kind, delay, arc.tables[kind], grid.slews, grid.loads, "        ")
             lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";',
                       f'        related_pg_pin : "{cell.power}";']
             for kind in POWER_TABLES:
-                lines += _table(kind, power, arc.tables[kind], grid, "        ")
+                lines += _table(kind, power, arc.tables[kind], grid.slews, grid.loads, "        ")
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

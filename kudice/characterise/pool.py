@@ -76,6 +76,9 @@ class Pool:
         if shutil.which("ngspice") is None:
             raise SimulationError("ngspice is not installed")
 
+    def summary(self):
+        return f"{len(self.timings)} ngspice runs, {sum(seconds for _, seconds in self.timings):.0f} s of simulation on {self.workers} workers"
+
     def run_all(self, runs):
         """Results of every run in the given order; the first failure stops the rest and is raised."""
         if self.folder.exists():
