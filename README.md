@@ -72,7 +72,7 @@ Each Verilog model of a characterised cell takes its delays from the typical Lib
 
 The kit's `sg13g2_inv_1`, `sg13g2_buf_4` and `sg13g2_dfrbp_1` are measured by the same code on the netlist that `signoff extract` gives of the kit's own GDS, the same kind of netlist as the library's cells, with `RESET_B` held at 1 (`make kit`, from the descriptions in `benches/kit`). Their Liberty files go to `build/kit/` and are copied to `doc/comparison/` by `make comparison`. They are comparison figures only: no kit cell is in `lib/` or in the library's sign-off list. The kit's own Liberty files were made with a buffer driving each input, so their figures are quoted only as a second column.
 
-The characterisation of the three cells at both corners took a median of 14.2 s over 5 runs (`make benchmark` on an 8-core machine, 2026-12-20), against a budget of 12 minutes on 8 cores for every cell of the library.
+The characterisation of the four cells at both corners took a median of 390 s over 3 runs (`make benchmark` on an 8-core machine, 2026-12-20, 351 to 394 s), against a budget of 12 minutes on 8 cores for every cell of the library. The three cells without a state took 14.2 s in an earlier run of the same benchmark, so the flip-flop takes nearly all of it, most in its 128 setup and hold points. Scaled by transistor count, with every bit of a multi-bit cell in the same transients, the four flip-flops of the library would take about 50 minutes, so the budget is not met yet and stays open in `signoff/pending`.
 
 ## Sign-off
 
