@@ -45,7 +45,7 @@ Findings of the first review
      - About 11,600 bisection runs, 54 minutes on 8 cores against 12
      - high
      - Several offsets per transient, brackets from the neighbouring point, all bits in one run
-     - Built with ku_dicedff_x1: five offsets a transient, each point started from its neighbours' prediction, 128 setup and hold points in about 450 transients. ``make benchmark`` (3 runs, 8 cores) gives a median of 390 s for the four cells at both corners; the library's four flip-flops project to about 50 minutes, still over the budget, and open in ``signoff/pending``
+     - Built with ku_dicedff_x1: five offsets a transient, each point started from its neighbours' prediction. ``make benchmark`` (3 runs, 8 cores) gives a median of 390 s for the four cells at both corners; the library's four flip-flops project to about 50 minutes, still over the budget, and open in ``signoff/pending``
    * - R6
      - Hardening benches over budget and past one bench run's 30-minute limit
      - ``seu_dice4`` alone about 36 minutes serially
