@@ -10,7 +10,7 @@ import pytest
 from kudice.cellspec import CellSpecError, FlipFlop, Pin, read_cellspec
 from kudice import function
 from kudice.characterise import liberty
-from kudice.characterise.characterise import Arc, Cell, CharacteriseError, Figures, Output, characterise, load_cell
+from kudice.characterise.characterise import Arc, Cell, Figures, Output, characterise, load_cell
 from kudice.characterise.corners import DELAY_TEMPLATE, POWER_TEMPLATE, kit_grid, load_corners
 from kudice.characterise.sequential import SearchError
 from kudice.characterise.verilog import SPECIFY_POINT, module, write_model

@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -703,7 +702,7 @@ class SequentialPlan:
         self.cell, self.corner, self.grid = cell, corner, grid
         self.clock, self.data = clock_pin(cell), data_pins(cell)[0]
         self.output = cell.outputs[0]
-        stored_by(cell)
+        self.stored = stored_by(cell)
         thresholds = grid.thresholds
         self.fixed, self.found = [], {}
         for output in cell.outputs:
