@@ -270,17 +270,12 @@ def data_level(cell, value):
     raise SearchError(f"{cell.name}: next_state {cell.ff.next_state!r} stores no {value}")
 
 
-def held(cell):
-    return dict(cell.held)
-
-
 def sources(cell, corner, waves):
     """Supplies, the held pins and a PWL source on each driven pin; the clock's source is vdrive."""
     vdd = corner.vdd
     clock = clock_pin(cell)
     lines = [f"vdd {cell.power.lower()} 0 {vdd:g}", f"vss {cell.ground.lower()} 0 0"]
-    for name, level in sorted(held(cell).items()):
-        lines.append(f"vheld_{name.lower()} {name.lower()} 0 {vdd * level:g}")
+    lines += spice.held_sources(cell, vdd)
     for name, wave in waves.items():
         source = "vdrive" if name == clock else f"vpin_{name.lower()}"
         lines.append(f"{source} {name.lower()} 0 {wave.pwl()}")
@@ -550,7 +545,7 @@ def data_deck(cell, corner, grid, step):
     scaled({clock: clock_wave, data: data_wave}, vdd)
     lines = [f"* {cell.name} {data} with {clock} held", *spice.header(corner, cell.netlist)]
     lines += [f"vdd {cell.power.lower()} 0 {vdd:g}", f"vss {cell.ground.lower()} 0 0"]
-    lines += [f"vheld_{name.lower()} {name.lower()} 0 {vdd * level:g}" for name, level in sorted(held(cell).items())]
+    lines += spice.held_sources(cell, vdd)
     lines += [f"vclock {clock.lower()} 0 {clock_wave.pwl()}", f"vdrive {data.lower()} 0 {data_wave.pwl()}", spice.instance(cell)]
     lines += [".control", f"tran 1p {at:g}n 0 {step:g}p"]
     names = []
