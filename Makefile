@@ -33,12 +33,13 @@ COMPARISON := $(KIT_LIBERTY:build/kit/%=doc/comparison/%)
 LAYOUT_CODE := $(wildcard kudice/*.py)
 READER_CODE := $(addprefix kudice/,__init__.py cellspec.py files.py function.py layers.py netlist.py yamlfile.py)
 CHARACTERISE_CODE := $(wildcard kudice/characterise/*.py) $(READER_CODE)
-HARDEN_CODE := $(wildcard kudice/harden/*.py) $(READER_CODE) kudice/template.py
+HARDEN_CODE := $(wildcard kudice/harden/*.py) $(CHARACTERISE_CODE) kudice/template.py
+SPACING_CODE := $(addprefix kudice/harden/,__init__.py __main__.py spacing.py) $(READER_CODE) kudice/template.py
 LAYOUT_INPUTS := tech/rules.yaml tech/template.yaml $(LAYOUT_CODE) $(DEPS)
 
 sources = $(foreach cell,$(1),cells/$(cell).cdl cells/$(cell).yaml)
 
-.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing kit comparison test unit signoff signoff-cases benchmark clean
+.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing seu pairs kit comparison test unit signoff signoff-cases benchmark clean
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
@@ -107,8 +108,18 @@ $(DATASHEETS) &: $(LIBERTY) $(COMPARISON) $(LIB_CELLS:%=build/gds/%.gds) $(LIB_C
 # sensitive pairs of every cell, measured on its GDS
 spacing: $(SPACING)
 
-$(SPACING): $(GDS) $(call sources,$(CELLS)) tech/template.yaml $(HARDEN_CODE)
+$(SPACING): $(GDS) $(call sources,$(CELLS)) tech/template.yaml $(SPACING_CODE)
 	$(PYTHON) -m kudice.harden spacing $(CELLS) --out $@
+
+# single-node strikes on the flip-flop and on the kit's at one corner, and the same-value pairs struck together;
+# signoff runs the strike bench at every corner of the specification
+CORNER ?= tt
+
+seu: $(EXTRACTED) $(KIT_EXTRACTED) $(HARDEN_CODE)
+	$(PYTHON) -m kudice.harden.bench seu ku_dicedff_x1 --reference sg13g2_dfrbp_1 --corner $(CORNER)
+
+pairs: $(EXTRACTED) $(HARDEN_CODE)
+	$(PYTHON) -m kudice.harden.bench pairs ku_dicedff_x1 --corner $(CORNER)
 
 # the kit's cells on the library's bench
 kit: $(KIT_LIBERTY)
@@ -127,10 +138,11 @@ comparison: $(KIT_LIBERTY)
 	cp $(KIT_LIBERTY) doc/comparison/
 
 # the cross-checks of the characteriser simulate the extracted netlists against the built Liberty files
-unit: deps extract lib
+unit: deps extract lib $(KIT_EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds lib verilog datasheets spacing
+# the strike bench reads the kit flip-flop's extracted netlist beside the cell's
+signoff: gds lib verilog datasheets spacing $(KIT_EXTRACTED)
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed 's/^/  /'
 	$(SIGNOFF) run $(CONFIG)
@@ -145,6 +157,7 @@ benchmark: deps extract
 	$(PYTHON) benchmarks/layout.py --runs 7 $(CELLS)
 	$(PYTHON) benchmarks/layout.py --runs 5 --sources tests/cases/cells $(CASES)
 	$(PYTHON) benchmarks/characterise.py --runs 3 $(LIB_CELLS)
+	$(PYTHON) benchmarks/harden.py --runs 3
 
 clean:
 	rm -rf build

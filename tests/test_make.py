@@ -146,3 +146,9 @@ def modules(files):
 def test_each_step_depends_on_the_code_it_imports(step, code):
     missing = modules(sorted((ROOT / "kudice" / step).glob("*.py"))) - set(variable(ROOT, code))
     assert not missing, f"Makefile: {code} lacks {', '.join(sorted(missing))}"
+
+
+def test_the_spacing_report_depends_on_the_code_it_imports():
+    entry = [ROOT / "kudice" / "harden" / name for name in ("__main__.py", "spacing.py")]
+    missing = modules(entry) - set(variable(ROOT, "SPACING_CODE"))
+    assert not missing, f"Makefile: SPACING_CODE lacks {', '.join(sorted(missing))}"

@@ -1,0 +1,130 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from ..cellspec import CellSpecError, read_cellspec
+from ..characterise import spice
+from ..characterise.corners import CornerError, load_corners
+from ..characterise.pool import Pool, SimulationError
+from ..netlist import NetlistError, read_cdl, read_cdl_library
+from .strike import StrikeError, bench_cell
+from .upset import pair_strikes, report as upset_report, strike_all
+
+STRIKE_FAULTS = (CellSpecError, CornerError, NetlistError, SimulationError, StrikeError, OSError)
+KIT_SCHEMATIC = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
+# the same-value pairs of each ring, which a DICE does not survive when both are struck
+SAME_VALUE_PAIRS = {"ku_dicedff_x1": [("MA", "MC"), ("MB", "MD"), ("SA", "SC"), ("SB", "SD")]}
+
+
+def strike_parser(prog, description):
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("cell", help="the hardened flip-flop, with its sources in --sources")
+    parser.add_argument("--sources", default="cells", help="folder of CELL.cdl and CELL.yaml")
+    # under sign-off, the corner, its model header and the cell's extracted netlist come from the environment
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), help="corner of the specification")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist of the cell (default build/extracted/CELL.spice)")
+    parser.add_argument("--limits", default="signoff/kudice.limits.toml", help="the specification, for its corners")
+    parser.add_argument("--runs", default=str(Path(os.environ["SIGNOFF_DIR"]) / "runs") if os.environ.get("SIGNOFF_DIR")
+                        else None, help="folder of the ngspice runs (default build/harden/CORNER)")
+    parser.add_argument("--workers", type=int, help="ngspice runs side by side (default: the number of cores)")
+    return parser
+
+
+def setting(args):
+    """(header lines without the netlists, supply) of the corner: signoff's own header where it gives one."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        try:
+            return [f".include {os.environ['SIGNOFF_HEADER']}"], float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise StrikeError("SIGNOFF_HEADER is set but SIGNOFF_VDD is not a number") from None
+    corners = {corner.name: corner for corner in load_corners(args.limits)}
+    if args.corner not in corners:
+        raise StrikeError(f"{args.limits}: no corner {args.corner}")
+    corner = corners[args.corner]
+    return [line for line in spice.header(corner, "-") if not line.startswith(".include")], corner.vdd
+
+
+def own_cell(args):
+    netlist = Path(args.netlist or f"build/extracted/{args.cell}.spice")
+    circuit = read_cdl(Path(args.sources) / f"{args.cell}.cdl", args.cell)
+    spec = read_cellspec(Path(args.sources) / f"{args.cell}.yaml", circuit)
+    return bench_cell(spec, circuit, netlist, f"extracted netlist {netlist}")
+
+
+def kit_cell(name, descriptions, netlist):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StrikeError("PDK_ROOT is not set, so the kit's schematic cannot be read")
+    circuit = read_cdl_library(Path(root, *KIT_SCHEMATIC), name)
+    spec = read_cellspec(Path(descriptions) / f"{name}.yaml", circuit)
+    return bench_cell(spec, circuit, Path(netlist), f"its GDS extracted by signoff extract, {netlist}")
+
+
+def pool_of(args):
+    return Pool(args.runs or f"build/harden/{args.corner}", args.workers)
+
+
+def seu(argv):
+    parser = strike_parser("python3 -m kudice.harden.bench seu", "Single-node strikes on a hardened flip-flop and on the kit's flip-flop.")
+    parser.add_argument("--reference", required=True, help="the kit's flip-flop struck by the same bench")
+    parser.add_argument("--reference-netlist", help="its netlist (default build/extracted/REFERENCE.spice)")
+    parser.add_argument("--descriptions", default="benches/kit", help="folder of the kit cells' descriptions")
+    args = parser.parse_args(argv)
+    try:
+        header, vdd = setting(args)
+        cell = own_cell(args)
+        reference = kit_cell(args.reference, args.descriptions, args.reference_netlist or f"build/extracted/{args.reference}.spice")
+        header = header + [f".include {path.resolve()}" for path in (cell.netlist, reference.netlist)]
+        pool = pool_of(args)
+        searches, _ = strike_all([cell, reference], pool, header, vdd)
+        lines = upset_report(searches, cell.name, reference.name)
+    except STRIKE_FAULTS as error:
+        print(f"kudice.harden.bench: error: {error}", file=sys.stderr)
+        return 1
+    print(f"{cell.name}: {cell.source}")
+    print(f"{reference.name}: {reference.source}")
+    for line in lines:
+        print(line)
+    print(f"kudice.harden.bench: {pool.summary()}")
+    for name in (cell.name, reference.name):
+        seconds = [taken for where, taken in pool.timings if where.startswith(f"{name} ") or where.startswith(f"{name},")]
+        print(f"kudice.harden.bench: {name}: {len(seconds)} ngspice runs, {sum(seconds):.0f} s of simulation")
+    return 0
+
+
+def pairs(argv):
+    parser = strike_parser("python3 -m kudice.harden.bench pairs", "Both nodes of each same-value pair struck at once, as a study.")
+    parser.add_argument("--charge", type=float, default=45.0, help="charge of each strike, fC")
+    args = parser.parse_args(argv)
+    try:
+        if args.cell not in SAME_VALUE_PAIRS:
+            raise StrikeError(f"{args.cell} has no same-value pairs listed for the study")
+        header, vdd = setting(args)
+        cell = own_cell(args)
+        pool = pool_of(args)
+        outcomes = pair_strikes(cell, SAME_VALUE_PAIRS[args.cell], args.charge, pool,
+                                header + [f".include {cell.netlist.resolve()}"], vdd)
+    except STRIKE_FAULTS as error:
+        print(f"kudice.harden.bench: error: {error}", file=sys.stderr)
+        return 1
+    for case, outcome in outcomes:
+        said = outcome.said() if outcome.upset else "Q recovers and every storage node with it"
+        print(f"{case}, {args.charge:g} fC on each: {said}")
+    return 0
+
+
+STEPS = {"seu": seu, "pairs": pairs}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if not argv or argv[0] not in STEPS:
+        print(f"usage: python3 -m kudice.harden.bench {{{','.join(STEPS)}}} ...", file=sys.stderr)
+        return 2
+    return STEPS[argv[0]](argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
