@@ -27,13 +27,13 @@ Findings of the first review
      - CLK high, D opposite, a strike on NCK writes MA and MC, and Q flips at 10 to 20 fC
      - high
      - Clock split into branches that each write one node of a ring; branch nets are sensitive pairs
-     - The clock-node cases of the ``seu_*`` benches (steps 4, 5 and 8); not yet run
+     - ``seu_dice``: every clock branch net of ku_dicedff_x1 struck with CLK low and high, at both values, survives 200 fC at tt and ss (``signoff run``, 2026-12-20); ``seu_scdrl`` and ``seu_dice2``, ``seu_dice4`` (steps 5 and 8) not yet run
    * - R3
      - Bisection misreports a non-monotonic node
      - A clock node that fails at 20 to 35 fC and above 100 fC is reported near 90 fC
      - high
      - A fixed ladder first, bisection inside the lowest failing interval, a miss line for any failure at or below 45 fC
-     - A unit test with a non-monotonic response, with the bench code (step 4); not yet run
+     - ``tests/test_upset.py``: a node that upsets from 20 to 35 fC and above 100 fC is reported at 20 fC, where a plain bisection settles above 100 fC
    * - R4
      - Ringed 12-track flip-flops cannot be routed on Metal1 and vertical Metal2
      - Three free horizontal tracks against at least nine nets across the densest cut
@@ -51,7 +51,7 @@ Findings of the first review
      - ``seu_dice4`` alone about 36 minutes serially
      - medium
      - Benches run their cases in the characterisation pool, ladder first
-     - Bench run times in ``report.json`` (step 4); not yet run. See also S5 and F6
+     - ``seu_dice`` runs its cases in the characterisation pool, one ngspice thread each; its time is measured by ``benchmarks/harden.py`` (``doc/hardening.rst``, Bench run time). See also S5 and F6
    * - R7
      - A one-site ku_tap not clean beside every cell
      - Contacted ptap 0.105 um from an inverter's N+ Activ, below pSD.d
@@ -63,7 +63,7 @@ Findings of the first review
      - Under the rewiring fault the changed layout has no net MA to strike
      - medium
      - A Metal1 text label on every internal net of a flip-flop
-     - The generator labels every internal net of a cell of kind flipflop; the rewiring fault entry (step 4); not yet run
+     - The generator labels every internal net of a cell of kind flipflop, and the bench stops on a named net missing from the netlist (``tests/test_upset.py``). The rewiring fault entry ``rewired_dice`` is a listed miss: the generator does not route the rewired schematic, so its build stops before the bench (D12)
    * - R9
      - Spacing traced through whole Activ polygons
      - The clean layout reports 0.00 um, since one strip joins every net
@@ -121,13 +121,13 @@ The five cases were found by reading the plan. Case S1 was run as a sketch; the 
      - Reasoning: a wrong master branch shows only with CLK high
      - medium
      - Every clock net struck with CLK low and high, the lower figure counts
-     - The ``seu_*`` benches (steps 4, 5 and 8); not yet run
+     - ``seu_dice`` strikes every net that no latch owns in both phases (``tests/test_upset.py``, ``signoff run``); ``seu_scdrl``, ``seu_dice2`` and ``seu_dice4`` (steps 5 and 8) not yet run
    * - S5
      - Hardening benches over the 20-minute budget
      - Arithmetic: 8,944 runs, 37 minutes on 8 cores at 2 s a run
      - high
-     - Ladder stops at 45 fC for the hardened cells; the fit is measured on ku_dicedff_x1
-     - Bench run times (step 4); not yet run; open in ``signoff/pending``
+     - The fit is measured on ku_dicedff_x1. The ladder was to stop at 45 fC for the hardened cells; the bench as built runs every net to 200 fC, as the architecture's ladder does
+     - ``benchmarks/harden.py`` (``doc/hardening.rst``, Bench run time); open in ``signoff/pending``
 
 Review of the changed plan
 --------------------------
@@ -157,7 +157,7 @@ The rules of ``doc/hardening.rst`` were reviewed once, as first written, by a re
      - Printing every survivor as 45 fC passes the kit's rows, which need at most 45 fC, and hides a bench whose strikes do not land
      - Reasoning: a kit cell at 52 fC, or a dead bench, prints 45 everywhere
      - high
-     - The kit flip-flop's ladder runs on until it fails
+     - Every net, the kit flip-flop's too, runs the whole ladder to 200 fC, and a survivor is printed as 200 fC with a note
    * - F4
      - Nothing kept one branch from writing two nodes of one ring
      - Ring with one branch writing (SA, SB): one strike on NCK flipped it from 15 fC
@@ -182,12 +182,12 @@ The rules of ``doc/hardening.rst`` were reviewed once, as first written, by a re
      - Recovery could be judged after the rewrite, which erases an upset
      - Reasoning
      - medium
-     - Q and every storage node compared 1 ns after each strike, before the rewrite; bisection after the first failure
+     - Q and every storage node compared 1 ns after each strike, before the next capture; one strike a transient (``tests/test_upset.py``)
    * - F9
      - 5 fC steps can miss a narrow failing window of a clock net
      - Reasoning: a window from 21 to 24 fC passes 20 and 25 fC
      - low
-     - 2.5 fC steps for clock nets
+     - 2.5 fC steps for clock nets up to 45 fC (``tests/test_upset.py``, a window from 21 to 24 fC)
    * - F10
      - Charge per node and corners of the double-node strikes not stated
      - Reading
@@ -220,12 +220,12 @@ Findings while drawing the first cells
      - ``OMP_NUM_THREADS=1`` does not give ngspice 45 one thread
      - Sketch: eight runs side by side took 1.7 s to 21 s each, against 0.4 s to 0.75 s with ``set num_threads = 1``
      - medium
-     - Every deck sets ``num_threads``; in ``doc/hardening.rst``; with the first bench (step 4)
+     - The start-up file of every run folder sets ``num_threads`` to 1, for characterisation and benches alike (``kudice/characterise/pool.py``)
    * - D3
      - A 1 ps maximum step steps over the 0.1 ps rise of a strike
      - Sketch: 50.7 fC delivered for 45 fC requested
      - medium
-     - A one-shot PULSE source places a time point at each strike; in ``doc/hardening.rst``; with the first bench (step 4)
+     - A PWL source places a train of breakpoints after each strike, and every run measures its delivered charge and is void beyond 2 %; at half the step the critical charge and glitch of one case did not move (``tests/test_crosscheck_seu.py``)
 
 Layout synthesis for sequential cells
 -------------------------------------
@@ -330,3 +330,31 @@ Findings while drawing the sequential cases
      - Given 150 passes and a fresh count each, the first of the 12 plans at 0 to 2 added sites routes, at pass 126, and the other 11 do not. In the fault copy's first plan at pass 150, at the highest congestion cost, nets still overlapped: the Metal1 of storage net MB ran up the gate column of CKA through its gate contact
      - high
      - Open: any change to the cell or the router can lose its routing. More room in the gate band, or a router that moves the nets that are not contested, is the next step; the generator's cases and ku_dicedff_x1 are the measure
+
+Router convergence and the first flip-flop's weaknesses
+-------------------------------------------------------
+
+Rows of the shared review of that name that concern the hardening benches. R17, R18 and R21 belong to the router's issue and are not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 20 17
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - A C-element output stage moves the Q glitch rather than removing it
+     - Schematic sketch at 45 fC: a strike on the C-element's output holds Q wrong 116 to 142 ps at tt, against 71 to 78 ps for today's QN
+     - medium
+     - The C-element is a study, not built; adopted only if ``q_glitch_max_ps`` falls to the QN strike's glitch or below
+     - ``seu_dice`` glitch lines on the extracted cell (``signoff run``, 2026-12-20): SB 127.8 and 141.0 ps, QN 77.9 and 85.9 ps, Q 41.9 and 48.3 ps at tt; SB 210.4 and 213.2 ps at ss
+   * - R20
+     - The glitch figure had no charge and no end
+     - Every run recording a glitch to the next edge would print the strike-to-edge interval for every node of sg13g2_dfrbp_1
+     - medium
+     - ``q_glitch_ps`` from the 45 fC run only, from the strike to the next clock edge, only where Q recovers; none for the kit's flip-flop
+     - ``tests/test_upset.py`` (an upsetting node prints a miss and no glitch; the kit cell prints none); ``seu_dice`` in ``signoff run``

@@ -1,7 +1,7 @@
 Hardening rules for the flip-flops and their benches
 ====================================================
 
-The rules below apply to ku_dicedff_x1, ku_scdrldff_x1, ku_dicedff2_x1, ku_dicedff4_x1 and the ``seu_*`` benches. Of these, only ku_dicedff_x1 is built so far, with its layout and its spacing report. They refine the architecture's sections on flip-flop circuits, multi-bit flip-flops and hardening benches, and they hold from the first commit of each part. Each open item is listed in ``signoff/pending``. The findings that led to them are in the project's design review.
+The rules below apply to ku_dicedff_x1, ku_scdrldff_x1, ku_dicedff2_x1, ku_dicedff4_x1 and the ``seu_*`` benches. Of these, only ku_dicedff_x1 is built so far, with its layout, its spacing report and its strike bench ``seu_dice``. They refine the architecture's sections on flip-flop circuits, multi-bit flip-flops and hardening benches, and they hold from the first commit of each part. Each open item is listed in ``signoff/pending``. The findings that led to them are in the project's design review.
 
 Sensitive pairs of a DICE ring
 ------------------------------
@@ -27,13 +27,101 @@ For every two branches of a cell, all four net pairs are sensitive pairs: NCK wi
 Single-node strikes
 -------------------
 
-Storage, output-stage and series-stack nodes are struck in hold mode of the latch that owns them, as the architecture states. A clock net belongs to no latch. Every internal clock net is therefore struck twice at each stored value, once with CLK low and once with CLK high, each time with D at the opposite of the stored value. The lower critical charge of the two is the node's figure and enters ``qcrit_min_fc``.
+The strike bench (``python3 -m kudice.harden.bench seu``, the ``seu_dice`` bench of ``signoff/kudice.toml``) strikes every net of a cell's schematic except the supplies and the input pins, on the netlist that ``signoff extract`` writes of the cell's layout. A net is struck in hold mode of the latch that owns it. The storage nets of each latch are listed under ``storage`` in the cell description, with the CLK level at which the latch holds under ``hold``. A series-stack net belongs to a latch when it drives no gate and its channel ends, supplies apart, are storage nets of that latch alone. Every other net belongs to no latch (the clock branches, the output stage and Q) and is struck twice, once with CLK low and once with CLK high. The lower critical charge of the two enters ``qcrit_min_fc``. Every case is run at both stored values, with D at the opposite of the stored value.
 
-After each strike the bench compares Q and every storage node with their values before the strike, 1 ns after the strike and before anything else is driven. A node counts as recovered only if all of them are back within 10 % of their rails then, and the following clock edge captures correctly.
+Each transient holds one strike:
 
-The charge ladder is 5, 10, 15, 20, 25, 30, 35, 40 and 45 fC for every net of a hardened cell, and 2.5 fC steps from 2.5 to 45 fC for clock nets, whose response is not monotonic. At the first failing step the bench bisects to 0.5 fC inside the lowest failing interval and stops that node. A net of a hardened cell that survives 45 fC is printed as 45 fC, because every hardened row needs at least 45 fC and no more. The kit flip-flop is never cut off: its ladder runs on through 60, 90, 135 and 200 fC until a step fails, so that its ``ref_qcrit_min_fc`` is a measured figure. A bench whose strikes do not land then shows as a failed reference row. The steps above 45 fC for the hardened cells run in ``make datasheets`` only.
+==========  ============================================================
+Time (ns)   Event
+==========  ============================================================
+1.0         CLK rises and stores the value
+1.3         D moves to the opposite value
+2.2         strike on a net struck with CLK high
+3.7         CLK falls
+4.2         strike on a net struck with CLK low
+5.7         CLK rises and stores the opposite value
+7.2         end of the transient
+==========  ============================================================
 
-One transient may hold several strikes on one node and stored value. The comparison above is made before each following strike, the cell is then written again through D and CLK, and the next strike starts only after the written state has settled.
+Clock and data ramps take 40 ps, and Q is loaded with 5 fF. The transient starts from 0 V on every node (``uic``) and not from an operating point, because a DICE in hold has several operating points and ngspice's gmin stepping failed on the schematic of ku_dicedff_x1. The first clock edge writes both latches before any strike.
+
+A run without a strike, one for each cell and stored value, gives the level of every struck net at each strike time and of every storage net 1 ns later. The bench stops if that run does not hold the value through both phases and store its opposite at 5.7 ns. The level at the strike time sets the sense of the current: charge is taken out of a net at 1 and put into a net at 0.
+
+After each strike Q must be back within 10 % of its rail 1 ns after the strike and stay there until the edge at 5.7 ns, which must then store the opposite value. Every storage net must be within 10 % of the supply of its level in the run without a strike, 1 ns after the strike. A run that fails either counts as an upset. The second kind is printed as Q recovering with a storage net left flipped.
+
+The charge ladder is 5, 10, 15, 20, 25, 30, 35, 40, 45, 60, 90, 135 and 200 fC. Clock nets, whose response is not monotonic, get 2.5 fC steps from 2.5 to 45 fC in addition. A clock net here is a net that no latch owns and that gates a device with a channel end on a storage net. The rungs up to 45 fC run first, and the upper rungs only where none of them upset. The bench then bisects inside the lowest failing interval to 0.5 fC, in at most 8 steps, and prints the middle of the last interval. Because 45 fC is a rung, that middle lies on the same side of 45 fC as the true figure. A net that survives every rung is printed as 200 fC, with a note that it survives the whole ladder. The kit's flip-flop runs the same ladder, so its ``ref_qcrit_min_fc`` is always a measured figure.
+
+Only the 45 fC run of each case gives a glitch figure: the time that Q spends more than half the supply away from its stored value, from the strike to the next clock edge (3.7 ns or 5.7 ns). A run after which Q does not recover prints a ``miss:`` line and no glitch, and the kit's flip-flop gets no glitch figure. Every upset at or below 45 fC is named in a ``miss:`` line, one line for each case and kind of upset with the charges at which it was seen.
+
+==========================  ===========================================================================
+Line                        Meaning
+==========================  ===========================================================================
+``qcrit_fc``                critical charge of one net of the hardened cell, stored value and CLK level
+``ref_qcrit_fc``            the same for the kit's flip-flop
+``q_glitch_ps``             the glitch after 45 fC on one net, stored value and CLK level, where Q recovers
+``qcrit_min_fc``            the least ``qcrit_fc``, judged by the row ``dice_qcrit`` (at least 45 fC)
+``ref_qcrit_min_fc``        the least ``ref_qcrit_fc``, judged by the row ``dice_ref_qcrit`` (at most 45 fC)
+``q_glitch_max_ps``         the longest ``q_glitch_ps``
+``miss:``                   an upset at or below 45 fC
+==========================  ===========================================================================
+
+The strike is a double-exponential current (rise 0.1 ps, fall 3.0 ps), written as ngspice's EXP source with equal delays and a peak of the charge divided by 2.9 ps. ngspice places no time point inside the 0.1 ps rise by itself, so a PWL source into a resistor places breakpoints after each strike: every 0.02 ps for 0.5 ps, every 0.1 ps to 3 ps, every 0.5 ps to 20 ps and every 2 ps to 200 ps. The maximum step is 5 ps elsewhere. A 0 V source in series measures the charge that each strike delivers, and a run whose charge differs from the request by more than 2 % is void and stops the bench.
+
+The step was checked at half of every one of these values (``tests/test_crosscheck_seu.py``, tt): the critical charge of net6 of sg13g2_dfrbp_1 (stored 1, CLK high) came out 7.34 fC at both steps, and the glitch after 45 fC on SB of ku_dicedff_x1 (stored 1, CLK low) 141.1 ps at both. The same test compares the charge of a 45 fC strike on MA of ku_dicedff_x1 with the integral of the same source in a separate run at a uniform 0.005 ps step: 45.004 fC against 45.000 fC.
+
+Results of ku_dicedff_x1
+------------------------
+
+The figures below are from ``signoff run signoff/kudice.toml`` on 2026-12-20 (the ``seu_dice`` bench, extracted netlists, tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). Critical charges are in fC and glitches in ps. Where a net is struck in both clock phases, the lower critical charge and the longer glitch are given. A glitch of 0 means that Q never came within half the supply of the wrong value.
+
+=================================  ======  ============  ============  =========  =========
+Net of ku_dicedff_x1               Stored  Qcrit tt      Qcrit ss      Glitch tt  Glitch ss
+=================================  ======  ============  ============  =========  =========
+SB                                 1       200 or more   200 or more   141.0      213.2
+SB                                 0       200 or more   200 or more   127.8      210.4
+QN                                 1       200 or more   200 or more   77.9       123.2
+QN                                 0       200 or more   200 or more   85.9       127.5
+Q                                  1       200 or more   200 or more   48.3       68.5
+Q                                  0       200 or more   200 or more   41.9       61.8
+MAP                                0       169.7         156.5         0          0
+every other net, both values       either  200 or more   200 or more   0          0
+=================================  ======  ============  ============  =========  =========
+
+``qcrit_min_fc`` is 169.66 fC at tt and 156.46 fC at ss, so the row ``dice_qcrit`` (at least 45 fC) passes at both corners, and ``q_glitch_max_ps`` is 141.01 ps at tt and 213.20 ps at ss, both after a strike on SB. No single strike on a storage net, a clock branch or a series-stack net of the rings upset the cell below 200 fC, apart from MAP holding 0. A strike on SB reaches Q through two inverters, as the architecture's first bench found, and strikes on QN and Q glitch Q with any output stage.
+
+The kit's sg13g2_dfrbp_1 was struck by the same bench on its GDS extracted by ``signoff extract``, with RESET_B held at 1:
+
+=================================  ======  ============  ============
+Net of sg13g2_dfrbp_1              Stored  Qcrit tt      Qcrit ss
+=================================  ======  ============  ============
+net2 (slave)                       1       7.0           5.8
+net6 (master)                      1       7.3           6.4
+net6 (master)                      0       7.3           6.4
+net5 (slave)                       1       9.8           8.3
+net5 (slave)                       0       11.1          9.5
+net9 (master stack)                0       13.0          31.4
+clkneg                             1       15.8          13.9
+net3 (slave stack)                 1       40.2          39.2
+net7 (master stack)                0       52.3          70.1
+net12 (slave stack)                1       52.3          200 or more
+clkpos                             1       118.7         200 or more
+every other net and value          either  200 or more   200 or more
+=================================  ======  ============  ============
+
+``ref_qcrit_min_fc`` is 7.03 fC at tt and 5.78 fC at ss, so the row ``dice_ref_qcrit`` (at most 45 fC) passes. net4, the master's second node, survives every charge of the ladder at both values, as in the architecture's first bench.
+
+Both nodes of each same-value pair were also struck at once with 45 fC each, in the hold phase of their latch, at both stored values (``make pairs``, ``python3 -m kudice.harden.bench pairs``, on 2026-12-20 at tt and at ss, with the same outcome at both corners). This gates nothing and shows why the pairs are kept apart:
+
+============  ==========================  ==========================
+Pair          Stored 1                    Stored 0
+============  ==========================  ==========================
+(MA, MC)      Q does not recover          Q does not recover
+(MB, MD)      recovers                    recovers
+(SA, SC)      Q does not recover          Q does not recover
+(SB, SD)      recovers                    Q does not recover
+============  ==========================  ==========================
+
+The pairs of the clock-gated nodes (MA, MC) and (SA, SC) upset the cell at both values, as a DICE must. The complement pairs recover at 45 fC except (SB, SD) with 0 stored, and they stay sensitive pairs because of that case. Why (MB, MD) recovers was not studied further.
 
 Double-node strikes
 -------------------

@@ -31,7 +31,7 @@ The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held 
 | CLK capacitance (fF) | 12.13 | 3.317 | 2.796 | 3.66 |
 | D capacitance (fF) | 2.488 | 2.05 | 1.55 | 1.21 |
 
-`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is about twice the kit flip-flop's because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its hardening benches come next. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
+`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is about twice the kit flip-flop's because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values in `signoff run` (2026-12-20) and found no critical charge below 169.66 fC at tt and 156.46 fC at ss, against 7.03 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 141 ps at tt and 213 ps at ss, after a strike on SB. `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
@@ -42,7 +42,7 @@ Two commands do all the set-up on a fresh machine:
 
 `make` draws the cells into `build/gds` and `build/lef`, extracts them with `signoff extract`, characterises them in ngspice and writes their Liberty files, Verilog models and datasheets, so it needs `signoff` and ngspice as well as Python. Each target remakes only the files whose inputs have changed since they were built, such as a cell's sources, `tech/rules.yaml`, `tech/template.yaml`, `requirements.txt`, the specification or the code of that step. Make does not see a new release of the kit or of `signoff`, so run `make clean` after one.
 
-`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`. `python3 -m kudice.characterise verilog --functional CELL` writes the model of a cell that is drawn but not characterised yet, its function alone from the `ff` entry and output functions of its description. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv` (each pair's least distance, its two closest points, the limit and whether it is met, with the columns described in `spacing.txt` beside it), `make kit` and `make comparison` measure the kit's cells on the library's bench (see Characterisation), and `make benchmark` times the layout and the characterisation of every cell.
+`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`. `python3 -m kudice.characterise verilog --functional CELL` writes the model of a cell that is drawn but not characterised yet, its function alone from the `ff` entry and output functions of its description. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv` (each pair's least distance, its two closest points, the limit and whether it is met, with the columns described in `spacing.txt` beside it), `make kit` and `make comparison` measure the kit's cells on the library's bench (see Characterisation), `make seu` runs the strike bench of `ku_dicedff_x1` and `sg13g2_dfrbp_1` at one corner (`CORNER=tt` or `ss`) and `make pairs` strikes both nodes of each same-value pair at once, and `make benchmark` times the layout, the characterisation and the strike bench.
 
 The generator (`python3 -m kudice`), the characteriser (`python3 -m kudice.characterise`) and the spacing report (`python3 -m kudice.harden spacing`) take several cells on one command line and treat each apart. A cell that fails is named on its own error line and left out, the files of the other cells are written, and the command exits with 1. A file that holds several cells, such as a Liberty file or the spacing report, then holds the cells that succeeded.
 
