@@ -306,17 +306,15 @@ def test_a_missing_netlist_stops_the_bench(tmp_path):
         dice_cell(tmp_path / "none.spice")
 
 
-def test_a_garbled_netlist_line_is_named(tmp_path):
+@pytest.mark.parametrize("text, says", [
+    (".subckt x a b\nX0 a b a b sg13_lv_nmos w=1u l=0.13u\n.include other\n.ends\n", r"x.spice:3: cannot read"),
+    (".subckt y a b\n.ends\n", "no .subckt x"),
+    (".subckt x a b\nX0 a b a b sg13_lv_nmos w=1u l=0.13u\n", "has no .ends"),
+])
+def test_a_garbled_or_wrong_netlist_is_named(tmp_path, text, says):
     path = tmp_path / "x.spice"
-    path.write_text(".subckt x a b\nX0 a b a b sg13_lv_nmos w=1u l=0.13u\n.include other\n.ends\n")
-    with pytest.raises(StrikeError, match=r"x.spice:3: cannot read"):
-        extracted_nets(path, "x")
-
-
-def test_a_netlist_without_the_cell_is_refused(tmp_path):
-    path = tmp_path / "x.spice"
-    path.write_text(".subckt y a b\n.ends\n")
-    with pytest.raises(StrikeError, match="no .subckt x"):
+    path.write_text(text)
+    with pytest.raises(StrikeError, match=says):
         extracted_nets(path, "x")
 
 
