@@ -87,7 +87,7 @@ MAP                                0       169.7         156.5         0        
 every other net, both values       either  200 or more   200 or more   0          0
 =================================  ======  ============  ============  =========  =========
 
-``qcrit_min_fc`` is 169.66 fC at tt and 156.46 fC at ss, so the row ``dice_qcrit`` (at least 45 fC) passes at both corners, and ``q_glitch_max_ps`` is 141.01 ps at tt and 213.20 ps at ss, both after a strike on SB. No single strike on a storage net, a clock branch or a series-stack net of the rings upset the cell below 200 fC, apart from MAP holding 0. A strike on SB reaches Q through two inverters, as the architecture's first bench found, and strikes on QN and Q glitch Q with any output stage.
+``qcrit_min_fc`` is 169.66 fC at tt and 156.46 fC at ss, so the row ``dice_qcrit`` (at least 45 fC) passes at both corners, and ``q_glitch_max_ps`` is 141.01 ps at tt and 213.20 ps at ss, both after a strike on SB. No single strike on a storage net, a clock branch or a series-stack net of the rings upset the cell below 200 fC, apart from MAP holding 0, after which Q recovered but SA was left flipped (``make seu`` at tt on the same day). A strike on SB reaches Q through two inverters, as the architecture's first bench found, and strikes on QN and Q glitch Q with any output stage.
 
 The kit's sg13g2_dfrbp_1 was struck by the same bench on its GDS extracted by ``signoff extract``, with RESET_B held at 1:
 
@@ -143,6 +143,8 @@ The other 15 pairs are six neighbouring ring pairs, such as (N4B1, N5), and nine
 Bench run time
 --------------
 
-For the four hardened cells (172 storage, clock and series nets) the full 13-step ladder is 8,944 runs at both corners and both stored values, 37 minutes on 8 cores at 2 s a run, against a budget of 20 minutes. Stopping at 45 fC leaves 6,192 runs (26 minutes) before the second clock phase, the finer clock ladder, the kit flip-flop, the double-node strikes and the ratio sweep are added. In the sketch run one transient with nine strikes took about 3.4 s against 5.9 s for nine single runs, since each ngspice run has about 0.3 s of fixed cost. Several strikes per transient therefore save little on their own, and the fit of the budget is not shown. The bench time is measured on ku_dicedff_x1 when it is first built, on the 8 cores of the CI machine, and the budget row stays in ``signoff/pending`` until the whole set is measured within it. A 2-core machine needs about four times as long and does not fit the CI limit.
+``benchmarks/harden.py`` (``make benchmark``) ran ``seu_dice`` three times at each corner on 8 cores on 2026-12-20. The median was 336 s at tt (335 to 393 s) and 349 s at ss (336 to 391 s), so the bench takes about 686 s, 11.4 minutes, of the 20-minute budget for every bench of the library at both corners. One run at tt (``make seu``) made 1,674 ngspice runs with 2,734 s of simulation: 908 runs and 1,717 s for ku_dicedff_x1 (23 nets, 58 cases) and 766 runs and 1,017 s for sg13g2_dfrbp_1. A net that survives the ladder takes 13 runs, or 22 for a clock net.
 
-Every bench and characterisation deck sets ``set num_threads = 1`` in its control block as well as ``OMP_NUM_THREADS=1``. ngspice 45 starts two threads of its own otherwise, and in the sketch run eight such runs side by side took 1.7 s to 21 s each against 0.4 s to 0.75 s with one thread. Each strike also places a time point at its start through a one-shot PULSE source, because a 1 ps maximum step alone stepped over the 0.1 ps rise and delivered 12.7 % too much charge.
+The other benches are not built. Scaled by their count of cases and by device count against ku_dicedff_x1's 1.9 s a run, ``seu_scdrl`` (about 51 nets, with its double-node strikes and the kit's flip-flop) would take about 35 minutes at both corners, ``seu_dice2`` about 25 and ``seu_dice4`` about 80, so the set is about seven times over the budget, and ``seu_dice4`` at one corner would pass the 30-minute limit of one bench run. The budget row stays open in ``signoff/pending``. Several strikes per transient, fewer upper rungs for nets that survive 45 fC, or striking one bit of a multi-bit cell with the shared nets are the choices left, and none of them is made here.
+
+The start-up file of every run folder sets ``set num_threads=1`` as well as ``OMP_NUM_THREADS=1``. ngspice 45 starts two threads of its own otherwise, and in the sketch run eight such runs side by side took 1.7 s to 21 s each against 0.4 s to 0.75 s with one thread.
