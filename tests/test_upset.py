@@ -7,7 +7,7 @@ from kudice.characterise.pool import SimulationError
 from kudice.harden import strike
 from kudice.harden.strike import (CHARGE_TOLERANCE, RECOVERY_NS, RISE_NS, STRIKE_NS, BenchCell, Case, Outcome, Strike,
                                   StrikeError, bench_cell, delivered, extracted_nets, judge, owners_of, time_away)
-from kudice.harden.upset import (BISECTION_STEPS, CLOCK_LADDER_FC, GLITCH_FC, LADDER_FC, RESOLUTION_FC, Search, SearchError, report,
+from kudice.harden.upset import (BISECTION_STEPS, CLOCK_LADDER_FC, GLITCH_FC, pair_strikes, LADDER_FC, RESOLUTION_FC, Search, SearchError, report,
                                  strike_all)
 from kudice.netlist import read_cdl
 
@@ -330,7 +330,7 @@ def test_a_stack_node_between_two_latches_has_no_owner(tmp_path):
 # the rounds of the bench
 
 class FakePool:
-    """Answers each run from the strike's node and charge, as a cell that upsets at a node's threshold."""
+    """Answers each run from its strikes, as a cell that upsets where the strikes reach the thresholds."""
 
     def __init__(self, thresholds):
         self.thresholds = thresholds
@@ -344,11 +344,16 @@ class FakePool:
                 levels = {phase: {net: 1 for net in ("A", "B")} for phase in STRIKE_NS}
                 found.append({"done": 1, "levels": (levels, REFERENCE)})
                 continue
-            node, charge = run.where.split(", ")[-1].split()[:2]
-            upset = float(charge) >= self.thresholds[node]
-            found.append({"done": 1, "charge0": float(charge) * 1e-15,
+            # the run's where ends with its strikes, such as "MA 45 fC and MC 45 fC"
+            strikes = [part.split() for part in run.where.split(", ")[-1].split(" and ")]
+            charges = [float(words[1]) for words in strikes]
+            upset = self.upsets([words[0] for words in strikes], charges)
+            found.append({"done": 1, **{f"charge{index}": charge * 1e-15 for index, charge in enumerate(charges)},
                           "outcome": Outcome(not upset, [], 0.0 if upset else 5.0)})
         return found
+
+    def upsets(self, nodes, charges):
+        return charges[0] >= self.thresholds[nodes[0]]
 
 
 def test_every_case_is_searched_in_shared_rounds():
@@ -359,3 +364,26 @@ def test_every_case_is_searched_in_shared_rounds():
     assert abs(by_node["A"] - 12.2) <= RESOLUTION_FC / 2 and by_node["B"] is None
     # the reference runs, two ladder rounds and the bisection of A
     assert pool.rounds <= 3 + BISECTION_STEPS
+
+
+class PairPool(FakePool):
+    """Upsets wherever both nodes of a pair are struck with at least the threshold each."""
+
+    def upsets(self, nodes, charges):
+        return len(charges) == 2 and min(charges) >= self.thresholds["pair"]
+
+
+@pytest.mark.parametrize("threshold, upset", [(44.0, True), (46.0, False)])
+def test_both_nodes_of_a_pair_are_struck_at_both_values(threshold, upset):
+    cell = toy_cell()
+    cell.owners = {"A": "master", "B": "master"}
+    outcomes = pair_strikes(cell, [("A", "B")], 45.0, PairPool({"pair": threshold}), [], VDD)
+    assert [(case.node, case.value, case.phase) for case, _ in outcomes] == [("A+B", 1, "high"), ("A+B", 0, "high")]
+    assert all(outcome.upset is upset for _, outcome in outcomes)
+
+
+def test_a_pair_held_in_different_phases_is_refused():
+    cell = toy_cell()
+    cell.storage, cell.hold, cell.owners = {"m": ["A"], "s": ["B"]}, {"m": "high", "s": "low"}, {"A": "m", "B": "s"}
+    with pytest.raises(SearchError, match="not held in one phase"):
+        pair_strikes(cell, [("A", "B")], 45.0, PairPool({"pair": 1.0}), [], VDD)

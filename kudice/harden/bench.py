@@ -13,10 +13,6 @@ from .upset import pair_strikes, report as upset_report, strike_all
 
 STRIKE_FAULTS = (CellSpecError, CornerError, NetlistError, SimulationError, StrikeError, OSError)
 KIT_SCHEMATIC = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
-# the same-value pairs of each ring, which a DICE does not survive when both are struck
-SAME_VALUE_PAIRS = {"ku_dicedff_x1": [("MA", "MC"), ("MB", "MD"), ("SA", "SC"), ("SB", "SD")]}
-
-
 def strike_parser(prog, description):
     parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("cell", help="the hardened flip-flop, with its sources in --sources")
@@ -47,10 +43,11 @@ def setting(args):
 
 
 def own_cell(args):
+    """The hardened cell and its description."""
     netlist = Path(args.netlist or f"build/extracted/{args.cell}.spice")
     circuit = read_cdl(Path(args.sources) / f"{args.cell}.cdl", args.cell)
     spec = read_cellspec(Path(args.sources) / f"{args.cell}.yaml", circuit)
-    return bench_cell(spec, circuit, netlist, f"extracted netlist {netlist}")
+    return bench_cell(spec, circuit, netlist, f"extracted netlist {netlist}"), spec
 
 
 def kit_cell(name, descriptions, netlist):
@@ -74,7 +71,7 @@ def seu(argv):
     args = parser.parse_args(argv)
     try:
         header, vdd = setting(args)
-        cell = own_cell(args)
+        cell, _ = own_cell(args)
         reference = kit_cell(args.reference, args.descriptions, args.reference_netlist or f"build/extracted/{args.reference}.spice")
         header = header + [f".include {path.resolve()}" for path in (cell.netlist, reference.netlist)]
         pool = pool_of(args)
@@ -95,16 +92,17 @@ def seu(argv):
 
 
 def pairs(argv):
-    parser = strike_parser("python3 -m kudice.harden.bench pairs", "Both nodes of each same-value pair struck at once, as a study.")
+    parser = strike_parser("python3 -m kudice.harden.bench pairs", "Both nodes of each same-value pair of the cell description struck at once, as a study.")
     parser.add_argument("--charge", type=float, default=45.0, help="charge of each strike, fC")
     args = parser.parse_args(argv)
     try:
-        if args.cell not in SAME_VALUE_PAIRS:
-            raise StrikeError(f"{args.cell} has no same-value pairs listed for the study")
         header, vdd = setting(args)
-        cell = own_cell(args)
+        cell, spec = own_cell(args)
+        same = [(pair.first, pair.second) for pair in spec.pairs if pair.kind == "same"]
+        if not same:
+            raise StrikeError(f"{spec.path}: {args.cell} lists no sensitive pair of kind same")
         pool = pool_of(args)
-        outcomes = pair_strikes(cell, SAME_VALUE_PAIRS[args.cell], args.charge, pool,
+        outcomes = pair_strikes(cell, same, args.charge, pool,
                                 header + [f".include {cell.netlist.resolve()}"], vdd)
     except STRIKE_FAULTS as error:
         print(f"kudice.harden.bench: error: {error}", file=sys.stderr)
