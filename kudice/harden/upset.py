@@ -104,11 +104,24 @@ def cases_of(cell):
     return [Case(cell.name, net, value, phase) for net in sorted(cell.struck) for value in (1, 0) for phase in cell.phases(net)]
 
 
+def references(cells, pool, header, vdd):
+    """{(cell, value): (holds, levels)} from the runs without a strike."""
+    keys = [(cell, value) for cell in cells for value in (1, 0)]
+    found = pool.run_all([reference_run(cell, value, header, vdd) for cell, value in keys])
+    return {(cell.name, value): result["levels"] for (cell, value), result in zip(keys, found)}
+
+
+def outcomes_of(pool, runs):
+    """The outcome of each (strikes, run), every source's charge held to its request."""
+    found = pool.run_all([run for _, run in runs])
+    for (strikes, run), result in zip(runs, found):
+        delivered(result, strikes, run.where)
+    return [result["outcome"] for result in found]
+
+
 def strike_all(cells, pool, header, vdd, scale=1.0, only=None):
     """Searches of every case of every cell, each round of runs in one batch of the pool."""
-    references = pool.run_all([reference_run(cell, value, header, vdd) for cell in cells for value in (1, 0)])
-    levels = {(cell.name, value): found["levels"] for (cell, value), found in
-              zip([(cell, value) for cell in cells for value in (1, 0)], references)}
+    levels = references(cells, pool, header, vdd)
     by_name = {cell.name: cell for cell in cells}
     searches = [Search(case, CLOCK_LADDER_FC if case.node in by_name[case.cell].clocks else LADDER_FC)
                 for cell in cells for case in cases_of(cell) if only is None or only(case)]
@@ -117,47 +130,37 @@ def strike_all(cells, pool, header, vdd, scale=1.0, only=None):
         rounds += 1
         if rounds > 2 + BISECTION_STEPS:
             raise SearchError(f"the searches did not finish in {rounds - 1} rounds")
-        work = []
-        for search in searches:
+        wanted = [(search, search.wanted()) for search in searches]
+        runs = []
+        for search, charges in wanted:
             case = search.case
             holds, reference = levels[(case.cell, case.value)]
-            for charge in search.wanted():
-                strike = Strike(case.node, charge, holds[case.phase][case.node])
-                work.append((search, charge, [strike],
-                             strike_run(by_name[case.cell], case, [strike], reference, header, vdd, scale)))
-        results = pool.run_all([item[3] for item in work])
-        taken = {}
-        for (search, charge, strikes, run), found in zip(work, results):
-            delivered(found, strikes, run.where)
-            taken.setdefault(id(search), (search, [], []))
-            taken[id(search)][1].append(charge)
-            taken[id(search)][2].append(found["outcome"])
-        for search, charges, outcomes in taken.values():
-            search.take(charges, outcomes)
+            for charge in charges:
+                strikes = [Strike(case.node, charge, holds[case.phase][case.node])]
+                runs.append((strikes, strike_run(by_name[case.cell], case, strikes, reference, header, vdd, scale)))
+        outcomes = iter(outcomes_of(pool, runs))
+        for search, charges in wanted:
+            if charges:
+                search.take(charges, [next(outcomes) for _ in charges])
     return searches, levels
 
 
 def pair_strikes(cell, pairs, charge, pool, header, vdd):
     """Both nodes of each pair struck at once with charge, at both stored values, in the hold phase of their latch."""
-    references = pool.run_all([reference_run(cell, value, header, vdd) for value in (1, 0)])
-    levels = {value: found["levels"] for value, found in zip((1, 0), references)}
-    work = []
+    levels = references([cell], pool, header, vdd)
+    cases, runs = [], []
     for first, second in pairs:
         phases = set(cell.phases(first)) & set(cell.phases(second))
         if len(phases) != 1:
             raise SearchError(f"{cell.name}: {first} and {second} are not held in one phase")
         phase = phases.pop()
         for value in (1, 0):
-            holds, reference = levels[value]
+            holds, reference = levels[(cell.name, value)]
             strikes = [Strike(node, charge, holds[phase][node]) for node in (first, second)]
             case = Case(cell.name, f"{first}+{second}", value, phase)
-            work.append((case, strikes, strike_run(cell, case, strikes, reference, header, vdd)))
-    results = pool.run_all([item[2] for item in work])
-    outcomes = []
-    for (case, strikes, run), found in zip(work, results):
-        delivered(found, strikes, run.where)
-        outcomes.append((case, found["outcome"]))
-    return outcomes
+            cases.append(case)
+            runs.append((strikes, strike_run(cell, case, strikes, reference, header, vdd)))
+    return list(zip(cases, outcomes_of(pool, runs)))
 
 
 def shown(value):
