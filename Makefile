@@ -6,7 +6,10 @@ LIB_CELLS := ku_inv_x1 ku_buf_x4 ku_tap ku_dicedff_x1
 TAP := ku_tap
 CONFIG := signoff/kudice.toml
 LIMITS := signoff/kudice.limits.toml
-CASES := mux2_tg latch_tg dffr_ms dice_latch_probe
+CASES := mux2_tg latch_tg dffr_ms dice_latch_probe sdff_ms mux2_aoi
+# the router's cost schedule is tuned on the library's cells and these cases only
+TUNED_CASES := mux2_tg dice_latch_probe
+FLOPS := ku_dicedff_x1
 # the kit's cells, characterised on the same bench as comparison figures only
 KIT_CELLS := sg13g2_inv_1 sg13g2_buf_4 sg13g2_dfrbp_1
 KIT_WORKERS ?=
@@ -39,7 +42,7 @@ LAYOUT_INPUTS := tech/rules.yaml tech/template.yaml $(LAYOUT_CODE) $(DEPS)
 
 sources = $(foreach cell,$(1),cells/$(cell).cdl cells/$(cell).yaml)
 
-.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing seu pairs kit comparison test unit signoff signoff-cases benchmark clean
+.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing seu pairs kit comparison test unit signoff signoff-cases benchmark plans clean
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
@@ -158,6 +161,12 @@ benchmark: deps extract
 	$(PYTHON) benchmarks/layout.py --runs 5 --sources tests/cases/cells $(CASES)
 	$(PYTHON) benchmarks/characterise.py --runs 3 $(LIB_CELLS)
 	$(PYTHON) benchmarks/harden.py --runs 3
+
+# convergence of the router, outside CI: each of the best twelve plans of every flip-flop and generator case routed
+# on its own with a fresh count of node expansions
+plans: deps
+	$(PYTHON) -m kudice.plans $(FLOPS) $(CASES) --sources cells --sources tests/cases/cells \
+		--untuned $(filter-out $(TUNED_CASES),$(CASES)) --out build/reports/plans.csv
 
 clean:
 	rm -rf build

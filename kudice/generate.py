@@ -31,6 +31,8 @@ class Cell:
     circuit: object
     pins: dict = field(default_factory=dict)
     dims: object = None
+    passes: int = 0
+    plan: dict = field(default_factory=dict)
 
 
 def check_rows(dims):
@@ -278,7 +280,7 @@ def draw(name, circuit, spec, dims, plan, counter):
                 if element.kind == "contact":
                     kind = "poly"
                 else:
-                    metal2 = element.shapes[-1][1]
+                    metal2 = element.shapes[2][1]
                     kind = "via1_across" if metal2[2] - metal2[0] > metal2[3] - metal2[1] else "via1"
                 pcells.place(drawing.top, "ku_contact", {"kind": kind}, (left + right) // 2, (bottom + top) // 2)
     fixed = {id(shape) for shape in drawing.fixed}
@@ -310,14 +312,15 @@ def draw(name, circuit, spec, dims, plan, counter):
             drawing.top.shapes(layer(drawing.layout, "Metal1.text")).insert(label)
 
     drawing.top.flatten(True)
-    cell = Cell(name, drawing.layout, drawing.top, width, drawing.height, spec, circuit, drawing.pins, dims)
+    cell = Cell(name, drawing.layout, drawing.top, width, drawing.height, spec, circuit, drawing.pins, dims, router.passes_used)
     found = violations(cell, dims)
     if found:
         raise GenerationError(f"{name}: the drawn cell breaks {found[0]}")
     return cell
 
 
-def generate(name, cells_dir, rules, template):
+def prepare(name, cells_dir, rules, template):
+    """(circuit, spec, dims, placer) of one cell, with its sources read and checked."""
     cells_dir = Path(cells_dir)
     circuit = read_cdl(cells_dir / f"{name}.cdl", name)
     spec = read_cellspec(cells_dir / f"{name}.yaml", circuit)
@@ -328,18 +331,35 @@ def generate(name, cells_dir, rules, template):
         if device.body != body:
             raise GenerationError(f"{circuit.path}:{device.line}: device {device.name} has its body on {device.body}, not {body}")
     pcells.register(dims)
-    placer = Placer(circuit, spec, dims)
+    return circuit, spec, dims, Placer(circuit, spec, dims)
+
+
+def ranked_plans(placer, dims):
+    """(rank, added sites, order, plan) of every plan the build may route, best first."""
+    search = dims.template.value("search")
+    rank = 0
+    for extra in range(search["extra_sites"] + 1):
+        for order, plan in enumerate(placer.place(extra)):
+            rank += 1
+            yield rank, extra, order, plan
+
+
+def generate(name, cells_dir, rules, template):
+    circuit, spec, dims, placer = prepare(name, cells_dir, rules, template)
     search = dims.template.value("search")
     counter = Counter(search["expansions"])
     failed = None
-    for extra in range(search["extra_sites"] + 1):
-        for plan in placer.place(extra):
-            try:
-                return draw(name, circuit, spec, dims, plan, counter)
-            except RoutingError as error:
-                if error.spent:
-                    raise GenerationError(f"{circuit.path}: {error}") from None
-                failed = error
+    for rank, extra, order, plan in ranked_plans(placer, dims):
+        try:
+            cell = draw(name, circuit, spec, dims, plan, counter)
+        except RoutingError as error:
+            if error.spent:
+                raise GenerationError(f"{circuit.path}: {error}") from None
+            failed = error
+            continue
+        cell.plan = {"rank": rank, "added_sites": extra, "order": order + 1, "passes": cell.passes,
+                     "expansions": counter.used}
+        return cell
     raise GenerationError(f"{circuit.path}: net {failed.net} cannot be routed in the best {search['routed_orders']} orders, "
                           f"even with {search['extra_sites']} more sites ({failed})")
 
@@ -366,4 +386,4 @@ def write_gds(cell, path):
 def write_trace(cell, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"cell": cell.name, "dimensions": cell.dims.report()}, indent=1, sort_keys=True) + "\n")
+    path.write_text(json.dumps({"cell": cell.name, "plan": cell.plan, "dimensions": cell.dims.report()}, indent=1, sort_keys=True) + "\n")

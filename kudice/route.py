@@ -11,10 +11,11 @@ LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
 
 
 class RoutingError(ValueError):
-    def __init__(self, net, message, spent=False):
+    def __init__(self, net, message, spent=False, passes=0):
         super().__init__(message)
         self.net = net
         self.spent = spent
+        self.passes = passes
 
 
 @dataclass(frozen=True)
@@ -77,6 +78,7 @@ class Rules:
                      "Via1": dims("via1_side", "V1.b / 2"), "GatPoly": dims("poly_side", "Gat.b / 2"),
                      "Cont": dims("contact_side", "Cnt.b / 2")}
         self.reach = max(self.space.values())
+        self.width = {"Metal1": dims("M1.a"), "Metal2": dims("M2.a"), "GatPoly": dims("Gat.a")}
 
     def between(self, first, second):
         return self.space.get((first, second), self.space.get((second, first)))
@@ -120,6 +122,7 @@ class Grid:
         self.rules = Rules(dims)
         self.size = dims("search_bucket", "metal2_tracks.pitch")
         self.half = {"Metal1": dims("metal1_half", "M1.a / 2"), "Metal2": dims("metal2_half", "M2.a / 2")}
+        self.least = {"Metal1": dims("M1.d"), "Metal2": dims("M2.d")}
         self.via_cost = dims("via_cost", "metal2_tracks.pitch")
         self.elements = []
         self.node_of = {}
@@ -138,6 +141,9 @@ class Grid:
                 if any(not self.usable(index, net) for index in inside):
                     self.elements[site].owner = BLOCKED
         self.find_conflicts()
+        self.owners = [element.owner for element in self.elements]
+        self.bases = [element.base for element in self.elements]
+        self.points = [self.point(index) if element.kind in ("node", "bar") else None for index, element in enumerate(self.elements)]
 
     # graph
 
@@ -180,6 +186,66 @@ class Grid:
         return [("GatPoly", (x - pad, y - pad, x + pad, y + pad)), ("Cont", (x - cut, y - cut, x + cut, y + cut)),
                 ("Metal1", (x - cut - dims("M1.c"), y - cut - dims("M1.c1"), x + cut + dims("M1.c"), y + cut + dims("M1.c1")))]
 
+    def landing(self, layer, pad, along=None, side=0, limit=None):
+        """The pad grown to the layer's least area: without along, about the pad's centre to a square, or to at most
+        limit across and taller; with along (x or y), as a wire of the layer's width from the pad to one side (-1 or 1).
+        None where the pad alone meets the area."""
+        left, bottom, right, top = pad
+        least, grid = self.least[layer], self.dims.grid
+        if (right - left) * (top - bottom) >= least:
+            return None
+        snap = lambda value: -(-value // grid) * grid
+        if along is None:
+            square = snap(math.isqrt(least))
+            width = max(right - left, min(square, limit or square))
+            height = max(top - bottom, snap(-(-least // width)))
+            x, y = (left + right) // 2, (bottom + top) // 2
+            return (layer, (x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2))
+        half = self.half[layer]
+        length = snap(-(-(least - (right - left) * (top - bottom)) // (2 * half)))
+        if along == "x":
+            return (layer, (left - length, (bottom + top) // 2 - half, left, (bottom + top) // 2 + half) if side < 0 else
+                    (right, (bottom + top) // 2 - half, right + length, (bottom + top) // 2 + half))
+        return (layer, ((left + right) // 2 - half, bottom - length, (left + right) // 2 + half, bottom) if side < 0 else
+                ((left + right) // 2 - half, top, (left + right) // 2 + half, top + length))
+
+    def contact_landings(self, x, y):
+        """A gate contact whose Metal1 is grown to least area about its centre."""
+        pad = self.contact_shapes(x, y)
+        grown = self.landing("Metal1", pad[2][1])
+        return [pad + ([grown] if grown else [])]
+
+    def offset_contact(self, x, y, ahead, behind):
+        """A gate contact moved off its column toward the column ahead, just far enough that its Metal1 keeps M1.b
+        from Metal1 on the column behind, and joined to the node ahead by Metal1 that also meets least area. A
+        contact beside a riser of another net has no place on its own column, so this is its only way out."""
+        dims = self.dims
+        side = 1 if ahead > x else -1
+        shift = dims("M1.b") + dims("M1.a") - abs(x - behind)
+        if shift <= 0:
+            return None
+        shift = -(-shift // dims.grid) * dims.grid
+        centre = x + side * shift
+        pad = self.contact_shapes(centre, y)
+        left, bottom, right, top = pad[2][1]
+        reach = -(-self.least["Metal1"] // (top - bottom) // dims.grid) * dims.grid
+        start = left if side > 0 else right
+        end = start + side * max(reach, abs(ahead - start) + self.half["Metal1"])
+        return pad + [("Metal1", (min(start, end), bottom, max(start, end), top))]
+
+    def via_landings(self, x, y, across):
+        """A via whose Metal1 and Metal2 are grown to least area. The Metal2 of a via along the column grows about its
+        centre, within the spacing that the pad already keeps from the next track. The Metal2 of a via along the track
+        grows to one side or the other, since growing about its centre would close both neighbouring columns.
+        A Metal2 square would come too near the next columns, so a via along the column grows along it."""
+        pad = self.via_shapes(x, y, across)
+        metal1 = self.landing("Metal1", pad[1][1])
+        if not across:
+            box = pad[2][1]
+            metal2 = self.landing("Metal2", box, limit=max(box[2] - box[0], box[3] - box[1]))
+            return [pad + [shape for shape in (metal1, metal2) if shape]]
+        return [pad + [shape for shape in (metal1, self.landing("Metal2", pad[2][1], "x", side)) if shape] for side in (-1, 1)]
+
     def build(self):
         xs, ys = self.xs, self.ys
         m1, m2 = self.half["Metal1"], self.half["Metal2"]
@@ -201,9 +267,10 @@ class Grid:
                     step = ys[track + 1] - y
                     self.link("wire", (METAL1, column, track), (METAL1, column, track + 1), [self.wire("Metal1", (x, y), (x, y + step), m1)], step)
                     self.link("wire", (METAL2, column, track), (METAL2, column, track + 1), [self.wire("Metal2", (x, y), (x, y + step), m2)], step)
-                self.link("via", (METAL1, column, track), (METAL2, column, track), self.via_shapes(x, y, False), self.via_cost)
-                if self.across:
-                    self.link("via", (METAL1, column, track), (METAL2, column, track), self.via_shapes(x, y, True), self.via_cost)
+                if x in self.metal2:
+                    for across in (False, True) if self.across else (False,):
+                        for shapes in self.via_landings(x, y, across):
+                            self.link("via", (METAL1, column, track), (METAL2, column, track), shapes, self.via_cost)
         if self.across:
             columns = [xs.index(x) for x in self.metal2]
             for left, right in zip(columns, columns[1:]):
@@ -217,7 +284,13 @@ class Grid:
             x, gate = xs[column], self.gates[xs[column]]
             for track in gate.tracks:
                 y = ys[track]
-                self.link("contact", (POLY, column, track), (METAL1, column, track), self.contact_shapes(x, y), self.via_cost, gate.net)
+                for shapes in self.contact_landings(x, y):
+                    self.link("contact", (POLY, column, track), (METAL1, column, track), shapes, self.via_cost, gate.net)
+                for ahead, behind in ((column + 1, column - 1), (column - 1, column + 1)):
+                    if 0 <= ahead < len(xs) and 0 <= behind < len(xs):
+                        shapes = self.offset_contact(x, y, xs[ahead], xs[behind])
+                        if shapes:
+                            self.link("contact", (POLY, column, track), (METAL1, ahead, track), shapes, self.via_cost, gate.net)
                 if track + 1 < len(ys):
                     step = ys[track + 1] - y
                     self.link("wire", (POLY, column, track), (POLY, column, track + 1),
@@ -314,12 +387,15 @@ class Router:
                 raise RoutingError(first.name, f"net {first.name} is given twice")
         self.passes, self.present_step, self.history_step = search["passes"], search["present_cost"], search["history_cost"]
         self.growth, self.ceiling = search["present_growth"], search["present_ceiling"]
+        self.stall = search.get("stall", 0)
         self.unit = grid.via_cost
         self.margin = grid.dims("search.margin")
         self.near = {}
         self.history = {}
         self.used = {}
         self.bars = {}
+        self.passes_used = 0
+        self.counts = []
 
     def occupy(self, net, elements):
         for index in elements:
@@ -337,20 +413,37 @@ class Router:
                     del counts[net]
         self.bars.pop(net, None)
 
-    def cost(self, index, net, present):
-        others = sum(1 for name in self.near.get(index, ()) if name != net)
+    def cost(self, index, net, present, ignore=()):
+        others = sum(1 for name in self.near.get(index, ()) if name != net and name not in ignore)
         element = self.grid.elements[index]
         return (element.base + self.unit * (1 + self.history.get(index, 0) * self.history_step)) * (1 + present * others) - self.unit
 
-    def search(self, net, sources, targets, present, bounds, bars):
+    def search(self, net, sources, targets, present, bounds, bars, ignore):
         """Cheapest path from the tree to any target, as [target, step, node, ..., source], None, or "spent"."""
-        grid = self.grid
-        goal = [grid.point(index) for index in targets]
+        grid, counter = self.grid, self.counter
+        points, owners, bases, links = grid.points, grid.owners, grid.bases, grid.links
+        history, near, unit, weight = self.history, self.near, self.unit, self.history_step
+        goal = [points[index] for index in targets]
         low, high = bounds
+        guesses = {}
 
         def estimate(index):
-            x, y = grid.point(index)
-            return min(abs(x - gx) + abs(y - gy) for gx, gy in goal)
+            guess = guesses.get(index)
+            if guess is None:
+                x, y = points[index]
+                guess = guesses[index] = min(abs(x - gx) + abs(y - gy) for gx, gy in goal)
+            return guess
+
+        def cost(index):
+            others = 0
+            for name in near.get(index, ()):
+                if name != net and name not in ignore:
+                    others += 1
+            return (bases[index] + unit * (1 + history.get(index, 0) * weight)) * (1 + present * others) - unit
+
+        def open_to(index):
+            owner = owners[index]
+            return owner is None or owner == net
 
         queue, best, came, count = [], {}, {}, 0
         for index in sorted(sources):
@@ -363,7 +456,7 @@ class Router:
             if index in done:
                 continue
             done.add(index)
-            if not self.counter.spend():
+            if not counter.spend():
                 return "spent"
             if index in targets:
                 path = [index]
@@ -371,10 +464,13 @@ class Router:
                     index, step = came[index]
                     path += [step, index]
                 return path
-            for step, target in grid.links.get(index, ()) + bars.get(index, []):
-                if not grid.usable(step, net) or not grid.usable(target, net) or not low <= grid.point(target)[0] <= high:
+            here = best[index]
+            for step, target in links.get(index, ()) + bars.get(index, []):
+                if not open_to(step) or not open_to(target) or not low <= points[target][0] <= high:
                     continue
-                total = best[index] + self.cost(step, net, present) + (self.cost(target, net, present) if target != step else 0)
+                total = here + cost(step)
+                if target != step:
+                    total += cost(target)
                 if total < best.get(target, math.inf):
                     best[target] = total
                     came[target] = (index, step)
@@ -382,15 +478,16 @@ class Router:
                     heapq.heappush(queue, (total + estimate(target), count, target))
         return None
 
-    def find(self, net, tree, targets, present, boxes, bars):
+    def find(self, net, tree, targets, present, boxes, bars, ignore):
         for bounds in boxes:
-            path = self.search(net, tree, targets, present, bounds, bars)
+            path = self.search(net, tree, targets, present, bounds, bars, ignore)
             if path is not None:
                 return path
         return None
 
-    def connect(self, net, present):
-        """Join the net's terminal groups nearest first, then reach its pin bar; None, "no path" or "spent"."""
+    def connect(self, net, present, ignore=(), trial=False):
+        """Join the net's terminal groups nearest first, then reach its pin bar. Returns the elements taken, "no path"
+        or "spent"; a trial leaves the net's routing as it was."""
         grid = self.grid
         groups = [set(group) for group in net.terminals if group]
         xs = [grid.point(index)[0] for group in groups for index in group]
@@ -399,7 +496,7 @@ class Router:
         boxes = [(min(xs) - self.margin, max(xs) + self.margin), (0, grid.width)]
         tree, left, elements = set(groups[0]), groups[1:], set()
         while left:
-            path = self.find(net.name, tree, set().union(*left), present, boxes, {})
+            path = self.find(net.name, tree, set().union(*left), present, boxes, {}, ignore)
             if path is None or path == "spent":
                 return path or "no path"
             group = next(group for group in left if path[0] in group)
@@ -413,54 +510,112 @@ class Router:
             for site, inside in sites.items():
                 for index in inside:
                     bars.setdefault(index, []).append((site, site))
-            path = self.find(net.name, tree, set(sites), present, boxes, bars)
+            path = self.find(net.name, tree, set(sites), present, boxes, bars, ignore)
             if path is None or path == "spent":
                 return path or "no path"
-            self.bars[net.name] = path[0]
+            if not trial:
+                self.bars[net.name] = path[0]
             elements.update(path)
-        self.occupy(net.name, sorted(elements))
-        return None
+        if not trial:
+            self.occupy(net.name, sorted(elements))
+        return sorted(elements)
+
+    def route(self, name, present, count):
+        self.release(name)
+        taken = self.connect(self.by_name[name], present)
+        if taken == "spent":
+            raise RoutingError(name, f"net {name} is still contested when the count of node expansions "
+                                     f"({self.counter.limit}) is spent", spent=True, passes=count + 1)
+        if taken == "no path":
+            raise RoutingError(name, f"net {name} has no path", passes=count + 1)
 
     def contested(self):
+        """Nets that share a conflict set with another net. Every element whose conflict set two nets use gets more
+        history, the unused ones too, so that a net cannot escape a contest by moving to the next element of it."""
         found = set()
+        for index, counts in self.near.items():
+            if len(counts) > 1:
+                self.history[index] = self.history.get(index, 0) + 1
         for net, elements in self.used.items():
-            for index in elements:
-                if any(name != net for name in self.near.get(index, ())):
-                    found.add(net)
-                    self.history[index] = self.history.get(index, 0) + 1
+            if any(name != net for index in elements for name in self.near.get(index, ())):
+                found.add(net)
         return sorted(found)
+
+    def blocked(self, failures):
+        """Nets to rip up for fillers that other nets' metal blocks: each needing net with the nets in its way. The
+        history of every routed element near a blocked filler rises."""
+        nets = set()
+        for net, box, blockers in failures:
+            nets.add(net)
+            nets.update(blocker for blocker in blockers if blocker in self.used)
+            for name in {net} | set(blockers):
+                for index in self.used.get(name, ()):
+                    if any(distance(box, shape) < self.grid.rules.reach for _, shape in self.grid.elements[index].shapes):
+                        self.history[index] = self.history.get(index, 0) + 1
+        return sorted(nets)
+
+    def give_way(self, contested, present):
+        """For each contested net, the uncontested net whose elements its search would take most if that net cost
+        nothing; at most one each, none taken twice."""
+        calm = set(self.used) - set(contested)
+        chosen = []
+        for name in contested:
+            taken = self.connect(self.by_name[name], present, ignore=calm - set(chosen), trial=True)
+            if taken == "spent":
+                raise RoutingError(name, f"net {name} is still contested when the count of node expansions "
+                                         f"({self.counter.limit}) is spent", spent=True, passes=len(self.counts))
+            if taken == "no path":
+                continue
+            crossed = {}
+            for index in taken:
+                for other in self.near.get(index, ()):
+                    if other in calm and other not in chosen:
+                        crossed[other] = crossed.get(other, 0) + 1
+            if crossed:
+                chosen.append(min(crossed, key=lambda other: (-crossed[other], other)))
+        return chosen
 
     def run(self):
         """({net: elements used}, sheet of the finished shapes); every net in name order first, then only the
-        contested ones again. A net whose gaps cannot be filled counts as contested."""
+        contested ones again. A net whose fillers are blocked counts as contested, with the nets in the way; when the
+        count of contested nets has not fallen for `stall` passes, each contested net takes one uncontested net with
+        it."""
         present = self.present_step
-        pending = [net.name for net in self.nets]
-        by_name = {net.name: net for net in self.nets}
+        pending, giving = [net.name for net in self.nets], []
+        self.by_name = {net.name: net for net in self.nets}
+        fewest, since = math.inf, 0
         for count in range(self.passes):
+            for name in giving:
+                self.release(name)
             # every other pass takes the contested nets the other way round, which breaks a tie that two nets
             # would otherwise repeat, each taking the place the other needs
             for name in pending[::-1] if count % 2 else pending:
-                self.release(name)
-                failed = self.connect(by_name[name], present)
-                if failed == "spent":
-                    raise RoutingError(name, f"net {name} is still contested when the count of node expansions "
-                                             f"({self.counter.limit}) is spent", spent=True)
-                if failed:
-                    raise RoutingError(name, f"net {name} has no path")
+                self.route(name, present, count)
+            for name in giving:
+                self.route(name, present, count)
             pending = self.contested()
             if not pending:
-                sheet, failed = finish(self.grid, self.used)
-                if failed is None:
+                sheet, failures = finish(self.grid, self.used)
+                if not failures:
+                    self.passes_used = count + 1
+                    self.counts.append(0)
                     return self.used, sheet
-                for index in self.used[failed]:
-                    self.history[index] = self.history.get(index, 0) + 1
-                pending = [failed]
+                pending = self.blocked(failures)
+            self.counts.append(len(pending))
+            giving = []
+            if len(pending) < fewest:
+                fewest, since = len(pending), 0
+            else:
+                since += 1
+            if self.stall and since >= self.stall:
+                giving = self.give_way(pending, present)
+                since = 0
             present = min(present * self.growth, self.ceiling)
-        raise RoutingError(pending[0], f"net {pending[0]} is still contested after {self.passes} passes")
+        raise RoutingError(pending[0], f"net {pending[0]} is still contested after {self.passes} passes", passes=self.passes)
 
 
 def drawn(grid, used):
-    """The shapes each net's elements draw, as Shape records."""
+    """The shapes each net's elements draw, as (Shape, element) pairs."""
     shapes = []
     for net, elements in sorted(used.items()):
         for index in elements:
@@ -468,7 +623,7 @@ def drawn(grid, used):
             for layer, box in element.shapes:
                 if element.kind == "bar" and layer == "Metal2":
                     continue
-                shapes.append(Shape(layer, net, box))
+                shapes.append((Shape(layer, net, box), index))
     return shapes
 
 
@@ -479,48 +634,69 @@ class Sheet:
         self.grid, self.rules = grid, grid.rules
         self.files = Buckets(grid.size)
         self.shapes = []
-        for shape in list(grid.fixed) + list(shapes):
+        for shape in grid.fixed:
             self.put(shape)
+        for item in shapes:
+            self.put(*item) if isinstance(item, tuple) else self.put(item)
 
-    def put(self, shape):
+    def put(self, shape, element=None):
         self.shapes.append(shape)
-        self.files.add(shape.layer, shape.box, shape)
+        self.files.add(shape.layer, shape.box, (shape, element))
 
-    def clear(self, shape):
-        """Whether the shape keeps its spacings to other nets, to Activ and to the cell's sides."""
+    def blockers(self, shape):
+        """Nets whose metal comes nearer the shape than the spacing allows, with None for Activ, fixed metal of another
+        net or a cell side; empty where the shape is clear."""
         box, layer = shape.box, shape.layer
+        found = set()
         margin = self.rules.side.get(layer, 0)
         if box[0] < margin or box[2] > self.grid.width - margin:
-            return False
+            found.add(None)
         for other in ("Activ", layer):
             space = self.rules.between(layer, other)
             if space is None:
                 continue
-            for near in self.files.near(other, box, space):
+            for near, element in self.files.near(other, box, space):
                 if (near.net != shape.net or other == "Activ") and distance(box, near.box) < space:
-                    return False
-        return True
+                    found.add(near.net if element is not None else None)
+        return found
+
+    def clear(self, shape):
+        """Whether the shape keeps its spacings to other nets, to Activ and to the cell's sides."""
+        return not self.blockers(shape)
 
     def fill(self, net, layer):
-        """Close every gap and notch of the net narrower than the layer's spacing; False if a filler would come near
-        another net."""
+        """Close every gap and notch of the net narrower than the layer's spacing. Returns (box, blockers) of each
+        filler that would come near another net."""
         space = self.rules.between(layer, layer)
         # a gap of exactly the spacing is legal and stays open
         half = (space - 1) // 2
         region = db.Region([db.Box(*shape.box) for shape in self.shapes if shape.net == net and shape.layer == layer]).merged()
         added = region.sized(half).sized(-half) - region
+        failures = []
         for polygon in added.each():
             for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
                 box = part.bbox()
                 filler = Shape(layer, net, (box.left, box.bottom, box.right, box.top))
-                if not self.clear(filler):
-                    return False
-                self.put(filler)
-        return True
+                found = self.blockers(filler)
+                if found:
+                    failures.append((filler.box, found))
+                else:
+                    self.put(filler, "filler")
+        if failures:
+            return failures
+        # corners nearer than the spacing, which sizing leaves open, and corners that overlap in a neck narrower than
+        # the layer's width are a contest of the net with itself
+        region = db.Region([db.Box(*shape.box) for shape in self.shapes if shape.net == net and shape.layer == layer]).merged()
+        for pair in list(region.space_check(space).each()) + list(region.width_check(self.rules.width[layer]).each()):
+            box = pair.bbox()
+            failures.append(((box.left, box.bottom, box.right, box.top), set()))
+        return failures
 
     def grow(self, net, layer, least):
-        """Lengthen each piece of the net smaller than the layer's least area along its long side; False if it can't."""
+        """Lengthen each piece of the net smaller than the layer's least area along its long side. Returns (box,
+        blockers) of each piece that can grow neither way."""
         region = db.Region([db.Box(*shape.box) for shape in self.shapes if shape.net == net and shape.layer == layer]).merged()
+        failures = []
         for polygon in region.each():
             area = polygon.area()
             if area >= least:
@@ -535,22 +711,42 @@ class Sheet:
                 options = [(box.left, box.bottom, box.right + extra, box.top), (box.left - extra, box.bottom, box.right, box.top)]
             else:
                 options = [(box.left, box.bottom, box.right, box.top + extra), (box.left, box.bottom - extra, box.right, box.top)]
+            found = set()
             for option in options:
                 filler = Shape(layer, net, option)
-                if self.clear(filler):
-                    self.put(filler)
+                blockers = self.blockers(filler)
+                if not blockers:
+                    self.put(filler, "filler")
                     break
+                found |= blockers
             else:
-                return False
-        return True
+                failures.append(((box.left, box.bottom, box.right, box.top), found))
+        return failures
 
 
 def finish(grid, used):
-    """Routed shapes with the gaps of each net filled and small pieces grown; the failed net, or None."""
+    """Routed shapes with the gaps of each net filled and small pieces grown, and (net, box, blocking nets) of each
+    filler that could not be placed."""
     sheet = Sheet(grid, drawn(grid, used))
     areas = {"Metal1": grid.dims("M1.d"), "Metal2": grid.dims("M2.d"), "GatPoly": grid.dims("Gat.e")}
+    failures = []
     for net in sorted(used):
         for layer in ("GatPoly", "Metal1", "Metal2"):
-            if not sheet.fill(net, layer) or not sheet.grow(net, layer, areas[layer]):
-                return sheet, net
-    return sheet, None
+            for box, blockers in sheet.fill(net, layer) + sheet.grow(net, layer, areas[layer]):
+                failures.append((net, box, sorted(blocker for blocker in blockers if blocker is not None)))
+    return sheet, failures + cut_failures(grid, used)
+
+
+def cut_failures(grid, used):
+    """(net, box, []) of two contacts or two vias of one net closer than their spacing, which no contest shows."""
+    failures = []
+    for layer in ("Cont", "Via1"):
+        space = grid.rules.between(layer, layer)
+        for net, elements in sorted(used.items()):
+            cuts = sorted({box for index in elements for name, box in grid.elements[index].shapes if name == layer})
+            for number, first in enumerate(cuts):
+                for second in cuts[number + 1:]:
+                    if first != second and distance(first, second) < space:
+                        failures.append((net, (min(first[0], second[0]), min(first[1], second[1]),
+                                               max(first[2], second[2]), max(first[3], second[3])), []))
+    return failures

@@ -8,6 +8,10 @@ ENTRIES = ("cell_height", "site", "rails", "metal1_tracks", "metal2_tracks", "pi
 TRACK_PITCH_NM = 420
 KIT_HEIGHT_NM = 3780
 SITE_WIDTH_NM = 480
+# search entries: (whole number or not, least value)
+SEARCH = {"orders": (True, 1), "routed_orders": (True, 1), "passes": (True, 1), "expansions": (True, 1),
+          "margin": (False, 0), "present_cost": (False, 0), "present_growth": (False, 1), "present_ceiling": (False, 0),
+          "history_cost": (False, 0), "stall": (True, 0), "extra_sites": (True, 0)}
 
 
 class TemplateError(ValueError):
@@ -85,4 +89,21 @@ def load_template(path):
         _fail(path, lines["cell_height"], f"cell height {height / 1000:g} um is not above the kit's 3.78 um")
     if site != SITE_WIDTH_NM:
         _fail(path, lines["site"], f"site width {site / 1000:g} um is not 0.48 um")
+    check_search(path, lines["search"], entries["search"])
     return template
+
+
+def check_search(path, line, search):
+    if not isinstance(search, dict):
+        _fail(path, line, "search is not a mapping of entries")
+    for key in search:
+        if key not in SEARCH:
+            _fail(path, line, f"unknown search entry {key}")
+    for key, (whole, least) in SEARCH.items():
+        if key not in search:
+            _fail(path, line, f"search lacks {key}")
+        value = search[key]
+        kind = int if whole else (int, float)
+        if isinstance(value, bool) or not isinstance(value, kind) or value < least:
+            what = "a whole number" if whole else "a number"
+            _fail(path, line, f"search entry {key} is {value!r}, not {what} of at least {least}")

@@ -11,7 +11,7 @@ def test_case_schematics_work_in_ngspice():
     lines = result.stdout.splitlines()
     assert result.returncode == 0, result.stdout + result.stderr
     assert not [line for line in lines if line.startswith("FAIL")]
-    for case in ("mux2_tg", "latch_tg", "dffr_ms"):
+    for case in ("mux2_tg", "latch_tg", "dffr_ms", "mux2_aoi", "sdff_ms"):
         assert any(line.startswith(f"PASS {case} ") for line in lines), case
 
 

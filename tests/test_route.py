@@ -8,8 +8,8 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from kudice.dims import Dims  # noqa: E402
-from kudice.route import (BLOCKED, METAL1, METAL2, Counter, GateColumn, Grid, Net, Router, RoutingError, Shape,  # noqa: E402
-                          Sheet, distance)
+from kudice.route import (BLOCKED, METAL1, METAL2, POLY, Counter, GateColumn, Grid, Net, Router, RoutingError,  # noqa: E402
+                          Shape, Sheet, cut_failures, distance)
 from kudice.rules import load_rules  # noqa: E402
 from kudice.template import load_template  # noqa: E402
 
@@ -272,16 +272,34 @@ def sheet_of(dims, shapes):
 def test_fill_closes_gap_narrower_than_spacing(dims, gap):
     sheet = sheet_of(dims, [Shape("Metal1", "a", (200, 400, 400, 560)), Shape("Metal1", "a", (400 + gap, 400, 600 + gap, 560))])
 
-    assert sheet.fill("a", "Metal1")
+    assert sheet.fill("a", "Metal1") == []
     assert merged(sheet, "a").count() == 1
     assert Shape("Metal1", "a", (400, 400, 400 + gap, 560)) in sheet.shapes
+
+
+@pytest.mark.parametrize("dx, dy, fails", [(55, 140, True), (140, 55, True), (125, 125, True), (130, 130, False)])
+def test_fill_reports_corners_nearer_than_spacing(dims, dx, dy, fails):
+    sheet = sheet_of(dims, [Shape("Metal1", "a", (200, 400, 400, 560)), Shape("Metal1", "a", (400 + dx, 560 + dy, 600 + dx, 720 + dy))])
+
+    failures = sheet.fill("a", "Metal1")
+    assert bool(failures) is fails
+    assert all(blockers == set() for _, blockers in failures)
+
+
+@pytest.mark.parametrize("overlap, fails", [(50, True), (0, False)])
+def test_fill_reports_corners_that_overlap_in_a_narrow_neck(dims, overlap, fails):
+    # two boxes that share only a corner square leave a neck narrower than M1.a, unless they also share an edge
+    second = (400 - overlap, 560 - overlap, 600 - overlap, 720 - overlap) if overlap else (400, 400, 600, 560)
+    sheet = sheet_of(dims, [Shape("Metal1", "a", (200, 400, 400, 560)), Shape("Metal1", "a", second)])
+
+    assert bool(sheet.fill("a", "Metal1")) is fails
 
 
 def test_fill_leaves_gap_at_spacing_open(dims):
     space = dims("M1.b")
     sheet = sheet_of(dims, [Shape("Metal1", "a", (200, 400, 400, 560)), Shape("Metal1", "a", (400 + space, 400, 600 + space, 560))])
 
-    assert sheet.fill("a", "Metal1")
+    assert sheet.fill("a", "Metal1") == []
     assert len(sheet.shapes) == 2
 
 
@@ -291,14 +309,17 @@ def test_fill_refuses_filler_near_other_net(dims, step, fills):
     sheet = sheet_of(dims, [Shape("Metal1", "a", (200, 400, 400, 560)), Shape("Metal1", "a", (500, 400, 700, 560)),
                             Shape("Metal1", "b", (400, above, 500, above + 200))])
 
-    assert sheet.fill("a", "Metal1") is fills
+    failures = sheet.fill("a", "Metal1")
+    assert (failures == []) is fills
+    if not fills:
+        assert [blockers for _, blockers in failures] == [{None}]
 
 
 def test_grow_lengthens_small_piece_to_least_area(dims):
     least = dims("M1.d")
     sheet = sheet_of(dims, [Shape("Metal1", "a", (1000, 800, 1400, 960))])
 
-    assert sheet.grow("a", "Metal1", least)
+    assert sheet.grow("a", "Metal1", least) == []
     region = merged(sheet, "a")
     assert region.count() == 1
     assert region.area() >= least
@@ -311,7 +332,7 @@ def test_grow_lengthens_small_piece_to_least_area(dims):
 def test_grow_takes_free_end_on_either_side(dims, blocker, grown):
     sheet = sheet_of(dims, [Shape("Metal1", "a", (1000, 800, 1400, 960)), Shape("Metal1", "b", blocker)])
 
-    assert sheet.grow("a", "Metal1", dims("M1.d"))
+    assert sheet.grow("a", "Metal1", dims("M1.d")) == []
     assert merged(sheet, "a").bbox() == db.Box(*grown)
 
 
@@ -320,7 +341,10 @@ def test_grow_refuses_when_both_ends_blocked(dims, right, left, grows):
     blockers = [Shape("Metal1", "b", (right, 800, 1900, 960)), Shape("Metal1", "b", (500, 800, left, 960))]
     sheet = sheet_of(dims, [Shape("Metal1", "a", (1000, 800, 1400, 960))] + blockers)
 
-    assert sheet.grow("a", "Metal1", dims("M1.d")) is grows
+    failures = sheet.grow("a", "Metal1", dims("M1.d"))
+    assert (failures == []) is grows
+    if not grows:
+        assert failures == [((1000, 800, 1400, 960), {None})]
 
 
 @pytest.mark.parametrize("layer, rule", [("Metal1", "M1.b"), ("Metal2", "M2.b")])
@@ -391,3 +415,166 @@ def test_two_nets_of_one_name_raise(dims):
 def test_fixed_shape_on_unknown_layer_raises(dims):
     with pytest.raises(ValueError):
         make_grid(dims, [600, 1080], fixed=[Shape("Metall", "b", (500, 0, 700, HEIGHT))])
+
+
+# least-area landings inside the graph
+
+def area(shapes, layer):
+    return db.Region([db.Box(*box) for name, box in shapes if name == layer]).merged().area()
+
+
+def test_every_via_and_contact_variant_meets_least_area_on_its_own(dims):
+    x = 1080
+    grid = make_grid(dims, [x], metal2=[x], across=True, gates={x: GateColumn("g", 65, [1, 2])})
+    vias = [element for element in grid.elements if element.kind == "via"]
+    contacts = [element for element in grid.elements if element.kind == "contact"]
+
+    assert len(vias) == 3 * len(TRACKS) and len(contacts) == 2
+    for element in vias:
+        assert area(element.shapes, "Metal1") >= dims("M1.d") and area(element.shapes, "Metal2") >= dims("M2.d")
+    for element in contacts:
+        assert area(element.shapes, "Metal1") >= dims("M1.d")
+    pads = [grid.via_shapes(x, 840, False), grid.contact_shapes(x, 840)]
+    assert area(pads[0], "Metal1") < dims("M1.d") and area(pads[0], "Metal2") < dims("M2.d")
+    assert area(pads[1], "Metal1") < dims("M1.d")
+
+
+def test_lone_via_takes_its_landing_inside_the_graph(dims):
+    # the Metal1 node on the column 0.4 um to the right is clear of the via's pad but not of its landing
+    x = 600
+    grid = make_grid(dims, [x, x + 400], metal2=[x])
+    lower, upper, beside = node(grid, 0, 1), node(grid, 0, 1, METAL2), node(grid, 1, 1)
+    pad = dict((layer, box) for layer, box in grid.via_shapes(x, TRACKS[1], False))
+    assert distance(pad["Metal1"], grid.elements[beside].shapes[0][1]) >= dims("M1.b")
+
+    router = Router(grid, [Net("a", [{lower}, {upper}])], Counter(100000), SEARCH)
+    used, sheet = router.run()
+    via = next(index for index in used["a"] if grid.elements[index].kind == "via")
+
+    assert beside in grid.elements[via].conflicts
+    assert merged(sheet, "a").area() >= dims("M1.d")
+    assert merged(sheet, "a", "Metal2").area() >= dims("M2.d")
+    assert len(sheet.shapes) == len([shape for index in used["a"] for shape in grid.elements[index].shapes])
+
+
+def test_landing_near_fixed_metal_of_another_net_is_closed_to_others_but_another_is_left(dims):
+    # the Metal2 of a via along the track grows 0.43 um to one side, and net b's Metal2 stands 0.6 um to the right
+    x = 1080
+    fixed = [Shape("Metal2", "b", (x + 600, TRACKS[1] - 100, x + 700, TRACKS[1] + 100))]
+    grid = make_grid(dims, [x], metal2=[x], across=True, fixed=fixed)
+    vias = [index for index, element in enumerate(grid.elements) if element.kind == "via" and element.nodes[0] == (METAL1, 0, 1)]
+
+    assert len(vias) == 3
+    assert [grid.usable(index, "a") for index in vias] == [True, True, False]
+    assert [grid.usable(index, "b") for index in vias] == [True, True, True]
+
+
+# fillers blocked by other nets are contests
+
+def test_blocked_growth_rips_up_the_net_in_its_way_and_is_resolved(dims):
+    # net a joins two small stubs on track 1 and must grow, net c's fixed metal blocks the left end, and net b's
+    # straight route up column 2 blocks the right end until b takes the detour by column 3
+    xs = [600, 940, 1280, 1760]
+    stubs = [Shape("Metal1", "a", (520, 760, 680, 920)), Shape("Metal1", "a", (860, 760, 1020, 920)),
+             Shape("Metal1", "c", (250, 760, 330, 920))]
+    grid = make_grid(dims, xs, fixed=stubs)
+    nets = [Net("a", [{node(grid, 0, 1)}, {node(grid, 1, 1)}]), Net("b", [{node(grid, 2, 0)}, {node(grid, 2, 3)}])]
+    router = Router(grid, nets, Counter(100000), SEARCH)
+
+    used, sheet = router.run()
+
+    assert router.counts[0] == 2 and router.counts[-1] == 0
+    assert not clashes(grid, used, "a", "b")
+    assert merged(sheet, "a").area() >= dims("M1.d")
+    assert not [index for index in used["b"] if grid.point(index)[0] == xs[2] and grid.point(index)[1] == TRACKS[1]]
+
+
+def test_blocked_filler_raises_history_near_it_only(dims):
+    grid, nets = pair_case(dims, [600, 600 + GATE_STEP, 600 + GATE_STEP + 480])
+    router = Router(grid, nets, Counter(100000), SEARCH)
+    router.occupy("a", [node(grid, 0, 0), wire_of(grid, METAL1, (0, 0), (0, 1)), node(grid, 0, 1)])
+    router.occupy("b", [node(grid, 2, 2), wire_of(grid, METAL1, (2, 2), (2, 3)), node(grid, 2, 3)])
+
+    nets = router.blocked([("a", (700, 340, 760, 500), ["b"]), ("a", (700, 340, 760, 500), [])])
+
+    assert nets == ["a", "b"]
+    assert router.history.get(node(grid, 0, 0)) == 2
+    assert node(grid, 2, 3) not in router.history
+
+
+# an uncontested net gives way when the count stalls
+
+STEADY = dict(SEARCH, passes=12, present_cost=0.5, present_growth=1.0, history_cost=0.0)
+
+
+def holder_case(dims):
+    """b and c both need column 0; a holds column 1 uncontested, though column 2 serves it as well, and b can leave
+    column 0 only by column 1."""
+    grid = make_grid(dims, [600, 1080, 1560])
+    nets = [Net("a", [{node(grid, 1, 0), node(grid, 2, 0)}, {node(grid, 1, 3), node(grid, 2, 3)}]),
+            Net("b", [{node(grid, 0, 0)}, {node(grid, 0, 3)}]), Net("c", [{node(grid, 0, 1)}, {node(grid, 0, 2)}])]
+    return grid, nets
+
+
+def test_contested_net_takes_the_holder_that_its_search_would_cross(dims):
+    grid, nets = holder_case(dims)
+    router = Router(grid, nets, Counter(100000), dict(STEADY, passes=1))
+    with pytest.raises(RoutingError):
+        router.run()
+    assert node(grid, 1, 1) in router.used["a"]
+    assert router.contested() == ["b", "c"]
+
+    assert router.give_way(["b", "c"], 0.5) == ["a"]
+    assert router.give_way(["c"], 0.5) == ["b"]
+
+
+@pytest.mark.parametrize("stall, routes", [(0, False), (3, True)])
+def test_holder_gives_way_only_after_the_count_stalls(dims, stall, routes):
+    grid, nets = holder_case(dims)
+    router = Router(grid, nets, Counter(100000), dict(STEADY, stall=stall))
+
+    if not routes:
+        with pytest.raises(RoutingError):
+            router.run()
+        assert router.counts == [2] * 12
+        return
+    used, _ = router.run()
+    assert router.counts[:4] == [2, 2, 2, 2]
+    assert node(grid, 1, 1) in used["b"] and node(grid, 2, 1) in used["a"]
+    for first, second in (("a", "b"), ("b", "c"), ("a", "c")):
+        assert not clashes(grid, used, first, second)
+
+
+# gate contacts beside a riser
+
+def test_contact_beside_metal1_of_another_net_moves_off_its_column(dims):
+    # a riser of net r on the source column 0.255 um left of gate g closes every centred contact of g
+    x = 1080
+    riser = Shape("Metal1", "r", (x - 255 - 80, 0, x - 255 + 80, HEIGHT))
+    grid = make_grid(dims, [x - 255, x, x + 255], gates={x: GateColumn("g", 65, [1, 2])}, fixed=[riser])
+    contacts = [index for index, element in enumerate(grid.elements) if element.kind == "contact"]
+    centred = [index for index in contacts if grid.elements[index].nodes[1][1] == 1]
+    moved = [index for index in contacts if grid.elements[index].nodes[1][1] == 2]
+
+    assert centred and not any(grid.usable(index, "g") for index in centred)
+    assert moved and all(grid.usable(index, "g") for index in moved)
+    for index in moved:
+        metal1 = [box for layer, box in grid.elements[index].shapes if layer == "Metal1"]
+        assert min(distance(box, riser.box) for box in metal1) == dims("M1.b")
+        assert area(grid.elements[index].shapes, "Metal1") >= dims("M1.d")
+
+    used, _ = Router(grid, [Net("g", [{node(grid, 1, 1, POLY), node(grid, 1, 2, POLY)}, {node(grid, 2, 0)}])],
+                     Counter(100000), SEARCH).run()
+    assert set(used["g"]) & set(moved)
+
+
+@pytest.mark.parametrize("step, fails", [(335, True), (340, False)])
+def test_two_contacts_of_one_net_closer_than_their_spacing_fail(dims, step, fails):
+    grid = make_grid(dims, [600, 600 + step], gates={600: GateColumn("g", 65, [1]), 600 + step: GateColumn("g", 65, [1])})
+    pair = [index for index, element in enumerate(grid.elements) if element.kind == "contact" and element.nodes[1][1] == element.nodes[0][1]]
+
+    found = cut_failures(grid, {"g": pair})
+    assert bool(found) is fails
+    if fails:
+        assert [(net, blockers) for net, _, blockers in found] == [("g", [])]
+    assert cut_failures(grid, {"g": pair[:1], "h": pair[1:]}) == []
