@@ -330,11 +330,31 @@ Findings while drawing the sequential cases
      - Given 150 passes and a fresh count each, the first of the 12 plans at 0 to 2 added sites routes, at pass 126, and the other 11 do not. In the fault copy's first plan at pass 150, at the highest congestion cost, nets still overlapped: the Metal1 of storage net MB ran up the gate column of CKA through its gate contact
      - high
      - Open: any change to the cell or the router can lose its routing. More room in the gate band, or a router that moves the nets that are not contested, is the next step; the generator's cases and ku_dicedff_x1 are the measure
+   * - D13
+     - A gate contact beside Metal1 of another net has no place on its own column
+     - A gate column stands 0.255 um from a contacted source or drain column, so a contact's Metal1 is 0.095 um from a riser there at every gate track. In plan 2 of ku_dicedff_x1 the contact of MA at 10.59 um and the riser of NCKA at 10.32 um stayed contested for 120 passes, each walled in by the other nets
+     - high
+     - A contact may also stand 0.085 um (M1.b + M1.a less the column step) off its column toward the next one, its Metal1 running on to that column's node at least M1.d in area; the poly pad still covers the gate line's centre (``tests/test_route.py``, a contact beside a riser)
+   * - D14
+     - Least-area landings of neighbouring vias close each other
+     - A Metal2 landing 0.29 um wide on each of two vias one column apart on one track leaves 0.19 um, below M2.b; in ``mux2_tg`` the vias of A1B and M at 1.20 and 1.68 um stayed contested
+     - medium
+     - The Metal2 landing of a via along the column is at most the column pitch less M2.b wide (0.27 um) and 0.535 um tall; the Metal1 landing is a 0.30 um square, which keeps M1.b to the next column's (``tests/test_route.py``, each landing meets its least area alone)
+   * - D15
+     - History on the element alone lets a net leave a contest by moving one element over
+     - Two nets sharing Metal1 at 2.16 um on track 3.36 um of ``mux2_tg`` moved between neighbouring nodes of the same conflict sets for 60 passes
+     - medium
+     - A contest raises the history of every element of the contested element's set that the other net also reaches, used or not
+   * - D16
+     - Faults of one net that no contest shows
+     - Routings free of contests still broke the kit's rules within one net: corners 0.15 um apart (M1.b at 10.567, 1.04 um), corners overlapping in a neck (M1.a at 10.49, 3.15 um in the fault copy) and two gate contacts of one net moved toward each other (Cnt.b at 10.567, 1.26 um)
+     - medium
+     - Each is a contest of the net with itself: the net is routed again and the history near the fault rises (``tests/test_route.py``, corners just inside and outside the spacing, a neck, two contacts 0.335 and 0.34 um apart)
 
 Router convergence and the first flip-flop's weaknesses
 -------------------------------------------------------
 
-Rows of the shared review of that name that concern the hardening benches. R17, R18 and R21 belong to the router's issue and are not yet built.
+Rows of the shared review of that name. R17, R18 and R21 concern the router, R19 and R20 the hardening benches.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +366,18 @@ Rows of the shared review of that name that concern the hardening benches. R17, 
      - Severity
      - Fix
      - Covered by
+   * - R17
+     - Ripping up every neighbour of a contested net routes every net again
+     - In plan 1 of ku_dicedff_x1, 14 to 16 of 17 nets share a conflict set with a contested net
+     - high
+     - Only contested nets are routed again. When their count has not fallen for ``search.stall`` passes (20), each contested net takes one uncontested net with it, the one whose elements its search would take most if that net cost nothing
+     - ``tests/test_route.py``: a net that holds column 1 uncontested gives way after the count stalls (with ``stall`` 0 the case stays at two contested nets for all 12 passes), and the holder is the net that the contested net's search would cross; ``make plans`` (PLANS_RUN)
+   * - R18
+     - Checking every ranked plan does not fit the expansion count or the layout budget
+     - Twelve plans of ku_dicedff_x1 need about 19 million expansions, and a spent count stops the build
+     - high
+     - The build stops at the first plan that routes and writes its rank, added sites, passes and expansions into ``build/trace/CELL.json``. ``make plans`` routes each of the best twelve plans on its own with a fresh count, one per core, outside CI
+     - ``tests/test_plans.py`` (a missing cell, a garbled search entry of the template and a cell that routes in none of its plans each fail with a message naming it); ``make plans`` (PLANS_RUN)
    * - R19
      - A C-element output stage moves the Q glitch rather than removing it
      - Schematic sketch at 45 fC: a strike on the C-element's output holds Q wrong 116 to 142 ps at tt, against 71 to 78 ps for today's QN
@@ -358,3 +390,9 @@ Rows of the shared review of that name that concern the hardening benches. R17, 
      - medium
      - ``q_glitch_ps`` from the 45 fC run only, from the strike to the next clock edge, only where Q recovers; none for the kit's flip-flop
      - ``tests/test_upset.py`` (an upsetting node prints a miss and no glitch; the kit cell prints none); ``seu_dice`` in ``signoff run``
+   * - R21
+     - Tuning the cost schedule on every own case leaves no case untuned
+     - The four generator cases were kept as circuits the generator was not tuned to, and the schedule was then tuned on them
+     - low
+     - ``search`` is tuned on the library's cells, ``mux2_tg`` and ``dice_latch_probe``; ``latch_tg``, ``dffr_ms`` and the new ``sdff_ms`` and ``mux2_aoi`` are not used for tuning and are reported apart
+     - ``make plans`` (``--untuned``), PLANS_RUN

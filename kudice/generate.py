@@ -227,7 +227,8 @@ class Drawing:
 
 def draw(name, circuit, spec, dims, plan, counter):
     drawing = Drawing(name, circuit, spec, dims, plan)
-    ys = tracks(dims)
+    # horizontal Metal2 of a flip-flop may also take the tracks beside the rails
+    ys = tracks(dims, metal2=spec.kind == "flipflop")
     ends = drawing.gate_lines(ys)
     stubs = drawing.supplies(drawing.devices(ends))
     drawing.wells()

@@ -157,10 +157,11 @@ def search_orders(columns, limit, start=()):
     yield from extend(list(start), list(columns))
 
 
-def tracks(dims):
-    """The y of every Metal1 track that the rails leave free."""
+def tracks(dims, metal2=False):
+    """The y of every Metal1 track that the rails leave free; with metal2, also of the tracks beside the rails, which
+    the rails close to Metal1 alone."""
     pitch, offset, height = dims("metal1_tracks.pitch"), dims("metal1_tracks.offset"), dims("cell_height")
-    blocked = set(dims.template.value("metal1_tracks.blocked"))
+    blocked = set() if metal2 else set(dims.template.value("metal1_tracks.blocked"))
     return [index * pitch + offset for index in range(1, height // pitch) if index not in blocked]
 
 

@@ -222,9 +222,10 @@ class Grid:
         dims = self.dims
         side = 1 if ahead > x else -1
         shift = dims("M1.b") + dims("M1.a") - abs(x - behind)
-        if shift <= 0:
-            return None
         shift = -(-shift // dims.grid) * dims.grid
+        # the pad must still cover the gate line's centre
+        if shift <= 0 or shift > dims("poly_pad_half"):
+            return None
         centre = x + side * shift
         pad = self.contact_shapes(centre, y)
         left, bottom, right, top = pad[2][1]
@@ -235,14 +236,14 @@ class Grid:
 
     def via_landings(self, x, y, across):
         """A via whose Metal1 and Metal2 are grown to least area. The Metal2 of a via along the column grows about its
-        centre, within the spacing that the pad already keeps from the next track. The Metal2 of a via along the track
-        grows to one side or the other, since growing about its centre would close both neighbouring columns.
-        A Metal2 square would come too near the next columns, so a via along the column grows along it."""
+        centre, no wider than keeps M2.b to the same landing on the next column, and so taller than a square. The
+        Metal2 of a via along the track grows to one side or the other, since growing about its centre would close
+        both neighbouring columns."""
         pad = self.via_shapes(x, y, across)
         metal1 = self.landing("Metal1", pad[1][1])
         if not across:
-            box = pad[2][1]
-            metal2 = self.landing("Metal2", box, limit=max(box[2] - box[0], box[3] - box[1]))
+            # no wider than lets the same landing stand on the next column
+            metal2 = self.landing("Metal2", pad[2][1], limit=self.dims("metal2_landing", "metal2_tracks.pitch - M2.b"))
             return [pad + [shape for shape in (metal1, metal2) if shape]]
         return [pad + [shape for shape in (metal1, self.landing("Metal2", pad[2][1], "x", side)) if shape] for side in (-1, 1)]
 
@@ -530,15 +531,22 @@ class Router:
             raise RoutingError(name, f"net {name} has no path", passes=count + 1)
 
     def contested(self):
-        """Nets that share a conflict set with another net. Every element whose conflict set two nets use gets more
-        history, the unused ones too, so that a net cannot escape a contest by moving to the next element of it."""
-        found = set()
-        for index, counts in self.near.items():
-            if len(counts) > 1:
-                self.history[index] = self.history.get(index, 0) + 1
+        """Nets that share a conflict set with another net. Every element in the set of a contested element that the
+        other net also reaches gets more history, used or not, so that a net cannot leave a contest by moving to the
+        next element of it."""
+        found, marked = set(), set()
+        near, elements_of = self.near, self.grid.elements
         for net, elements in self.used.items():
-            if any(name != net for index in elements for name in self.near.get(index, ())):
+            for index in elements:
+                others = [name for name in near.get(index, ()) if name != net]
+                if not others:
+                    continue
                 found.add(net)
+                for other in elements_of[index].conflicts:
+                    if any(name in near.get(other, ()) for name in others):
+                        marked.add(other)
+        for index in marked:
+            self.history[index] = self.history.get(index, 0) + 1
         return sorted(found)
 
     def blocked(self, failures):
@@ -555,25 +563,35 @@ class Router:
         return sorted(nets)
 
     def give_way(self, contested, present):
-        """For each contested net, the uncontested net whose elements its search would take most if that net cost
-        nothing; at most one each, none taken twice."""
+        """For each contested net, one uncontested net whose elements its search would take once that net's cost is
+        removed: first one whose removal leaves the search a path that no other net shares, then the one it would
+        cross most. At most one each, none taken twice."""
         calm = set(self.used) - set(contested)
         chosen = []
         for name in contested:
-            taken = self.connect(self.by_name[name], present, ignore=calm - set(chosen), trial=True)
-            if taken == "spent":
-                raise RoutingError(name, f"net {name} is still contested when the count of node expansions "
-                                         f"({self.counter.limit}) is spent", spent=True, passes=len(self.counts))
-            if taken == "no path":
-                continue
+            taken = self.trial(name, present, calm - set(chosen))
             crossed = {}
-            for index in taken:
+            for index in taken or ():
                 for other in self.near.get(index, ()):
                     if other in calm and other not in chosen:
                         crossed[other] = crossed.get(other, 0) + 1
-            if crossed:
-                chosen.append(min(crossed, key=lambda other: (-crossed[other], other)))
+            ranked = sorted(crossed, key=lambda other: (-crossed[other], other))
+            for other in ranked:
+                alone = self.trial(name, present, {other})
+                if alone and not any(owner not in (name, other) for index in alone for owner in self.near.get(index, ())):
+                    chosen.append(other)
+                    break
+            else:
+                chosen += ranked[:1]
         return chosen
+
+    def trial(self, name, present, ignore):
+        """The elements that the net's search would take with the given nets' cost removed, or None."""
+        taken = self.connect(self.by_name[name], present, ignore=ignore, trial=True)
+        if taken == "spent":
+            raise RoutingError(name, f"net {name} is still contested when the count of node expansions "
+                                     f"({self.counter.limit}) is spent", spent=True, passes=len(self.counts))
+        return None if taken == "no path" else taken
 
     def run(self):
         """({net: elements used}, sheet of the finished shapes); every net in name order first, then only the

@@ -20,7 +20,7 @@ from kudice.template import load_template
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cells"
 CELLS = ["ku_inv_x1", "ku_buf_x4", "ku_tap"]
-GENERATED = ["mux2_tg", "latch_tg", "dffr_ms", "dice_latch_probe"]
+GENERATED = ["mux2_tg", "latch_tg", "dffr_ms", "dice_latch_probe", "sdff_ms", "mux2_aoi"]
 DRAWING_MODULES = ["pcells.py", "place.py", "route.py", "generate.py", "selfcheck.py"]
 
 

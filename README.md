@@ -86,11 +86,15 @@ The flow uses these installed tools, which it does not install itself: `signoff`
 
 The generator pairs NMOS and PMOS fingers by gate net into columns and orders the columns so that neighbouring fingers share diffusion. Orders that keep a sensitive pair too close are never routed. The rest are ranked by routing demand (the nets that cross each cut between two gates), then by diffusion breaks and width, and an order whose demand exceeds the tracks at some cut is dropped. The best few orders (`search.routed_orders` in `tech/template.yaml`) go to the router in turn, and only when all fail is a site added, in the busiest cut. In a flip-flop the device groups stand in the order that the cell description lists them, with a tap bar between each two, so each group's own order is searched apart, and a group moves over where a sensitive pair across a bar needs the room. A pair is measured between every diffusion on its two nets, or for a neighbouring pair of a DICE ring from the p+ of the first net to the n+ of the second.
 
-Between the NMOS and PMOS strips lies the gate band. Each gate runs straight up or down its own column to a gate track of the router's choosing, where it takes its contact, and neighbouring columns of one gate net may be joined by a GatPoly strap. Neighbouring gate columns that both need a contact stand at least 0.395 um apart. The router works on one graph of GatPoly, Metal1 (0.42 um track pitch) and Metal2 (0.48 um pitch, on the site centres) nodes. Every node, wire, contact, via and pin bar carries the set of others whose shapes would break a rule of `tech/rules.yaml` against its own, and all nets are routed together by negotiated congestion over these sets. The work is bounded by a count of node expansions per cell (`search.expansions`), and a net that cannot be routed stops the build with its name. Each dimension drawn is a rule or a template entry, and `build/trace/CELL.json` records the expression that gave each one.
+Between the NMOS and PMOS strips lies the gate band. Each gate runs straight up or down its own column to a gate track of the router's choosing, where it takes its contact, and neighbouring columns of one gate net may be joined by a GatPoly strap. Neighbouring gate columns that both need a contact stand at least 0.395 um apart. The router works on one graph of GatPoly, Metal1 (0.42 um track pitch) and Metal2 (0.48 um pitch, on the site centres) nodes. Every node, wire, contact, via and pin bar carries the set of others whose shapes would break a rule of `tech/rules.yaml` against its own, and all nets are routed together by negotiated congestion over these sets. Each contact and via carries a landing that meets the least area of its metal on its own, so its set covers the metal that is really drawn: a 0.30 um Metal1 square, and on a via along the column a Metal2 landing 0.27 um wide and 0.535 um tall, which keeps M2.b to the same landing on the next column. A via along the track grows its Metal2 to one side or the other. A gate contact may also stand 0.085 um off its column, toward the next column, with its Metal1 running on to that column's node, since a contact centred on its column has no room beside Metal1 of another net 0.255 um away.
 
-Pins are vertical Metal1 bars on Metal2 tracks, two Metal1 tracks long, and the Metal2 above each bar is kept clear over the bar's span for the block router's landing. Cells of kind flipflop also route Metal2 horizontally and carry open tap rings: the rail tap bands joined by bars of tap diffusion at both sides and between device groups, open toward the gate band. Every internal net of a flip-flop carries a Metal1 label.
+Routing starts with every net in name order and then takes only the contested nets again. A contested set gains history on every element in it, used or not, so a net cannot leave a contest by moving to the next element of the same set. Once no set is contested, the gaps and small pieces of each net are filled and grown. A filler that another net's metal blocks is a contest: the nets in its way are routed again with the net that needs it, and the history near the filler rises. Corners of one net nearer than the spacing, necks narrower than the width and two contacts or vias of one net nearer than their spacing are contests of that net with itself. When the count of contested nets has not fallen for `search.stall` passes, each contested net takes one uncontested net with it: the one whose elements its search would take most if that net cost nothing. The work is bounded by a count of node expansions per cell (`search.expansions`), and a net that cannot be routed stops the build with its name. Each dimension drawn is a rule or a template entry, and `build/trace/CELL.json` records the expression that gave each one, and the rank, added sites, passes and node expansions of the plan that routed.
 
-The generator is also judged on circuits of its own, in `tests/cases/cells`: a 2:1 multiplexer with transmission gates (`mux2_tg`), a transparent latch with clocked feedback (`latch_tg`), a master-slave flip-flop with asynchronous reset (`dffr_ms`) and a DICE latch (`dice_latch_probe`). `make test` draws them into `build/cases/` and runs `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` on them after the unit tests. The SPICE decks in `benches/cases` show that the three new schematics work.
+The build stops at the first ranked plan that routes. `make plans` measures convergence apart from the build and outside CI: it routes each of the best twelve plans of every flip-flop and generator case on its own, with a fresh count of node expansions, one plan per core, and writes `build/reports/plans.csv` with the cell, plan, order, added sites, width, result (routed, or the net still contested), passes and node expansions of each. The cost schedule of `search` is tuned on the library's cells, `mux2_tg` and `dice_latch_probe` alone, and the other cases are reported apart.
+
+Pins are vertical Metal1 bars on Metal2 tracks, two Metal1 tracks long, and the Metal2 above each bar is kept clear over the bar's span for the block router's landing. Cells of kind flipflop also route Metal2 horizontally, on every Metal1 track and on the two tracks beside the rails (0.42 and 4.62 um), which the rails close to Metal1 alone, and carry open tap rings: the rail tap bands joined by bars of tap diffusion at both sides and between device groups, open toward the gate band. Every internal net of a flip-flop carries a Metal1 label.
+
+The generator is also judged on circuits of its own, in `tests/cases/cells`: a 2:1 multiplexer with transmission gates (`mux2_tg`), a transparent latch with clocked feedback (`latch_tg`), a master-slave flip-flop with asynchronous reset (`dffr_ms`), a DICE latch (`dice_latch_probe`), a scan flip-flop whose and-or-invert multiplexer selects D or SI in front of a master-slave flip-flop (`sdff_ms`, 32 devices) and a 2:1 multiplexer built as an and-or-invert gate between an inverter on S and an output inverter (`mux2_aoi`, 12 devices). `make test` draws them into `build/cases/` and runs `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` on them after the unit tests. The SPICE decks in `benches/cases` show that every case but the DICE latch works.
 
 Layout times are from `benchmarks/layout.py` (the script of `make benchmark`) on an 8-core machine on 2026-12-20, while the unit tests ran beside it. Each run draws one cell in a fresh Python process on one core, about 0.3 s of which is start-up, and the figure is the median of 5 runs. The four cells of the library took 21.1 s together, against a budget of 60 s on 8 cores for every cell of the library, and the generator's four cases 14.6 s.
 
