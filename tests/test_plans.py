@@ -1,4 +1,5 @@
 import csv
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,18 +19,18 @@ def rows(tmp_path):
 
 
 def test_each_plan_gets_a_row_with_its_rank_width_and_result(tmp_path):
-    result = plans(tmp_path, "ku_inv_x1", "latch_tg", "--sources", "cells", "--sources", "tests/cases/cells", "--plans", "3",
+    result = plans(tmp_path, "ku_inv_x1", "latch_tg", "--sources", "cells", "--sources", "tests/cases/cells", "--plans", "2",
                    "--untuned", "latch_tg")
 
     assert result.returncode == 0, result.stderr
     found = rows(tmp_path)
     assert list(found[0]) == ["cell", "plan", "order", "added_sites", "width_um", "result", "passes", "expansions"]
-    assert [(row["cell"], row["plan"]) for row in found] == [("ku_inv_x1", "1"), ("latch_tg", "1"), ("latch_tg", "2"), ("latch_tg", "3")]
-    inverter = found[0]
-    assert (inverter["order"], inverter["added_sites"], inverter["width_um"], inverter["result"]) == ("1", "0", "1.44", "routed")
-    assert int(inverter["passes"]) >= 1 and int(inverter["expansions"]) > 0
+    assert [(row["cell"], row["plan"]) for row in found] == [("ku_inv_x1", "1"), ("ku_inv_x1", "2"), ("latch_tg", "1"), ("latch_tg", "2")]
+    assert [(row["order"], row["added_sites"], row["width_um"], row["result"]) for row in found[:2]] == [
+        ("1", "0", "1.44", "routed"), ("2", "0", "1.44", "routed")]
+    assert all(int(row["passes"]) >= 1 and int(row["expansions"]) > 0 for row in found)
     summary = result.stdout.splitlines()
-    assert summary[0].startswith("kudice.plans: ku_inv_x1 (tuned on): routed in 1 of 1 plans")
+    assert summary[0] == "kudice.plans: ku_inv_x1 (tuned on): routed in 2 of 2 plans"
     assert summary[1].startswith("kudice.plans: latch_tg (not tuned on): routed in ")
 
 
@@ -43,7 +44,9 @@ def test_missing_cell_fails_naming_it(tmp_path):
 
 def test_garbled_search_entry_fails_naming_template_line(tmp_path):
     template = tmp_path / "template.yaml"
-    template.write_text(TEMPLATE.read_text().replace("passes: 150", "passes: many"))
+    text = TEMPLATE.read_text()
+    assert re.search(r"passes: \d+,", text)
+    template.write_text(re.sub(r"passes: \d+,", "passes: many,", text))
 
     result = plans(tmp_path, "ku_inv_x1", "--template", template)
 
