@@ -157,7 +157,7 @@ signoff-cases: cases
 test: unit signoff-cases signoff
 
 benchmark: deps extract
-	$(PYTHON) benchmarks/layout.py --runs 7 $(CELLS)
+	$(PYTHON) benchmarks/layout.py --runs 5 $(CELLS)
 	$(PYTHON) benchmarks/layout.py --runs 5 --sources tests/cases/cells $(CASES)
 	$(PYTHON) benchmarks/characterise.py --runs 3 $(LIB_CELLS)
 	$(PYTHON) benchmarks/harden.py --runs 3

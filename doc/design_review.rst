@@ -341,15 +341,20 @@ Findings while drawing the sequential cases
      - medium
      - The Metal2 landing of a via along the column is at most the column pitch less M2.b wide (0.27 um) and 0.535 um tall; the Metal1 landing is a 0.30 um square, which keeps M1.b to the next column's (``tests/test_route.py``, each landing meets its least area alone)
    * - D15
-     - History on the element alone lets a net leave a contest by moving one element over
-     - Two nets sharing Metal1 at 2.16 um on track 3.36 um of ``mux2_tg`` moved between neighbouring nodes of the same conflict sets for 60 passes
+     - History on the used element alone lets a net leave a contest by moving one element over
+     - With the landings in the graph, 10 to 15 of the 17 nets of ku_dicedff_x1 were still contested at pass 150 in plans 1, 2 and 5. History on every element that two nets reach fell to 2 to 10 contested nets, but it also rises between two nets that do not meet, and ``mux2_tg`` then routed in 6 of 12 plans
      - medium
-     - A contest raises the history of every element of the contested element's set that the other net also reaches, used or not
+     - A contest raises the history of every element in the set of a contested element that the other net also reaches, used or not; ``mux2_tg`` routes in 8 of 12 plans
    * - D16
      - Faults of one net that no contest shows
      - Routings free of contests still broke the kit's rules within one net: corners 0.15 um apart (M1.b at 10.567, 1.04 um), corners overlapping in a neck (M1.a at 10.49, 3.15 um in the fault copy) and two gate contacts of one net moved toward each other (Cnt.b at 10.567, 1.26 um)
      - medium
      - Each is a contest of the net with itself: the net is routed again and the history near the fault rises (``tests/test_route.py``, corners just inside and outside the spacing, a neck, two contacts 0.335 and 0.34 um apart)
+   * - D17
+     - The horizontal Metal2 of a flip-flop is short of tracks
+     - With the landings, the moved contacts and the give-way rule, and Metal2 on the nine Metal1 tracks, ku_dicedff_x1 routed in 1 to 3 of its 12 plans in 400 passes and its fault copy in at most one. Two nets crossing on Metal1 at 13.68 um in plan 3 found every Metal2 track there taken
+     - high
+     - Flip-flops also route Metal2 on the tracks beside the rails (0.42 and 4.62 um), which the rails close to Metal1 alone, so 11 tracks cross every cut. ku_dicedff_x1 then routes in 12 of 12 plans (``make plans``), and the fault copies ``no_pair_spacing`` and ``rewired_dice`` in their first plan
 
 Router convergence and the first flip-flop's weaknesses
 -------------------------------------------------------
@@ -371,13 +376,13 @@ Rows of the shared review of that name. R17, R18 and R21 concern the router, R19
      - In plan 1 of ku_dicedff_x1, 14 to 16 of 17 nets share a conflict set with a contested net
      - high
      - Only contested nets are routed again. When their count has not fallen for ``search.stall`` passes (20), each contested net takes one uncontested net with it, the one whose elements its search would take most if that net cost nothing
-     - ``tests/test_route.py``: a net that holds column 1 uncontested gives way after the count stalls (with ``stall`` 0 the case stays at two contested nets for all 12 passes), and the holder is the net that the contested net's search would cross; ``make plans`` (PLANS_RUN)
+     - ``tests/test_route.py``: a net that holds column 1 uncontested gives way after the count stalls (with ``stall`` 0 the case stays at two contested nets for all 12 passes), and the holder is the net that the contested net's search would cross; ``make plans`` on 2026-12-20 (8 cores, 54 s): ku_dicedff_x1 routes in 12 of its 12 plans, ``mux2_tg`` in 8 and ``dice_latch_probe`` in 12; the cases not tuned on, ``latch_tg``, ``dffr_ms``, ``sdff_ms`` and ``mux2_aoi``, in 12 each
    * - R18
      - Checking every ranked plan does not fit the expansion count or the layout budget
      - Twelve plans of ku_dicedff_x1 need about 19 million expansions, and a spent count stops the build
      - high
      - The build stops at the first plan that routes and writes its rank, added sites, passes and expansions into ``build/trace/CELL.json``. ``make plans`` routes each of the best twelve plans on its own with a fresh count, one per core, outside CI
-     - ``tests/test_plans.py`` (a missing cell, a garbled search entry of the template and a cell that routes in none of its plans each fail with a message naming it); ``make plans`` (PLANS_RUN)
+     - ``tests/test_plans.py`` (a missing cell, a garbled search entry of the template and a cell that routes in none of its plans each fail with a message naming it); ``make plans`` on 2026-12-20 (8 cores, 54 s): ku_dicedff_x1 routes in 12 of its 12 plans, ``mux2_tg`` in 8 and ``dice_latch_probe`` in 12; the cases not tuned on, ``latch_tg``, ``dffr_ms``, ``sdff_ms`` and ``mux2_aoi``, in 12 each
    * - R19
      - A C-element output stage moves the Q glitch rather than removing it
      - Schematic sketch at 45 fC: a strike on the C-element's output holds Q wrong 116 to 142 ps at tt, against 71 to 78 ps for today's QN
@@ -395,4 +400,4 @@ Rows of the shared review of that name. R17, R18 and R21 concern the router, R19
      - The four generator cases were kept as circuits the generator was not tuned to, and the schedule was then tuned on them
      - low
      - ``search`` is tuned on the library's cells, ``mux2_tg`` and ``dice_latch_probe``; ``latch_tg``, ``dffr_ms`` and the new ``sdff_ms`` and ``mux2_aoi`` are not used for tuning and are reported apart
-     - ``make plans`` (``--untuned``), PLANS_RUN
+     - ``make plans`` (``--untuned``) on 2026-12-20: ``latch_tg``, ``dffr_ms``, ``sdff_ms`` and ``mux2_aoi`` route in 12 of 12 plans each. The numbers of ``search`` were set on ku_dicedff_x1 and ``mux2_tg`` alone, but the results of these four cases were seen when the history rule of D15 was chosen over the rule it replaced (``mux2_aoi`` in 9 of 12 plans under that rule), so they are not wholly untuned

@@ -186,28 +186,26 @@ class Grid:
         return [("GatPoly", (x - pad, y - pad, x + pad, y + pad)), ("Cont", (x - cut, y - cut, x + cut, y + cut)),
                 ("Metal1", (x - cut - dims("M1.c"), y - cut - dims("M1.c1"), x + cut + dims("M1.c"), y + cut + dims("M1.c1")))]
 
-    def landing(self, layer, pad, along=None, side=0, limit=None):
-        """The pad grown to the layer's least area: without along, about the pad's centre to a square, or to at most
-        limit across and taller; with along (x or y), as a wire of the layer's width from the pad to one side (-1 or 1).
-        None where the pad alone meets the area."""
+    def landing(self, layer, pad, side=0, limit=None):
+        """The pad grown to the layer's least area: about its centre to a square, or to at most limit wide and taller;
+        with side (-1 or 1), as a wire of the layer's width from the pad along x to that side. None where the pad
+        alone meets the area."""
         left, bottom, right, top = pad
         least, grid = self.least[layer], self.dims.grid
-        if (right - left) * (top - bottom) >= least:
+        area = (right - left) * (top - bottom)
+        if area >= least:
             return None
         snap = lambda value: -(-value // grid) * grid
-        if along is None:
+        if not side:
             square = snap(math.isqrt(least))
             width = max(right - left, min(square, limit or square))
             height = max(top - bottom, snap(-(-least // width)))
             x, y = (left + right) // 2, (bottom + top) // 2
             return (layer, (x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2))
-        half = self.half[layer]
-        length = snap(-(-(least - (right - left) * (top - bottom)) // (2 * half)))
-        if along == "x":
-            return (layer, (left - length, (bottom + top) // 2 - half, left, (bottom + top) // 2 + half) if side < 0 else
-                    (right, (bottom + top) // 2 - half, right + length, (bottom + top) // 2 + half))
-        return (layer, ((left + right) // 2 - half, bottom - length, (left + right) // 2 + half, bottom) if side < 0 else
-                ((left + right) // 2 - half, top, (left + right) // 2 + half, top + length))
+        half, y = self.half[layer], (bottom + top) // 2
+        length = snap(-(-(least - area) // (2 * half)))
+        start = left - length if side < 0 else right
+        return (layer, (start, y - half, start + length, y + half))
 
     def contact_landings(self, x, y):
         """A gate contact whose Metal1 is grown to least area about its centre."""
@@ -245,7 +243,7 @@ class Grid:
             # no wider than lets the same landing stand on the next column
             metal2 = self.landing("Metal2", pad[2][1], limit=self.dims("metal2_landing", "metal2_tracks.pitch - M2.b"))
             return [pad + [shape for shape in (metal1, metal2) if shape]]
-        return [pad + [shape for shape in (metal1, self.landing("Metal2", pad[2][1], "x", side)) if shape] for side in (-1, 1)]
+        return [pad + [shape for shape in (metal1, self.landing("Metal2", pad[2][1], side)) if shape] for side in (-1, 1)]
 
     def build(self):
         xs, ys = self.xs, self.ys
@@ -413,11 +411,6 @@ class Router:
                 if not counts[net]:
                     del counts[net]
         self.bars.pop(net, None)
-
-    def cost(self, index, net, present, ignore=()):
-        others = sum(1 for name in self.near.get(index, ()) if name != net and name not in ignore)
-        element = self.grid.elements[index]
-        return (element.base + self.unit * (1 + self.history.get(index, 0) * self.history_step)) * (1 + present * others) - self.unit
 
     def search(self, net, sources, targets, present, bounds, bars, ignore):
         """Cheapest path from the tree to any target, as [target, step, node, ..., source], None, or "spent"."""

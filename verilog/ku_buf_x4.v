@@ -8,7 +8,7 @@ module ku_buf_x4 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.0942, 0.0976);
+    (A => X) = (0.0943, 0.0977);
   endspecify
 endmodule
 `endcelldefine

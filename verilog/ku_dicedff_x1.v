@@ -11,8 +11,8 @@ module ku_dicedff_x1 (D, CLK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.5360, 0.5152);
-    $setuphold(posedge CLK, D, 0.2237, -0.0060);
+    (posedge CLK => (Q +: D)) = (0.5259, 0.4338);
+    $setuphold(posedge CLK, D, 0.2312, 0.0612);
   endspecify
 endmodule
 `endcelldefine

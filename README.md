@@ -15,23 +15,23 @@ The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Eac
 
 | Cell | Area (um2) | Delay rise / fall (ns) | A capacitance (fF) | Kit cell | Kit area (um2) | Same bench: delay rise / fall (ns) | Same bench: A capacitance (fF) | Kit Liberty: delay rise / fall (ns) | Kit Liberty: A capacitance (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| `ku_inv_x1` | 7.258 | 0.1203 / 0.1067 | 3.079 | `sg13g2_inv_1` | 5.443 | 0.1154 / 0.1030 | 3.093 | 0.1274 / 0.1178 | 2.867 |
-| `ku_buf_x4` | 19.35 | 0.0942 / 0.0976 | 6.055 | `sg13g2_buf_4` | 14.52 | 0.1156 / 0.1042 | 4.132 | 0.1311 / 0.1156 | 3.702 |
+| `ku_inv_x1` | 7.258 | 0.1203 / 0.1067 | 3.090 | `sg13g2_inv_1` | 5.443 | 0.1154 / 0.1030 | 3.093 | 0.1274 / 0.1178 | 2.867 |
+| `ku_buf_x4` | 19.35 | 0.0943 / 0.0977 | 6.173 | `sg13g2_buf_4` | 14.52 | 0.1156 / 0.1042 | 4.132 | 0.1311 / 0.1156 | 3.702 |
 | `ku_tap` | 2.419 | | | none | | | | | |
 
-The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held at 1), from the same files. CLK to Q is at a CLK transition of 0.0966 ns and a load of 0.0234 pF. Setup and hold are at a D and CLK transition of 0.0966 ns, interpolated in the 4 by 4 tables, for D rising and falling. The clock energy per cycle is the CLK pin's rise and fall energy with D held, at a CLK transition of 0.0966 ns. No ratio is given for hold, whose figures are negative.
+The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held at 1), from the same files. CLK to Q is at a CLK transition of 0.0966 ns and a load of 0.0234 pF. Setup and hold are at a D and CLK transition of 0.0966 ns, interpolated in the 4 by 4 tables, for D rising and falling. The clock energy per cycle is the CLK pin's rise and fall energy with D held, at a CLK transition of 0.0966 ns. No ratio is given for hold, whose figures lie on both sides of zero. The hold of `ku_dicedff_x1` with D rising is positive, so D must stay 61 ps after the rising edge of CLK.
 
 | Figure | `ku_dicedff_x1` | `sg13g2_dfrbp_1`, same bench | `sg13g2_dfrbp_1`, kit Liberty | Ratio, same bench |
 |---|---|---|---|---|
 | Area (um2) | 140.3 | 52.62 | 52.62 | 2.67 |
-| CLK to Q rise / fall (ns) | 0.5360 / 0.5152 | 0.2586 / 0.2472 | 0.2866 / 0.2616 | 2.07 / 2.08 |
-| Setup, D rise / fall (ns) | 0.1974 / 0.2237 | 0.1694 / 0.1548 | 0.1258 / 0.1232 | 1.17 / 1.44 |
-| Hold, D rise / fall (ns) | -0.0060 / -0.0178 | -0.0408 / -0.0475 | -0.0688 / -0.0408 | |
-| Clock energy per cycle (fJ) | 58.09 | 21.41 | 31.02 | 2.71 |
-| CLK capacitance (fF) | 12.13 | 3.317 | 2.796 | 3.66 |
-| D capacitance (fF) | 2.488 | 2.05 | 1.55 | 1.21 |
+| CLK to Q rise / fall (ns) | 0.5259 / 0.4338 | 0.2586 / 0.2472 | 0.2866 / 0.2616 | 2.03 / 1.76 |
+| Setup, D rise / fall (ns) | 0.2181 / 0.2312 | 0.1694 / 0.1548 | 0.1258 / 0.1232 | 1.29 / 1.49 |
+| Hold, D rise / fall (ns) | 0.0612 / -0.0081 | -0.0408 / -0.0475 | -0.0688 / -0.0408 | |
+| Clock energy per cycle (fJ) | 60.46 | 21.41 | 31.02 | 2.82 |
+| CLK capacitance (fF) | 12.82 | 3.317 | 2.796 | 3.86 |
+| D capacitance (fF) | 2.672 | 2.05 | 1.55 | 1.30 |
 
-`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is about twice the kit flip-flop's because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values in `signoff run` (2026-12-20) and found no critical charge below 169.66 fC at tt and 156.46 fC at ss, against 7.03 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 141 ps at tt and 213 ps at ss, after a strike on SB. `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
+`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is 2.03 times the kit flip-flop's rising and 1.76 times falling, because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values in `signoff run` (2026-12-20) and found no critical charge below 169.66 fC at tt and 156.46 fC at ss, against 7.03 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 141 ps at tt and 213 ps at ss, after a strike on SB. `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
