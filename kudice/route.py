@@ -195,13 +195,14 @@ class Grid:
         area = (right - left) * (top - bottom)
         if area >= least:
             return None
-        snap = lambda value: -(-value // grid) * grid
+        snap = lambda value, step=grid: -(-value // step) * step
         if not side:
-            square = snap(math.isqrt(least))
-            width = max(right - left, min(square, limit or square))
-            height = max(top - bottom, snap(-(-least // width)))
+            # whole grid steps on each side of the centre
+            square = snap(math.isqrt(least), 2 * grid)
+            width = max(right - left, min(square, (limit or square) // (2 * grid) * 2 * grid))
+            height = max(top - bottom, snap(-(-least // width), 2 * grid))
             x, y = (left + right) // 2, (bottom + top) // 2
-            return (layer, (x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2))
+            return (layer, (x - width // 2, y - height // 2, x + width // 2, y + height // 2))
         half, y = self.half[layer], (bottom + top) // 2
         length = snap(-(-(least - area) // (2 * half)))
         start = left - length if side < 0 else right

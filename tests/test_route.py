@@ -439,6 +439,16 @@ def test_every_via_and_contact_variant_meets_least_area_on_its_own(dims):
     assert area(pads[1], "Metal1") < dims("M1.d")
 
 
+def test_every_shape_of_the_graph_is_on_the_manufacturing_grid(dims):
+    xs = [600, 855, 1080, 1335, 1560]
+    grid = make_grid(dims, xs, metal2=[1080, 1560], across=True, gates={855: GateColumn("g", 65, [1, 2]), 1335: GateColumn("h", 65, [1, 2])})
+
+    assert any(element.kind == "contact" and element.nodes[1][1] != element.nodes[0][1] for element in grid.elements)
+    off = [(element.kind, layer, box) for element in grid.elements for layer, box in element.shapes
+           if any(value % dims.grid for value in box)]
+    assert off == []
+
+
 def test_lone_via_takes_its_landing_inside_the_graph(dims):
     # the Metal1 node on the column 0.4 um to the right is clear of the via's pad but not of its landing
     x = 600
