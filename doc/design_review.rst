@@ -401,3 +401,93 @@ Rows of the shared review of that name. R17, R18 and R21 concern the router, R19
      - low
      - ``search`` is tuned on the library's cells, ``mux2_tg`` and ``dice_latch_probe``; ``latch_tg``, ``dffr_ms`` and the new ``sdff_ms`` and ``mux2_aoi`` are not used for tuning and are reported apart
      - ``make plans`` (``--untuned``) on 2026-12-20: ``latch_tg``, ``dffr_ms``, ``sdff_ms`` and ``mux2_aoi`` route in 12 of 12 plans each. The numbers of ``search`` were set on ku_dicedff_x1 and ``mux2_tg`` alone, but the results of these four cases were seen when the history rule of D15 was chosen over the rule it replaced (``mux2_aoi`` in 9 of 12 plans under that rule), so they are not wholly untuned
+
+Review of the changed router
+----------------------------
+
+The router's changes (the landings, the moved contacts, Metal2 beside the rails, the history rule, contests after the search, the give-way rule, the schedule and ``make plans``) were written up as a changed plan and reviewed by one reviewer who had only the router issue's requirements and that plan. The reviewer worked each case from the rule values with arithmetic of its own. The plan's reviewer did not see the code, so several findings turned out to be held by it already, and the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 30 8 32
+
+   * - No.
+     - Finding
+     - Worked case
+     - Severity
+     - Resolution
+   * - V1
+     - A moved contact's GatPoly pad can come within Gat.b of a neighbouring gate line
+     - With the 0.085 um shift, a gate line 0.395 um ahead is 0.095 um from the pad, where the centred pad keeps 0.18 um
+     - high
+     - Held by the code: every element is checked against the fixed gate lines of other nets with Gat.b and is closed to its own net where it comes nearer (``Grid.own_fixed``), and the drawn cell is checked again before it is written. A negative shift gives no moved contact
+   * - V2
+     - A Metal2 landing 0.535 um tall puts its edges off the 5 nm grid
+     - Half of 0.535 um is 0.2675 um; 0.53 um fails M2.d
+     - medium
+     - Fixed: centred landings are whole grid steps on each side, so the Metal2 landing is 0.27 by 0.54 um; ``tests/test_route.py`` checks every shape of a graph with moved contacts and both via kinds against the grid
+   * - V3
+     - Two GatPoly pads of one net nearer than Gat.b are not in the list of faults of one net
+     - A moved pad and a same-net pad 0.51 um ahead, one track up, are 0.173 um apart corner to corner
+     - medium
+     - Held by the code: the corner check after the search runs on GatPoly as on both metals
+   * - V4
+     - Faults of one net are found after the search, and the whole net is then routed again
+     - Two same-net contacts 0.31 um apart on one track leave 0.15 um between their cuts
+     - medium
+     - Open: the search does not keep a net's own elements apart. The net's routing is redone with history near the fault, which is a routing thrown away for a fault the search could have seen. Named in ``signoff/pending``
+   * - V5
+     - Metal2 on the tracks beside the rails can clash with a block's power vias on the rails and with pin access on the next track
+     - Track-1 Metal2 spans 0.32 to 0.52 um; a rail via pad as tall as the rail (up to 0.24 um) leaves 0.08 um, a minimum pad 0.22 um
+     - medium
+     - Open until the register bank is built (order of work step 6); named in ``signoff/pending``. The cell's own checks (drc, abutment in every flip, lef) pass
+   * - V6
+     - Spacings at exactly the rule fail in floating point
+     - 0.48 - 0.27 gives 0.20999999999999996 in Python
+     - medium
+     - Held by the code: every coordinate and rule value is a whole number of nanometres
+   * - V7
+     - Fewer landing variants than fit
+     - A 0.21 by 0.43 um Metal1 bar fits beside Metal1 0.40 um away where the 0.30 um square does not
+     - medium
+     - Open: one compact landing per contact and per via along the column, two per via along the track. A first version with six variants per contact and three per via kind left 13 to 17 of the 17 nets of ku_dicedff_x1 contested to pass 150 in its first plan. Named in ``signoff/pending``
+   * - V8
+     - The stall that starts the give-way rule was underspecified
+     - Counts of 6, 5, 6, 5 never stall against the previous pass
+     - medium
+     - Held by the code: a stall is no new least count in ``stall`` passes, the window starts again after each round, and a net is taken at most once a round (``tests/test_route.py``)
+   * - V9
+     - One count of expansions serves every plan the build tries
+     - A failing plan of 400 passes leaves nothing for the next one unless it averages under 10,000 expansions a pass
+     - medium
+     - Open as a weakness: a failing plan of ku_dicedff_x1 took 1.0 to 2.4 million expansions before the tracks beside the rails, so the build tries two or three plans. Every plan of ku_dicedff_x1 now routes within 0.82 million (``make plans``)
+   * - V10
+     - Landings one column and one track apart break M2.b corner to corner
+     - 0.2068 um between a landing and a via pad of the next column on the next track
+     - medium
+     - Held by the code: conflict sets use the Euclidean distance between boxes
+   * - V11
+     - Two contested nets can be sent into the same freed place
+     - Both searches want the place of the same holder
+     - low
+     - Open as a weakness; they contest again and the negotiation goes on
+   * - V12
+     - The length of a via's landing along the track was ambiguous
+     - 0.43 um in all gives 0.086 um2
+     - low
+     - Held by the code: the pad and 0.43 um beyond it, 0.144 um2 (``tests/test_route.py``)
+   * - V13
+     - Landings may cross the cell side
+     - A landing on the first column reaches 0.335 um past the side
+     - low
+     - Held by the code: an element nearer a side than half its layer's spacing is unusable
+   * - V14
+     - The plan left out requirements on tuning, the planted fault, the layout budget and CI
+     - Reading
+     - low
+     - They are in the README, ``signoff/kudice.toml`` and the closing figures of this review
+   * - V15
+     - The placer's capacity at a cut counts nine Metal2 tracks, the router eleven in flip-flops
+     - Reading
+     - low
+     - Open as a weakness: the placer may drop an order that the router could route

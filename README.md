@@ -90,7 +90,7 @@ Between the NMOS and PMOS strips lies the gate band. Each gate runs straight up 
 
 Routing starts with every net in name order and then takes only the contested nets again. A contested set gains history on every element in it, used or not, so a net cannot leave a contest by moving to the next element of the same set. Once no set is contested, the gaps and small pieces of each net are filled and grown. A filler that another net's metal blocks is a contest: the nets in its way are routed again with the net that needs it, and the history near the filler rises. Corners of one net nearer than the spacing, necks narrower than the width and two contacts or vias of one net nearer than their spacing are contests of that net with itself. When the count of contested nets has not fallen for `search.stall` passes, each contested net takes one uncontested net with it: the one whose elements its search would take most if that net cost nothing. The work is bounded by a count of node expansions per cell (`search.expansions`), and a net that cannot be routed stops the build with its name. Each dimension drawn is a rule or a template entry, and `build/trace/CELL.json` records the expression that gave each one, and the rank, added sites, passes and node expansions of the plan that routed.
 
-The build stops at the first ranked plan that routes. `make plans` measures convergence apart from the build and outside CI: it routes each of the best twelve plans of every flip-flop and generator case on its own, with a fresh count of node expansions, one plan per core, and writes `build/reports/plans.csv` with the cell, plan, order, added sites, width, result (routed, or the net still contested), passes and node expansions of each. The cost schedule of `search` is tuned on the library's cells, `mux2_tg` and `dice_latch_probe` alone, and the other cases are reported apart.
+The build stops at the first ranked plan that routes. `make plans` measures convergence apart from the build and outside CI: it routes each of the best twelve plans of every flip-flop and generator case on its own, with a fresh count of node expansions, one plan per core, and writes `build/reports/plans.csv` with the cell, plan, order, added sites, width, result (routed, or the net still contested), passes and node expansions of each. The cost schedule of `search` is tuned on the library's cells, `mux2_tg` and `dice_latch_probe` alone, and the other cases are reported apart. A run of `make plans` on 2026-12-20 took 54 s on 8 cores. `ku_dicedff_x1` routed in 12 of its 12 plans, after 19 to 151 passes, `mux2_tg` in 8 (not at its narrowest width of 5.28 um) and `dice_latch_probe` in 12. Of the cases the schedule was not tuned on, `latch_tg`, `dffr_ms`, `sdff_ms` and `mux2_aoi` routed in 12 each.
 
 Pins are vertical Metal1 bars on Metal2 tracks, two Metal1 tracks long, and the Metal2 above each bar is kept clear over the bar's span for the block router's landing. Cells of kind flipflop also route Metal2 horizontally, on every Metal1 track and on the two tracks beside the rails (0.42 and 4.62 um), which the rails close to Metal1 alone, and carry open tap rings: the rail tap bands joined by bars of tap diffusion at both sides and between device groups, open toward the gate band. Every internal net of a flip-flop carries a Metal1 label.
 
