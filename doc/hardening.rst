@@ -72,22 +72,23 @@ The step was checked at half of every one of these values (``tests/test_crossche
 Results of ku_dicedff_x1
 ------------------------
 
-The figures below are from ``signoff run signoff/kudice.toml`` on 2026-12-20 (the ``seu_dice`` bench, extracted netlists, tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). Critical charges are in fC and glitches in ps. Where a net is struck in both clock phases, the lower critical charge and the longer glitch are given. A glitch of 0 means that Q never came within half the supply of the wrong value.
+The figures below are from ``make seu`` at tt and at ss on 2026-12-20, on the layout that the router of the plans report draws (the ``seu_dice`` bench, extracted netlists, tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). The layout before it gave 169.66 and 156.46 fC, both on MAP, and no strike on MCP below 200 fC. Critical charges are in fC and glitches in ps. Where a net is struck in both clock phases, the lower critical charge and the longer glitch are given. A glitch of 0 means that Q never came within half the supply of the wrong value.
 
 =================================  ======  ============  ============  =========  =========
 Net of ku_dicedff_x1               Stored  Qcrit tt      Qcrit ss      Glitch tt  Glitch ss
 =================================  ======  ============  ============  =========  =========
-SB                                 1       200 or more   200 or more   141.0      213.2
-SB                                 0       200 or more   200 or more   127.8      210.4
-QN                                 1       200 or more   200 or more   77.9       123.2
-QN                                 0       200 or more   200 or more   85.9       127.5
-Q                                  1       200 or more   200 or more   48.3       68.5
-Q                                  0       200 or more   200 or more   41.9       61.8
-MAP                                0       169.7         156.5         0          0
+SB                                 1       200 or more   200 or more   142.6      187.2
+SB                                 0       200 or more   200 or more   126.1      216.0
+QN                                 1       200 or more   200 or more   79.4       121.9
+QN                                 0       200 or more   200 or more   87.5       129.9
+Q                                  1       200 or more   200 or more   48.5       69.0
+Q                                  0       200 or more   200 or more   42.1       62.3
+MAP                                0       197.3         167.9         0          0
+MCP                                0       179.1         160.0         0          0
 every other net, both values       either  200 or more   200 or more   0          0
 =================================  ======  ============  ============  =========  =========
 
-``qcrit_min_fc`` is 169.66 fC at tt and 156.46 fC at ss, so the row ``dice_qcrit`` (at least 45 fC) passes at both corners, and ``q_glitch_max_ps`` is 141.01 ps at tt and 213.20 ps at ss, both after a strike on SB. No single strike on a storage net, a clock branch or a series-stack net of the rings upset the cell below 200 fC, apart from MAP holding 0, after which Q recovered but SA was left flipped (``make seu`` at tt on the same day). A strike on SB reaches Q through two inverters, as the architecture's first bench found, and strikes on QN and Q glitch Q with any output stage.
+``qcrit_min_fc`` is 179.05 fC at tt and 160.01 fC at ss, so the row ``dice_qcrit`` (at least 45 fC) passes at both corners, and ``q_glitch_max_ps`` is 142.61 ps at tt and 215.97 ps at ss, both after a strike on SB. No single strike on a storage net, a clock branch or a series-stack net of the rings upset the cell below 200 fC, apart from MAP and MCP holding 0, after which Q recovered but SA or SC was left flipped. A strike on SB reaches Q through two inverters, as the architecture's first bench found, and strikes on QN and Q glitch Q with any output stage.
 
 The kit's sg13g2_dfrbp_1 was struck by the same bench on its GDS extracted by ``signoff extract``, with RESET_B held at 1:
 

@@ -31,7 +31,7 @@ The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held 
 | CLK capacitance (fF) | 12.82 | 3.317 | 2.796 | 3.86 |
 | D capacitance (fF) | 2.672 | 2.05 | 1.55 | 1.30 |
 
-`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is 2.03 times the kit flip-flop's rising and 1.76 times falling, because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values in `signoff run` (2026-12-20) and found no critical charge below 169.66 fC at tt and 156.46 fC at ss, against 7.03 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 141 ps at tt and 213 ps at ss, after a strike on SB. `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
+`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is 2.03 times the kit flip-flop's rising and 1.76 times falling, because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values (`make seu` at tt and ss, 2026-12-20) and found no critical charge below 179.05 fC at tt and 160.01 fC at ss, against 7.03 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 143 ps at tt and 216 ps at ss, after a strike on SB. `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
