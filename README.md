@@ -96,15 +96,17 @@ Pins are vertical Metal1 bars on Metal2 tracks, two Metal1 tracks long, and the 
 
 The generator is also judged on circuits of its own, in `tests/cases/cells`: a 2:1 multiplexer with transmission gates (`mux2_tg`), a transparent latch with clocked feedback (`latch_tg`), a master-slave flip-flop with asynchronous reset (`dffr_ms`), a DICE latch (`dice_latch_probe`), a scan flip-flop whose and-or-invert multiplexer selects D or SI in front of a master-slave flip-flop (`sdff_ms`, 32 devices) and a 2:1 multiplexer built as an and-or-invert gate between an inverter on S and an output inverter (`mux2_aoi`, 12 devices). `make test` draws them into `build/cases/` and runs `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` on them after the unit tests. The SPICE decks in `benches/cases` show that every case but the DICE latch works.
 
-Layout times are from `benchmarks/layout.py` (the script of `make benchmark`) on an 8-core machine on 2026-12-20, while the unit tests ran beside it. Each run draws one cell in a fresh Python process on one core, about 0.3 s of which is start-up, and the figure is the median of 5 runs. The four cells of the library took 21.1 s together, against a budget of 60 s on 8 cores for every cell of the library, and the generator's four cases 14.6 s.
+Layout times are from `benchmarks/layout.py` (the script of `make benchmark`) on an 8-core machine on 2026-12-20, while `.ci/run` of a clean clone ran beside it. Each run draws one cell in a fresh Python process on one core, about 0.3 s of which is start-up, and the figure is the median of 5 runs. The four cells of the library took 23.62 s together, against a budget of 60 s on 8 cores for every cell of the library, and the generator's six cases 70.75 s. `mux2_tg` takes most of that, since its four plans at 5.28 um each run all 400 passes before the first plan one site wider routes.
 
 | Cell | Width (um) | Layout (s) |
 |---|---|---|
-| `ku_inv_x1` | 1.44 | 0.42 |
-| `ku_buf_x4` | 3.84 | 0.83 |
-| `ku_tap` | 0.48 | 0.28 |
-| `ku_dicedff_x1` | 27.84 | 19.53 |
-| `mux2_tg` (case) | 5.76 | 9.37 |
-| `latch_tg` (case) | 8.16 | 1.09 |
-| `dffr_ms` (case) | 12.96 | 2.40 |
-| `dice_latch_probe` (case) | 10.56 | 1.78 |
+| `ku_inv_x1` | 1.44 | 0.66 |
+| `ku_buf_x4` | 3.84 | 1.34 |
+| `ku_tap` | 0.48 | 0.60 |
+| `ku_dicedff_x1` | 27.84 | 21.03 |
+| `mux2_tg` (case) | 5.76 | 49.06 |
+| `latch_tg` (case) | 8.16 | 2.85 |
+| `dffr_ms` (case) | 12.96 | 4.58 |
+| `dice_latch_probe` (case) | 10.56 | 4.88 |
+| `sdff_ms` (case) | 16.32 | 5.88 |
+| `mux2_aoi` (case) | 4.32 | 3.50 |
