@@ -63,13 +63,13 @@ Findings of the first review
      - Under the rewiring fault the changed layout has no net MA to strike
      - medium
      - A Metal1 text label on every internal net of a flip-flop
-     - The generator labels every internal net of a cell of kind flipflop, and the bench stops on a named net missing from the netlist (``tests/test_upset.py``). The rewiring fault entry ``rewired_dice`` is a listed miss: the generator does not route the rewired schematic, so its build stops before the bench (D12)
+     - The generator labels every internal net of a cell of kind flipflop, and the bench stops on a named net missing from the netlist (``tests/test_upset.py``). The rewiring fault entry ``rewired_dice`` now routes and is caught by its strike bench in the faults check of the clean-clone .ci/run of 2026-12-20
    * - R9
      - Spacing traced through whole Activ polygons
      - The clean layout reports 0.00 um, since one strip joins every net
      - medium
      - Source and drain regions as Activ outside GatPoly, nets from their contacts, no tracing through supplies
-     - ``tests/test_spacing.py`` keeps an inverter's Y drain and VSS source apart, and ``make spacing`` finds every pair of ku_dicedff_x1 at 2.0 um or more; the spacing fault entry is a listed miss (D11)
+     - ``tests/test_spacing.py`` keeps an inverter's Y drain and VSS source apart, and ``make spacing`` finds every pair of ku_dicedff_x1 at 2.0 um or more; the spacing fault entry is caught by the faults check of the clean-clone .ci/run of 2026-12-20 (D11)
    * - R10
      - Double-strike recovery depends on a narrow P/N ratio band
      - Recovery after a strike on (N4, N5) held only between ratios of about 1.8 and 2.2
@@ -324,12 +324,12 @@ Findings while drawing the sequential cases
      - Without the pair constraint ku_dicedff_x1 does not route
      - The planted fault ``no_pair_spacing`` leaves out the only room that the pairs add, 0.98 um before the clock branch C group, and none of the best four orders at 0 to 6 added sites routes in 150 passes (28 plans), so its build stops before the spacing row
      - medium
-     - Open: the fault is a listed miss in ``signoff/pending``; the room that the pairs need is also room the router needs. Tried on 2026-12-20 in copies of the generator that were not kept, each on the first plans of ku_dicedff_x1 and of the fault copy: routing every net again in each pass, also ripping up every net within 0.5 to 2 um of a contested set, ripping up only the contested paths of a net, Metal2 on every column, tracks at half the pitch with 400 passes, the via cost halved and tripled, a box margin of 3.84 um, and four other group orders (12 plans each). None routed the fault copy, and all but the wider margin lost ku_dicedff_x1 itself. With added sites at the tap bars instead of the busiest cuts, one of the fault copy's 28 plans routed (three sites, the third order), but only with a fresh count of node expansions for each plan
+     - Closed with D13 to D17: the fault copy routes in its first plan, 26.88 um wide, its spacing row measures 1.020 um, and the faults check of the clean-clone .ci/run of 2026-12-20 catches it. Before them, on 2026-12-20, copies of the generator that were not kept tried routing every net again in each pass, ripping up every net within 0.5 to 2 um of a contested set, ripping up only the contested paths of a net, Metal2 on every column, tracks at half the pitch with 400 passes, the via cost halved and tripled, a box margin of 3.84 um and four other group orders; none routed the fault copy
    * - D12
      - ku_dicedff_x1 routes in one of its plans only
      - Given 150 passes and a fresh count each, the first of the 12 plans at 0 to 2 added sites routes, at pass 126, and the other 11 do not. In the fault copy's first plan at pass 150, at the highest congestion cost, nets still overlapped: the Metal1 of storage net MB ran up the gate column of CKA through its gate contact
      - high
-     - Open: any change to the cell or the router can lose its routing. More room in the gate band, or a router that moves the nets that are not contested, is the next step; the generator's cases and ku_dicedff_x1 are the measure
+     - Closed with D13 to D17: ku_dicedff_x1 routes in 12 of its 12 plans after 19 to 151 passes (``make plans`` on 2026-12-20, 8 cores), and the rewired fault copy routes in its first plan, so the faults check of the clean-clone .ci/run of 2026-12-20 runs its strike bench
    * - D13
      - A gate contact beside Metal1 of another net has no place on its own column
      - A gate column stands 0.255 um from a contacted source or drain column, so a contact's Metal1 is 0.095 um from a riser there at every gate track. In plan 2 of ku_dicedff_x1 the contact of MA at 10.59 um and the riser of NCKA at 10.32 um stayed contested for 120 passes, each walled in by the other nets
