@@ -27,6 +27,9 @@ def route_plan(job):
     except RoutingError as error:
         return dict(row, result=f"{'spent' if error.spent else 'failed'}: {error.net}", passes=error.passes,
                     expansions=counter.used)
+    except GenerationError as error:
+        # a routing that the drawn cell's own rule check refuses is a row of its own, not the end of the report
+        return dict(row, result=f"refused: {error}", passes="", expansions=counter.used)
     return dict(row, result="routed", passes=cell.passes, expansions=counter.used)
 
 
