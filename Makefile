@@ -35,14 +35,15 @@ COMPARISON := $(KIT_LIBERTY:build/kit/%=doc/comparison/%)
 # code of each step, with the modules of the layout package that the later steps import
 LAYOUT_CODE := $(wildcard kudice/*.py)
 READER_CODE := $(addprefix kudice/,__init__.py cellspec.py files.py function.py layers.py netlist.py yamlfile.py)
-CHARACTERISE_CODE := $(wildcard kudice/characterise/*.py) $(READER_CODE)
-HARDEN_CODE := $(wildcard kudice/harden/*.py) $(CHARACTERISE_CODE) kudice/template.py
+SIMULATE_CODE := $(wildcard kudice/simulate/*.py)
+CHARACTERISE_CODE := $(wildcard kudice/characterise/*.py) $(SIMULATE_CODE) $(READER_CODE)
+HARDEN_CODE := $(wildcard kudice/harden/*.py) $(SIMULATE_CODE) $(READER_CODE) kudice/template.py
 SPACING_CODE := $(addprefix kudice/harden/,__init__.py __main__.py spacing.py) $(READER_CODE) kudice/template.py
 LAYOUT_INPUTS := tech/rules.yaml tech/template.yaml $(LAYOUT_CODE) $(DEPS)
 
 sources = $(foreach cell,$(1),cells/$(cell).cdl cells/$(cell).yaml)
 
-.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing seu pairs kit comparison test unit signoff signoff-cases benchmark plans clean
+.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing seu pairs seu-runs kit comparison test unit signoff signoff-cases benchmark plans clean
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
@@ -121,8 +122,15 @@ CORNER ?= tt
 seu: $(EXTRACTED) $(KIT_EXTRACTED) $(HARDEN_CODE)
 	$(PYTHON) -m kudice.harden.bench seu ku_dicedff_x1 --reference sg13g2_dfrbp_1 --corner $(CORNER)
 
+# the same-value pairs struck together at 45, 90 and 200 fC, a study outside sign-off
 pairs: $(EXTRACTED) $(HARDEN_CODE)
-	$(PYTHON) -m kudice.harden.bench pairs ku_dicedff_x1 --corner $(CORNER)
+	$(PYTHON) -m kudice.harden.bench pairs ku_dicedff_x1 --corner $(CORNER) --charges 45 90 200
+
+# the outcome of every strike of seu_dice at tt, which the run-count test replays (tests/test_seu_runs.py)
+SEU_RUNS := tests/cases/seu_dice_runs_tt.csv
+
+seu-runs: $(EXTRACTED) $(KIT_EXTRACTED) $(HARDEN_CODE)
+	$(PYTHON) -m kudice.harden.bench seu ku_dicedff_x1 --reference sg13g2_dfrbp_1 --corner tt --record $(SEU_RUNS)
 
 # the kit's cells on the library's bench
 kit: $(KIT_LIBERTY)

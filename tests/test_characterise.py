@@ -9,7 +9,7 @@ from kudice import function
 from kudice.characterise import liberty
 from kudice.characterise.corners import LIMITS, Corner, CornerError, kit_grid, load_corners
 from kudice.characterise.measure import MeasureError, edge_figures, spread, worst
-from kudice.characterise.pool import Pool, Run, SimulationError, read_results
+from kudice.simulate.pool import Pool, Run, SimulationError, read_results
 from kudice.characterise.verilog import specify_delays
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -181,7 +181,7 @@ def test_pool_raises_on_a_failing_deck_naming_where(tmp_path):
 
 def test_pool_of_one_worker_raises_rather_than_waits_for_ever(tmp_path):
     # in a child process, so that a worker waiting for a run folder cannot hang the test session
-    code = ("import sys; from pathlib import Path; from kudice.characterise.pool import Pool, Run\n"
+    code = ("import sys; from pathlib import Path; from kudice.simulate.pool import Pool, Run\n"
             "bad, good = (Path(sys.argv[2], name).read_text() for name in ('rc_never_crosses.sp', 'rc_settles.sp'))\n"
             "Pool(sys.argv[1], workers=1).run_all([Run('bad deck', bad, ('mid',)), Run('good deck', good, ('mid',))] * 2)\n")
     result = subprocess.run([sys.executable, "-c", code, str(tmp_path / "runs"), str(CASES)], cwd=ROOT, capture_output=True,

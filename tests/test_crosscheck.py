@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from kudice.characterise import liberty, spice
+from kudice.simulate.spice import kit_folder, spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "lib" / "kudice_tt_1p20V_25C.lib"
@@ -26,9 +27,9 @@ def simulate(folder, cell, body):
     """The ngspice log of one deck that holds the cell between VDD and VSS at the tt corner."""
     netlist = EXTRACTED / f"{cell}.spice"
     assert netlist.is_file(), f"{netlist} is missing (make extract)"
-    deck = [f"* {cell} cross-check", f".lib {spice.kit_folder() / 'models' / 'cornerMOSlv.lib'} mos_tt", f".temp {TEMP:g}",
+    deck = [f"* {cell} cross-check", f".lib {kit_folder() / 'models' / 'cornerMOSlv.lib'} mos_tt", f".temp {TEMP:g}",
             f".include {netlist}", f"vdd vdd 0 {VDD:g}", "vss vss 0 0", *body, ".end"]
-    (folder / ".spiceinit").write_text(spice.spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder)))

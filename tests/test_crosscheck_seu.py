@@ -3,12 +3,12 @@ import os
 import pytest
 
 from kudice.cellspec import read_cellspec
-from kudice.characterise import spice
-from kudice.characterise.pool import Pool
+from kudice.simulate import spice
+from kudice.simulate.pool import Pool
 from kudice.harden import strike
 from kudice.harden.bench import kit_cell
-from kudice.harden.strike import Case, bench_cell
-from kudice.harden.upset import RESOLUTION_FC, strike_all
+from kudice.harden.strike import BENCH, FIRST, Case, bench_cell
+from kudice.harden.upset import strike_all
 from kudice.netlist import read_cdl
 from test_crosscheck import EXTRACTED, ROOT, TEMP, VDD, integral, simulate
 
@@ -28,27 +28,29 @@ def reference():
     return kit_cell(REFERENCE, ROOT / "benches" / "kit", netlist)
 
 
-def searched(tmp_path, cell, node, value, phase, scale):
-    pool = Pool(tmp_path / f"runs_{scale:g}", min(os.cpu_count() or 1, 2))
+def searched(tmp_path, cell, cases, settings=BENCH, scale=1.0, shared=()):
+    """The searches of the named cases alone, (node, value, phase) each, on the bench's rounds."""
+    pool = Pool(tmp_path / f"runs_{settings.name}_{scale:g}", os.cpu_count() or 1)
     header = HEADER + [f".include {cell.netlist}"]
-    searches, _ = strike_all([cell], pool, header, VDD, scale, only=lambda case: case == Case(cell.name, node, value, phase))
-    assert len(searches) == 1
-    return searches[0]
+    wanted = {Case(cell.name, *case) for case in cases}
+    plan = strike_all([cell], pool, header, VDD, settings, scale, only=lambda case: case in wanted, shared=shared)
+    assert {search.case for search in plan.searches} == wanted
+    return {(search.case.node, search.case.value, search.case.phase): search for search in plan.searches}
 
 
 def test_delivered_charge_matches_the_integral_of_a_separate_run(tmp_path):
-    # the bench's own figure: a 45 fC strike on MA of the extracted cell, from its measure of the sensing source
+    # the bench's own figure: a 45 fC strike on MA of the extracted cell, the integral of its sensing source's current
     pool = Pool(tmp_path / "bench", 2)
     cell = dice()
     header = HEADER + [f".include {cell.netlist}"]
-    references = pool.run_all([strike.reference_run(cell, 1, header, VDD)])
+    references = pool.run_all([strike.reference_run(cell, 1, "high", header, VDD)])
     holds, levels = references[0]["levels"]
-    strikes = [strike.Strike("MA", 45.0, holds["high"]["MA"])]
-    found = pool.run_all([strike.strike_run(cell, Case(CELL, "MA", 1, "high"), strikes, levels, header, VDD)])[0]
-    bench = strike.delivered(found, strikes, "MA")[0]
+    strikes = [strike.Strike("MA", 45.0, holds["MA"])]
+    found = pool.run_all([strike.strike_run(cell, 1, "high", [strikes], levels, header, VDD)])[0]
+    bench = strike.delivered(found["strikes"][0], strikes, "MA")[0]
 
     # the same source alone into a resistor, at a uniform 0.005 ps step, integrated here by trapezoids
-    at = strike.STRIKE_NS["high"]
+    at = strike.BENCH.timelines["high"].strike
     body = ["vsense a b 0", f"istrike b 0 exp(0 {strike.amplitude(45.0):.6g} {at:g}n {strike.RISE_PS:g}p {at:g}n {strike.FALL_PS:g}p)",
             "ra a 0 1", ".control", "set wr_singlescale", f"tran 0.005p {at + 0.3:g}n {at - 0.01:g}n 0.005p",
             "wrdata current.txt i(vsense)", "quit", ".endc"]
@@ -62,29 +64,39 @@ def test_delivered_charge_matches_the_integral_of_a_separate_run(tmp_path):
     assert bench == pytest.approx(hand, rel=0.01), message
 
 
-def test_critical_charge_holds_at_half_the_time_step(tmp_path):
+# the kit flop's master and slave cases that upset below 10 fC, on its shared ladder
+KIT_CASES = (("net6", 1, "high"), ("net6", 0, "high"), ("net2", 1, "low"))
+
+
+def test_the_kit_critical_charges_hold_against_the_first_bench_at_half_step(tmp_path):
+    # the bench's transients (each phase alone, 20 ps step beyond 20 ps after the strike) against the first bench's
+    # (7.2 ns with both phases, a 5 ps step) at half its step; both on the shared ladder, so the same rungs
     cell = reference()
-    full = searched(tmp_path, cell, "net6", 1, "high", 1.0).qcrit
-    half = searched(tmp_path, cell, "net6", 1, "high", 0.5).qcrit
-    message = f"{REFERENCE} net6, stored 1, CLK high: {full} fC at the bench's step, {half} fC at half of it"
-    print(message)
-    assert full is not None and half is not None, message
-    assert abs(full - half) <= RESOLUTION_FC, message
+    bench = searched(tmp_path, cell, KIT_CASES, shared=(REFERENCE,))
+    first = searched(tmp_path, cell, KIT_CASES, FIRST, 0.5, shared=(REFERENCE,))
+    lines = [f"{REFERENCE} {case}: {bench[case].qcrit} fC on the bench, {first[case].qcrit} fC on the first bench at half step"
+             for case in KIT_CASES]
+    print("\n".join(lines))
+    for case, line in zip(KIT_CASES, lines):
+        assert bench[case].qcrit is not None and first[case].qcrit is not None, line
+        assert abs(bench[case].qcrit - first[case].qcrit) <= 0.5, line
 
 
-def test_the_q_glitch_holds_at_half_the_time_step(tmp_path):
+def test_the_q_glitch_holds_against_the_first_bench_at_half_step(tmp_path):
     cell = dice()
-    pool = Pool(tmp_path / "runs", 2)
-    header = HEADER + [f".include {cell.netlist}"]
-    holds, levels = pool.run_all([strike.reference_run(cell, 1, header, VDD)])[0]["levels"]
     case = Case(CELL, "SB", 1, "low")
-    strikes = [strike.Strike("SB", 45.0, holds["low"]["SB"])]
-    glitches = [pool.run_all([strike.strike_run(cell, case, strikes, levels, header, VDD, scale)])[0]["outcome"].glitch_ps
-                for scale in (1.0, 0.5)]
-    message = f"{CELL} SB, stored 1, CLK low, 45 fC: Q glitch {glitches[0]:.1f} ps at the bench's step, {glitches[1]:.1f} ps at half of it"
+    glitches = []
+    for settings, scale in ((BENCH, 1.0), (FIRST, 0.5)):
+        pool = Pool(tmp_path / f"runs_{settings.name}", 2)
+        header = HEADER + [f".include {cell.netlist}"]
+        holds, levels = pool.run_all([strike.reference_run(cell, 1, "low", header, VDD, settings)])[0]["levels"]
+        transients = [[strike.Strike("SB", 45.0, holds["SB"])]]
+        run = strike.strike_run(cell, case.value, case.phase, transients, levels, header, VDD, settings, scale)
+        glitches.append(pool.run_all([run])[0]["strikes"][0]["outcome"].glitch_ps)
+    message = f"{CELL} SB, stored 1, CLK low, 45 fC: Q glitch {glitches[0]:.2f} ps on the bench, {glitches[1]:.2f} ps on the first bench at half step"
     print(message)
     assert glitches[0] > 50, message
-    assert glitches[0] == pytest.approx(glitches[1], abs=3.0), message
+    assert glitches[0] == pytest.approx(glitches[1], abs=2.0), message
 
 
 def schematic_netlist(text, path):
@@ -118,7 +130,7 @@ def test_the_rewired_dice_is_caught_on_its_schematic(tmp_path):
         circuit = read_cdl(folder / f"{CELL}.cdl", CELL)
         spec = read_cellspec(ROOT / "cells" / f"{CELL}.yaml", circuit)
         cell = bench_cell(spec, circuit, schematic_netlist(text, folder / f"{CELL}.spice"))
-        found[name] = searched(folder, cell, "MA", 1, "high", 1.0).qcrit
+        found[name] = searched(folder, cell, [("MA", 1, "high")])[("MA", 1, "high")].qcrit
     message = f"{CELL} MA, stored 1, CLK high, schematic: {found['clean']} fC clean, {found['rewired']} fC rewired (None: 200 fC or more)"
     print(message)
     assert found["rewired"] is not None and found["rewired"] < 45, message

@@ -34,3 +34,21 @@ def test_a_step_imported_from_below_is_found(tmp_path):
     probe.parent.mkdir()
     probe.write_text("from .characterise.liberty import read\nfrom . import harden\nimport kudice.rules\n")
     assert {"kudice.characterise.liberty", "kudice.harden", "kudice.rules"} <= imported(probe, probe.parent)
+
+
+# characterise and harden share the run pool, the deck header, the corners and the waveform reader through
+# kudice/simulate, which is beneath both, so neither flow step imports the other
+@pytest.mark.parametrize("step, other", [("harden", "characterise"), ("characterise", "harden"),
+                                         ("simulate", "characterise"), ("simulate", "harden")])
+def test_a_flow_step_imports_no_other(step, other):
+    wrong = {path.name: sorted(name for name in imported(path) if name.split(".")[:2] == ["kudice", other])
+             for path in sorted((PACKAGE / step).glob("*.py"))}
+    wrong = {name: modules for name, modules in wrong.items() if modules}
+    assert not wrong, f"kudice/{step} imports kudice/{other}: {wrong}"
+
+
+def test_a_step_imported_from_a_sibling_is_found(tmp_path):
+    probe = tmp_path / "kudice" / "harden" / "probe.py"
+    probe.parent.mkdir(parents=True)
+    probe.write_text("from ..characterise.pool import Pool\n")
+    assert "kudice.characterise.pool" in imported(probe, probe.parents[1])

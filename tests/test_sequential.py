@@ -8,9 +8,10 @@ from kudice.characterise.characterise import Arc, Cell, Figures, Output
 from kudice.characterise.corners import LIMITS, CornerError, kit_grid, load_corners
 from kudice.characterise.figures import Constraint
 from kudice.characterise.liberty import write_library
-from kudice.characterise.pool import Pool, SimulationError, read_results
+from kudice.simulate.pool import Pool, SimulationError, read_results
 from kudice.characterise.sequential import (HOLD_NS, PUSHOUT, RESOLUTION_NS, Search, SearchError, Capture, constraint_sequence, judge,
-                                            judged, passes, read_waves)
+                                            judged, passes)
+from kudice.simulate.waves import Waveform, WaveformError, read_waves
 from kudice import function
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -226,7 +227,7 @@ def test_first_round_of_a_flip_flop_holds_every_fixed_run_and_one_run_per_search
 
 @pytest.mark.parametrize("width", [0.1, 0.5, 1.0, 2.0])
 def test_a_pulse_crosses_half_the_swing_width_apart(width):
-    wave = sequential.Waveform(0)
+    wave = Waveform(0)
     wave.pulse(3.0, width, 1, 1.0)
     times, levels = [time for time, _ in wave.points], [level for _, level in wave.points]
     found = sequential.crossings(times, levels, 0.5, 0, 10)

@@ -3,11 +3,12 @@ from pathlib import Path
 import pytest
 
 from kudice.cellspec import read_cellspec
-from kudice.characterise.pool import SimulationError
+from kudice.simulate.pool import SimulationError
 from kudice.harden import strike
-from kudice.harden.strike import (CHARGE_TOLERANCE, RECOVERY_NS, RISE_NS, STRIKE_NS, BenchCell, Case, Outcome, Strike,
+from kudice.harden.strike import (BENCH, CHARGE_TOLERANCE, JUDGED_BEFORE_NS, RECOVERY_NS, BenchCell, Case, Outcome, Strike,
                                   StrikeError, bench_cell, delivered, extracted_nets, judge, owners_of, time_away)
-from kudice.harden.upset import (BISECTION_STEPS, CLOCK_LADDER_FC, GLITCH_FC, pair_strikes, LADDER_FC, RESOLUTION_FC, Search, SearchError, report,
+from kudice.harden.upset import (BISECTION_STEPS, CLOCK_LADDER_FC, GLITCH_FC, KIT_LADDER_FC, LADDER_FC, RESOLUTION_FC, Plan,
+                                 Search, SearchError, SharedLadder, bisection_steps, cases_of, pair_strikes, report as plan_report,
                                  strike_all)
 from kudice.netlist import read_cdl
 
@@ -35,6 +36,10 @@ def searched(upsets, node="MA", glitch=12.5, cell=CELL):
         assert charges, "a search that is not done must want a run"
         search.take(charges, [outcome(charge) for charge in charges])
     return search
+
+
+def report(searches, cell, reference, skipped=()):
+    return plan_report(Plan(list(searches), list(skipped), {}), cell, reference)
 
 
 def figure(lines, name):
@@ -94,6 +99,9 @@ def test_the_least_critical_charge_of_several_nodes_is_taken_in_either_order(ord
     lines = report(searches, CELL, "ref")
     assert abs(figure(lines, "qcrit_min_fc") - 30.2) <= RESOLUTION_FC / 2
     assert abs(figure(lines, "ref_qcrit_min_fc") - 7.2) <= RESOLUTION_FC / 2
+    # the line after each least figure names its case
+    assert f"qcrit_min_fc at: {CELL} N{order.index(30.2)}, stored 1, CLK high" in lines
+    assert "ref_qcrit_min_fc at: ref MA, stored 1, CLK high" in lines
 
 
 @pytest.mark.parametrize("order", [(31.0, 140.0), (140.0, 31.0)])
@@ -128,7 +136,9 @@ def test_the_critical_charge_line_names_what_upset():
         charges = search.wanted()
         search.take(charges, [Outcome(True, ["MA"] if charge >= 160 else [], 0.0) for charge in charges])
     lines = report([search, searched(lambda charge: charge >= 7.2, cell="ref")], CELL, "ref")
-    assert any(line.startswith("qcrit_fc = 160.") and line.endswith("Q recovers but MA stays flipped)") for line in lines), lines
+    found = [line for line in lines if line.startswith("qcrit_fc = ")]
+    assert len(found) == 1 and found[0].endswith("Q recovers but MA stays flipped)"), lines
+    assert abs(figure(lines, "qcrit_fc") - 160) <= RESOLUTION_FC / 2, lines
 
 
 def test_a_bench_with_no_case_of_a_cell_fails():
@@ -141,19 +151,37 @@ def test_an_unfinished_search_has_no_figure():
         Search(Case(CELL, "MA", 1, "high")).qcrit
 
 
-def test_a_bisection_past_its_step_count_stops():
-    search = Search(Case(CELL, "MA", 1, "high"), ladder=(5, 10 ** 6))
-    search.take([5, 10 ** 6], [Outcome(True, [], 0.0), Outcome(False, [], 0.0)])
-    with pytest.raises(SearchError, match=f"after {BISECTION_STEPS} steps"):
-        while not search.done:
-            search.take(search.wanted(), [Outcome(True, [], 0.0)])
+@pytest.mark.parametrize("threshold", [45.1, 120.0, 199.9])
+def test_a_bisection_takes_its_fixed_count_of_steps(threshold):
+    # 45 to 200 fC is 155 fC wide, and nine halvings bring it to 0.30 fC whatever the outcomes
+    search = searched(lambda charge: charge >= threshold)
+    assert search.steps == bisection_steps(155) == BISECTION_STEPS == 9
+    assert abs(search.qcrit - threshold) <= RESOLUTION_FC / 2
+
+
+def test_a_clock_interval_is_bisected_in_three_steps():
+    search = Search(Case(CELL, "NCKA", 1, "high"), CLOCK_LADDER_FC)
+    outcome = response(lambda charge: charge >= 11.1)
+    while not search.done:
+        charges = search.wanted()
+        search.take(charges, [outcome(charge) for charge in charges])
+    assert search.steps == 3 and abs(search.qcrit - 11.1) <= RESOLUTION_FC / 2
+
+
+def test_the_ladders_are_those_of_the_architecture():
+    assert LADDER_FC == (15, 30, 45, 200)
+    assert CLOCK_LADDER_FC == tuple(2.5 * step for step in range(1, 19)) + (200,)
+    assert KIT_LADDER_FC == (2.5, 5, 7.5, 10, 15, 20, 30, 45, 90, 200)
 
 
 # judging a run
 
+HIGH, LOW = BENCH.timelines["high"], BENCH.timelines["low"]
+
+
 def flat_wave(level, extra=()):
-    """Time points every 10 ps to 7.2 ns, the output at level but for (start, end, level) spans."""
-    times = [k * 10e-12 for k in range(721)]
+    """Time points every 10 ps to the end of the high-phase run, the output at level but for (start, end, level) spans."""
+    times = [k * 10e-12 for k in range(round(HIGH.end * 100) + 1)]
     values = []
     for time in times:
         value = level
@@ -164,52 +192,69 @@ def flat_wave(level, extra=()):
     return times, values
 
 
-def toy_cell(storage=("A", "B")):
+def toy_cell(storage=("A", "B"), kinds=None):
+    kinds = kinds if kinds is not None else {net.lower(): {"n", "p"} for net in storage}
     return BenchCell("toy", Path("toy.spice"), ["d", "clk", "q", "vdd", "vss"], "CLK", "D", "Q", {}, "VDD", "VSS",
-                     {"master": list(storage)}, {"master": "high"}, {}, list(storage), set())
+                     {"master": list(storage)}, {"master": "high"}, {}, list(storage), set(), kinds)
 
 
-def waves_with(q_spans, node_level=VDD, captured=True):
+def waves_with(q_spans, node_level=VDD, captured=True, node_spans=()):
     times, q = flat_wave(VDD, q_spans)
-    end = [k for k, time in enumerate(times) if time > (RISE_NS + 0.3) * 1e-9]
+    end = [k for k, time in enumerate(times) if time > (HIGH.rise + 0.3) * 1e-9]
     if captured:
         for k in end:
             q[k] = 0.0
-    return [times, q, [node_level] * len(times), [0.0] * len(times)]
+    return [times, q, flat_wave(node_level, node_spans)[1], [0.0] * len(times)]
 
 
-REFERENCE = {"high": {"A": VDD, "B": 0.0}, "low": {"A": VDD, "B": 0.0}}
+REFERENCE = {"A": VDD, "B": 0.0}
 
 
 def test_the_glitch_is_the_time_q_spends_half_the_supply_away():
-    at = STRIKE_NS["high"] * 1e-9
-    waves = waves_with([(at + 100e-12, at + 200e-12, 0.0)])
-    outcome = judge(waves, toy_cell(), 1, "high", REFERENCE, VDD)
-    # 10 ps points: the output leaves at 100 ps and is back at 200 ps, with 10 ps ramps crossing half way
+    at = HIGH.strike * 1e-9
+    waves = waves_with([(at + 95e-12, at + 195e-12, 0.0)])
+    outcome = judge(waves, toy_cell(), 1, HIGH, REFERENCE, VDD)
+    # 10 ps points: the output is at 0 from the first point after 95 ps to the last before 195 ps, with 10 ps ramps
+    # crossing half way, so 100 ps away
     assert outcome.recovered and not outcome.flipped
     assert outcome.glitch_ps == pytest.approx(100.0, abs=0.5)
 
 
 @pytest.mark.parametrize("back_after_ns, recovered", [(RECOVERY_NS - 0.02, True), (RECOVERY_NS + 0.02, False)])
 def test_q_must_be_back_within_its_rail_one_ns_after_the_strike(back_after_ns, recovered):
-    at = STRIKE_NS["high"] * 1e-9
+    at = HIGH.strike * 1e-9
     waves = waves_with([(at, at + back_after_ns * 1e-9, 0.5 * VDD)])
-    assert judge(waves, toy_cell(), 1, "high", REFERENCE, VDD).recovered is recovered
+    assert judge(waves, toy_cell(), 1, HIGH, REFERENCE, VDD).recovered is recovered
 
 
 def test_a_wrong_capture_after_the_strike_is_an_upset():
-    assert not judge(waves_with([], captured=False), toy_cell(), 1, "high", REFERENCE, VDD).recovered
+    assert not judge(waves_with([], captured=False), toy_cell(), 1, HIGH, REFERENCE, VDD).recovered
 
 
 def test_a_storage_node_left_flipped_is_named():
-    outcome = judge(waves_with([], node_level=0.0), toy_cell(), 1, "high", REFERENCE, VDD)
+    outcome = judge(waves_with([], node_level=0.0), toy_cell(), 1, HIGH, REFERENCE, VDD)
     assert outcome.recovered and outcome.flipped == ["A"]
 
 
 @pytest.mark.parametrize("share, flipped", [(0.09, []), (0.11, ["A"])])
-def test_a_storage_node_must_be_within_a_tenth_of_the_supply_one_ns_after_the_strike(share, flipped):
-    outcome = judge(waves_with([], node_level=VDD * (1 - share)), toy_cell(), 1, "high", REFERENCE, VDD)
+def test_a_storage_node_must_be_within_a_tenth_of_the_supply_before_the_next_edge(share, flipped):
+    outcome = judge(waves_with([], node_level=VDD * (1 - share)), toy_cell(), 1, HIGH, REFERENCE, VDD)
     assert outcome.flipped == flipped
+
+
+def test_a_storage_node_that_recovers_10_ps_after_the_1_ns_point_is_not_flipped():
+    # the slow recovery of a transparent latch node: still flipped 1 ns after the strike, back 10 ps later,
+    # long before the storage nets are judged
+    at = HIGH.strike * 1e-9
+    recovered = waves_with([], node_spans=[(at, at + (RECOVERY_NS + 0.01) * 1e-9, 0.0)])
+    assert HIGH.next_edge - JUDGED_BEFORE_NS > HIGH.strike + RECOVERY_NS + 0.01
+    assert judge(recovered, toy_cell(), 1, HIGH, REFERENCE, VDD).flipped == []
+
+
+def test_a_storage_node_still_flipped_at_the_edge_is_named():
+    at, edge = HIGH.strike * 1e-9, (HIGH.next_edge - JUDGED_BEFORE_NS + 0.02) * 1e-9
+    flipped = waves_with([], node_spans=[(at, edge, 0.0)])
+    assert judge(flipped, toy_cell(), 1, HIGH, REFERENCE, VDD).flipped == ["A"]
 
 
 def test_time_away_counts_a_ramp_by_its_crossing():
@@ -244,7 +289,7 @@ def test_the_source_amplitude_integrates_to_the_charge():
 
 
 def test_the_breakpoint_train_is_finer_at_half_step():
-    full, half = strike.breakpoints(2.2), strike.breakpoints(2.2, 0.5)
+    full, half = strike.breakpoints(2.2, BENCH), strike.breakpoints(2.2, BENCH, 0.5)
     assert full[0] == half[0] == pytest.approx(2.2e-9)
     assert full[-1] == half[-1]
     assert full[1] - full[0] == pytest.approx(2 * (half[1] - half[0]))
@@ -330,26 +375,35 @@ def test_a_stack_node_between_two_latches_has_no_owner(tmp_path):
 # the rounds of the bench
 
 class FakePool:
-    """Answers each run from its strikes, as a cell that upsets where the strikes reach the thresholds."""
+    """Answers each run from its strikes, as a cell that upsets where the strikes reach the thresholds; the runs
+    without a strike give every net the level in holds."""
 
-    def __init__(self, thresholds):
+    def __init__(self, thresholds, holds=None):
         self.thresholds = thresholds
+        self.holds = holds or {}
         self.rounds = 0
+        self.transients = 0
 
     def run_all(self, runs):
         self.rounds += 1
         found = []
         for run in runs:
             if "no strike" in run.where:
-                levels = {phase: {net: 1 for net in ("A", "B")} for phase in STRIKE_NS}
-                found.append({"done": 1, "levels": (levels, REFERENCE)})
+                holds = {net: self.holds.get(net, 1) for net in ("A", "B")}
+                found.append({"done": 1, "levels": (holds, REFERENCE)})
+                self.transients += 1
                 continue
-            # the run's where ends with its strikes, such as "MA 45 fC and MC 45 fC"
-            strikes = [part.split() for part in run.where.split(", ")[-1].split(" and ")]
-            charges = [float(words[1]) for words in strikes]
-            upset = self.upsets([words[0] for words in strikes], charges)
-            found.append({"done": 1, **{f"charge{index}": charge * 1e-15 for index, charge in enumerate(charges)},
-                          "outcome": Outcome(not upset, [], 0.0 if upset else 5.0)})
+            # the run's where ends with its transients, such as "A 15 fC; B 30 fC" or "MA 45 fC and MC 45 fC"
+            transients = [[part.split() for part in each.split(" and ")] for each in run.where.split(": ")[-1].split("; ")]
+            results = []
+            for strikes in transients:
+                charges = [float(words[1]) for words in strikes]
+                upset = self.upsets([words[0] for words in strikes], charges)
+                results.append({**{f"charge{index}": charge * 1e-15 * (1 if self.holds.get(words[0], 1) else -1)
+                                   for index, (charge, words) in enumerate(zip(charges, strikes))},
+                                "outcome": Outcome(not upset, [], 0.0 if upset else 5.0)})
+                self.transients += 1
+            found.append({"done": 1, "strikes": results})
         return found
 
     def upsets(self, nodes, charges):
@@ -358,9 +412,9 @@ class FakePool:
 
 def test_every_case_is_searched_in_shared_rounds():
     pool = FakePool({"A": 12.2, "B": 1000})
-    searches, _ = strike_all([toy_cell()], pool, [], VDD)
-    assert {(search.case.node, search.case.value) for search in searches} == {("A", 1), ("A", 0), ("B", 1), ("B", 0)}
-    by_node = {search.case.node: search.qcrit for search in searches}
+    plan = strike_all([toy_cell()], pool, [], VDD)
+    assert {(search.case.node, search.case.value) for search in plan.searches} == {("A", 1), ("A", 0), ("B", 1), ("B", 0)}
+    by_node = {search.case.node: search.qcrit for search in plan.searches}
     assert abs(by_node["A"] - 12.2) <= RESOLUTION_FC / 2 and by_node["B"] is None
     # the reference runs, two ladder rounds and the bisection of A
     assert pool.rounds <= 3 + BISECTION_STEPS
@@ -377,13 +431,165 @@ class PairPool(FakePool):
 def test_both_nodes_of_a_pair_are_struck_at_both_values(threshold, upset):
     cell = toy_cell()
     cell.owners = {"A": "master", "B": "master"}
-    outcomes = pair_strikes(cell, [("A", "B")], 45.0, PairPool({"pair": threshold}), [], VDD)
-    assert [(case.node, case.value, case.phase) for case, _ in outcomes] == [("A+B", 1, "high"), ("A+B", 0, "high")]
-    assert all(outcome.upset is upset for _, outcome in outcomes)
+    outcomes, skipped = pair_strikes(cell, [("A", "B")], [45.0], PairPool({"pair": threshold}), [], VDD)
+    assert [(case.node, case.value, case.phase, charge) for (case, charge), _ in outcomes] == [
+        ("A+B", 1, "high", 45.0), ("A+B", 0, "high", 45.0)]
+    assert all(outcome.upset is upset for _, outcome in outcomes) and not skipped
+
+
+def test_pairs_are_struck_at_each_charge_of_the_study():
+    cell = toy_cell()
+    cell.owners = {"A": "master", "B": "master"}
+    outcomes, _ = pair_strikes(cell, [("A", "B")], [45.0, 90.0, 200.0], PairPool({"pair": 60.0}), [], VDD)
+    assert [(charge, outcome.upset) for (case, charge), outcome in outcomes if case.value == 1] == [
+        (45.0, False), (90.0, True), (200.0, True)]
 
 
 def test_a_pair_held_in_different_phases_is_refused():
     cell = toy_cell()
     cell.storage, cell.hold, cell.owners = {"m": ["A"], "s": ["B"]}, {"m": "high", "s": "low"}, {"A": "m", "B": "s"}
     with pytest.raises(SearchError, match="not held in one phase"):
-        pair_strikes(cell, [("A", "B")], 45.0, PairPool({"pair": 1.0}), [], VDD)
+        pair_strikes(cell, [("A", "B")], [45.0], PairPool({"pair": 1.0}), [], VDD)
+
+
+# strike sense from the diffusions
+
+def levels_of(cell, holds):
+    return {(cell.name, value, phase): ({net: holds[net] for net in cell.struck}, REFERENCE)
+            for value in (1, 0) for phase in ("high", "low")}
+
+
+@pytest.mark.parametrize("kind, level", [("p", 1), ("n", 0)])
+def test_a_net_without_the_diffusion_of_its_sense_gets_no_case(kind, level):
+    # p+ alone can only raise a node, so a node at 1 has no case; n+ alone can only lower one, so a node at 0 has none
+    cell = toy_cell(kinds={"a": {kind}, "b": {"n", "p"}})
+    cases, skipped = cases_of(cell, levels_of(cell, {"A": level, "B": 1}))
+    assert not [case for case in cases if case.node == "A"]
+    # A has no latch, so it is struck in both phases: four cases left out
+    assert sorted((case.node, case.value, case.phase, holds) for case, holds in skipped) == [
+        ("A", value, phase, level) for value in (0, 1) for phase in ("high", "low")]
+    lines = report([searched(lambda charge: False, node="B"), searched(lambda charge: charge >= 7.2, cell="ref")],
+                   CELL, "ref", skipped)
+    kind_needed = "n+" if level else "p+"
+    assert sum(line.startswith("no case: toy A") and f"no {kind_needed} diffusion" in line for line in lines) == 4
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_a_net_with_both_diffusions_is_struck_in_the_sense_of_its_level(level):
+    cell = toy_cell()
+    cases, skipped = cases_of(cell, levels_of(cell, {"A": level, "B": 1 - level}))
+    assert {(case.node, case.value) for case in cases} == {("A", 1), ("A", 0), ("B", 1), ("B", 0)} and not skipped
+    text = strike.deck(cell, 1, "high", [[Strike("A", 45.0, level)]], [], VDD)
+    source = next(line for line in text.splitlines() if line.startswith("istrike0"))
+    # the source takes charge out of a node at 1 and puts it into a node at 0
+    assert source.split()[1:3] == (["strike0", "0"] if level else ["0", "strike0"])
+
+
+def test_one_deck_strikes_several_nets_a_transient_each():
+    cell = toy_cell()
+    text = strike.deck(cell, 1, "high", [[Strike("A", 15.0, 1)], [Strike("B", 30.0, 0)]], [], VDD).splitlines()
+    assert [line.split()[:3] for line in text if line.startswith("istrike")] == [["istrike0", "strike0", "0"], ["istrike1", "0", "strike1"]]
+    # the second transient sets A's source to nothing and B's to 30 fC, and writes B's current alone
+    alters = [line for line in text if line.startswith("alter")]
+    assert alters[0].startswith("alter @istrike0[exp] = [ 0 0 ") and f"{strike.amplitude(30.0):.6g}" in alters[1]
+    assert [line for line in text if line.startswith("wrdata current")] == ["wrdata current0.txt i(vsense0)", "wrdata current1.txt i(vsense1)"]
+
+
+def test_a_net_struck_in_both_senses_in_one_deck_is_refused():
+    with pytest.raises(StrikeError, match="both senses"):
+        strike.deck(toy_cell(), 1, "high", [[Strike("A", 15.0, 1)], [Strike("A", 15.0, 0)]], [], VDD)
+
+
+def test_the_bench_leaves_out_the_cases_that_no_particle_makes():
+    pool = FakePool({"A": 1000, "B": 1000}, holds={"A": 1, "B": 0})
+    cell = toy_cell(kinds={"a": {"p"}, "b": {"p"}})
+    plan = strike_all([cell], pool, [], VDD)
+    assert {search.case.node for search in plan.searches} == {"B"}
+    assert {case.node for case, _ in plan.skipped} == {"A"}
+
+
+# the kit's shared ladder
+
+def shared(thresholds, order):
+    cases = [Case("ref", node, 1, "high") for node in order]
+    ladder = SharedLadder(cases)
+    while not ladder.done:
+        for search, charges in ladder.wanted():
+            ladder.take(search, charges, [response(lambda charge, t=thresholds[search.case.node]: charge >= t)(charge)
+                                          for charge in charges])
+        ladder.after_round()
+    return ladder, {search.case.node: search for search in ladder.searches}
+
+
+@pytest.mark.parametrize("order", [("X", "Y"), ("Y", "X")])
+def test_the_kit_ladder_stops_at_the_first_rung_that_upsets_in_either_order(order):
+    ladder, by_node = shared({"X": 6.1, "Y": 8.2}, order)
+    assert ladder.stopped == 7.5
+    # X upsets at 7.5 fC and is bisected between 5 and 7.5 fC; Y survives the rung and is not run again
+    assert abs(by_node["X"].qcrit - 6.1) <= RESOLUTION_FC / 2
+    assert by_node["Y"].qcrit is None and by_node["Y"].survived == 7.5
+    assert sorted(by_node["Y"].outcomes) == [2.5, 5, 7.5]
+    lines = report([searched(lambda charge: False)] + ladder.searches, CELL, "ref")
+    assert abs(figure(lines, "ref_qcrit_min_fc") - 6.1) <= RESOLUTION_FC / 2
+    assert any(line.startswith("ref_survived_fc = 7.50 (ref Y") for line in lines)
+
+
+@pytest.mark.parametrize("order", [("X", "Y"), ("Y", "X")])
+def test_two_cases_that_upset_at_the_same_rung_are_both_bisected(order):
+    ladder, by_node = shared({"X": 6.1, "Y": 7.2}, order)
+    assert ladder.stopped == 7.5
+    assert abs(by_node["X"].qcrit - 6.1) <= RESOLUTION_FC / 2 and abs(by_node["Y"].qcrit - 7.2) <= RESOLUTION_FC / 2
+
+
+def test_a_kit_flop_that_survives_45_fc_goes_on_to_200_fc_and_fails_the_row():
+    ladder, by_node = shared({"X": 1000.0}, ("X",))
+    assert ladder.stopped == 200 and by_node["X"].survived == 200
+    lines = report([searched(lambda charge: False)] + ladder.searches, CELL, "ref")
+    assert figure(lines, "ref_qcrit_min_fc") == 200.0
+
+
+# the netlist that the bench simulates
+
+def test_the_diffusions_come_from_the_sources_and_drains(tmp_path):
+    path = tmp_path / "x.spice"
+    path.write_text(".subckt x a b vdd vss\nX0 a b p vdd sg13_lv_pmos w=1u l=0.13u\nX1 p a vdd vdd sg13_lv_pmos w=1u l=0.13u\n"
+                    "X2 a b vss vss sg13_lv_nmos w=1u l=0.13u\nC0 b vss 1f\n.ends\n")
+    kinds = extracted_nets(path, "x")["kinds"]
+    assert kinds["a"] == {"n", "p"} and kinds["p"] == {"p"} and "b" not in kinds
+
+
+@pytest.mark.parametrize("line, says", [
+    ("X0 a b a b bogus_fet w=1u l=0.13u", r"x.spice:2: X0 is a bogus_fet, not a transistor of the kit"),
+    ("X0 a b", r"x.spice:2: cannot read"),
+])
+def test_a_garbled_device_line_stops_the_bench(tmp_path, line, says):
+    path = tmp_path / "x.spice"
+    path.write_text(f".subckt x a b\n{line}\n.ends\n")
+    with pytest.raises(StrikeError, match=says):
+        extracted_nets(path, "x")
+
+
+# the pool's size
+
+@pytest.mark.parametrize("signoff, cores, expected", [(True, 8, 4), (True, 1, 1), (True, 3, 1), (False, 8, 8)])
+def test_under_signoff_the_corners_of_a_bench_share_the_cores(monkeypatch, signoff, cores, expected):
+    from argparse import Namespace
+    from kudice.harden import bench
+    if signoff:
+        monkeypatch.setenv("SIGNOFF_DIR", "/nowhere")
+    else:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(bench.os, "cpu_count", lambda: cores)
+    args = Namespace(workers=None, limits=str(ROOT / "signoff" / "kudice.limits.toml"))
+    # the specification has two corners, tt and ss, which signoff starts at once
+    assert bench.workers(args) == expected
+
+
+def test_the_pool_size_needs_a_readable_specification(monkeypatch, tmp_path):
+    from argparse import Namespace
+    from kudice.harden import bench
+    from kudice.simulate.corners import CornerError
+    monkeypatch.setenv("SIGNOFF_DIR", "/nowhere")
+    (tmp_path / "limits.toml").write_text("corner = 3\n")
+    with pytest.raises(CornerError):
+        bench.workers(Namespace(workers=None, limits=str(tmp_path / "limits.toml")))

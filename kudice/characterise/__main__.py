@@ -11,12 +11,13 @@ from .corners import DELAY_TEMPLATE, POWER_TEMPLATE, Corner, CornerError, kit_gr
 from ..function import FunctionError
 from .liberty import LibertyError, read, write_library
 from .measure import MeasureError
-from .pool import Pool, SimulationError
+from ..simulate.pool import Pool, SimulationError
+from ..simulate.waves import WaveformError
 from .sequential import SearchError
 from .datasheet import Source, comparison_library, page, picture
 from .verilog import write_model
 
-FAULTS = (CellSpecError, CharacteriseError, CornerError, FunctionError, LibertyError, MeasureError, NetlistError, SearchError, SimulationError, OSError)
+FAULTS = (CellSpecError, CharacteriseError, CornerError, FunctionError, LibertyError, MeasureError, NetlistError, SearchError, SimulationError, WaveformError, OSError)
 
 
 def write_all(texts):

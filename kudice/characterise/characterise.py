@@ -11,7 +11,7 @@ from . import spice
 from .figures import Arc, Constraint, Figures
 from .sequential import SequentialPlan
 from .measure import MeasureError, edge_figures, spread, worst
-from .pool import Run
+from ..simulate.pool import Run
 
 SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.M)
 KIT_LIBRARY = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")

@@ -2,9 +2,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import function
+from ..simulate.spice import header
+from ..simulate.pool import Run, SimulationError
 from . import spice
+from ..simulate.waves import Waveform, WaveformError, level_at, read_waves, rounded
 from .measure import MeasureError, edge_figures, spread
-from .pool import Run, SimulationError
 
 # the pass criterion of every constraint and pulse width: the flip-flop stores the value it should, and its clock to
 # output delay is at most this share longer than in a reference capture of the same run with the data long settled
@@ -45,47 +47,6 @@ class SearchError(ValueError):
     pass
 
 
-def rounded(value):
-    return round(value, 6)
-
-
-class Waveform:
-    """A PWL source built from straight ramps, each given by its 50 % crossing time and full swing time."""
-
-    def __init__(self, level):
-        self.points = [(0.0, level)]
-
-    @property
-    def level(self):
-        return self.points[-1][1]
-
-    def ramp(self, middle, level, ramp):
-        if level == self.level:
-            return
-        start, end = rounded(middle - ramp / 2), rounded(middle + ramp / 2)
-        if start <= self.points[-1][0]:
-            raise SearchError(f"a ramp at {middle:g} ns starts before the one before it ends")
-        self.points += [(start, self.level), (end, level)]
-
-    def pulse(self, start, width, level, ramp):
-        """A pulse to level and back whose 50 % crossings are width ns apart; one narrower than its ramp is a
-        triangle that stops short of level."""
-        if width > ramp:
-            base = self.level
-            self.ramp(start, level, ramp)
-            self.ramp(start + width, base, ramp)
-            return
-        base = self.level
-        begin, apex, end = rounded(start - ramp / 2), rounded(start + width / 2), rounded(start + width + ramp / 2)
-        if begin <= self.points[-1][0]:
-            raise SearchError(f"a pulse at {start:g} ns starts before the ramp before it ends")
-        peak = base + (level - base) * (0.5 + width / (2 * ramp))
-        self.points += [(begin, base), (apex, peak), (end, base)]
-
-    def pwl(self):
-        return "pwl(" + " ".join(f"{time:g}n {level:g}" for time, level in self.points) + ")"
-
-
 @dataclass
 class Capture:
     """One capture in a transient: the clock edge that stores, the time at which the stored value is judged, and
@@ -110,40 +71,6 @@ def crossings(times, values, level, start, end):
             if start <= at <= end:
                 found.append((at, "rise" if high > low else "fall"))
     return found
-
-
-def level_at(times, values, time):
-    for k in range(1, len(times)):
-        if times[k] >= time:
-            share = (time - times[k - 1]) / (times[k] - times[k - 1]) if times[k] > times[k - 1] else 0.0
-            return values[k - 1] + share * (values[k] - values[k - 1])
-    raise SimulationError(f"the transient ends at {times[-1] * 1e9:g} ns, before {time * 1e9:g} ns")
-
-
-def read_waves(path, columns):
-    """Columns of a wrdata file written with wr_singlescale: the time, then one column per vector."""
-    path = Path(path)
-    try:
-        lines = path.read_text(encoding="utf-8").split("\n")
-    except OSError as error:
-        raise SimulationError(f"{path}: cannot read the waveforms: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            if not rows:
-                continue
-            raise SimulationError(f"{path}:{number}: cannot read {line.strip()[:40]!r}") from None
-        if len(row) != columns + 1:
-            raise SimulationError(f"{path}:{number}: {len(row)} columns, not {columns + 1}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise SimulationError(f"{path}: no waveform")
-    return [list(column) for column in zip(*rows)]
 
 
 def judge(waves, tests, vdd, thresholds):
@@ -341,7 +268,7 @@ def clock_deck(cell, corner, output, slew, loads, thresholds, step):
     clock = clock_pin(cell)
     data = data_pins(cell)[0]
     clock_ramp, data_ramp = ramp_of(slew, thresholds), ramp_of(DATA_SLEW, thresholds)
-    lines = [f"* {cell.name} {clock} to {output.name}, clock transition {slew:g} ns", *spice.header(corner, cell.netlist)]
+    lines = [f"* {cell.name} {clock} to {output.name}, clock transition {slew:g} ns", *header(corner, cell.netlist)]
     first = clock_sequence(cell, output, clock_ramp, data_ramp, loads[0])
     lines += sources(cell, corner, scaled({clock: first[0], data: first[1]}, vdd))
     lines += [spice.instance(cell), f"cload {output.name.lower()} 0 {loads[0]:g}p", ".control"]
@@ -442,7 +369,7 @@ def judged_tests(cell, output, tests):
 def capture_deck(cell, corner, output, title, waves, end, step):
     vdd = corner.vdd
     clock, data = clock_pin(cell), data_pins(cell)[0]
-    lines = [f"* {cell.name} {title}", *spice.header(corner, cell.netlist),
+    lines = [f"* {cell.name} {title}", *header(corner, cell.netlist),
              *sources(cell, corner, scaled({clock: waves[0], data: waves[1]}, vdd)), spice.instance(cell),
              f"cload {output.name.lower()} 0 {CONSTRAINT_LOAD:g}p", ".control", "set wr_singlescale",
              f"tran 1p {end:g}n 0 {step:g}p", f"wrdata waves.txt v({clock.lower()}) v({output.name.lower()})",
@@ -543,7 +470,7 @@ def data_deck(cell, corner, grid, step):
                 windows[f"{edge}{index}_{level}"] = (at, ramp + QUIET_NS, edge)
                 at += ramp + QUIET_NS + MARGIN_NS
     scaled({clock: clock_wave, data: data_wave}, vdd)
-    lines = [f"* {cell.name} {data} with {clock} held", *spice.header(corner, cell.netlist)]
+    lines = [f"* {cell.name} {data} with {clock} held", *header(corner, cell.netlist)]
     lines += [f"vdd {cell.power.lower()} 0 {vdd:g}", f"vss {cell.ground.lower()} 0 0"]
     lines += spice.held_sources(cell, vdd)
     lines += [f"vclock {clock.lower()} 0 {clock_wave.pwl()}", f"vdrive {data.lower()} 0 {data_wave.pwl()}", spice.instance(cell)]
@@ -583,7 +510,7 @@ def leakage_deck(cell, corner, states, thresholds):
         clock_wave.ramp(at + ramp, 0, ramp)
         at += 2 * ramp + HOLD_NS
     scaled({clock: clock_wave, data: data_wave}, vdd)
-    lines = [f"* {cell.name} leakage", *spice.header(corner, cell.netlist),
+    lines = [f"* {cell.name} leakage", *header(corner, cell.netlist),
              *sources(cell, corner, {clock: clock_wave, data: data_wave}), spice.instance(cell), ".control",
              f"tran 1p {at:g}n 0 {LEAKAGE_STEP_PS:g}p"]
     pins = [clock, data]
@@ -632,7 +559,7 @@ def around(value, step):
 def built(where, make, *arguments):
     try:
         return make(*arguments)
-    except SearchError as error:
+    except (SearchError, WaveformError) as error:
         raise SearchError(f"{where}: {error}") from None
 
 
@@ -668,7 +595,7 @@ class Table:
             offsets = search.offsets()
             try:
                 run = self.deck(self.points[key[0]][key[1]], offsets, search.where, key not in self.references)
-            except SearchError as error:
+            except (SearchError, WaveformError) as error:
                 raise SearchError(f"{search.where}: {error}") from None
             self.pending.append((key, offsets))
             found.append(run)

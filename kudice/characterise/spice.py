@@ -1,5 +1,4 @@
-import os
-from pathlib import Path
+from ..simulate.spice import header
 
 MAX_STEP_PS = (1.0, 5.0)
 STEPS_PER_RAMP = 40
@@ -9,28 +8,6 @@ SETTLE_NS_PER_PF = 40.0
 END_NS = 0.001
 LEAKAGE_HOLD_NS = 4.0
 LEAKAGE_AVERAGE_NS = 1.0
-
-
-def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise OSError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-
-def spiceinit():
-    """The start-up file of every run: one thread, and the kit's compiled device models."""
-    osdi = sorted((kit_folder() / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise OSError(f"{kit_folder() / 'osdi'}: no compiled device models")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    return "\n".join(lines + [f"osdi {path}" for path in osdi]) + "\n"
-
-
-def header(corner, netlist):
-    models = kit_folder() / "models" / "cornerMOSlv.lib"
-    return [f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
-            f".include {Path(netlist).resolve()}"]
 
 
 def ramp_ns(slew, thresholds):

@@ -4,14 +4,16 @@ import sys
 from pathlib import Path
 
 from ..cellspec import CellSpecError, read_cellspec
-from ..characterise import spice
-from ..characterise.corners import CornerError, load_corners
-from ..characterise.pool import Pool, SimulationError
+from ..simulate import spice
+from ..simulate.corners import CornerError, load_corners
+from ..simulate.pool import Pool, SimulationError
+from ..files import write_text
 from ..netlist import NetlistError, read_cdl, read_cdl_library
+from ..simulate.waves import WaveformError
 from .strike import StrikeError, bench_cell
 from .upset import pair_strikes, report as upset_report, strike_all
 
-STRIKE_FAULTS = (CellSpecError, CornerError, NetlistError, SimulationError, StrikeError, OSError)
+STRIKE_FAULTS = (CellSpecError, CornerError, NetlistError, SimulationError, StrikeError, WaveformError, OSError)
 KIT_SCHEMATIC = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
 def strike_parser(prog, description):
     parser = argparse.ArgumentParser(prog=prog, description=description)
@@ -24,7 +26,8 @@ def strike_parser(prog, description):
     parser.add_argument("--limits", default="signoff/kudice.limits.toml", help="the specification, for its corners")
     parser.add_argument("--runs", default=str(Path(os.environ["SIGNOFF_DIR"]) / "runs") if os.environ.get("SIGNOFF_DIR")
                         else None, help="folder of the ngspice runs (default build/harden/CORNER)")
-    parser.add_argument("--workers", type=int, help="ngspice runs side by side (default: the number of cores)")
+    parser.add_argument("--workers", type=int, help="ngspice runs side by side (default: the number of cores, and under "
+                        "sign-off, which runs every corner at once, the cores shared among the corners)")
     return parser
 
 
@@ -59,8 +62,51 @@ def kit_cell(name, descriptions, netlist):
     return bench_cell(spec, circuit, Path(netlist), f"its GDS extracted by signoff extract, {netlist}")
 
 
+def workers(args):
+    """Runs side by side: the number of cores, or under sign-off, which starts the corners of a bench at once, the
+    cores shared evenly among the corners of the specification, so that one bench never runs more than the cores."""
+    if args.workers:
+        return args.workers
+    cores = os.cpu_count() or 1
+    if os.environ.get("SIGNOFF_DIR"):
+        return max(1, cores // len(load_corners(args.limits)))
+    return cores
+
+
 def pool_of(args):
-    return Pool(args.runs or f"build/harden/{args.corner}", args.workers)
+    return Pool(args.runs or f"build/harden/{args.corner}", workers(args))
+
+
+def cost(pool, plan, names, corner):
+    """A line for each cell: its starts of ngspice, its transients (the runs without a strike and one for each
+    strike) and their seconds of simulation at the corner."""
+    lines = []
+    for name in names:
+        seconds = [taken for where, taken in pool.timings if where.startswith(f"{name} ") or where.startswith(f"{name},")]
+        transients = transients_of(plan, name)
+        lines.append(f"kudice.harden.bench: {name} at {corner}: {len(seconds)} ngspice runs, {transients} transients, "
+                     f"{sum(seconds):.0f} s of simulation")
+    return lines
+
+
+def transients_of(plan, name):
+    """The transients of one cell: its runs without a strike and one for each charge struck."""
+    return (sum(1 for key in plan.levels if key[0] == name) +
+            sum(len(search.outcomes) for search in plan.searches if search.case.cell == name))
+
+
+def record(plan, path, command):
+    """The outcome of every run of the plan as a table, for the run-count test (tests/test_seu_runs.py)."""
+    rows = [f"# generated file, written by {command} (make seu-runs): the level of each struck net in the runs without "
+            "a strike, and the outcome of every strike",
+            "kind,cell,value,phase,net,charge_fc,result"]
+    for (cell, value, phase), (holds, _) in sorted(plan.levels.items()):
+        rows += [f"holds,{cell},{value},{phase},{net},,{level}" for net, level in sorted(holds.items())]
+    for search in plan.searches:
+        case = search.case
+        rows += [f"strike,{case.cell},{case.value},{case.phase},{case.node},{charge:g},{'upset' if outcome.upset else 'survived'}"
+                 for charge, outcome in sorted(search.outcomes.items())]
+    write_text(path, "\n".join(rows) + "\n")
 
 
 def seu(argv):
@@ -68,6 +114,7 @@ def seu(argv):
     parser.add_argument("--reference", required=True, help="the kit's flip-flop struck by the same bench")
     parser.add_argument("--reference-netlist", help="its netlist (default build/extracted/REFERENCE.spice)")
     parser.add_argument("--descriptions", default="benches/kit", help="folder of the kit cells' descriptions")
+    parser.add_argument("--record", help="table of every run's outcome, written after the bench")
     args = parser.parse_args(argv)
     try:
         header, vdd = setting(args)
@@ -75,8 +122,11 @@ def seu(argv):
         reference = kit_cell(args.reference, args.descriptions, args.reference_netlist or f"build/extracted/{args.reference}.spice")
         header = header + [f".include {path.resolve()}" for path in (cell.netlist, reference.netlist)]
         pool = pool_of(args)
-        searches, _ = strike_all([cell, reference], pool, header, vdd)
-        lines = upset_report(searches, cell.name, reference.name)
+        plan = strike_all([cell, reference], pool, header, vdd, shared=(reference.name,))
+        lines = upset_report(plan, cell.name, reference.name)
+        if args.record:
+            record(plan, args.record, f"python3 -m kudice.harden.bench seu {args.cell} --reference {args.reference} "
+                                      f"--corner {args.corner} --record {args.record}")
     except STRIKE_FAULTS as error:
         print(f"kudice.harden.bench: error: {error}", file=sys.stderr)
         return 1
@@ -85,15 +135,14 @@ def seu(argv):
     for line in lines:
         print(line)
     print(f"kudice.harden.bench: {pool.summary()}")
-    for name in (cell.name, reference.name):
-        seconds = [taken for where, taken in pool.timings if where.startswith(f"{name} ") or where.startswith(f"{name},")]
-        print(f"kudice.harden.bench: {name}: {len(seconds)} ngspice runs, {sum(seconds):.0f} s of simulation")
+    for line in cost(pool, plan, (cell.name, reference.name), args.corner):
+        print(line)
     return 0
 
 
 def pairs(argv):
     parser = strike_parser("python3 -m kudice.harden.bench pairs", "Both nodes of each same-value pair of the cell description struck at once, as a study.")
-    parser.add_argument("--charge", type=float, default=45.0, help="charge of each strike, fC")
+    parser.add_argument("--charges", type=float, nargs="+", default=[45.0, 90.0, 200.0], help="charges of each strike, fC")
     args = parser.parse_args(argv)
     try:
         header, vdd = setting(args)
@@ -102,14 +151,16 @@ def pairs(argv):
         if not same:
             raise StrikeError(f"{spec.path}: {args.cell} lists no sensitive pair of kind same")
         pool = pool_of(args)
-        outcomes = pair_strikes(cell, same, args.charge, pool,
-                                header + [f".include {cell.netlist.resolve()}"], vdd)
+        outcomes, skipped = pair_strikes(cell, same, args.charges, pool, header + [f".include {cell.netlist.resolve()}"], vdd)
     except STRIKE_FAULTS as error:
         print(f"kudice.harden.bench: error: {error}", file=sys.stderr)
         return 1
-    for case, outcome in outcomes:
+    for case in skipped:
+        print(f"no case: {case}: a node of the pair has no diffusion of the sense that its level needs")
+    for (case, charge), outcome in outcomes:
         said = outcome.said() if outcome.upset else "Q recovers and every storage node with it"
-        print(f"{case}, {args.charge:g} fC on each: {said}")
+        print(f"{case}, {charge:g} fC on each: {said}")
+    print(f"kudice.harden.bench: {pool.summary()}")
     return 0
 
 

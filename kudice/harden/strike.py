@@ -1,8 +1,8 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..characterise.pool import Run, SimulationError
-from ..characterise.sequential import Waveform, level_at, read_waves
+from ..simulate.pool import Run, SimulationError
+from ..simulate.waves import Waveform, level_at, read_waves
 from ..function import FunctionError, parse
 
 # double-exponential strike current, written as an EXP source with equal delays so that its integral is the charge
@@ -15,22 +15,56 @@ LOAD_PF = 0.005
 RECOVERY_NS = 1.0
 RAIL_SHARE = 0.1
 CLOCK_RAMP_NS = 0.04
+# storage nets are judged this long before the clock edge that follows the strike, and the capture this long before the end
+JUDGED_BEFORE_NS = 0.1
 
-# the stored value is written at the first rising edge and D then moves to its opposite; a master strike falls in
-# the high phase that follows and a slave strike in the low phase, and the second rising edge stores the opposite
-STORE_NS = 1.0
-DATA_MOVE_NS = 1.3
-FALL_NS = 3.7
-RISE_NS = 5.7
-END_NS = 7.2
-STRIKE_NS = {"high": 2.2, "low": 4.2}
-NEXT_EDGE_NS = {"high": FALL_NS, "low": RISE_NS}
-CAPTURED_NS = END_NS - 0.1
 
-# ngspice places no time point inside the 0.1 ps rise by itself, so a train of breakpoints follows each strike:
-# (step, until) in ps after the strike; elsewhere the step is at most MAX_STEP_PS
-WINDOW_PS = ((0.02, 0.5), (0.1, 3.0), (0.5, 20.0), (2.0, 200.0))
-MAX_STEP_PS = 5.0
+@dataclass(frozen=True)
+class Timeline:
+    """One transient, in ns: CLK rises at store and writes the value, D moves to its opposite at data, CLK falls at
+    fall and rises again at rise, which writes the opposite; the strike falls at strike, in the CLK phase named."""
+    phase: str
+    store: float
+    data: float
+    fall: float
+    rise: float
+    strike: float
+    end: float
+
+    @property
+    def next_edge(self):
+        """The clock edge after the strike: the one that opens the struck latch again."""
+        return self.fall if self.phase == "high" else self.rise
+
+    @property
+    def captured(self):
+        return self.end - JUDGED_BEFORE_NS
+
+
+@dataclass(frozen=True)
+class Settings:
+    """The bench's transients: a timeline for each phase, the breakpoint train after a strike as (step, until) in ps,
+    and the largest step elsewhere. ngspice places no time point inside the 0.1 ps rise by itself, so the train
+    keeps the step within 1 ps for 20 ps after the strike."""
+    name: str
+    timelines: dict
+    window_ps: tuple
+    max_step_ps: float
+
+
+# each phase in a transient of its own: the value is written 0.5 ns in, the strike falls 1.5 ns before the clock edge
+# that ends its phase, as in the first bench, and the capture is judged 1.1 ns after the rising edge, since Q of
+# ku_dicedff_x1 takes 0.75 ns to rise at ss
+BENCH = Settings("bench", {"high": Timeline("high", 0.5, 0.7, 2.9, 3.7, 1.4, 4.9),
+                           "low": Timeline("low", 0.5, 0.7, 1.4, 3.4, 1.9, 4.6)},
+                 ((0.1, 0.5), (0.5, 3.0), (1.0, 20.0)), 20.0)
+# the first bench's transient, 7.2 ns with both phases, against which the bench's settings are compared at half step
+FIRST = Settings("first", {phase: Timeline(phase, 1.0, 1.3, 3.7, 5.7, at, 7.2) for phase, at in (("high", 2.2), ("low", 4.2))},
+                 ((0.02, 0.5), (0.1, 3.0), (0.5, 20.0), (2.0, 200.0)), 5.0)
+
+# the kinds of diffusion of the kit's transistors: charge collected at n+ lowers a node, at p+ raises it
+DIFFUSION = {"sg13_lv_nmos": "n", "sg13_hv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_pmos": "p"}
+SENSE = {1: "n", 0: "p"}
 
 
 class StrikeError(ValueError):
@@ -54,6 +88,7 @@ class BenchCell:
     owners: dict
     struck: list
     clocks: set
+    kinds: dict = field(default_factory=dict)
     source: str = ""
 
     def phases(self, net):
@@ -68,6 +103,14 @@ class BenchCell:
     @property
     def storage_nets(self):
         return [net for latch in sorted(self.storage) for net in self.storage[latch]]
+
+    def diffusion(self, net):
+        """The kinds of source or drain diffusion of a net in the simulated netlist, such as {'n', 'p'}."""
+        return self.kinds.get(net.lower(), set())
+
+    def sense(self, net, level):
+        """Whether a net that holds level can be struck: at 1 only through n+ diffusion, at 0 only through p+."""
+        return SENSE[level] in self.diffusion(net)
 
 
 @dataclass(frozen=True)
@@ -154,20 +197,21 @@ def bench_cell(spec, circuit, netlist, source=""):
     clocks = clock_nets(circuit, owners, spec.storage) & set(struck)
     return BenchCell(spec.name, Path(netlist), found["ports"], clock[1], data[1], outputs[0], dict(spec.held),
                      supplies["power"], supplies["ground"], dict(spec.storage), dict(spec.hold), owners, struck,
-                     clocks, source)
+                     clocks, found["kinds"], source)
 
 
 ELEMENT_NODES = {"x": 4, "m": 4, "c": 2, "r": 2}
 
 
 def extracted_nets(path, cell):
-    """{'ports': [...], 'nets': {...}} of one subcircuit of a SPICE netlist, names in lower case."""
+    """{'ports': [...], 'nets': {...}, 'kinds': {net: {'n', 'p'}}} of one subcircuit of a SPICE netlist, names in
+    lower case; kinds holds the diffusion of the transistors whose source or drain is on each net."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise StrikeError(f"{path}: cannot read the netlist: {getattr(error, 'strerror', None) or error}") from None
-    ports, nets, inside = None, set(), False
+    ports, nets, kinds, inside = None, set(), {}, False
     lines = text.splitlines()
     joined = []
     for number, line in enumerate(lines, 1):
@@ -187,14 +231,21 @@ def extracted_nets(path, cell):
             inside = False
             break
         elif keyword[0] in ELEMENT_NODES and len(words) > ELEMENT_NODES[keyword[0]]:
-            nets.update(word.lower() for word in words[1:1 + ELEMENT_NODES[keyword[0]]])
+            nodes = [word.lower() for word in words[1:1 + ELEMENT_NODES[keyword[0]]]]
+            nets.update(nodes)
+            if keyword[0] in "xm":
+                model = words[5].lower()
+                if model not in DIFFUSION:
+                    raise StrikeError(f"{path}:{number}: {words[0]} is a {words[5]}, not a transistor of the kit, in {cell}")
+                for end in (nodes[0], nodes[2]):
+                    kinds.setdefault(end, set()).add(DIFFUSION[model])
         else:
             raise StrikeError(f"{path}:{number}: cannot read {line.strip()[:60]!r} in {cell}")
     if ports is None:
         raise StrikeError(f"{path}: no .subckt {cell}")
     if inside:
         raise StrikeError(f"{path}: .subckt {cell} has no .ends")
-    return {"ports": ports, "nets": nets}
+    return {"ports": ports, "nets": nets, "kinds": kinds}
 
 
 # decks
@@ -204,10 +255,10 @@ def amplitude(charge_fc):
     return charge_fc * 1e-15 / ((FALL_PS - RISE_PS) * 1e-12)
 
 
-def breakpoints(at_ns, scale=1.0):
+def breakpoints(at_ns, settings, scale=1.0):
     """Times of the breakpoint train after a strike at at_ns, in s."""
     times, time = [], at_ns * 1e-9
-    for step, until in WINDOW_PS:
+    for step, until in settings.window_ps:
         end = at_ns * 1e-9 + until * 1e-12
         while time < end - 1e-18:
             times.append(time)
@@ -216,12 +267,12 @@ def breakpoints(at_ns, scale=1.0):
     return times
 
 
-def stimulus(value, vdd):
+def stimulus(value, vdd, timeline):
     clock = Waveform(0)
-    for edge, level in ((STORE_NS, 1), (FALL_NS, 0), (RISE_NS, 1)):
+    for edge, level in ((timeline.store, 1), (timeline.fall, 0), (timeline.rise, 1)):
         clock.ramp(edge, level, CLOCK_RAMP_NS)
     data = Waveform(value)
-    data.ramp(DATA_MOVE_NS, 1 - value, CLOCK_RAMP_NS)
+    data.ramp(timeline.data, 1 - value, CLOCK_RAMP_NS)
     for wave in (clock, data):
         wave.points = [(time, level * vdd) for time, level in wave.points]
     return clock, data
@@ -234,36 +285,92 @@ class Strike:
     holds: int
 
 
-def deck(cell, value, phase, strikes, header, vdd, scale=1.0, probes=None):
-    """One transient: the value stored, D at its opposite, and each strike at the phase's strike time. A strike on a
-    node that holds 1 takes its charge out of the node, one on a node that holds 0 puts it in."""
-    at = STRIKE_NS[phase]
-    title = ", ".join(f"{strike.node} {strike.charge_fc:g} fC" for strike in strikes) or "no strike"
-    clock, data = stimulus(value, vdd)
-    lines = [f"* {cell.name}, stored {value}, CLK {phase}: {title}", *header,
+def source(charge_fc, at):
+    return f"exp(0 {amplitude(charge_fc):.6g} {at:g}n {RISE_PS:g}p {at:g}n {FALL_PS:g}p)"
+
+
+def sources_of(cell, runs):
+    """[(node, holds)] of every node struck in any of the transients, in order of first strike; a node struck in
+    both senses in one deck is refused, since its source's ends are fixed."""
+    sources = []
+    for strikes in runs:
+        for strike in strikes:
+            if (strike.node, strike.holds) in sources:
+                continue
+            if (strike.node, 1 - strike.holds) in sources:
+                raise StrikeError(f"{cell.name}: {strike.node} is struck in both senses in one deck")
+            sources.append((strike.node, strike.holds))
+    return sources
+
+
+def deck(cell, value, phase, runs, header, vdd, settings=BENCH, scale=1.0, probes=None):
+    """Transients from one start of ngspice, one for each list of strikes in runs: the value stored, D at its
+    opposite, and each strike at the phase's strike time. Every node struck in any transient has its source, and the
+    sources are altered between transients, those not struck to nothing. A strike on a node that holds 1 takes its
+    charge out of the node, one on a node that holds 0 puts it in. Transient k writes waves{k}.txt and, where it
+    strikes, current{k}.txt with the current of each of its strikes in order."""
+    runs = [list(strikes) for strikes in runs] or [[]]
+    sources = sources_of(cell, runs)
+    timeline = settings.timelines[phase]
+    at = timeline.strike
+    title = "; ".join(", ".join(f"{strike.node} {strike.charge_fc:g} fC" for strike in strikes) for strikes in runs if strikes)
+    clock, data = stimulus(value, vdd, timeline)
+    lines = [f"* {cell.name}, stored {value}, CLK {phase}: {title or 'no strike'}", *header,
              f"vdd {cell.power.lower()} 0 {vdd:g}", f"vss {cell.ground.lower()} 0 0",
              f"vclk {cell.clock.lower()} 0 {clock.pwl()}", f"vdata {cell.data.lower()} 0 {data.pwl()}"]
     lines += [f"vheld_{name.lower()} {name.lower()} 0 {vdd * level:g}" for name, level in sorted(cell.held.items())]
     lines.append(f"xdut {' '.join(cell.ports)} {cell.name}")
     lines += [f"cload_{port} {port} 0 {LOAD_PF:g}p" for port in cell.ports if port == cell.output.lower()]
-    for index, strike in enumerate(strikes):
-        ends = f"strike{index} 0" if strike.holds else f"0 strike{index}"
-        lines += [f"vsense{index} {cell.node(strike.node)} strike{index} 0",
-                  f"istrike{index} {ends} exp(0 {amplitude(strike.charge_fc):.6g} {at:g}n {RISE_PS:g}p {at:g}n {FALL_PS:g}p)"]
-    if strikes:
-        points = " ".join(f"{time:.6e} {index % 2}m" for index, time in enumerate(breakpoints(at, scale)))
+
+    def charges(strikes):
+        found = {(strike.node, strike.holds): strike.charge_fc for strike in strikes}
+        return [found.get(key, 0.0) for key in sources]
+
+    for index, ((node, holds), charge) in enumerate(zip(sources, charges(runs[0]))):
+        ends = f"strike{index} 0" if holds else f"0 strike{index}"
+        lines += [f"vsense{index} {cell.node(node)} strike{index} 0", f"istrike{index} {ends} {source(charge, at)}"]
+    if sources:
+        points = " ".join(f"{time:.6e} {index % 2}m" for index, time in enumerate(breakpoints(at, settings, scale)))
         lines += [f"vbreak breaks 0 pwl(0 0 {points})", "rbreak breaks 0 1k"]
     probes = probes or cell.storage_nets
     vectors = " ".join([f"v({cell.output.lower()})"] + [f"v({cell.node(net)})" for net in probes])
-    lines += [".control", "set wr_singlescale", f"tran 0.1p {END_NS:g}n 0 {MAX_STEP_PS * scale:g}p uic", f"wrdata waves.txt {vectors}"]
-    for index in range(len(strikes)):
-        lines += [f"meas tran charge{index} integ i(vsense{index}) from={at - CHARGE_WINDOW_NS[0]:g}n to={at + CHARGE_WINDOW_NS[1]:g}n",
-                  f'echo "KU charge{index} $&charge{index}"']
+    lines += [".control", "set wr_singlescale"]
+    for number, strikes in enumerate(runs):
+        if number:
+            lines += [f"alter @istrike{index}[exp] = [ {source(charge, at)[4:-1]} ]"
+                      for index, charge in enumerate(charges(strikes))]
+        lines += [f"tran 0.1p {timeline.end:g}n 0 {settings.max_step_ps * scale:g}p uic", f"wrdata waves{number}.txt {vectors}"]
+        if strikes:
+            # the charge of each source is integrated here from its current at ngspice's own time points: its measure
+            # integ read 48.7 fC for a 45 fC source whose points integrate to 45.02 fC at a 20 ps step
+            used = [sources.index((strike.node, strike.holds)) for strike in strikes]
+            lines.append(f"wrdata current{number}.txt {' '.join(f'i(vsense{index})' for index in used)}")
+        lines.append("destroy all")
     lines += ['echo "KU done 1"', "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # judging
+
+def integral(times, values, start, end):
+    """Trapezoidal integral of a sampled waveform from start to end, the ends interpolated."""
+    total = 0.0
+    for k in range(1, len(times)):
+        left, right = max(times[k - 1], start), min(times[k], end)
+        if right > left:
+            total += (right - left) * (level_at_sample(times, values, k, left) + level_at_sample(times, values, k, right)) / 2
+    return total
+
+
+def charges_of(folder, strikes, at_ns, number=0):
+    """{'charge0': C, ...}: the integral of each source's current in transient number over the charge window of a
+    strike at at_ns."""
+    times, *columns = read_waves(Path(folder) / f"current{number}.txt", len(strikes))
+    start, end = (at_ns - CHARGE_WINDOW_NS[0]) * 1e-9, (at_ns + CHARGE_WINDOW_NS[1]) * 1e-9
+    if times[0] > start or times[-1] < end:
+        raise SimulationError(f"{folder}: the current is not written from {start * 1e9:g} to {end * 1e9:g} ns")
+    return {f"charge{index}": integral(times, column, start, end) for index, column in enumerate(columns)}
+
 
 def delivered(found, strikes, where):
     """The charge of each source in fC; a run whose source is off its request by more than CHARGE_TOLERANCE is void."""
@@ -299,61 +406,74 @@ def level_at_sample(times, values, k, time):
     return values[k - 1] + share * (values[k] - values[k - 1])
 
 
-def judge(waves, cell, value, phase, reference, vdd):
-    """The outcome of one strike from the output and storage columns, held to the run without a strike."""
+def judge(waves, cell, value, timeline, reference, vdd):
+    """The outcome of one strike from the output and storage columns: Q back within its rail share 1 ns after the
+    strike and held there until the rising edge, which must capture the opposite; each storage net within its rail
+    share of the run without a strike JUDGED_BEFORE_NS before the clock edge that follows the strike."""
     times, output, *nodes = waves
-    at, edge = STRIKE_NS[phase] * 1e-9, NEXT_EDGE_NS[phase] * 1e-9
+    at, edge = timeline.strike * 1e-9, timeline.next_edge * 1e-9
     target = vdd * value
-    after = [q for t, q in zip(times, output) if at + RECOVERY_NS * 1e-9 <= t <= RISE_NS * 1e-9]
+    after = [q for t, q in zip(times, output) if at + RECOVERY_NS * 1e-9 <= t <= timeline.rise * 1e-9]
     if not after:
-        raise SimulationError(f"no time point between {at * 1e9 + RECOVERY_NS:g} and {RISE_NS:g} ns")
+        raise SimulationError(f"no time point between {timeline.strike + RECOVERY_NS:g} and {timeline.rise:g} ns")
     held = all(abs(q - target) <= RAIL_SHARE * vdd for q in after)
-    captured = abs(level_at(times, output, CAPTURED_NS * 1e-9) - vdd * (1 - value)) <= RAIL_SHARE * vdd
-    check = at + RECOVERY_NS * 1e-9
+    captured = abs(level_at(times, output, timeline.captured * 1e-9) - vdd * (1 - value)) <= RAIL_SHARE * vdd
+    check = edge - JUDGED_BEFORE_NS * 1e-9
     flipped = [net for net, column in zip(cell.storage_nets, nodes)
-               if abs(level_at(times, column, check) - reference[phase][net]) > RAIL_SHARE * vdd]
+               if abs(level_at(times, column, check) - reference[net]) > RAIL_SHARE * vdd]
     glitch = time_away(times, output, target, vdd / 2, at, edge)
     return Outcome(held and captured, flipped, glitch * 1e12)
 
 
-def reference_levels(waves, cell, value, vdd, struck):
-    """From the run without a strike: the level of each struck node at each strike time, and of each storage node
-    RECOVERY_NS after it. The run must store the value, hold it through both phases and store its opposite."""
+def reference_levels(waves, cell, value, timeline, vdd, struck):
+    """From the run without a strike: whether each struck net holds 1 at the strike time, and the level of each
+    storage net JUDGED_BEFORE_NS before the next clock edge. The run must store the value, hold it to the rising
+    edge and store its opposite there."""
     times, output, *columns = waves
     by_net = dict(zip(struck, columns))
-    kept = [q for t, q in zip(times, output) if STRIKE_NS["high"] * 1e-9 <= t <= RISE_NS * 1e-9]
+    kept = [q for t, q in zip(times, output) if timeline.strike * 1e-9 <= t <= timeline.rise * 1e-9]
+    where = f"{cell.name}, stored {value}, CLK {timeline.phase}"
     if not kept or any(abs(q - vdd * value) > RAIL_SHARE * vdd for q in kept):
-        raise SimulationError(f"{cell.name}, stored {value}: without a strike, {cell.output} does not hold {value} "
-                              f"from {STRIKE_NS['high']:g} to {RISE_NS:g} ns")
-    if abs(level_at(times, output, CAPTURED_NS * 1e-9) - vdd * (1 - value)) > RAIL_SHARE * vdd:
-        raise SimulationError(f"{cell.name}, stored {value}: without a strike, the edge at {RISE_NS:g} ns does not store {1 - value}")
-    holds = {phase: {net: int(level_at(times, column, at * 1e-9) > vdd / 2) for net, column in by_net.items()}
-             for phase, at in STRIKE_NS.items()}
-    levels = {phase: {net: level_at(times, by_net[net], (at + RECOVERY_NS) * 1e-9)
-                      for net in cell.storage_nets} for phase, at in STRIKE_NS.items()}
+        raise SimulationError(f"{where}: without a strike, {cell.output} does not hold {value} "
+                              f"from {timeline.strike:g} to {timeline.rise:g} ns")
+    if abs(level_at(times, output, timeline.captured * 1e-9) - vdd * (1 - value)) > RAIL_SHARE * vdd:
+        raise SimulationError(f"{where}: without a strike, the edge at {timeline.rise:g} ns does not store {1 - value}")
+    holds = {net: int(level_at(times, column, timeline.strike * 1e-9) > vdd / 2) for net, column in by_net.items()}
+    check = (timeline.next_edge - JUDGED_BEFORE_NS) * 1e-9
+    levels = {net: level_at(times, by_net[net], check) for net in cell.storage_nets}
     return holds, levels
 
 
-def waves_of(folder, columns):
-    return read_waves(Path(folder) / "waves.txt", columns)
+def waves_of(folder, columns, number=0):
+    return read_waves(Path(folder) / f"waves{number}.txt", columns)
 
 
-def reference_run(cell, value, header, vdd):
+def reference_run(cell, value, phase, header, vdd, settings=BENCH):
     struck = sorted(set(cell.struck) | set(cell.storage_nets))
-    text = deck(cell, value, "high", [], header, vdd, probes=struck)
-    where = f"{cell.name}, stored {value}, no strike"
+    text = deck(cell, value, phase, [], header, vdd, settings, probes=struck)
+    where = f"{cell.name}, stored {value}, CLK {phase}, no strike"
+    timeline = settings.timelines[phase]
 
     def collect(folder):
-        return {"levels": reference_levels(waves_of(folder, len(struck) + 1), cell, value, vdd, struck)}
+        return {"levels": reference_levels(waves_of(folder, len(struck) + 1), cell, value, timeline, vdd, struck)}
     return Run(where, text, ("done",), collect=collect)
 
 
-def strike_run(cell, case, strikes, reference, header, vdd, scale=1.0):
-    text = deck(cell, case.value, case.phase, strikes, header, vdd, scale)
-    where = f"{case}, {' and '.join(f'{strike.node} {strike.charge_fc:g} fC' for strike in strikes)}"
-    names = tuple(f"charge{index}" for index in range(len(strikes))) + ("done",)
+def named(strikes):
+    return " and ".join(f"{strike.node} {strike.charge_fc:g} fC" for strike in strikes)
+
+
+def strike_run(cell, value, phase, runs, reference, header, vdd, settings=BENCH, scale=1.0):
+    """One start of ngspice for strikes of one cell, stored value and phase: a transient for each list of strikes
+    in runs. Its result 'strikes' holds, for each transient, the outcome and the charge that each source delivered."""
+    text = deck(cell, value, phase, runs, header, vdd, settings, scale)
+    where = f"{cell.name}, stored {value}, CLK {phase}: {'; '.join(named(strikes) for strikes in runs)}"
+    timeline = settings.timelines[phase]
 
     def collect(folder):
-        outcome = judge(waves_of(folder, len(cell.storage_nets) + 1), cell, case.value, case.phase, reference, vdd)
-        return {"outcome": outcome}
-    return Run(where, text, names, collect=collect)
+        found = []
+        for number, strikes in enumerate(runs):
+            outcome = judge(waves_of(folder, len(cell.storage_nets) + 1, number), cell, value, timeline, reference, vdd)
+            found.append({"outcome": outcome, **charges_of(folder, strikes, timeline.strike, number)})
+        return {"strikes": found}
+    return Run(where, text, ("done",), collect=collect)

@@ -1,19 +1,37 @@
 from dataclasses import dataclass, field
 
-from .strike import Case, Strike, StrikeError, delivered, reference_run, strike_run
+from .strike import BENCH, Case, Strike, StrikeError, delivered, reference_run, strike_run
 
-LADDER_FC = (5, 10, 15, 20, 25, 30, 35, 40, 45, 60, 90, 135, 200)
+# a storage or series-stack net that survives a charge survives every smaller one, so its ladder is coarse
+LADDER_FC = (15, 30, 45, 200)
 GLITCH_FC = 45
 # a clock net can fail in a narrow window of charge, so its ladder has 2.5 fC steps up to the glitch charge
-CLOCK_LADDER_FC = tuple(sorted(set(LADDER_FC) | {2.5 * step for step in range(1, 19)}))
+CLOCK_LADDER_FC = tuple(2.5 * step for step in range(1, 19)) + (200,)
+# the kit's flip-flop needs only its least critical charge: one ladder for all its cases, rung by rung
+KIT_LADDER_FC = (2.5, 5, 7.5, 10, 15, 20, 30, 45, 90, 200)
 RESOLUTION_FC = 0.5
 MISS_FC = 45
-# the widest interval of the ladder is 65 fC, which eight halvings bring to 0.25 fC
-BISECTION_STEPS = 8
 
 
 class SearchError(StrikeError):
     pass
+
+
+def bisection_steps(width):
+    """The fixed count of halvings that brings an interval of width fC to RESOLUTION_FC or less."""
+    steps = 0
+    while width > RESOLUTION_FC:
+        width /= 2
+        steps += 1
+    return steps
+
+
+def widest(ladder):
+    return max(high - low for low, high in zip((0,) + tuple(ladder), ladder))
+
+
+# the widest interval of any ladder is 155 fC, from 45 to 200 fC, which nine halvings bring to 0.30 fC
+BISECTION_STEPS = max(bisection_steps(widest(ladder)) for ladder in (LADDER_FC, CLOCK_LADDER_FC, KIT_LADDER_FC))
 
 
 @dataclass
@@ -26,7 +44,10 @@ class Search:
     low: float = 0.0
     high: float | None = None
     steps: int = 0
+    left: int = 0
     stage: str = "ladder"
+    # the rung that a case of a shared ladder survived where the ladder stopped
+    survived: float | None = None
 
     def wanted(self):
         if self.stage == "ladder":
@@ -49,6 +70,7 @@ class Search:
         elif self.stage == "bisection":
             charge = charges[0]
             self.steps += 1
+            self.left -= 1
             if outcomes[0].upset:
                 self.high = charge
             else:
@@ -66,19 +88,25 @@ class Search:
         missing = [charge for charge in below if charge not in self.outcomes]
         if missing:
             raise SearchError(f"{self.case}: rungs {missing} of the ladder were not run below the upset at {lowest:g} fC")
-        self.low, self.high = (below[-1] if below else 0.0), lowest
+        self.bisect(below[-1] if below else 0.0, lowest)
+
+    def bisect(self, low, high):
+        """Bisection between a survived charge and an upsetting one, in the fixed count of steps of its width."""
+        self.low, self.high = low, high
+        self.left = bisection_steps(high - low)
         self.stage = "bisection"
         self.settle()
 
     def settle(self):
-        if self.high - self.low <= RESOLUTION_FC:
-            self.stage = "done"
-        elif self.steps >= BISECTION_STEPS:
+        if self.left > 0:
+            return
+        if self.high - self.low > RESOLUTION_FC:
             raise SearchError(f"{self.case}: bisection still {self.high - self.low:g} fC wide after {self.steps} steps")
+        self.stage = "done"
 
     @property
     def qcrit(self):
-        """The middle of the last interval, so within half of RESOLUTION_FC; None where the whole ladder is survived.
+        """The middle of the last interval, so within half of RESOLUTION_FC; None where no charge run upsets.
 
         The middle, not an end: 45 fC is a rung, so the last interval never holds it inside, and its middle lies on
         the same side of 45 fC as the true figure whichever way the row is bounded."""
@@ -100,83 +128,220 @@ class Search:
         return outcome.glitch_ps if outcome.recovered else None
 
 
-def cases_of(cell):
-    return [Case(cell.name, net, value, phase) for net in sorted(cell.struck) for value in (1, 0) for phase in cell.phases(net)]
+class SharedLadder:
+    """The cases of one cell on one ladder, rung by rung: every case runs a rung in the same round, the ladder stops
+    at the first rung at which any case upsets, and only the cases that upset there are bisected."""
+
+    def __init__(self, cases, ladder=KIT_LADDER_FC):
+        self.ladder = tuple(ladder)
+        self.searches = [Search(case, self.ladder) for case in cases]
+        self.rung = 0
+        self.stopped = None
+
+    @property
+    def done(self):
+        return all(search.done for search in self.searches)
+
+    def wanted(self):
+        if self.stopped is None:
+            return [(search, [self.ladder[self.rung]]) for search in self.searches]
+        return [(search, search.wanted()) for search in self.searches if not search.done]
+
+    def take(self, search, charges, outcomes):
+        if self.stopped is not None:
+            search.take(charges, outcomes)
+            return
+        if charges != [self.ladder[self.rung]]:
+            raise SearchError(f"{search.case}: ran {charges} on the shared ladder at its rung {self.ladder[self.rung]:g} fC")
+        search.outcomes[charges[0]] = outcomes[0]
+
+    def after_round(self):
+        """Once every case has run the rung: stop at it if any upset or it is the last, or go on to the next."""
+        if self.stopped is not None or not self.searches:
+            return
+        charge = self.ladder[self.rung]
+        missing = [str(search.case) for search in self.searches if charge not in search.outcomes]
+        if missing:
+            raise SearchError(f"{missing[0]}: no run at the shared rung {charge:g} fC")
+        upset = [search for search in self.searches if search.outcomes[charge].upset]
+        if not upset and self.rung + 1 < len(self.ladder):
+            self.rung += 1
+            return
+        self.stopped = charge
+        below = self.ladder[self.rung - 1] if self.rung else 0.0
+        for search in self.searches:
+            if search in upset:
+                search.bisect(below, charge)
+            else:
+                search.survived, search.stage = charge, "done"
 
 
-def references(cells, pool, header, vdd):
-    """{(cell, value): (holds, levels)} from the runs without a strike."""
-    keys = [(cell, value) for cell in cells for value in (1, 0)]
-    found = pool.run_all([reference_run(cell, value, header, vdd) for cell, value in keys])
-    return {(cell.name, value): result["levels"] for (cell, value), result in zip(keys, found)}
+@dataclass
+class Plan:
+    """What the bench strikes: the searches, the cases that the diffusion rule leaves out, and the reference levels."""
+    searches: list
+    skipped: list
+    levels: dict
+
+
+def phases_of(cell):
+    return sorted({phase for net in cell.struck for phase in cell.phases(net)})
+
+
+def references(cells, pool, header, vdd, settings=BENCH):
+    """{(cell, value, phase): (holds, levels)} from the runs without a strike."""
+    keys = [(cell, value, phase) for cell in cells for value in (1, 0) for phase in phases_of(cell)]
+    found = pool.run_all([reference_run(cell, value, phase, header, vdd, settings) for cell, value, phase in keys])
+    return {(cell.name, value, phase): result["levels"] for (cell, value, phase), result in zip(keys, found)}
+
+
+def cases_of(cell, levels):
+    """(cases, skipped): every net at both stored values in each phase in which it is struck, where the net has the
+    diffusion that collects charge of the sense its level needs; skipped holds (case, level) of the others."""
+    cases, skipped = [], []
+    for net in sorted(cell.struck):
+        for value in (1, 0):
+            for phase in cell.phases(net):
+                case = Case(cell.name, net, value, phase)
+                holds = levels[(cell.name, value, phase)][0][net]
+                if cell.sense(net, holds):
+                    cases.append(case)
+                else:
+                    skipped.append((case, holds))
+    return cases, skipped
+
+
+# the most transients that one start of ngspice runs: fewer where a round has too few to keep every worker busy
+TRANSIENTS_PER_RUN = 12
+
+
+def batched(cells, jobs, levels, header, vdd, settings, scale, workers):
+    """Runs for jobs of (cell name, value, phase, strikes): the jobs of one cell, value and phase share starts of
+    ngspice, at most TRANSIENTS_PER_RUN each, and fewer where the round would otherwise leave workers idle."""
+    size = max(1, min(TRANSIENTS_PER_RUN, -(-len(jobs) // max(1, workers))))
+    groups = {}
+    for job in jobs:
+        groups.setdefault(job[:3], []).append(job[3])
+    runs = []
+    for (name, value, phase), transients in groups.items():
+        reference = levels[(name, value, phase)][1]
+        for start in range(0, len(transients), size):
+            chunk = transients[start:start + size]
+            runs.append((chunk, strike_run(cells[name], value, phase, chunk, reference, header, vdd, settings, scale)))
+    return runs
 
 
 def outcomes_of(pool, runs):
-    """The outcome of each (strikes, run), every source's charge held to its request."""
+    """{(cell, value, phase, strikes as tuples): outcome} of each (list of strike lists, run), every source's charge
+    held to its request."""
     found = pool.run_all([run for _, run in runs])
-    for (strikes, run), result in zip(runs, found):
-        delivered(result, strikes, run.where)
-    return [result["outcome"] for result in found]
+    outcomes = {}
+    for (transients, run), result in zip(runs, found):
+        if len(result["strikes"]) != len(transients):
+            raise SearchError(f"{run.where}: {len(result['strikes'])} transients judged of {len(transients)}")
+        for strikes, each in zip(transients, result["strikes"]):
+            delivered(each, strikes, run.where)
+            outcomes[(run.where.split(":")[0], tuple(strikes))] = each["outcome"]
+    return outcomes
 
 
-def strike_all(cells, pool, header, vdd, scale=1.0, only=None):
-    """Searches of every case of every cell, each round of runs in one batch of the pool."""
-    levels = references(cells, pool, header, vdd)
+def strike_all(cells, pool, header, vdd, settings=BENCH, scale=1.0, only=None, shared=()):
+    """Searches of every case of every cell, each round of runs in one batch of the pool. The cells named in shared
+    run all their cases on the kit's shared ladder."""
+    levels = references(cells, pool, header, vdd, settings)
     by_name = {cell.name: cell for cell in cells}
-    searches = [Search(case, CLOCK_LADDER_FC if case.node in by_name[case.cell].clocks else LADDER_FC)
-                for cell in cells for case in cases_of(cell) if only is None or only(case)]
+    groups, skipped = [], []
+    for cell in cells:
+        cases, left = cases_of(cell, levels)
+        skipped += left
+        cases = [case for case in cases if only is None or only(case)]
+        if cell.name in shared:
+            groups.append(SharedLadder(cases))
+        else:
+            groups += [Search(case, CLOCK_LADDER_FC if case.node in cell.clocks else LADDER_FC) for case in cases]
     rounds = 0
-    while not all(search.done for search in searches):
+    while not all(group.done for group in groups):
         rounds += 1
-        if rounds > 2 + BISECTION_STEPS:
+        if rounds > 2 + len(KIT_LADDER_FC) + BISECTION_STEPS:
             raise SearchError(f"the searches did not finish in {rounds - 1} rounds")
-        wanted = [(search, search.wanted()) for search in searches]
-        runs = []
-        for search, charges in wanted:
+        wanted = []
+        for group in groups:
+            if isinstance(group, SharedLadder):
+                wanted += [(group, search, charges) for search, charges in group.wanted()]
+            elif not group.done:
+                wanted.append((group, group, group.wanted()))
+        jobs, keys = [], []
+        for _, search, charges in wanted:
             case = search.case
-            holds, reference = levels[(case.cell, case.value)]
-            for charge in charges:
-                strikes = [Strike(case.node, charge, holds[case.phase][case.node])]
-                runs.append((strikes, strike_run(by_name[case.cell], case, strikes, reference, header, vdd, scale)))
-        outcomes = iter(outcomes_of(pool, runs))
-        for search, charges in wanted:
-            if charges:
-                search.take(charges, [next(outcomes) for _ in charges])
-    return searches, levels
+            holds = levels[(case.cell, case.value, case.phase)][0]
+            strikes = [[Strike(case.node, charge, holds[case.node])] for charge in charges]
+            jobs += [(case.cell, case.value, case.phase, each) for each in strikes]
+            keys.append([(f"{case.cell}, stored {case.value}, CLK {case.phase}", tuple(each)) for each in strikes])
+        outcomes = outcomes_of(pool, batched(by_name, jobs, levels, header, vdd, settings, scale, getattr(pool, "workers", 1)))
+        for (group, search, charges), wanted_keys in zip(wanted, keys):
+            if not charges:
+                continue
+            taken = [outcomes[key] for key in wanted_keys]
+            if isinstance(group, SharedLadder):
+                group.take(search, charges, taken)
+            else:
+                search.take(charges, taken)
+        for group in groups:
+            if isinstance(group, SharedLadder):
+                group.after_round()
+    searches = [search for group in groups for search in (group.searches if isinstance(group, SharedLadder) else [group])]
+    return Plan(searches, skipped, levels)
 
 
-def pair_strikes(cell, pairs, charge, pool, header, vdd):
-    """Both nodes of each pair struck at once with charge, at both stored values, in the hold phase of their latch."""
+def pair_strikes(cell, pairs, charges, pool, header, vdd):
+    """Both nodes of each pair struck at once with each charge, at both stored values, in the hold phase of their
+    latch; a pair with a node that cannot be struck in the sense of its level is left out and named."""
     levels = references([cell], pool, header, vdd)
-    cases, runs = [], []
+    cases, jobs, skipped = [], [], []
     for first, second in pairs:
         phases = set(cell.phases(first)) & set(cell.phases(second))
         if len(phases) != 1:
             raise SearchError(f"{cell.name}: {first} and {second} are not held in one phase")
         phase = phases.pop()
         for value in (1, 0):
-            holds, reference = levels[(cell.name, value)]
-            strikes = [Strike(node, charge, holds[phase][node]) for node in (first, second)]
+            holds = levels[(cell.name, value, phase)][0]
             case = Case(cell.name, f"{first}+{second}", value, phase)
-            cases.append(case)
-            runs.append((strikes, strike_run(cell, case, strikes, reference, header, vdd)))
-    return list(zip(cases, outcomes_of(pool, runs)))
+            if not all(cell.sense(node, holds[node]) for node in (first, second)):
+                skipped.append(case)
+                continue
+            for charge in charges:
+                strikes = [Strike(node, charge, holds[node]) for node in (first, second)]
+                cases.append(((case, charge), (f"{cell.name}, stored {value}, CLK {phase}", tuple(strikes))))
+                jobs.append((cell.name, value, phase, strikes))
+    outcomes = outcomes_of(pool, batched({cell.name: cell}, jobs, levels, header, vdd, BENCH, 1.0, getattr(pool, "workers", 1)))
+    return [(case, outcomes[key]) for case, key in cases], skipped
 
 
 def shown(value):
     return f"{value:.2f}"
 
 
-def report(searches, cell, reference):
-    """The bench's lines: per case and over each cell, and a miss line for every failure at or below MISS_FC."""
+def report(plan, cell, reference):
+    """The bench's lines: per case and over each cell, a line for each case that the diffusion rule leaves out, and
+    a miss line for every failure at or below MISS_FC."""
     lines = []
+    searches = plan.searches
     own = [search for search in searches if search.case.cell == cell]
     ref = [search for search in searches if search.case.cell == reference]
+    for case, holds in plan.skipped:
+        kind = "n+" if holds else "p+"
+        lines.append(f"no case: {case}: the net holds {holds} and has no {kind} diffusion, so no particle strikes it "
+                     f"{'downward' if holds else 'upward'}")
     for prefix, group in (("", own), ("ref_", ref)):
         for search in group:
             qcrit = search.qcrit
-            tail = ", survives every charge of the ladder" if qcrit is None else f": {search.outcomes[search.high].said()}"
-            lines.append(f"{prefix}qcrit_fc = {shown(LADDER_FC[-1] if qcrit is None else qcrit)} ({search.case}{tail})")
+            if qcrit is not None:
+                lines.append(f"{prefix}qcrit_fc = {shown(qcrit)} ({search.case}: {search.outcomes[search.high].said()})")
+            elif search.survived is not None and search.survived != search.ladder[-1]:
+                lines.append(f"{prefix}survived_fc = {shown(search.survived)} ({search.case}, the rung at which the shared ladder stopped)")
+            else:
+                lines.append(f"{prefix}qcrit_fc = {shown(search.ladder[-1])} ({search.case}, survives every charge "
+                             f"of the ladder, so {search.ladder[-1]:g} fC or more)")
     glitches = []
     for search in own:
         glitch = search.glitch_ps
@@ -186,8 +351,11 @@ def report(searches, cell, reference):
     for name, group in (("qcrit_min_fc", own), ("ref_qcrit_min_fc", ref)):
         if not group:
             raise SearchError(f"no case of {cell if name == 'qcrit_min_fc' else reference} was struck")
-        least = min(LADDER_FC[-1] if search.qcrit is None else search.qcrit for search in group)
+        figures = [(search.ladder[-1] if search.qcrit is None else search.qcrit, search) for search in group]
+        least = min(figure for figure, _ in figures)
+        at = [search.case for figure, search in figures if figure == least]
         lines.append(f"{name} = {shown(least)}")
+        lines.append(f"{name} at: {at[0]}" + (f", and {len(at) - 1} other case{'s' if len(at) > 2 else ''}" if len(at) > 1 else ""))
     if glitches:
         lines.append(f"q_glitch_max_ps = {shown(max(glitches))}")
     for search in own + ref:
