@@ -220,7 +220,7 @@ Findings while drawing the first cells
      - ``OMP_NUM_THREADS=1`` does not give ngspice 45 one thread
      - Sketch: eight runs side by side took 1.7 s to 21 s each, against 0.4 s to 0.75 s with ``set num_threads = 1``
      - medium
-     - The start-up file of every run folder sets ``num_threads`` to 1, for characterisation and benches alike (``kudice/characterise/pool.py``)
+     - The start-up file of every run folder sets ``num_threads`` to 1, for characterisation and benches alike (``kudice/simulate/spice.py``, which the run pool of ``kudice/simulate/pool.py`` writes into each run folder)
    * - D3
      - A 1 ps maximum step steps over the 0.1 ps rise of a strike
      - Sketch: 50.7 fC delivered for 45 fC requested
@@ -491,3 +491,37 @@ The router's changes (the landings, the moved contacts, Metal2 beside the rails,
      - Reading
      - low
      - Open as a weakness: the placer may drop an order that the router could route
+
+Physical strikes, constraint tables between points, pins for a router
+---------------------------------------------------------------------
+
+Rows of the shared review of that name that the upset bench's repair covers. R22, R24 and R25 concern characterisation and pins, and R28 and R29 the committed hardening report; they belong to later issues and are not rows here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 20 17
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The new strike ladder alone leaves the benches about three times over budget
+     - ku_dicedff_x1 less the impossible strikes, 16 clock cases at 19 runs and 34 others at 4, is 440 runs at 1.89 s, 832 s a corner, and seu_dice about 2,050 s at both corners
+     - medium
+     - Each phase in a transient of its own (4.9 and 4.6 ns against 7.2 ns), a 20 ps step outside the 20 ps strike window, and up to 12 transients of one cell, stored value and phase in one start of ngspice; the kit's flip-flop on one shared ladder, rung by rung; a count of runs held by a test; the settings compared with the first bench's at half step
+     - ``tests/test_seu_runs.py`` (444 transients of ku_dicedff_x1 and 121 of sg13g2_dfrbp_1 at tt, replayed from ``tests/cases/seu_dice_runs_tt.csv``); ``tests/test_crosscheck_seu.py`` (the kit's net6 and net2 within 0.5 fC and the SB glitch within 2 ps of the first bench at half step); the seconds of simulation that seu_dice prints for each cell and corner: 641 s at both corners in ``make seu`` and 770 s under ``signoff run`` on 8 cores on 2026-12-20, against the 800 s share
+   * - R26
+     - The budget rows add to more than 60 minutes
+     - 1 + 12 + 8 + 20 + 5 + 15 = 61 min before clone, install, extraction, views and gate-level simulation; the rewired-DICE fault reruns seu_dice at both corners and was counted nowhere
+     - medium
+     - The architecture's rows are rebalanced to 56 min in sequence. Here seu_dice is held to the bench row's share by its seconds of simulation at both corners (at most 800 s), and the rewired fault's run of it is counted with the benches
+     - The time of ``.ci/run`` on a clean clone, which the closing note of each change gives with its core count
+   * - R27
+     - A bench's time limit is reached by the whole bench phase, not by its own corner
+     - Signoff starts every bench and corner at once, so seu_dice's two corners shared 8 cores with 16 workers, and under load its tt run passed the 20-minute limit
+     - high
+     - ``minutes = 40`` for seu_dice in ``signoff/kudice.toml``; under sign-off the pool of each corner has the cores divided by the count of corners (4 of 8), so the two corners of one bench start no more ngspice runs than there are cores; the budget is held by the printed seconds of simulation and the run-count test
+     - ``tests/test_seu_runs.py``; ``tests/test_upset.py`` (the pool's size under sign-off); the seconds of simulation that seu_dice prints in ``signoff run``

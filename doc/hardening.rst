@@ -29,89 +29,88 @@ Single-node strikes
 
 The strike bench (``python3 -m kudice.harden.bench seu``, the ``seu_dice`` bench of ``signoff/kudice.toml``) strikes every net of a cell's schematic except the supplies and the input pins, on the netlist that ``signoff extract`` writes of the cell's layout. A net is struck in hold mode of the latch that owns it. The storage nets of each latch are listed under ``storage`` in the cell description, with the CLK level at which the latch holds under ``hold``. A series-stack net belongs to a latch when it drives no gate and its channel ends, supplies apart, are storage nets of that latch alone. Every other net belongs to no latch (the clock branches, the output stage and Q) and is struck twice, once with CLK low and once with CLK high. The lower critical charge of the two enters ``qcrit_min_fc``. Every case is run at both stored values, with D at the opposite of the stored value.
 
-Each transient holds one strike:
+A net is struck only in the sense that a particle can give it. Charge collected at an n+ diffusion lowers a node and charge collected at a p+ diffusion raises it, so a net at 1 is struck (downward) only if it has n+ diffusion, and a net at 0 (upward) only if it has p+ diffusion. The kinds are read from the netlist that the bench simulates: a net has n+ diffusion if it is the source or drain of an ``sg13_lv_nmos`` there, and p+ if it is the source or drain of an ``sg13_lv_pmos``. The inner node of a PMOS series stack (MAP, MCP, SAP and SCP of ku_dicedff_x1) has p+ diffusion alone and is struck only where it sits at 0, and the inner node of an NMOS stack (MAN, MCN, SAN, SCN) only where it sits at 1. A case without the needed diffusion is left out, and the bench prints a ``no case:`` line for it. A device line whose model is not a transistor of the kit, or that cannot be read, stops the bench with the file and line.
 
-==========  ============================================================
-Time (ns)   Event
-==========  ============================================================
-1.0         CLK rises and stores the value
-1.3         D moves to the opposite value
-2.2         strike on a net struck with CLK high
-3.7         CLK falls
-4.2         strike on a net struck with CLK low
-5.7         CLK rises and stores the opposite value
-7.2         end of the transient
-==========  ============================================================
+Each phase has a transient of its own. A transient holds one strike:
 
-Clock and data ramps take 40 ps, and Q is loaded with 5 fF. The transient starts from 0 V on every node (``uic``) and not from an operating point, because a DICE in hold has several operating points and ngspice's gmin stepping failed on the schematic of ku_dicedff_x1. The first clock edge writes both latches before any strike.
+==================  ==========  ==========  ============================================================
+Event               CLK high    CLK low
+==================  ==========  ==========  ============================================================
+CLK rises           0.5 ns      0.5 ns      stores the value
+D moves             0.7 ns      0.7 ns      to the opposite value
+strike              1.4 ns
+CLK falls           2.9 ns      1.4 ns
+strike                          1.9 ns
+CLK rises           3.7 ns      3.4 ns      stores the opposite value
+end                 4.9 ns      4.6 ns      the capture is judged 0.1 ns before
+==================  ==========  ==========  ============================================================
 
-A run without a strike, one for each cell and stored value, gives the level of every struck net at each strike time and of every storage net 1 ns later. The bench stops if that run does not hold the value through both phases and store its opposite at 5.7 ns. The level at the strike time sets the sense of the current: charge is taken out of a net at 1 and put into a net at 0.
+The strike falls 1.5 ns before the clock edge that ends its phase, as in the first bench, and the capture is judged 1.1 ns after the rising edge, since Q of ku_dicedff_x1 takes 0.75 ns to rise at ss. Clock and data ramps take 40 ps, and Q is loaded with 5 fF. The transient starts from 0 V on every node (``uic``) and not from an operating point, because a DICE in hold has several operating points and ngspice's gmin stepping failed on the schematic of ku_dicedff_x1. The first clock edge writes both latches before any strike.
 
-After each strike Q must be back within 10 % of its rail 1 ns after the strike and stay there until the edge at 5.7 ns, which must then store the opposite value. Every storage net must be within 10 % of the supply of its level in the run without a strike, 1 ns after the strike. A run that fails either counts as an upset. The second kind is printed as Q recovering with a storage net left flipped.
+A run without a strike, one for each cell, stored value and phase, gives the level of every struck net at the strike time and of every storage net 0.1 ns before the clock edge that follows the strike. The bench stops if that run does not hold the value to the second rising edge and store its opposite there. The level at the strike time sets the sense of the current and, with the diffusions, whether the net is struck at all.
 
-The charge ladder is 5, 10, 15, 20, 25, 30, 35, 40, 45, 60, 90, 135 and 200 fC. Clock nets, whose response is not monotonic, get 2.5 fC steps from 2.5 to 45 fC in addition. A clock net here is a net that no latch owns and that gates a device with a channel end on a storage net. The rungs up to 45 fC run first, and the upper rungs only where none of them upset. The bench then bisects inside the lowest failing interval to 0.5 fC, in at most 8 steps, and prints the middle of the last interval. Because 45 fC is a rung, that middle lies on the same side of 45 fC as the true figure. A net that survives every rung is printed as 200 fC, with a note that it survives the whole ladder. The kit's flip-flop runs the same ladder, so its ``ref_qcrit_min_fc`` is always a measured figure.
+After each strike Q must be back within 10 % of its rail 1 ns after the strike and stay there until the second rising edge, which must then store the opposite value. Every storage net must be within 10 % of the supply of its level in the run without a strike 0.1 ns before the clock edge that follows the strike (the falling edge for a strike with CLK high, the rising edge for one with CLK low), and not at a fixed time after the strike. A node of a transparent latch is still being written at the strike time, and a large strike can take longer than 1 ns to undo, as after 170 fC on MAP of the first layout, where SA was back within 10 % of its rail 10 ps after the 1 ns point. A run that fails either counts as an upset. The second kind is printed as Q recovering with a storage net left flipped.
 
-Only the 45 fC run of each case gives a glitch figure: the time that Q spends more than half the supply away from its stored value, from the strike to the next clock edge (3.7 ns or 5.7 ns). A run after which Q does not recover prints a ``miss:`` line and no glitch, and the kit's flip-flop gets no glitch figure. Every upset at or below 45 fC is named in a ``miss:`` line, one line for each case and kind of upset with the charges at which it was seen.
+The ladders are those of the architecture. A clock net, one that no latch owns and that gates a device with a channel end on a storage net, is run at every 2.5 fC from 2.5 to 45 fC, since its response is not monotonic. Every other net is run at 15, 30 and 45 fC. The upper rung, 200 fC, runs only where none of those upset. The bench then bisects inside the lowest failing interval to 0.5 fC, in the fixed count of halvings that brings that interval to 0.5 fC or less (three for a clock interval of 2.5 fC, five for 15 fC, nine for 45 to 200 fC), and prints the middle of the last interval. Because 45 fC is a rung, that middle lies on the same side of 45 fC as the true figure. A net that survives 200 fC is printed as 200 fC, with a note that it survives the whole ladder.
+
+The kit's flip-flop needs only its least critical charge. All its cases share one ladder of 2.5, 5, 7.5, 10, 15, 20, 30 and 45 fC, run rung by rung: every case runs a rung in the same round, and the ladder stops at the first rung at which any case upsets. Only the cases that upset there are bisected, so ``ref_qcrit_min_fc`` is exact, and the others print the rung that they survived as ``ref_survived_fc``. If no case upsets at 45 fC, the ladder goes on at 90 and 200 fC, and the row ``dice_ref_qcrit`` (at most 45 fC) fails.
+
+Only the 45 fC run of each case gives a glitch figure: the time that Q spends more than half the supply away from its stored value, from the strike to the next clock edge. A run after which Q does not recover prints a ``miss:`` line and no glitch, and the kit's flip-flop gets no glitch figure. Every upset at or below 45 fC is named in a ``miss:`` line, one line for each case and kind of upset with the charges at which it was seen.
 
 ==========================  ===========================================================================
 Line                        Meaning
 ==========================  ===========================================================================
 ``qcrit_fc``                critical charge of one net of the hardened cell, stored value and CLK level
-``ref_qcrit_fc``            the same for the kit's flip-flop
+``ref_qcrit_fc``            the same for a case of the kit's flip-flop that upset where its shared ladder stopped
+``ref_survived_fc``         the rung at which the kit's shared ladder stopped, for a case that survived it
+``no case:``                a net and stored value that the bench does not strike, for want of the diffusion
 ``q_glitch_ps``             the glitch after 45 fC on one net, stored value and CLK level, where Q recovers
 ``qcrit_min_fc``            the least ``qcrit_fc``, judged by the row ``dice_qcrit`` (at least 45 fC)
 ``ref_qcrit_min_fc``        the least ``ref_qcrit_fc``, judged by the row ``dice_ref_qcrit`` (at most 45 fC)
+``qcrit_min_fc at:``        the case of the least figure, and how many other cases share it (the same for ``ref_``)
 ``q_glitch_max_ps``         the longest ``q_glitch_ps``
 ``miss:``                   an upset at or below 45 fC
 ==========================  ===========================================================================
 
-The strike is a double-exponential current (rise 0.1 ps, fall 3.0 ps), written as ngspice's EXP source with equal delays and a peak of the charge divided by 2.9 ps. ngspice places no time point inside the 0.1 ps rise by itself, so a PWL source into a resistor places breakpoints after each strike: every 0.02 ps for 0.5 ps, every 0.1 ps to 3 ps, every 0.5 ps to 20 ps and every 2 ps to 200 ps. The maximum step is 5 ps elsewhere. A 0 V source in series measures the charge that each strike delivers, and a run whose charge differs from the request by more than 2 % is void and stops the bench.
+The strike is a double-exponential current (rise 0.1 ps, fall 3.0 ps), written as ngspice's EXP source with equal delays and a peak of the charge divided by 2.9 ps. ngspice places no time point inside the 0.1 ps rise by itself, so a PWL source into a resistor places breakpoints after each strike: every 0.1 ps for 0.5 ps, every 0.5 ps to 3 ps and every 1 ps to 20 ps, so that the step is 1 ps or less in the strike window. The maximum step is 20 ps elsewhere. A 0 V source in series carries each strike's current, which the bench writes and integrates by trapezoids from 10 ps before the strike to 300 ps after it. A run whose charge differs from the request by more than 2 % is void and stops the bench. ngspice's own ``meas integ`` of that current read 48.7 fC for a 45 fC strike on SB at the 20 ps step, while its time points integrate to 45.02 fC, so the bench does not use it.
 
-The step was checked at half of every one of these values (``tests/test_crosscheck_seu.py``, tt): the critical charge of net6 of sg13g2_dfrbp_1 (stored 1, CLK high) came out 7.34 fC at both steps, and the glitch after 45 fC on SB of ku_dicedff_x1 (stored 1, CLK low) 141.1 ps at both. The same test compares the charge of a 45 fC strike on MA of ku_dicedff_x1 with the integral of the same source in a separate run at a uniform 0.005 ps step: 45.004 fC against 45.000 fC.
+One start of ngspice runs several transients of one cell, stored value and phase, at most 12, with the strike sources altered between them (``alter``): a source on every net struck in any of them, those not struck in a transient set to nothing. Each start costs about 0.3 s before its first time point, so a net's rungs and the kit's cases at a rung share starts. The transients are the same as one transient per start: ``seu_dice`` at tt gave the same outcome for every strike both ways (2026-12-20).
+
+The bench's settings were compared with the first bench's transient (7.2 ns with both phases, breakpoints every 0.02 ps for 0.5 ps, every 0.1 ps to 3 ps, every 0.5 ps to 20 ps and every 2 ps to 200 ps, a 5 ps step elsewhere) run at half of every one of those steps (``tests/test_crosscheck_seu.py``, tt, run in CI). The critical charges of net6 (stored 1 and 0, CLK high) and net2 (stored 1, CLK low) of sg13g2_dfrbp_1 must agree within 0.5 fC and the glitch after 45 fC on SB of ku_dicedff_x1 (stored 1, CLK low) within 2 ps. The same file compares the charge of a 45 fC strike on MA of ku_dicedff_x1 with the integral of the same source in a separate run at a uniform 0.005 ps step. A run of that file on 2026-12-20 gave 7.34 fC on the bench and 7.34 fC on the first bench at half step for both cases of net6, 7.34 and 7.03 fC for net2 (the middles of neighbouring 0.31 fC intervals), a glitch of 144.00 ps against 142.62 ps, and 45.016 fC delivered against 45.000 fC in the separate run.
 
 Results of ku_dicedff_x1
 ------------------------
 
-The figures below are from ``make seu`` at tt and at ss on 2026-12-20, on the layout that the router of the plans report draws (the ``seu_dice`` bench, extracted netlists, tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). The layout before it gave 169.66 and 156.46 fC, both on MAP, and no strike on MCP below 200 fC. Critical charges are in fC and glitches in ps. Where a net is struck in both clock phases, the lower critical charge and the longer glitch are given. A glitch of 0 means that Q never came within half the supply of the wrong value.
+The figures below are from ``make seu`` at tt and at ss on 2026-12-20, with the bench of the diffusion rule, on the layout that the router of the plans report draws (the ``seu_dice`` bench, extracted netlists, tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). Critical charges are in fC and glitches in ps. Where a net is struck in both clock phases, the lower critical charge and the longer glitch are given. A glitch of 0 means that Q never came within half the supply of the wrong value.
 
 =================================  ======  ============  ============  =========  =========
 Net of ku_dicedff_x1               Stored  Qcrit tt      Qcrit ss      Glitch tt  Glitch ss
 =================================  ======  ============  ============  =========  =========
-SB                                 1       200 or more   200 or more   142.6      187.2
-SB                                 0       200 or more   200 or more   126.1      216.0
-QN                                 1       200 or more   200 or more   79.4       121.9
-QN                                 0       200 or more   200 or more   87.5       129.9
-Q                                  1       200 or more   200 or more   48.5       69.0
-Q                                  0       200 or more   200 or more   42.1       62.3
-MAP                                0       197.3         167.9         0          0
-MCP                                0       179.1         160.0         0          0
-every other net, both values       either  200 or more   200 or more   0          0
+SB                                 1       200 or more   200 or more   144.0      187.9
+SB                                 0       200 or more   200 or more   127.0      215.5
+QN                                 1       200 or more   200 or more   80.7       122.5
+QN                                 0       200 or more   200 or more   87.8       130.4
+Q                                  1       200 or more   200 or more   49.8       69.7
+Q                                  0       200 or more   200 or more   42.8       62.5
+every other case                   either  200 or more   200 or more   0          0
 =================================  ======  ============  ============  =========  =========
 
-``qcrit_min_fc`` is 179.05 fC at tt and 160.01 fC at ss, so the row ``dice_qcrit`` (at least 45 fC) passes at both corners, and ``q_glitch_max_ps`` is 142.61 ps at tt and 215.97 ps at ss, both after a strike on SB. No single strike on a storage net, a clock branch or a series-stack net of the rings upset the cell below 200 fC, apart from MAP and MCP holding 0, after which Q recovered but SA or SC was left flipped. A strike on SB reaches Q through two inverters, as the architecture's first bench found, and strikes on QN and Q glitch Q with any output stage.
+``qcrit_min_fc`` is 200 fC (200 fC or more) at tt and at ss, so the row ``dice_qcrit`` (at least 45 fC) passes at both corners, and ``q_glitch_max_ps`` is 144.00 ps at tt and 215.45 ps at ss, both after a strike on SB. No single strike that a particle can make upset the cell below 200 fC. The least figures of the bench before the diffusion rule, 179.05 fC at tt and 160.01 fC at ss, both on MCP with 0 stored (MAP gave 197.3 and 167.9 fC, and after each Q recovered but SA or SC was judged flipped 1 ns after the strike), were strikes that lowered the inner node of a PMOS stack, which there holds 1 and has p+ diffusion alone; the bench now leaves them out and prints them as ``no case:``, with MAN, MCN, SAN and SCN at 0 and SAP and SCP at 1. A strike on SB reaches Q through two inverters, as the architecture's first bench found, and strikes on QN and Q glitch Q with any output stage.
 
-The kit's sg13g2_dfrbp_1 was struck by the same bench on its GDS extracted by ``signoff extract``, with RESET_B held at 1:
+The kit's sg13g2_dfrbp_1 was struck by the same bench on its GDS extracted by ``signoff extract``, with RESET_B held at 1, on its shared ladder:
 
 =================================  ======  ============  ============
-Net of sg13g2_dfrbp_1              Stored  Qcrit tt      Qcrit ss
+Case of sg13g2_dfrbp_1             Stored  Qcrit tt      Qcrit ss
 =================================  ======  ============  ============
-net2 (slave)                       1       7.0           5.8
-net6 (master)                      1       7.3           6.4
-net6 (master)                      0       7.3           6.4
-net5 (slave)                       1       9.8           8.3
-net5 (slave)                       0       11.1          9.5
-net9 (master stack)                0       13.0          31.4
-clkneg                             1       15.8          13.9
-net3 (slave stack)                 1       40.2          39.2
-net7 (master stack)                0       52.3          70.1
-net12 (slave stack)                1       52.3          200 or more
-clkpos                             1       118.7         200 or more
-every other net and value          either  200 or more   200 or more
+net2 (slave), CLK low              1       7.34          5.78
+net6 (master), CLK high            1       7.34          6.41
+net6 (master), CLK high            0       7.34          6.41
+every other case                   either  above 7.5     above 7.5
 =================================  ======  ============  ============
 
-``ref_qcrit_min_fc`` is 7.03 fC at tt and 5.78 fC at ss, so the row ``dice_ref_qcrit`` (at most 45 fC) passes. net4, the master's second node, survives every charge of the ladder at both values, as in the architecture's first bench.
+At both corners the ladder ran 2.5, 5 and 7.5 fC and stopped at 7.5 fC, where these three cases upset, and the other 33 cases survived 7.5 fC and were not run again. ``ref_qcrit_min_fc`` is 7.34 fC at tt and 5.78 fC at ss, so the row ``dice_ref_qcrit`` (at most 45 fC) passes. The bench before the diffusion rule, with its 7.2 ns transient and 5 ps step, gave 7.03 fC at tt on net2; the difference comes from the bench's settings, which ``tests/test_crosscheck_seu.py`` compares with the first bench's at half step.
 
-Both nodes of each same-value pair were also struck at once with 45 fC each, in the hold phase of their latch, at both stored values (``make pairs``, ``python3 -m kudice.harden.bench pairs``, on 2026-12-20 at tt and at ss, with the same outcome at both corners). This gates nothing and shows why the pairs are kept apart:
+Both nodes of each same-value pair were also struck at once, each with 45, 90 and 200 fC, in the hold phase of their latch, at both stored values (``make pairs``, ``python3 -m kudice.harden.bench pairs --charges 45 90 200``, on 2026-12-20 at tt and at ss, with the same outcome at both corners and at every charge). This gates nothing and shows why the pairs are kept apart:
 
 ============  ==========================  ==========================
 Pair          Stored 1                    Stored 0
@@ -119,10 +118,10 @@ Pair          Stored 1                    Stored 0
 (MA, MC)      Q does not recover          Q does not recover
 (MB, MD)      recovers                    recovers
 (SA, SC)      Q does not recover          Q does not recover
-(SB, SD)      recovers                    Q does not recover
+(SB, SD)      Q does not recover          Q does not recover
 ============  ==========================  ==========================
 
-The pairs of the clock-gated nodes (MA, MC) and (SA, SC) upset the cell at both values, as a DICE must. The complement pairs recover at 45 fC except (SB, SD) with 0 stored, and they stay sensitive pairs because of that case. Why (MB, MD) recovers was not studied further.
+The pairs of the clock-gated nodes (MA, MC) and (SA, SC) upset the cell at both values, as a DICE must, and so does (SB, SD). (MB, MD) recovered at 45, 90 and 200 fC at both values and both corners: at tt with 200 fC and 0 stored, MB and MD peaked at 2.88 V and 2.89 V, MA fell to 0.70 V and MC to 0.80 V, and every master node was back within 10 % of its rail 360 ps after the strike (a run of the bench's deck outside the project's tests on 2026-12-20). A recovery at one charge is a margin, not immunity, and (MB, MD) stays a sensitive pair. The first bench's transient at half step gave the same outcomes for (MB, MD) with 0 stored and for (SB, SD) with 1 stored at all three charges (a run outside the project's tests on 2026-12-20). The issue that asked for this study reports, from a deck of its own on the landed main, (MB, MD) with 0 stored recovering at 45 fC with the four master nodes at 0.62 to 0.66 V 200 ps after the strike and upsetting at 90 fC, and (SB, SD) with 1 stored upsetting at 90 fC. The bench here does not see the first of these, and it sees (SB, SD) with 1 stored upset from 45 fC on; the reason for the difference was not found.
 
 Double-node strikes
 -------------------
@@ -144,8 +143,19 @@ The other 15 pairs are six neighbouring ring pairs, such as (N4B1, N5), and nine
 Bench run time
 --------------
 
-``benchmarks/harden.py`` (``make benchmark``) ran ``seu_dice`` three times at each corner on 8 cores on 2026-12-20. The median was 336 s at tt (335 to 393 s) and 349 s at ss (336 to 391 s), so the bench takes about 686 s, 11.4 minutes, of the 20-minute budget for every bench of the library at both corners. One run at tt (``make seu``) made 1,674 ngspice runs with 2,734 s of simulation: 908 runs and 1,717 s for ku_dicedff_x1 (23 nets, 58 cases) and 766 runs and 1,017 s for sg13g2_dfrbp_1. A net that survives the ladder takes 13 runs, or 22 for a clock net.
+The bench prints its count of ngspice starts, of transients and their seconds of simulation for each cell and corner. ``make seu`` on 8 cores on 2026-12-20 printed:
 
-The other benches are not built. Scaled by their count of cases and by device count against ku_dicedff_x1's 1.9 s a run, ``seu_scdrl`` (about 51 nets, with its double-node strikes and the kit's flip-flop) would take about 35 minutes at both corners, ``seu_dice2`` about 25 and ``seu_dice4`` about 80, so the set is about seven times over the budget, and ``seu_dice4`` at one corner would pass the 30-minute limit of one bench run. The budget row stays open in ``signoff/pending``. Several strikes per transient, fewer upper rungs for nets that survive 45 fC, or striking one bit of a multi-bit cell with the shared nets are the choices left, and none of them is made here.
+===============  ======  ==============  ==========  =====================
+Cell             Corner  ngspice starts  Transients  Seconds of simulation
+===============  ======  ==============  ==========  =====================
+ku_dicedff_x1    tt      46              444         263
+sg13g2_dfrbp_1   tt      29              121         55
+ku_dicedff_x1    ss      46              444         267
+sg13g2_dfrbp_1   ss      29              121         56
+===============  ======  ==============  ==========  =====================
+
+Under ``signoff run`` on the same day, where the two corners ran at once with 4 workers each beside the model checks, the bench printed 384 s at tt and 386 s at ss (332 and 334 s of them for ku_dicedff_x1), and the whole sign-off run, the planted faults' builds and bench runs included, took 3 min 44 s on 8 cores. ``seu_dice`` at both corners thus took 641 s of simulation alone and 770 s under sign-off, within the 800 s of the architecture's share for ku_dicedff_x1 with the kit's flip-flop. The first bench took about 2,700 s at tt alone. Of ku_dicedff_x1's 444 transients, 4 are runs without a strike, 304 the 16 clock cases at 19 rungs each, and 136 the 34 other cases at 4 rungs; no case upset, so none was bisected. The kit's flip-flop ran 4 runs without a strike, 3 rungs of each of its 36 cases and 3 halvings of each of its 3 failing cases. ``tests/test_seu_runs.py`` holds these counts at tt by replaying the outcomes of a recorded run (``tests/cases/seu_dice_runs_tt.csv``, written by ``make seu-runs``). Seconds of simulation vary with the machine and with the load: other runs of both cells at tt on the same day gave 290 s and 364 s against the 318 s of the ``make seu`` run above, and 384 s under sign-off.
+
+The other benches are not built. A projection by the architecture's rule, shares by nets times devices, from ku_dicedff_x1's 0.6 s a transient at 42 devices and its 444 transients a corner: ``seu_scdrl`` (about 105 devices, so about 1.5 s a transient, and about 890 transients a corner with its 144 double-node transients) about 2,800 s at both corners with the kit's flip-flop; ``seu_dice2`` (84 devices, each bit struck in the same transients, so about ku_dicedff_x1's count) about 1,100 s; ``seu_dice4`` (168 devices) about 2,100 s. With seu_dice and the rewired fault's rerun of it, the four benches come to about 7,300 s against the 9,600 s of the benches' budget. This is arithmetic on cells that are not built, not a measurement.
 
 The start-up file of every run folder sets ``set num_threads=1`` as well as ``OMP_NUM_THREADS=1``. ngspice 45 starts two threads of its own otherwise, and in the sketch run eight such runs side by side took 1.7 s to 21 s each against 0.4 s to 0.75 s with one thread.

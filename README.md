@@ -31,7 +31,7 @@ The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held 
 | CLK capacitance (fF) | 12.82 | 3.317 | 2.796 | 3.86 |
 | D capacitance (fF) | 2.672 | 2.05 | 1.55 | 1.30 |
 
-`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is 2.03 times the kit flip-flop's rising and 1.76 times falling, because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values (`make seu` at tt and ss, 2026-12-20) and found no critical charge below 179.05 fC at tt and 160.01 fC at ss, against 7.03 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 143 ps at tt and 216 ps at ss, after a strike on SB. `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
+`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is 2.03 times the kit flip-flop's rising and 1.76 times falling, because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values, each in the sense that a particle can give it from the net's diffusions (`make seu` at tt and ss, 2026-12-20), and found no critical charge below 200 fC at either corner, against 7.34 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 144 ps at tt and 215 ps at ss, after a strike on SB. That run took 641 s of simulation for both corners on 8 cores (`make seu` prints it for each cell and corner). `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
@@ -42,13 +42,13 @@ Two commands do all the set-up on a fresh machine:
 
 `make` draws the cells into `build/gds` and `build/lef`, extracts them with `signoff extract`, characterises them in ngspice and writes their Liberty files, Verilog models and datasheets, so it needs `signoff` and ngspice as well as Python. Each target remakes only the files whose inputs have changed since they were built, such as a cell's sources, `tech/rules.yaml`, `tech/template.yaml`, `requirements.txt`, the specification or the code of that step. Make does not see a new release of the kit or of `signoff`, so run `make clean` after one.
 
-`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`. `python3 -m kudice.characterise verilog --functional CELL` writes the model of a cell that is drawn but not characterised yet, its function alone from the `ff` entry and output functions of its description. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv` (each pair's least distance, its two closest points, the limit and whether it is met, with the columns described in `spacing.txt` beside it), `make kit` and `make comparison` measure the kit's cells on the library's bench (see Characterisation), `make seu` runs the strike bench of `ku_dicedff_x1` and `sg13g2_dfrbp_1` at one corner (`CORNER=tt` or `ss`) and `make pairs` strikes both nodes of each same-value pair at once, and `make benchmark` times the layout, the characterisation and the strike bench.
+`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`. `python3 -m kudice.characterise verilog --functional CELL` writes the model of a cell that is drawn but not characterised yet, its function alone from the `ff` entry and output functions of its description. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv` (each pair's least distance, its two closest points, the limit and whether it is met, with the columns described in `spacing.txt` beside it), `make kit` and `make comparison` measure the kit's cells on the library's bench (see Characterisation), `make seu` runs the strike bench of `ku_dicedff_x1` and `sg13g2_dfrbp_1` at one corner (`CORNER=tt` or `ss`), `make seu-runs` writes the outcome of every strike of that bench at tt into `tests/cases/seu_dice_runs_tt.csv`, which the run-count test replays, `make pairs` strikes both nodes of each same-value pair at once at 45, 90 and 200 fC, and `make benchmark` times the layout, the characterisation and the strike bench.
 
 The generator (`python3 -m kudice`), the characteriser (`python3 -m kudice.characterise`) and the spacing report (`python3 -m kudice.harden spacing`) take several cells on one command line and treat each apart. A cell that fails is named on its own error line and left out, the files of the other cells are written, and the command exits with 1. A file that holds several cells, such as a Liberty file or the spacing report, then holds the cells that succeeded.
 
 ## Characterisation
 
-`make lib` characterises the netlist that `signoff extract` writes of each generated layout, with the kit's device models of the corner, at the corners of the specification: tt (1.20 V, 25 C) and ss (1.08 V, 125 C). The tables use the kit's index values (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, 7 by 7), its units and its thresholds (50 % for delays, 20 % to 80 % for transitions), and the input is a straight ramp whose 20 % to 80 % time is the table's transition. Each run is an ngspice process of its own with one thread, in a pool of one worker per core, and each worker has its own run folder under `build/char/`. A failed simulation, a measurement that ngspice cannot evaluate, or a missing or garbled result stops characterisation with the cell, arc and point, and no Liberty file is left behind.
+`make lib` characterises the netlist that `signoff extract` writes of each generated layout, with the kit's device models of the corner, at the corners of the specification: tt (1.20 V, 25 C) and ss (1.08 V, 125 C). The tables use the kit's index values (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, 7 by 7), its units and its thresholds (50 % for delays, 20 % to 80 % for transitions), and the input is a straight ramp whose 20 % to 80 % time is the table's transition. Each run is an ngspice process of its own with one thread, in a pool of one worker per core, and each worker has its own run folder under `build/char/`. The run pool, the deck header, the corners and the waveform reader are in `kudice/simulate`, beneath both characterisation (`kudice/characterise`) and the strike benches (`kudice/harden`), and neither of those two imports the other (`tests/test_layering.py`). A failed simulation, a measurement that ngspice cannot evaluate, or a missing or garbled result stops characterisation with the cell, arc and point, and no Liberty file is left behind.
 
 | Figure | Definition |
 |---|---|
@@ -77,6 +77,8 @@ The characterisation of the four cells at both corners took a median of 390 s ov
 ## Sign-off
 
 The library is judged by the `signoff` command, which is a tool this project needs and does not ship. `make test` runs `signoff run signoff/kudice.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the library is not signed off then either.
+
+Signoff starts every bench at every corner at once, beside the model checks. The strike bench therefore sizes its pool from the specification: under sign-off (where `SIGNOFF_DIR` is set) each corner gets the number of cores divided by the number of corners in `signoff/kudice.limits.toml`, 4 workers of 8 cores for tt and ss, so that the two corners of `seu_dice` together never start more ngspice runs than there are cores. Run alone (`make seu`), it uses every core, and `--workers` sets the count. Each run has one thread. The bench's limit in `signoff/kudice.toml` (`minutes = 40`) covers the whole bench phase with room for load and guards only against a run that hangs; the bench's cost is held by the seconds of simulation that it prints for each cell and corner and by the run-count test (`tests/test_seu_runs.py`), which load does not change.
 
 ## Tools
 
