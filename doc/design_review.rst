@@ -512,7 +512,7 @@ Rows of the shared review of that name that the upset bench's repair covers. R22
      - ku_dicedff_x1 less the impossible strikes, 16 clock cases at 19 runs and 34 others at 4, is 440 runs at 1.89 s, 832 s a corner, and seu_dice about 2,050 s at both corners
      - medium
      - Each phase in a transient of its own (4.9 and 4.6 ns against 7.2 ns), a 20 ps step outside the 20 ps strike window, and up to 12 transients of one cell, stored value and phase in one start of ngspice; the kit's flip-flop on one shared ladder, rung by rung; a count of runs held by a test; the settings compared with the first bench's at half step
-     - ``tests/test_seu_runs.py`` (444 transients of ku_dicedff_x1 and 121 of sg13g2_dfrbp_1 at tt, replayed from ``tests/cases/seu_dice_runs_tt.csv``); ``tests/test_crosscheck_seu.py`` (the kit's net6 and net2 within 0.5 fC and the SB glitch within 2 ps of the first bench at half step); the seconds of simulation that seu_dice prints for each cell and corner: 641 s at both corners in ``make seu`` and 770 s under ``signoff run`` on 8 cores on 2026-12-20, against the 800 s share
+     - ``tests/test_seu_runs.py`` (444 transients of ku_dicedff_x1 and 121 of sg13g2_dfrbp_1 at tt, replayed from ``tests/cases/seu_dice_runs_tt.csv``); ``tests/test_crosscheck_seu.py`` (the kit's net6 and net2 within 0.5 fC and the SB glitch within 2 ps of the first bench at half step); the seconds of simulation that seu_dice prints for each cell and corner: 676 s at both corners in ``make seu`` and 777 s under ``signoff run`` on 8 cores on 2026-12-20, in CPU time, against the 800 s share
    * - R26
      - The budget rows add to more than 60 minutes
      - 1 + 12 + 8 + 20 + 5 + 15 = 61 min before clone, install, extraction, views and gate-level simulation; the rewired-DICE fault reruns seu_dice at both corners and was counted nowhere
@@ -525,3 +525,63 @@ Rows of the shared review of that name that the upset bench's repair covers. R22
      - high
      - ``minutes = 40`` for seu_dice in ``signoff/kudice.toml``; under sign-off the pool of each corner has the cores divided by the count of corners (4 of 8), so the two corners of one bench start no more ngspice runs than there are cores; the budget is held by the printed seconds of simulation and the run-count test
      - ``tests/test_seu_runs.py``; ``tests/test_upset.py`` (the pool's size under sign-off); the seconds of simulation that seu_dice prints in ``signoff run``
+
+Review of the repaired strike bench
+-----------------------------------
+
+The bench's rules and its run time, as written in ``doc/hardening.rst`` (sections Single-node strikes and Bench run time), were reviewed by one reviewer who had only the requirements of the upset-bench issue and that text. The reviewer ran the bench's own code in a folder of its own: a full run at ss, the 50 cases of ku_dicedff_x1 at ss at the bench's step and at a quarter of it, ``alter`` against a start of its own, and a replay of the recorded outcomes. The reviewer did not see the README, these rows or the package move. The last column says what was done with each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 37
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Done
+   * - W1
+     - The printed seconds of simulation were the wall time of each start of ngspice, which load changes
+     - The same bench at tt printed 290, 318 and 364 s alone and 384 s under sign-off; 364 s at both corners scaled by the sign-off load gives about 882 s, over 800 s
+     - medium
+     - Each start's seconds are now the CPU time of its ngspice process, taken when the pool reaps it (``kudice/simulate/pool.py``). ``tests/test_characterise.py`` runs a stand-in that computes for 0.3 s and waits 0.6 s, and the pool must count 0.25 to 0.5 s
+   * - W2
+     - The run-count test held transients, not starts of ngspice, which cost about 0.3 s each
+     - With one transient a start, starts went from 46 and 29 to 444 and 121 while the transients stayed at 444 and 121, about 294 s more at both corners
+     - medium
+     - ``tests/test_seu_runs.py`` also holds the starts at 8 workers (46 and 29), and the bench prints its workers beside its starts
+   * - W3
+     - A device line cut short stopped the bench with a traceback and no file or line
+     - ``X0 VSS RESET_B net10 VSS`` in the kit flop's netlist gave an ``IndexError`` in the diffusion reader
+     - medium
+     - A transistor's line needs its model after its four nodes, and a capacitor's or resistor's its value, or the bench stops with the file and line (``tests/test_upset.py``, this line among the garbled cases)
+   * - W4
+     - The 0.5 fC tolerance of the half-step comparison does not fit the bisection's 0.3125 fC intervals
+     - True values 0.316 fC apart can print middles 0.625 fC apart and fail; net2 already prints 7.34 against 7.03 fC
+     - low
+     - Kept as it is: the tolerance is the requirement's, and a false failure would show in CI. Named in the closing note of the change
+   * - W5
+     - The kit's shared ladder has 5 to 15 fC between rungs above 10 fC, so a narrow failing window of a kit clock net there would be passed over
+     - A window from 11 to 14 fC survives the 10 and 15 fC rungs
+     - low
+     - Kept: the rungs are the architecture's. Today the ladder stops at 7.5 fC at both corners, below every such gap
+   * - W6
+     - The sense of a strike is set by the net's level against half the supply, and floating stack nodes sit near it
+     - The kit's net12 is at 0.575 V of 1.2 V at tt, and MAN of ku_dicedff_x1 at 0.68 V of 1.08 V at ss
+     - low
+     - Kept as the architecture's rule. The reviewer checked every ``no case:`` line at tt and found no struck case lost. Named in the closing note of the change
+   * - W7
+     - The projection for the benches not built counted the kit's flip-flop in one bench only
+     - Counted the same way for each bench, about 7,740 s, not 7,300 s (7,750 s with the figures of the CPU-time run)
+     - low
+     - Corrected in ``doc/hardening.rst``
+   * - W8
+     - At ss the master is still being written 0.5 ns after the falling edge, when clock nets are struck with CLK low
+     - MB at 0.61 V and MA at 0.17 V of 1.08 V at 1.9 ns
+     - low
+     - Kept: a strike on a clock net then meets a master in the middle of its write, which is the harder case. The reviewer's runs of the 8 such cases at ss at 45 and 200 fC moved Q by at most 5.7 % of the supply
+   * - W9
+     - The text reviewed did not cover the pairs study, the package move, the short tests and these rows
+     - Reading
+     - low
+     - They are in ``doc/hardening.rst`` (pairs), the README (``kudice/simulate``), ``tests/test_upset.py``, ``tests/test_layering.py`` and the rows above

@@ -143,19 +143,19 @@ The other 15 pairs are six neighbouring ring pairs, such as (N4B1, N5), and nine
 Bench run time
 --------------
 
-The bench prints its count of ngspice starts, of transients and their seconds of simulation for each cell and corner. ``make seu`` on 8 cores on 2026-12-20 printed:
+The bench prints its count of ngspice starts, of transients and their seconds of simulation for each cell and corner. Seconds of simulation are the CPU time of each ngspice process, which the pool takes as it reaps the process, since the wall time of a run grows with the load on the machine: the wall time of the same bench at tt ranged from 290 to 364 s on one day. ``make seu`` on 8 cores on 2026-12-20 printed:
 
 ===============  ======  ==============  ==========  =====================
 Cell             Corner  ngspice starts  Transients  Seconds of simulation
 ===============  ======  ==============  ==========  =====================
-ku_dicedff_x1    tt      46              444         263
-sg13g2_dfrbp_1   tt      29              121         55
-ku_dicedff_x1    ss      46              444         267
-sg13g2_dfrbp_1   ss      29              121         56
+ku_dicedff_x1    tt      46              444         267
+sg13g2_dfrbp_1   tt      29              121         58
+ku_dicedff_x1    ss      46              444         294
+sg13g2_dfrbp_1   ss      29              121         58
 ===============  ======  ==============  ==========  =====================
 
-Under ``signoff run`` on the same day, where the two corners ran at once with 4 workers each beside the model checks, the bench printed 384 s at tt and 386 s at ss (332 and 334 s of them for ku_dicedff_x1), and the whole sign-off run, the planted faults' builds and bench runs included, took 3 min 44 s on 8 cores. ``seu_dice`` at both corners thus took 641 s of simulation alone and 770 s under sign-off, within the 800 s of the architecture's share for ku_dicedff_x1 with the kit's flip-flop. The first bench took about 2,700 s at tt alone. Of ku_dicedff_x1's 444 transients, 4 are runs without a strike, 304 the 16 clock cases at 19 rungs each, and 136 the 34 other cases at 4 rungs; no case upset, so none was bisected. The kit's flip-flop ran 4 runs without a strike, 3 rungs of each of its 36 cases and 3 halvings of each of its 3 failing cases. ``tests/test_seu_runs.py`` holds these counts at tt by replaying the outcomes of a recorded run (``tests/cases/seu_dice_runs_tt.csv``, written by ``make seu-runs``). Seconds of simulation vary with the machine and with the load: other runs of both cells at tt on the same day gave 290 s and 364 s against the 318 s of the ``make seu`` run above, and 384 s under sign-off.
+Under ``signoff run`` on the same day, where the two corners ran at once with 4 workers each beside the model checks, the bench printed 385 s at tt and 392 s at ss (317 and 323 s of them for ku_dicedff_x1), and the whole sign-off run, the planted faults' builds and bench runs included, took 4 min 53 s on 8 cores. ``seu_dice`` at both corners thus took 676 s of simulation alone and 777 s under sign-off, within the 800 s of the architecture's share for ku_dicedff_x1 with the kit's flip-flop, but with little room. The CPU time of a run still grows under load, by about 15 % here, because the runs share the cores' caches. The first bench took about 2,700 s at tt alone. Of ku_dicedff_x1's 444 transients, 4 are runs without a strike, 304 the 16 clock cases at 19 rungs each, and 136 the 34 other cases at 4 rungs; no case upset, so none was bisected. The kit's flip-flop ran 4 runs without a strike, 3 rungs of each of its 36 cases and 3 halvings of each of its 3 failing cases. ``tests/test_seu_runs.py`` holds these counts of transients at tt, and the starts of ngspice at 8 workers, by replaying the outcomes of a recorded run (``tests/cases/seu_dice_runs_tt.csv``, written by ``make seu-runs``).
 
-The other benches are not built. A projection by the architecture's rule, shares by nets times devices, from ku_dicedff_x1's 0.6 s a transient at 42 devices and its 444 transients a corner: ``seu_scdrl`` (about 105 devices, so about 1.5 s a transient, and about 890 transients a corner with its 144 double-node transients) about 2,800 s at both corners with the kit's flip-flop; ``seu_dice2`` (84 devices, each bit struck in the same transients, so about ku_dicedff_x1's count) about 1,100 s; ``seu_dice4`` (168 devices) about 2,100 s. With seu_dice and the rewired fault's rerun of it, the four benches come to about 7,300 s against the 9,600 s of the benches' budget. This is arithmetic on cells that are not built, not a measurement.
+The other benches are not built. A projection, from ku_dicedff_x1's 0.6 s a transient at 42 devices and its 444 transients a corner, scales the time of a transient by the count of devices and the count of transients by the count of cases; each bench includes the kit's flip-flop at 111 s for both corners. ``seu_scdrl`` (about 105 devices, so about 1.5 s a transient, and about 890 transients a corner with its 144 double-node transients) comes to about 2,780 s at both corners, ``seu_dice2`` (84 devices, with the same net of every bit struck in one transient, so about ku_dicedff_x1's count of transients) about 1,180 s, and ``seu_dice4`` (168 devices) about 2,240 s. With seu_dice and the rewired fault's rerun of it at 777 s each, as under sign-off, the four benches come to about 7,750 s against the 9,600 s of the benches' budget. This is arithmetic on cells that are not built, not a measurement.
 
 The start-up file of every run folder sets ``set num_threads=1`` as well as ``OMP_NUM_THREADS=1``. ngspice 45 starts two threads of its own otherwise, and in the sketch run eight such runs side by side took 1.7 s to 21 s each against 0.4 s to 0.75 s with one thread.

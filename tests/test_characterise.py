@@ -1,4 +1,5 @@
 import itertools
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -169,6 +170,20 @@ def test_pool_runs_decks_side_by_side(tmp_path):
     deck = (CASES / "rc_settles.sp").read_text()
     found = Pool(tmp_path, workers=2).run_all([Run("first", deck, ("mid",)), Run("second", deck, ("mid",))])
     assert [1.2e-9 < result["mid"] < 1.3e-9 for result in found] == [True, True]
+
+
+def test_pool_counts_the_cpu_time_of_each_run_not_its_wall_time(tmp_path, monkeypatch):
+    # a stand-in for ngspice that computes for about 0.3 s of CPU and then waits 0.6 s
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!{sys.executable}\nimport time\nend = time.process_time() + 0.3\nwhile time.process_time() < end:\n"
+                    "    pass\ntime.sleep(0.6)\nprint('KU mid 1e-9')\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    pool = Pool(tmp_path / "runs", workers=1)
+    pool.run_all([Run("burn", "* stand-in\n", ("mid",))])
+    (where, seconds), = pool.timings
+    assert where == "burn" and 0.25 <= seconds <= 0.5, seconds
 
 
 def test_pool_raises_on_a_failing_deck_naming_where(tmp_path):

@@ -1,5 +1,6 @@
 """The count of runs of seu_dice at tt, held: the bench's own rounds replay the outcomes of a recorded run
-(tests/cases/seu_dice_runs_tt.csv, written by make seu-runs), so a change that adds or drops runs is seen here."""
+(tests/cases/seu_dice_runs_tt.csv, written by make seu-runs), so a change that adds or drops transients or starts
+of ngspice is seen here."""
 import csv
 from pathlib import Path
 
@@ -17,6 +18,8 @@ EXTRACTED = ROOT / "build" / "extracted"
 CELL, REFERENCE = "ku_dicedff_x1", "sg13g2_dfrbp_1"
 # transients of each cell at tt: four runs without a strike and one for each charge struck
 HELD = {CELL: 444, REFERENCE: 121}
+# starts of ngspice of each cell with 8 workers, which share the transients of one cell, value and phase
+HELD_STARTS = {CELL: 46, REFERENCE: 29}
 
 
 class ReplayError(AssertionError):
@@ -48,7 +51,7 @@ class ReplayPool:
     workers = 8
 
     def __init__(self, holds, outcomes):
-        self.holds, self.outcomes, self.asked = holds, outcomes, []
+        self.holds, self.outcomes, self.asked, self.starts = holds, outcomes, [], {}
 
     def run_all(self, runs):
         found = []
@@ -56,6 +59,7 @@ class ReplayPool:
             head, tail = run.where.split(": ", 1) if ": " in run.where else (run.where, "")
             words = head.split(", ")
             cell, value, phase = words[0], int(words[1].split()[1]), words[2].split()[1]
+            self.starts[cell] = self.starts.get(cell, 0) + 1
             if "no strike" in run.where:
                 found.append({"done": 1, "levels": (self.holds[(cell, value, phase)], {})})
                 self.asked.append((cell, "reference"))
@@ -89,9 +93,10 @@ def test_seu_dice_keeps_its_count_of_runs():
     plan = strike_all([own, reference], pool, [], 1.2, shared=(REFERENCE,))
     counts = {name: transients_of(plan, name) for name in HELD}
     asked = {key for _, key in pool.asked if key != "reference"}
-    print(f"seu_dice at tt: {counts[CELL]} transients of {CELL}, {counts[REFERENCE]} of {REFERENCE}")
+    print(f"seu_dice at tt: {counts[CELL]} transients of {CELL}, {counts[REFERENCE]} of {REFERENCE}; starts {pool.starts}")
     assert asked == set(outcomes), "the recorded run made strikes that the bench no longer makes"
     assert counts == HELD
+    assert pool.starts == HELD_STARTS
 
 
 def test_a_record_without_a_strike_the_bench_asks_for_fails(tmp_path):

@@ -355,6 +355,12 @@ def test_a_missing_netlist_stops_the_bench(tmp_path):
     (".subckt x a b\nX0 a b a b sg13_lv_nmos w=1u l=0.13u\n.include other\n.ends\n", r"x.spice:3: cannot read"),
     (".subckt y a b\n.ends\n", "no .subckt x"),
     (".subckt x a b\nX0 a b a b sg13_lv_nmos w=1u l=0.13u\n", "has no .ends"),
+    # garbled device lines: a model that is no transistor of the kit, too few nodes, four nodes and no model (a line
+    # of the kit flop's netlist cut short) and a capacitor without its value
+    (".subckt x a b\nX0 a b a b bogus_fet w=1u l=0.13u\n.ends\n", r"x.spice:2: X0 is a bogus_fet, not a transistor of the kit"),
+    (".subckt x a b\nX0 a b\n.ends\n", r"x.spice:2: cannot read"),
+    (".subckt x a b\nX0 VSS RESET_B net10 VSS\n.ends\n", r"x.spice:2: cannot read"),
+    (".subckt x a b\nC0 a b\n.ends\n", r"x.spice:2: cannot read"),
 ])
 def test_a_garbled_or_wrong_netlist_is_named(tmp_path, text, says):
     path = tmp_path / "x.spice"
@@ -558,15 +564,6 @@ def test_the_diffusions_come_from_the_sources_and_drains(tmp_path):
     assert kinds["a"] == {"n", "p"} and kinds["p"] == {"p"} and "b" not in kinds
 
 
-@pytest.mark.parametrize("line, says", [
-    ("X0 a b a b bogus_fet w=1u l=0.13u", r"x.spice:2: X0 is a bogus_fet, not a transistor of the kit"),
-    ("X0 a b", r"x.spice:2: cannot read"),
-])
-def test_a_garbled_device_line_stops_the_bench(tmp_path, line, says):
-    path = tmp_path / "x.spice"
-    path.write_text(f".subckt x a b\n{line}\n.ends\n")
-    with pytest.raises(StrikeError, match=says):
-        extracted_nets(path, "x")
 
 
 # the pool's size

@@ -79,13 +79,13 @@ def pool_of(args):
 
 def cost(pool, plan, names, corner):
     """A line for each cell: its starts of ngspice, its transients (the runs without a strike and one for each
-    strike) and their seconds of simulation at the corner."""
+    strike) and their seconds of simulation, the CPU time of those starts, at the corner."""
     lines = []
     for name in names:
         seconds = [taken for where, taken in pool.timings if where.startswith(f"{name} ") or where.startswith(f"{name},")]
         transients = transients_of(plan, name)
-        lines.append(f"kudice.harden.bench: {name} at {corner}: {len(seconds)} ngspice runs, {transients} transients, "
-                     f"{sum(seconds):.0f} s of simulation")
+        lines.append(f"kudice.harden.bench: {name} at {corner}: {len(seconds)} ngspice runs on {pool.workers} workers, "
+                     f"{transients} transients, {sum(seconds):.0f} s of simulation")
     return lines
 
 

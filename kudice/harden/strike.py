@@ -201,6 +201,8 @@ def bench_cell(spec, circuit, netlist, source=""):
 
 
 ELEMENT_NODES = {"x": 4, "m": 4, "c": 2, "r": 2}
+# a transistor's line holds its model after its four nodes, a capacitor's or resistor's its value after two
+ELEMENT_WORDS = {"x": 6, "m": 6, "c": 4, "r": 4}
 
 
 def extracted_nets(path, cell):
@@ -230,7 +232,7 @@ def extracted_nets(path, cell):
         elif keyword == ".ends":
             inside = False
             break
-        elif keyword[0] in ELEMENT_NODES and len(words) > ELEMENT_NODES[keyword[0]]:
+        elif keyword[0] in ELEMENT_NODES and len(words) >= ELEMENT_WORDS[keyword[0]]:
             nodes = [word.lower() for word in words[1:1 + ELEMENT_NODES[keyword[0]]]]
             nets.update(nodes)
             if keyword[0] in "xm":

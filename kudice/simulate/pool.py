@@ -4,7 +4,6 @@ import re
 import shutil
 import subprocess
 import threading
-import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -77,6 +76,8 @@ class Pool:
             raise SimulationError("ngspice is not installed")
 
     def summary(self):
+        """The runs and their seconds of simulation: the CPU time of each ngspice process, which the load on the
+        machine changes far less than its wall time."""
         return f"{len(self.timings)} ngspice runs, {sum(seconds for _, seconds in self.timings):.0f} s of simulation on {self.workers} workers"
 
     def run_all(self, runs):
@@ -108,12 +109,12 @@ class Pool:
                 folders.put(folder)
 
         def simulate(run, folder):
-            start = time.perf_counter()
-            log, returncode = ngspice(run.deck, run.where, folder)
+            log, returncode, seconds = ngspice(run.deck, run.where, folder)
             # ngspice can stop with a time step too small at a PWL corner for one maximum step and pass at another,
             # so such a run is repeated once with the retry deck, which differs only in its step
             if run.retry and TOO_SMALL.search(log):
-                log, returncode = ngspice(run.retry, run.where, folder)
+                log, returncode, more = ngspice(run.retry, run.where, folder)
+                seconds += more
             if returncode:
                 said = next((line.strip() for line in log.splitlines() if FAULT.search(line)), "no error line")
                 raise SimulationError(f"{at_point(run.where, said, run.points)}: ngspice exited with {returncode}: {said} "
@@ -122,7 +123,7 @@ class Pool:
                 found = read_results(log, run.expected, run.where, run.points)
                 if run.collect:
                     found.update(run.collect(folder))
-                self.timings.append((run.where, time.perf_counter() - start))
+                self.timings.append((run.where, seconds))
                 return found
             except SimulationError as error:
                 raise SimulationError(f"{error} (deck in {folder})") from None
@@ -132,11 +133,16 @@ class Pool:
                 stale.unlink()
             (folder / "deck.sp").write_text(deck)
             (folder / "where.txt").write_text(where + "\n")
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(self.environment, SPICE_USERINIT_DIR=str(folder)),
-                                    capture_output=True, text=True)
-            log = result.stdout + result.stderr
+            # the run is reaped here, so that its CPU time is its own and not that of the other workers' runs; the log
+            # is its output and then its errors, as the fault lines are searched in that order
+            with open(folder / "stdout.log", "wb") as output, open(folder / "stderr.log", "wb") as errors:
+                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=errors,
+                                           env=dict(self.environment, SPICE_USERINIT_DIR=str(folder)))
+                _, status, usage = os.wait4(process.pid, 0)
+                process.returncode = os.waitstatus_to_exitcode(status)
+            log = "".join((folder / name).read_text(encoding="utf-8", errors="replace") for name in ("stdout.log", "stderr.log"))
             (folder / "deck.log").write_text(log)
-            return log, result.returncode
+            return log, process.returncode, usage.ru_utime + usage.ru_stime
 
         with ThreadPoolExecutor(self.workers) as executor:
             futures = [executor.submit(one, run) for run in runs]

@@ -31,7 +31,7 @@ The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held 
 | CLK capacitance (fF) | 12.82 | 3.317 | 2.796 | 3.86 |
 | D capacitance (fF) | 2.672 | 2.05 | 1.55 | 1.30 |
 
-`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is 2.03 times the kit flip-flop's rising and 1.76 times falling, because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values, each in the sense that a particle can give it from the net's diffusions (`make seu` at tt and ss, 2026-12-20), and found no critical charge below 200 fC at either corner, against 7.34 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 144 ps at tt and 215 ps at ss, after a strike on SB. That run took 641 s of simulation for both corners on 8 cores (`make seu` prints it for each cell and corner). `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
+`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is 2.03 times the kit flip-flop's rising and 1.76 times falling, because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values, each in the sense that a particle can give it from the net's diffusions (`make seu` at tt and ss, 2026-12-20), and found no critical charge below 200 fC at either corner, against 7.34 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 144 ps at tt and 215 ps at ss, after a strike on SB. That run took 676 s of simulation for both corners on 8 cores, the CPU time of its ngspice runs, and 777 s under `signoff run` (the bench prints it for each cell and corner). `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
@@ -78,7 +78,7 @@ The characterisation of the four cells at both corners took a median of 390 s ov
 
 The library is judged by the `signoff` command, which is a tool this project needs and does not ship. `make test` runs `signoff run signoff/kudice.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the library is not signed off then either.
 
-Signoff starts every bench at every corner at once, beside the model checks. The strike bench therefore sizes its pool from the specification: under sign-off (where `SIGNOFF_DIR` is set) each corner gets the number of cores divided by the number of corners in `signoff/kudice.limits.toml`, 4 workers of 8 cores for tt and ss, so that the two corners of `seu_dice` together never start more ngspice runs than there are cores. Run alone (`make seu`), it uses every core, and `--workers` sets the count. Each run has one thread. The bench's limit in `signoff/kudice.toml` (`minutes = 40`) covers the whole bench phase with room for load and guards only against a run that hangs; the bench's cost is held by the seconds of simulation that it prints for each cell and corner and by the run-count test (`tests/test_seu_runs.py`), which load does not change.
+Signoff starts every bench at every corner at once, beside the model checks. The strike bench therefore sizes its pool from the specification: under sign-off (where `SIGNOFF_DIR` is set) each corner gets the number of cores divided by the number of corners in `signoff/kudice.limits.toml`, 4 workers of 8 cores for tt and ss, so that the two corners of `seu_dice` together never start more ngspice runs than there are cores. Run alone (`make seu`), it uses every core, and `--workers` sets the count. Each run has one thread. The bench's limit in `signoff/kudice.toml` (`minutes = 40`) covers the whole bench phase with room for load and guards only against a run that hangs; the bench's cost is held by the seconds of simulation that it prints for each cell and corner, the CPU time of its ngspice runs, which load changes far less than wall time (by about 15 % under sign-off), and by the run-count test (`tests/test_seu_runs.py`), which load does not change.
 
 ## Tools
 
