@@ -520,8 +520,8 @@ def shared(thresholds, order):
     cases = [Case("ref", node, 1, "high") for node in order]
     ladder = SharedLadder(cases)
     while not ladder.done:
-        for search, charges in ladder.wanted():
-            ladder.take(search, charges, [response(lambda charge, t=thresholds[search.case.node]: charge >= t)(charge)
+        for search, charges in ladder.requests():
+            ladder.take_for(search, charges, [response(lambda charge, t=thresholds[search.case.node]: charge >= t)(charge)
                                           for charge in charges])
         ladder.after_round()
     return ladder, {search.case.node: search for search in ladder.searches}

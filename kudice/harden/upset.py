@@ -62,6 +62,20 @@ class Search:
     def done(self):
         return self.stage == "done"
 
+    # a search is a group of one case in the bench's rounds, as a shared ladder is a group of several
+    @property
+    def searches(self):
+        return [self]
+
+    def requests(self):
+        return [] if self.done else [(self, self.wanted())]
+
+    def take_for(self, search, charges, outcomes):
+        self.take(charges, outcomes)
+
+    def after_round(self):
+        pass
+
     def take(self, charges, outcomes):
         for charge, outcome in zip(charges, outcomes):
             self.outcomes[charge] = outcome
@@ -142,12 +156,12 @@ class SharedLadder:
     def done(self):
         return all(search.done for search in self.searches)
 
-    def wanted(self):
+    def requests(self):
         if self.stopped is None:
             return [(search, [self.ladder[self.rung]]) for search in self.searches]
         return [(search, search.wanted()) for search in self.searches if not search.done]
 
-    def take(self, search, charges, outcomes):
+    def take_for(self, search, charges, outcomes):
         if self.stopped is not None:
             search.take(charges, outcomes)
             return
@@ -216,8 +230,9 @@ TRANSIENTS_PER_RUN = 12
 
 
 def batched(cells, jobs, levels, header, vdd, settings, scale, workers):
-    """Runs for jobs of (cell name, value, phase, strikes): the jobs of one cell, value and phase share starts of
-    ngspice, at most TRANSIENTS_PER_RUN each, and fewer where the round would otherwise leave workers idle."""
+    """(key, strike lists, run) for jobs of (cell name, value, phase, strikes), key being the job's first three: the
+    jobs of one cell, value and phase share starts of ngspice, at most TRANSIENTS_PER_RUN each, and fewer where the
+    round would otherwise leave workers idle."""
     size = max(1, min(TRANSIENTS_PER_RUN, -(-len(jobs) // max(1, workers))))
     groups = {}
     for job in jobs:
@@ -227,21 +242,22 @@ def batched(cells, jobs, levels, header, vdd, settings, scale, workers):
         reference = levels[(name, value, phase)][1]
         for start in range(0, len(transients), size):
             chunk = transients[start:start + size]
-            runs.append((chunk, strike_run(cells[name], value, phase, chunk, reference, header, vdd, settings, scale)))
+            runs.append(((name, value, phase), chunk, strike_run(cells[name], value, phase, chunk, reference, header, vdd,
+                                                                  settings, scale)))
     return runs
 
 
 def outcomes_of(pool, runs):
-    """{(cell, value, phase, strikes as tuples): outcome} of each (list of strike lists, run), every source's charge
-    held to its request."""
-    found = pool.run_all([run for _, run in runs])
+    """{(cell name, value, phase, strikes as a tuple): outcome} of the runs that batched() gives, every source's
+    charge held to its request."""
+    found = pool.run_all([run for _, _, run in runs])
     outcomes = {}
-    for (transients, run), result in zip(runs, found):
+    for (key, transients, run), result in zip(runs, found):
         if len(result["strikes"]) != len(transients):
             raise SearchError(f"{run.where}: {len(result['strikes'])} transients judged of {len(transients)}")
         for strikes, each in zip(transients, result["strikes"]):
             delivered(each, strikes, run.where)
-            outcomes[(run.where.split(":")[0], tuple(strikes))] = each["outcome"]
+            outcomes[key + (tuple(strikes),)] = each["outcome"]
     return outcomes
 
 
@@ -264,33 +280,21 @@ def strike_all(cells, pool, header, vdd, settings=BENCH, scale=1.0, only=None, s
         rounds += 1
         if rounds > 2 + len(KIT_LADDER_FC) + BISECTION_STEPS:
             raise SearchError(f"the searches did not finish in {rounds - 1} rounds")
-        wanted = []
-        for group in groups:
-            if isinstance(group, SharedLadder):
-                wanted += [(group, search, charges) for search, charges in group.wanted()]
-            elif not group.done:
-                wanted.append((group, group, group.wanted()))
+        wanted = [(group, search, charges) for group in groups for search, charges in group.requests()]
         jobs, keys = [], []
         for _, search, charges in wanted:
             case = search.case
             holds = levels[(case.cell, case.value, case.phase)][0]
-            strikes = [[Strike(case.node, charge, holds[case.node])] for charge in charges]
-            jobs += [(case.cell, case.value, case.phase, each) for each in strikes]
-            keys.append([(f"{case.cell}, stored {case.value}, CLK {case.phase}", tuple(each)) for each in strikes])
+            strikes = [Strike(case.node, charge, holds[case.node]) for charge in charges]
+            jobs += [(case.cell, case.value, case.phase, [strike]) for strike in strikes]
+            keys.append([(case.cell, case.value, case.phase, (strike,)) for strike in strikes])
         outcomes = outcomes_of(pool, batched(by_name, jobs, levels, header, vdd, settings, scale, getattr(pool, "workers", 1)))
-        for (group, search, charges), wanted_keys in zip(wanted, keys):
-            if not charges:
-                continue
-            taken = [outcomes[key] for key in wanted_keys]
-            if isinstance(group, SharedLadder):
-                group.take(search, charges, taken)
-            else:
-                search.take(charges, taken)
+        for (group, search, charges), taken in zip(wanted, keys):
+            if charges:
+                group.take_for(search, charges, [outcomes[key] for key in taken])
         for group in groups:
-            if isinstance(group, SharedLadder):
-                group.after_round()
-    searches = [search for group in groups for search in (group.searches if isinstance(group, SharedLadder) else [group])]
-    return Plan(searches, skipped, levels)
+            group.after_round()
+    return Plan([search for group in groups for search in group.searches], skipped, levels)
 
 
 def pair_strikes(cell, pairs, charges, pool, header, vdd):
@@ -311,7 +315,7 @@ def pair_strikes(cell, pairs, charges, pool, header, vdd):
                 continue
             for charge in charges:
                 strikes = [Strike(node, charge, holds[node]) for node in (first, second)]
-                cases.append(((case, charge), (f"{cell.name}, stored {value}, CLK {phase}", tuple(strikes))))
+                cases.append(((case, charge), (cell.name, value, phase, tuple(strikes))))
                 jobs.append((cell.name, value, phase, strikes))
     outcomes = outcomes_of(pool, batched({cell.name: cell}, jobs, levels, header, vdd, BENCH, 1.0, getattr(pool, "workers", 1)))
     return [(case, outcomes[key]) for case, key in cases], skipped
