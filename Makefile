@@ -21,6 +21,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 TRACES := $(CELLS:%=build/trace/%.json)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kudice_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+# the corners of $(LIMITS), each cell's results in build/char/CELL/CORNER.json
+CORNERS := tt ss
+RESULTS := $(foreach cell,$(LIB_CELLS),$(CORNERS:%=build/char/$(cell)/%.json))
 TYPICAL := build/lib/kudice_tt_1p20V_25C.lib
 LIBERTY := $(TYPICAL) build/lib/kudice_ss_1p08V_125C.lib
 MODELS := $(LIB_CELLS:%=build/verilog/%.v)
@@ -43,7 +46,7 @@ LAYOUT_INPUTS := tech/rules.yaml tech/template.yaml $(LAYOUT_CODE) $(DEPS)
 
 sources = $(foreach cell,$(1),cells/$(cell).cdl cells/$(cell).yaml)
 
-.PHONY: all deps rules gds lef cases views extract lib verilog datasheets spacing seu pairs seu-runs kit comparison test unit signoff signoff-cases benchmark plans clean
+.PHONY: all deps rules gds lef cases views extract lib midpoints verilog datasheets spacing seu pairs seu-runs kit comparison test unit signoff signoff-cases benchmark plans clean
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
@@ -92,11 +95,19 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl $(CONFIG) $(LIMITS)
 	$(SIGNOFF) extract $(CONFIG) $*
 
-# every corner in one pool of ngspice runs, one per core
+# each cell at every corner in one pool of ngspice runs, one per core; the Liberty files are written from the results
 lib: $(LIBERTY)
 
-$(LIBERTY) &: $(LIB_CELLS:%=build/extracted/%.spice) $(LIB_CELLS:%=build/lef/%.lef) $(call sources,$(LIB_CELLS)) $(LIMITS) $(CHARACTERISE_CODE)
+build/char/%/tt.json build/char/%/ss.json: cells/%.cdl cells/%.yaml build/extracted/%.spice build/lef/%.lef $(LIMITS) $(CHARACTERISE_CODE)
+	$(PYTHON) -m kudice.characterise results $*
+
+$(LIBERTY) &: $(RESULTS) $(LIMITS) $(CHARACTERISE_CODE)
 	$(PYTHON) -m kudice.characterise lib $(LIB_CELLS)
+
+# setup and hold searched at the middle of every interval of the flip-flops' tables against their Liberty values,
+# a study outside sign-off
+midpoints: $(LIBERTY)
+	$(PYTHON) -m kudice.characterise.midpoints $(FLOPS)
 
 # a model reads neither the netlist nor the LEF, but the characteriser's cell reader wants both to be there
 verilog: $(MODELS)

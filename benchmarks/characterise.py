@@ -10,8 +10,7 @@ def main():
     parser.add_argument("--runs", type=int, default=5)
     args = parser.parse_args()
     with tempfile.TemporaryDirectory() as folder:
-        seconds = time_runs(["-m", "kudice.characterise", "lib", *args.cells, "--out", f"{folder}/lib", "--runs", f"{folder}/char"],
-                            args.runs)
+        seconds = time_runs(["-m", "kudice.characterise", "results", *args.cells, "--results", f"{folder}/char"], args.runs)
     print(summary(f"characterisation of {len(args.cells)} cells at every corner", seconds, "budget 12 min on 8 cores for every cell"))
 
 

@@ -194,6 +194,21 @@ def test_pool_raises_on_a_failing_deck_naming_where(tmp_path):
     assert "worker" in str(error.value)
 
 
+def test_pool_in_groups_stops_the_failing_group_alone(tmp_path):
+    bad, good = ((CASES / name).read_text() for name in ("rc_never_crosses.sp", "rc_settles.sp"))
+    runs = [Run("bad first", bad, ("mid",)), Run("bad second", good, ("mid",)), Run("good first", good, ("mid",)),
+            Run("good second", good, ("mid",))]
+    seen = []
+
+    found = Pool(tmp_path, workers=1).run_all(runs, lambda run, result: seen.append(run.where), lambda run: run.where.split()[0])
+
+    assert isinstance(found[0], SimulationError) and str(found[0]).startswith("bad first: ngspice says")
+    assert str(found[0]).endswith(f"(deck in {tmp_path / 'failed0'})")
+    assert (tmp_path / "failed0" / "where.txt").read_text() == "bad first\n"
+    assert found[1] is None and [1.2e-9 < result["mid"] < 1.3e-9 for result in found[2:]] == [True, True]
+    assert seen == ["bad first", "good first", "good second"]
+
+
 def test_pool_of_one_worker_raises_rather_than_waits_for_ever(tmp_path):
     # in a child process, so that a worker waiting for a run folder cannot hang the test session
     code = ("import sys; from pathlib import Path; from kudice.simulate.pool import Pool, Run\n"

@@ -83,26 +83,87 @@ def extremes(times, values, start, end):
     return min(inside), max(inside)
 
 
+# setup and hold, each capture a period after a clock edge that stores the other value
+CONSTRAINT_SLEW = (0.0186 + 0.0966) / 2
+PERIOD = 2.0
+SETTLED = 1.5
+# a trial holds D arrivals from 0.2 ns after the capture edge to 0.2 ns after the clock falls before it
+SETUP_RANGE = (-0.2, 0.8)
+# D reaches the level to be stored 0.75 ns before the capture edge, and leaves it from 0.5 ns before the edge
+# to 0.5 ns after it, or 1.25 ns after it in the reference, once the clock has fallen
+STORED_BEFORE = 0.75
+HOLD_RANGE = (-0.5, 0.5)
+HOLD_LATE = 1.25
+
+
 def captures(delay, reference):
     return delay is not None and delay <= PUSHOUT * reference
 
 
-def least_setup(verdicts, where=""):
-    """The least arrival of a sweep above its latest failing one, from (arrival, captured) pairs."""
-    arrivals = sorted(arrival for arrival, _ in verdicts)
-    failing = [arrival for arrival, captured in verdicts if not captured]
-    assert failing, f"{where}the flip-flop captures at every arrival from {arrivals[0]:g} to {arrivals[-1]:g} ns"
-    passing = [arrival for arrival, captured in verdicts if captured and arrival > max(failing)]
-    assert passing, f"{where}the flip-flop fails at the latest arrival, {arrivals[-1]:g} ns"
+def least_passing(verdicts, where, passes, offset):
+    """The least offset of a sweep above its latest failing one, from (offset, passed) pairs."""
+    offsets = sorted(value for value, _ in verdicts)
+    failing = [value for value, passed in verdicts if not passed]
+    assert failing, f"{where}the flip-flop {passes} at every {offset} from {offsets[0]:g} to {offsets[-1]:g} ns"
+    passing = [value for value, passed in verdicts if passed and value > max(failing)]
+    assert passing, f"{where}the flip-flop fails at the latest {offset}, {offsets[-1]:g} ns"
     return min(passing)
 
 
-# setup
-SETUP_SLEW = 0.0186
-SETUP_PERIOD = 2.0
-SETTLED = 1.5
-# a trial holds D arrivals from 0.2 ns after the capture edge to 0.2 ns after the clock falls before it
-SETUP_RANGE = (-0.2, 0.8)
+def least_setup(verdicts, where=""):
+    return least_passing(verdicts, where, "captures", "arrival")
+
+
+def least_hold(verdicts, where=""):
+    return least_passing(verdicts, where, "keeps the old level", "D edge after CLK")
+
+
+def capture_delays(where, waves, captures_at, old):
+    """CLK to Q of each capture edge, or None where Q stays at old or is off its new rail at the end of the high phase."""
+    times, q = waves["time"], waves["v(q)"]
+    delays = []
+    for capture in captures_at:
+        edge = crossings(times, waves["v(clk)"], VDD / 2, True, capture - 0.1, capture + 0.1)
+        assert len(edge) == 1, f"{where}: CLK crosses {VDD / 2:g} V {len(edge)} times near {capture:g} ns"
+        before = sample(times, q, capture - 0.05)
+        assert abs(before - old) < 0.1 * VDD, f"{where}: Q is at {before:.3g} V before the capture at {capture:g} ns"
+        high_end = capture + PERIOD / 2 - 0.05
+        turned = crossings(times, q, VDD / 2, old == 0.0, edge[0], high_end)
+        settled = abs(sample(times, q, high_end) - (VDD - old)) < 0.1 * VDD
+        delays.append(turned[0] - edge[0] if turned and settled else None)
+    return delays
+
+
+def clock_edges(count):
+    """Store and capture edges of count captures, and the capture times."""
+    clock, captures_at = [], []
+    for k in range(count):
+        store = 0.5 + 2 * k * PERIOD
+        capture = store + PERIOD
+        clock += [store, store + PERIOD / 2, capture, capture + PERIOD / 2]
+        captures_at.append(capture)
+    return clock, captures_at
+
+
+def setup_edges(captures_at, arrivals):
+    """D's edges, to the new level and back, about each capture; the first capture is the reference."""
+    # D goes back 0.5 ns into the high phase, when the master has long closed
+    return [time for capture, arrival in zip(captures_at, [SETTLED, *arrivals]) for time in (capture - arrival, capture + 0.5)]
+
+
+def hold_edges(captures_at, offsets):
+    """D's edges, to the level to be stored and away from it, about each capture; the first capture is the reference."""
+    return [time for capture, offset in zip(captures_at, [HOLD_LATE, *offsets])
+            for time in (capture - STORED_BEFORE, capture + offset)]
+
+
+def sweep(folder, name, library, old, clock, data, captures_at):
+    """CLK to Q of each capture, D starting at the level Q holds before each capture."""
+    ramp = ramp_ns(library, CONSTRAINT_SLEW)
+    body = [f"vclk clk 0 pwl({pwl(0.0, clock, ramp)})", f"vd d 0 pwl({pwl(old, data, ramp)})",
+            f"xdut d clk q vdd vss {CELL}", f"cload q 0 {LOAD:g}p"]
+    waves = transient(folder, name, body, captures_at[-1] + PERIOD, ["v(clk)", "v(q)"])
+    return capture_delays(folder / name, waves, captures_at, old)
 
 
 def setup_sweep(folder, name, library, rising, arrivals):
@@ -110,71 +171,77 @@ def setup_sweep(folder, name, library, rising, arrivals):
 
     The first capture has D settled long before and is the reference. A capture that leaves Q at the old value or
     off its new rail at the end of the high phase gives None."""
-    ramp = ramp_ns(library, SETUP_SLEW)
     old = 0.0 if rising else VDD
-    clock, data, captures_at = [], [], []
-    for k, arrival in enumerate([SETTLED, *arrivals]):
-        store = 0.5 + 2 * k * SETUP_PERIOD
-        capture = store + SETUP_PERIOD
-        clock += [store, store + SETUP_PERIOD / 2, capture, capture + SETUP_PERIOD / 2]
-        # D goes back 0.5 ns into the high phase, when the master has long closed
-        data += [capture - arrival, capture + 0.5]
-        captures_at.append(capture)
-    stop = captures_at[-1] + SETUP_PERIOD
-    body = [f"vclk clk 0 pwl({pwl(0.0, clock, ramp)})", f"vd d 0 pwl({pwl(old, data, ramp)})",
-            f"xdut d clk q vdd vss {CELL}", f"cload q 0 {LOAD:g}p"]
-    waves = transient(folder, name, body, stop, ["v(clk)", "v(q)"])
-    times, q = waves["time"], waves["v(q)"]
-    delays = []
-    for capture in captures_at:
-        edge = crossings(times, waves["v(clk)"], VDD / 2, True, capture - 0.1, capture + 0.1)
-        assert len(edge) == 1, f"{folder / name}: CLK crosses {VDD / 2:g} V {len(edge)} times near {capture:g} ns"
-        before = sample(times, q, capture - 0.05)
-        assert abs(before - old) < 0.1 * VDD, f"{folder / name}: Q is at {before:.3g} V before the capture at {capture:g} ns"
-        high_end = capture + SETUP_PERIOD / 2 - 0.05
-        turned = crossings(times, q, VDD / 2, rising, edge[0], high_end)
-        settled = abs(sample(times, q, high_end) - (VDD - old)) < 0.1 * VDD
-        delays.append(turned[0] - edge[0] if turned and settled else None)
+    clock, captures_at = clock_edges(len(arrivals) + 1)
+    delays = sweep(folder, name, library, old, clock, setup_edges(captures_at, arrivals), captures_at)
     assert delays[0] is not None, f"{folder / name}: Q does not take D settled {SETTLED:g} ns before the clock"
     return delays[0], delays[1:]
 
 
-def setup_verdicts(folder, name, library, rising, arrivals):
-    reference, delays = setup_sweep(folder, name, library, rising, arrivals)
-    report = ", ".join(f"{arrival * 1000:.0f}:{'-' if delay is None else f'{delay / reference:.3f}'}"
-                       for arrival, delay in zip(arrivals, delays))
-    print(f"{CELL} {name}: reference CLK to Q {reference * 1000:.2f} ps, arrival ps:CLK to Q ratio {report}")
-    return [(arrival, captures(delay, reference)) for arrival, delay in zip(arrivals, delays)]
+def hold_sweep(folder, name, library, rising, offsets):
+    """CLK to Q of one capture per offset (ns of D's edge after CLK), each after a clock edge that stores the level
+    D takes at its edge; D rising stores the low level.
+
+    The first capture has D's edge after the clock has fallen and is the reference. A capture that leaves Q at the
+    old value or off its new rail at the end of the high phase gives None."""
+    other = VDD if rising else 0.0
+    clock, captures_at = clock_edges(len(offsets) + 1)
+    delays = sweep(folder, name, library, other, clock, hold_edges(captures_at, offsets), captures_at)
+    assert delays[0] is not None, f"{folder / name}: Q does not take D held until {HOLD_LATE:g} ns after the clock"
+    return delays[0], delays[1:]
 
 
-def simulated_setup(folder, library, rising, expected):
-    """Least setup of one D edge, from a 5 ps sweep over 80 ps around the expected value and then 1 ps inside the
-    step where capture starts."""
-    name = "rise" if rising else "fall"
-    low = min(max(round(expected / 0.005) * 0.005 - 0.04, SETUP_RANGE[0]), SETUP_RANGE[1] - 0.08)
-    coarse = [round(low + k * 0.005, 6) for k in range(17)]
-    verdicts = setup_verdicts(folder, f"setup_{name}_coarse", library, rising, coarse)
-    failing = [arrival for arrival, captured in verdicts if not captured]
+SWEEPS = {"setup": (setup_sweep, SETUP_RANGE, least_setup, "arrival"),
+          "hold": (hold_sweep, HOLD_RANGE, least_hold, "D edge after CLK")}
+
+
+def verdicts_of(folder, name, library, kind, rising, offsets):
+    run, _, _, offset = SWEEPS[kind]
+    reference, delays = run(folder, name, library, rising, offsets)
+    report = ", ".join(f"{value * 1000:.0f}:{'-' if delay is None else f'{delay / reference:.3f}'}"
+                       for value, delay in zip(offsets, delays))
+    print(f"{CELL} {name}: reference CLK to Q {reference * 1000:.2f} ps, {offset} ps:CLK to Q ratio {report}")
+    return [(value, captures(delay, reference)) for value, delay in zip(offsets, delays)]
+
+
+def coarse(expected, span):
+    """17 offsets 5 ps apart about the expected value, moved inside span (ns) where they would leave it."""
+    low = min(max(round(expected / 0.005) * 0.005 - 0.04, span[0]), span[1] - 0.08)
+    return [round(low + k * 0.005, 6) for k in range(17)]
+
+
+def swept(folder, library, kind, rising, expected, where=""):
+    """Least setup or hold of one D edge, from a 5 ps sweep over 80 ps around the expected value and then 1 ps inside
+    the step where the flip-flop starts to pass."""
+    _, span, least, _ = SWEEPS[kind]
+    name = f"{kind}_{'rise' if rising else 'fall'}"
+    verdicts = verdicts_of(folder, f"{name}_coarse", library, kind, rising, coarse(expected, span))
+    failing = [value for value, passed in verdicts if not passed]
     if failing and max(failing) < verdicts[-1][0]:
         fine = [round(max(failing) + k * 0.001, 6) for k in range(1, 5)]
-        verdicts += setup_verdicts(folder, f"setup_{name}_fine", library, rising, fine)
-    return least_setup(verdicts, f"{CELL} setup D {name}, Liberty {expected:g} ns: ")
+        verdicts += verdicts_of(folder, f"{name}_fine", library, kind, rising, fine)
+    return least(verdicts, f"{where}{CELL} {kind} D {'rise' if rising else 'fall'}, Liberty {expected:g} ns: ")
 
 
-def test_setup_matches_swept_arrival(tmp_path):
+TOLERANCE = 0.005
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_constraint_matches_swept_edge(tmp_path, kind):
     library = typical_library()
-    timing = find(find(find(library, "cell", CELL), "pin", "D"), "timing", related_pin="CLK", timing_type="setup_rising")
-    figures = {edge: lookup(timing, f"{edge}_constraint", library, SETUP_SLEW, SETUP_SLEW) for edge in ("rise", "fall")}
-    simulated = {edge: simulated_setup(tmp_path, library, edge == "rise", figures[edge]) for edge in ("rise", "fall")}
-    message = (f"{CELL} setup at D and CLK transition {SETUP_SLEW:g} ns: Liberty {rounded(figures)} ns, "
-               f"swept arrival {rounded(simulated)} ns")
+    timing = find(find(find(library, "cell", CELL), "pin", "D"), "timing", related_pin="CLK", timing_type=f"{kind}_rising")
+    point = (CONSTRAINT_SLEW, CONSTRAINT_SLEW)
+    figures = {edge: lookup(timing, f"{edge}_constraint", library, *point) for edge in ("rise", "fall")}
+    where = f"{LIBRARY}:{timing.line}: "
+    simulated = {edge: swept(tmp_path, library, kind, edge == "rise", figures[edge], where) for edge in ("rise", "fall")}
+    message = (f"{where}{CELL} {kind} at D and CLK transition {CONSTRAINT_SLEW:g} ns: Liberty {rounded(figures)} ns, "
+               f"swept {rounded(simulated)} ns")
     print(message)
-    tolerance = {edge: max(0.003, 0.05 * abs(value)) for edge, value in simulated.items()}
-    # D falling needs about 40 ps more setup than D rising here (0.178 against 0.219 ns at tt, pytest -s on this
-    # file), more than the two tolerances together, so a Liberty file with the edges swapped fails
-    assert abs(simulated["rise"] - simulated["fall"]) > tolerance["rise"] + tolerance["fall"], message
+    # the two D edges differ by more than the two tolerances together (setup 0.201 against 0.221 ns, hold 0.056
+    # against -0.005 ns at tt, pytest -s on this file), so a Liberty file with the edges swapped fails
+    assert abs(simulated["rise"] - simulated["fall"]) > 2 * TOLERANCE, message
     for edge in simulated:
-        assert abs(figures[edge] - simulated[edge]) <= tolerance[edge], message
+        assert abs(figures[edge] - simulated[edge]) <= TOLERANCE, message
 
 
 # clock energy
@@ -224,19 +291,19 @@ def test_clock_energy_matches_integrated_supply(tmp_path):
 
 
 # clock to Q
-DELAY_SLEW = 0.0966
-
-
-def test_clock_to_q_matches_separate_deck(tmp_path):
+# one point of the delay index, and one between its points, where the Liberty value is bilinear
+@pytest.mark.parametrize("slew, load, share, floor", [(0.0966, 0.0234, 0.03, 0.002), (0.25, 0.05, 0.02, 0.0)],
+                         ids=["index", "between"])
+def test_clock_to_q_matches_separate_deck(tmp_path, slew, load, share, floor):
     library = typical_library()
     timing = find(find(find(library, "cell", CELL), "pin", "Q"), "timing", related_pin="CLK", timing_type="rising_edge")
-    figures = {edge: lookup(timing, f"cell_{edge}", library, DELAY_SLEW, LOAD) for edge in ("rise", "fall")}
+    figures = {edge: lookup(timing, f"cell_{edge}", library, slew, load) for edge in ("rise", "fall")}
 
     # D changes 0.5 ns into each low phase, 1.5 ns before the edge that captures it
-    ramp = ramp_ns(library, DELAY_SLEW)
+    ramp = ramp_ns(library, slew)
     edges = {"rise": 5.0, "fall": 9.0}
     body = [f"vclk clk 0 pwl({pwl(0.0, [1.0, 3.0, 5.0, 7.0, 9.0, 11.0], ramp)})",
-            f"vd d 0 pwl({pwl(0.0, [3.5, 7.5], ramp)})", f"xdut d clk q vdd vss {CELL}", f"cload q 0 {LOAD:g}p"]
+            f"vd d 0 pwl({pwl(0.0, [3.5, 7.5], ramp)})", f"xdut d clk q vdd vss {CELL}", f"cload q 0 {load:g}p"]
     waves = transient(tmp_path, "clock_to_q", body, 12.0, ["v(clk)", "v(q)"])
     times = waves["time"]
     simulated = {}
@@ -247,11 +314,11 @@ def test_clock_to_q_matches_separate_deck(tmp_path):
         turned = crossings(times, waves["v(q)"], VDD / 2, edge == "rise", at, at + 1.5)
         assert len(clock) == 1 and len(turned) == 1, f"{tmp_path}: no single CLK and Q crossing for Q {edge} at {at:g} ns"
         simulated[edge] = turned[0] - clock[0]
-    message = (f"{CELL} CLK to Q at {DELAY_SLEW:g} ns, {LOAD:g} pF: Liberty {rounded(figures)} ns, "
+    message = (f"{LIBRARY}:{timing.line}: {CELL} CLK to Q at {slew:g} ns, {load:g} pF: Liberty {rounded(figures)} ns, "
                f"separate deck {rounded(simulated)} ns")
     print(message)
     for edge in simulated:
-        assert abs(figures[edge] - simulated[edge]) <= max(0.002, 0.03 * simulated[edge]), message
+        assert abs(figures[edge] - simulated[edge]) <= max(floor, share * simulated[edge]), message
 
 
 # helpers
@@ -295,3 +362,49 @@ def test_missing_table_names_the_file_and_line():
     pin = liberty.parse(text).one("cell", CELL).one("pin", "D")
     with pytest.raises(AssertionError, match=re.escape(f"{LIBRARY}:3: pin D has 0 groups timing timing_type setup_rising")):
         find(pin, "timing", timing_type="setup_rising")
+
+
+@pytest.mark.parametrize("verdicts", [[(-0.015, False), (-0.01, False), (-0.005, True), (0.0, True), (0.005, True)],
+                                      [(0.005, True), (0.0, True), (-0.005, True), (-0.01, False), (-0.015, False)]])
+def test_least_hold_in_either_order(verdicts):
+    assert least_hold(verdicts) == -0.005
+
+
+@pytest.mark.parametrize("verdicts, text", [([(-0.01, True), (0.01, True)], "keeps the old level at every"),
+                                            ([(-0.01, True), (0.01, False)], "fails at the latest D edge")])
+def test_least_hold_refuses_a_sweep_that_does_not_bracket(verdicts, text):
+    with pytest.raises(AssertionError, match=text):
+        least_hold(verdicts)
+
+
+@pytest.mark.parametrize("expected, first, last", [(0.2, 0.16, 0.24), (0.2013, 0.16, 0.24), (-0.6, -0.5, -0.42),
+                                                   (0.9, 0.72, 0.8)])
+def test_coarse_sweep_centres_inside_its_range(expected, first, last):
+    offsets = coarse(expected, (-0.5, 0.8))
+    assert len(offsets) == 17 and offsets[0] == first and offsets[-1] == last
+
+
+@pytest.mark.parametrize("edges, span", [(setup_edges, SETUP_RANGE), (hold_edges, HOLD_RANGE)])
+def test_data_corners_rise_in_time_across_the_range(edges, span):
+    _, captures_at = clock_edges(3)
+    ramp = CONSTRAINT_SLEW * 100 / (80 - 20)
+    corners = pwl(0.0, edges(captures_at, list(span)), ramp).split()[::2]
+    times = [float(corner.rstrip("p")) for corner in corners]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def capture_waves(q):
+    times = [0.0, 2.45, 2.55, 2.9, 3.0, 3.2, 3.3, 4.0]
+    return {"time": times, "v(clk)": [0.0, 0.0, VDD, VDD, VDD, VDD, VDD, VDD], "v(q)": q}
+
+
+@pytest.mark.parametrize("q, delay", [([0.0, 0.0, 0.0, 0.0, VDD, VDD, VDD, VDD], 0.45),
+                                      ([0.0, 0.0, 0.0, 0.0, VDD, VDD, 0.0, 0.0], None),
+                                      ([0.0] * 8, None)])
+def test_capture_delay_needs_q_at_its_new_rail(q, delay):
+    assert capture_delays("deck", capture_waves(q), [2.5], 0.0) == [None if delay is None else pytest.approx(delay)]
+
+
+def test_capture_delay_refuses_q_off_the_old_rail():
+    with pytest.raises(AssertionError, match="deck: Q is at 1.2 V before the capture at 2.5 ns"):
+        capture_delays("deck", capture_waves([VDD] * 8), [2.5], 0.0)

@@ -11,6 +11,7 @@ from test_layering import imported
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["Makefile", "requirements.txt", "cells", "tests/cases/cells", "tech", "kudice", "signoff", "doc/comparison"]
 TYPED = ["gds", "lef", "extract", "lib", "verilog", "datasheets", "spacing", "cases"]
+CORNERS = ("tt", "ss")
 TAP = "ku_tap"
 BUILT = 1_700_000_000
 CHANGED = BUILT + 1000
@@ -30,14 +31,15 @@ def outputs(tree):
     """Every built file, with the step that writes it, earlier steps first."""
     cells, characterised, cases = variable(tree, "CELLS"), variable(tree, "LIB_CELLS"), variable(tree, "CASES")
     files = {"build/deps.stamp": 1, "build/lef/kudice_site.lef": 2, "build/cases/lef/kudice_site.lef": 2,
-             "build/lib/kudice_tt_1p20V_25C.lib": 4, "build/lib/kudice_ss_1p08V_125C.lib": 4, "build/reports/spacing.csv": 5}
+             "build/lib/kudice_tt_1p20V_25C.lib": 5, "build/lib/kudice_ss_1p08V_125C.lib": 5, "build/reports/spacing.csv": 6}
     for cell in cells:
         files.update({f"build/gds/{cell}.gds": 2, f"build/lef/{cell}.lef": 2, f"build/trace/{cell}.json": 2,
-                      f"build/extracted/{cell}.spice": 3, f"build/verilog/{cell}.v": 5})
+                      f"build/extracted/{cell}.spice": 3, f"build/verilog/{cell}.v": 6})
     for cell in cases + [TAP]:
         files.update({f"build/cases/gds/{cell}.gds": 2, f"build/cases/lef/{cell}.lef": 2, f"build/cases/trace/{cell}.json": 2})
     for cell in characterised:
-        files.update({f"build/datasheets/{cell}.md": 5, f"build/datasheets/{cell}.png": 5})
+        files.update({f"build/char/{cell}/{corner}.json": 4 for corner in CORNERS})
+        files.update({f"build/datasheets/{cell}.md": 6, f"build/datasheets/{cell}.png": 6})
     return files
 
 
@@ -92,6 +94,31 @@ def test_a_cell_description_redraws_that_cell_alone(tree, cell, runs):
     assert current(tree, "build/gds/ku_dicedff_x1.gds")
 
 
+def characterised(result):
+    assert result.returncode == 0, result.stderr
+    return re.findall(r"^false -m kudice\.characterise (results|lib) (.*)$", result.stdout, re.MULTILINE)
+
+
+def test_a_cell_description_recharacterises_that_cell_alone_and_then_the_liberty(tree):
+    touch(tree, "cells/ku_buf_x4.yaml")
+    result = make(tree, "-n", "lib")
+    assert characterised(result) == [("results", "ku_buf_x4"), ("lib", " ".join(variable(tree, "LIB_CELLS")))], result.stdout
+    assert not any(current(tree, f"build/char/ku_buf_x4/{corner}.json") for corner in CORNERS)
+    assert all(current(tree, f"build/char/{cell}/{corner}.json") for cell in ("ku_inv_x1", TAP, "ku_dicedff_x1") for corner in CORNERS)
+    assert not current(tree, "lib")
+
+
+def test_the_liberty_files_alone_are_assembled_again_from_the_results(tree):
+    (tree / "build/lib/kudice_tt_1p20V_25C.lib").unlink()
+    assert characterised(make(tree, "-n", "lib")) == [("lib", " ".join(variable(tree, "LIB_CELLS")))]
+
+
+def test_a_changed_result_reassembles_the_liberty_files(tree):
+    touch(tree, "build/char/ku_inv_x1/ss.json")
+    assert characterised(make(tree, "-n", "lib")) == [("lib", " ".join(variable(tree, "LIB_CELLS")))]
+    assert not current(tree, "verilog") and not current(tree, "datasheets")
+
+
 @pytest.mark.parametrize("name", ["tech/rules.yaml", "kudice/place.py"])
 def test_the_rules_or_the_placer_redraw_every_cell(tree, name):
     touch(tree, name)
@@ -103,7 +130,8 @@ def test_the_characteriser_remakes_liberty_and_no_layout(tree):
     touch(tree, "kudice/characterise/liberty.py")
     result = make(tree, "-n", *TYPED)
     assert drawn(result) == []
-    assert "false -m kudice.characterise lib " in result.stdout
+    cells = variable(tree, "LIB_CELLS")
+    assert characterised(result) == [("results", cell) for cell in cells] + [("lib", " ".join(cells))]
     assert " extract " not in result.stdout
     assert not current(tree, "verilog")
     assert not current(tree, "datasheets")
@@ -111,7 +139,10 @@ def test_the_characteriser_remakes_liberty_and_no_layout(tree):
 
 
 @pytest.mark.parametrize("name, target, commands", [
-    ("build/extracted/ku_tap.spice", "lib", ["false extract signoff/kudice.toml ku_tap", "false -m kudice.characterise lib "]),
+    ("build/extracted/ku_tap.spice", "lib", ["false extract signoff/kudice.toml ku_tap", "false -m kudice.characterise results ku_tap",
+                                             "false -m kudice.characterise lib "]),
+    ("build/char/ku_dicedff_x1/tt.json", "lib", ["false -m kudice.characterise results ku_dicedff_x1",
+                                                 "false -m kudice.characterise lib "]),
     ("build/lef/kudice_site.lef", "lef", [f"false -m kudice {TAP}"]),
     ("build/trace/ku_inv_x1.json", "gds", ["false -m kudice ku_inv_x1"]),
     ("build/lib/kudice_ss_1p08V_125C.lib", "lib", ["false -m kudice.characterise lib "]),

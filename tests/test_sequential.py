@@ -9,9 +9,9 @@ from kudice.characterise.corners import LIMITS, CornerError, kit_grid, load_corn
 from kudice.characterise.figures import Constraint
 from kudice.characterise.liberty import write_library
 from kudice.simulate.pool import Pool, SimulationError, read_results
-from kudice.characterise.sequential import (HOLD_NS, PUSHOUT, RESOLUTION_NS, Search, SearchError, Capture, constraint_sequence, judge,
-                                            judged, passes)
-from kudice.simulate.waves import Waveform, WaveformError, read_waves
+from kudice.characterise.search import (PUSHOUT, RESOLUTION_NS, SETTLED, Bisection, Frame, SearchError, check_shapes, halvings,
+                                       hold_captures, pulse_captures, search_deck, setup_captures, verdicts)
+from kudice.simulate.waves import read_waves
 from kudice import function
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,90 +21,148 @@ WHERE = "ku_dicedff_x1 tt setup_rising D rise against CLK"
 def run_search(search, boundary):
     """Drive a search with a flip-flop that passes at boundary ns and above."""
     while not search.done:
-        offsets = search.offsets()
-        search.take(offsets, [offset >= boundary for offset in offsets])
+        verdicts = []
+        for _ in range(search.steps):
+            verdicts.append(next_try(search, verdicts) >= boundary)
+        search.take(search.replay(verdicts)[0], verdicts)
     return search.value
+
+
+def next_try(search, verdicts):
+    return search.replay(verdicts + [True])[0][-1]
 
 
 # the search
 
 @pytest.mark.parametrize("boundary", [0.1734, -0.25, 0.0])
 def test_search_ends_on_the_passing_side_within_its_resolution(boundary):
-    value = run_search(Search(WHERE, -1.0, 1.0), boundary)
+    search = Bisection(WHERE, -1.0, 1.0)
+    value = run_search(search, boundary)
     assert boundary <= value <= boundary + RESOLUTION_NS
+    assert (search.runs, len(search.tried)) == (1, halvings(2.0))
+
+
+def test_halvings_take_a_bracket_to_the_resolution():
+    assert halvings(0.064) == 5 and halvings(0.0641) == 6 and halvings(0.001) == 1
+    assert 0.064 / 2 ** halvings(0.064) <= RESOLUTION_NS < 0.064 / 2 ** (halvings(0.064) - 1)
 
 
 @pytest.mark.parametrize("low, high", [(0.5, 0.6), (-0.6, -0.5)])
 def test_search_moves_a_bracket_that_misses(low, high):
-    value = run_search(Search(WHERE, low, high), 0.0)
+    search = Bisection(WHERE, low, high)
+    value = run_search(search, 0.0)
     assert 0.0 <= value <= RESOLUTION_NS
+    assert search.extensions >= 1 and search.runs == search.extensions + 1
+
+
+def test_a_boundary_just_below_a_bracket_ends_on_the_tries_of_two_runs():
+    search = Bisection(WHERE, 0.808, 0.868)
+    value = run_search(search, 0.8085)
+    assert 0.8085 <= value <= 0.8085 + RESOLUTION_NS and search.runs == 2
 
 
 @pytest.mark.parametrize("boundary, says", [(100.0, "fails"), (-100.0, "passes")])
 def test_search_that_cannot_bracket_stops_naming_the_point(boundary, says):
     with pytest.raises(SearchError, match=rf"{WHERE}: the search does not bracket its answer.*{says}"):
-        run_search(Search(WHERE, 0.0, 0.1), boundary)
+        run_search(Bisection(WHERE, 0.0, 0.1), boundary)
 
 
-def test_search_takes_the_offset_above_the_last_failure():
-    search = Search(WHERE, 0.0, 0.7)
-    offsets = search.offsets()
-    search.take(offsets, [False, True, False, True, True, True, True, True])
-    assert (search.low, search.high) == (offsets[2], offsets[3])
+def test_search_takes_the_least_passing_try_above_the_last_failure():
+    search = Bisection(WHERE, 0.0, 0.064)
+    verdicts = [True, False, True, False, False]
+    offsets, _, high = search.replay(verdicts)
+    assert offsets == pytest.approx([0.032, 0.016, 0.024, 0.02, 0.022])
+    search.take(offsets, verdicts)
+    assert search.value == pytest.approx(0.024) == pytest.approx(high)
+
+
+def test_a_try_that_ngspice_placed_elsewhere_is_refused():
+    search = Bisection(WHERE, 0.0, 0.064)
+    verdicts = [True, False, True, False, False]
+    offsets, _, _ = search.replay(verdicts)
+    offsets[2] += 0.001
+    with pytest.raises(SearchError, match="ngspice tried 0.025 ns where the bisection gives 0.024 ns"):
+        search.take(offsets, verdicts)
+    with pytest.raises(SearchError, match="4 tries for a run of 5 halvings"):
+        search.take(offsets[:4], verdicts[:4])
 
 
 def test_pulse_search_stops_at_its_floor():
-    assert run_search(Search(WHERE, 0.05, 0.5, floor=0.05), 0.0) == 0.05
+    search = Bisection(WHERE, 0.05, 0.5, floor=0.05)
+    assert 0.05 <= run_search(search, 0.0) <= 0.05 + RESOLUTION_NS
+    assert search.runs == 1
 
 
 def test_empty_bracket_is_refused():
     with pytest.raises(SearchError, match="empty starting bracket"):
-        Search(WHERE, 0.2, 0.2)
+        Bisection(WHERE, 0.2, 0.2)
 
 
-# the pass criterion
+# the pass criterion, judged again from the levels that ngspice read
 
-def test_pushout_just_past_the_limit_fails():
-    reference = 0.5
-    results = [(True, reference), (True, reference * (1 + PUSHOUT) - 1e-6), (True, reference * (1 + PUSHOUT) + 1e-6), (False, None),
-               (True, None)]
-    assert judged(results, None, 4) == ([True, False, False, False], [reference])
-    assert passes(results[1:], reference) == [True, False, False, False]
+FRAME = Frame("vdrive", "vpin_d", "q", 1.2, 0.6, {1: 1, 0: 0})
 
 
-def test_a_later_run_is_held_to_the_first_run_s_reference():
-    assert judged([(True, 0.54), (True, 0.56)], [0.5], 2) == ([True, False], [0.5])
+def found_of(search, captures, steps):
+    """ngspice's printout of a run: a reference delay of 0.5 ns, then each try's output levels."""
+    found = {}
+    for index, capture in enumerate(captures):
+        found[f"ref{index}"] = (capture.reference_edge + 0.5) * 1e-9
+        found[f"held{index}"] = 1.2 * FRAME.targets[capture.value]
+    for step, levels in enumerate(steps):
+        found[f"try{step}"] = next_try(search, [all(late > 0.6 and end > 1.08 for late, end in level) for level in steps[:step]]) * 1e-9
+        for index, (late, end) in enumerate(levels):
+            found[f"before{step}_{index}"] = 0.0
+            found[f"late{step}_{index}"], found[f"end{step}_{index}"] = late, end
+    return found
 
 
-def test_reference_that_does_not_store_stops_the_search():
-    with pytest.raises(SearchError, match="reference capture"):
-        judged([(False, None), (True, 0.5)], None, 1)
+def captures_of(kind="setup"):
+    if kind in ("high", "low"):
+        return [capture for capture in pulse_captures(kind, 0.161, 0.031, 0.5) if capture.value == 1]
+    return setup_captures("rise", 0.161, 0.161, 0.031, 0.1, 0.3)
 
 
-def test_a_run_with_the_wrong_count_of_captures_is_refused():
-    with pytest.raises(SearchError, match="3 captures for 2 offsets"):
-        judged([(True, 0.5)] * 3, [0.5], 2)
+@pytest.mark.parametrize("late, end, passed", [(0.6001, 1.2, True), (0.5999, 1.2, False), (1.2, 1.2 * (1 - SETTLED) - 1e-4, False),
+                                               (1.2, 1.2 * (1 - SETTLED) + 1e-4, True)])
+def test_a_try_passes_past_the_threshold_and_near_its_rail(late, end, passed):
+    search = Bisection(WHERE, 0.1, 0.102)
+    captures = captures_of()
+    found = found_of(search, captures, [[(late, end)]])
+    assert verdicts(found, FRAME, captures, search, WHERE)[1] == [passed]
 
 
-@pytest.mark.parametrize("ones, zeros", [([True, False], [True, True]), ([True, True], [True, False])])
+def test_the_late_level_is_read_the_pushout_after_the_reference_delay():
+    search = Bisection(WHERE, 0.1, 0.102)
+    captures = captures_of()
+    deck, names = search_deck(["* test"], FRAME, captures, search, 25)
+    edge, reference = captures[0].edge, captures[0].reference_edge
+    assert reference > edge
+    assert f"let p = {edge:.6g}e-9 + {1 + PUSHOUT:g} * (ref0 - {reference:.6g}e-9)" in deck
+    assert "meas tran late0_0 find v(q) at=$late0" in deck
+    assert names == ("ref0", "held0", "try0", "before0_0", "late0_0", "end0_0")
+
+
+@pytest.mark.parametrize("name, level, says", [("held0", 0.3, "reference capture.*does not store 1"),
+                                               ("before0_0", 0.5, "output is at 0.5 V before the capture")])
+def test_a_reference_that_does_not_store_or_an_output_off_its_rail_stops_the_search(name, level, says):
+    search = Bisection(WHERE, 0.1, 0.102)
+    captures = captures_of()
+    found = found_of(search, captures, [[(1.2, 1.2)]])
+    found[name] = level
+    with pytest.raises(SearchError, match=says):
+        verdicts(found, FRAME, captures, search, WHERE)
+
+
+@pytest.mark.parametrize("ones, zeros", [((1.2, 1.2), (1.2, 0.0)), ((0.0, 1.2), (0.0, 0.0))])
 def test_pulse_width_needs_both_values_in_either_order(ones, zeros):
-    results = [(True, 0.5)] + [(ok, 0.5) for ok in ones] + [(True, 0.5)] + [(ok, 0.5) for ok in zeros]
-    assert judged(results, None, 2) == ([True, False], [0.5, 0.5])
-
-
-# the waveforms
-
-def test_judge_measures_the_delay_from_the_clock_to_the_output():
-    thresholds = {"input_threshold_pct_rise": 50.0, "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0}
-    times = [t * 1e-9 for t in (0, 1.0, 1.1, 1.5, 1.7, 3.0)]
-    clock = [0, 0, 1.2, 1.2, 1.2, 1.2]
-    output = [0, 0, 0, 0, 1.2, 1.2]
-    (stored, delay), = judge([times, clock, output], [Capture(1.05, 2.9, 1)], 1.2, thresholds)
-    assert stored and delay == pytest.approx(0.55)
-    (stored, delay), = judge([times, clock, output], [Capture(1.05, 2.9, 0)], 1.2, thresholds)
-    assert not stored and delay is None
-    with pytest.raises(SimulationError, match="does not rise near 2.5 ns"):
-        judge([times, clock, output], [Capture(2.5, 2.9, 1)], 1.2, thresholds)
+    search = Bisection(WHERE, 0.1, 0.102)
+    captures = pulse_captures("high", 0.161, 0.031, 0.102)
+    found = found_of(search, captures, [[ones, zeros]])
+    found["before0_1"] = 1.2
+    assert verdicts(found, FRAME, captures, search, WHERE)[1] == [False]
+    found.update({"late0_0": 1.2, "end0_0": 1.2, "late0_1": 0.0, "end0_1": 0.0})
+    assert verdicts(found, FRAME, captures, search, WHERE)[1] == [True]
 
 
 def test_missing_and_garbled_waveforms_fail_naming_the_file(tmp_path):
@@ -131,16 +189,21 @@ def test_missing_result_of_a_clock_run_fails():
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_each_capture_moves_the_data_at_its_offset(kind):
-    offsets = [0.3, 0.1, -0.2]
-    clock, data, tests, end = constraint_sequence(kind, "rise", offsets, 0.05, 0.05, 0.0234)
-    middles = [(a[0] + b[0]) / 2 for a, b in zip(data.points[1::2], data.points[2::2])]
-    for test, offset in zip(tests[1:], offsets):
-        moved = test.edge - offset if kind == "setup" else test.edge + offset
-        assert any(abs(middle - moved) < 1e-6 for middle in middles)
-    reference = tests[0].edge - min(middles, key=lambda middle: abs(middle - tests[0].edge))
-    assert abs(reference) >= max(abs(offset) for offset in offsets) + HOLD_NS
-    assert end >= tests[-1].sample
+def test_each_try_moves_the_data_at_its_offset(kind):
+    make = setup_captures if kind == "setup" else hold_captures
+    capture, = make("rise", 0.05, 0.05, 0.031, -0.2, 0.3)
+    for offset in (0.3, 0.1, -0.2):
+        points = capture.moving.at(offset)
+        middle = (points[-2][0] + points[-1][0]) / 2
+        assert middle == pytest.approx(capture.edge - offset if kind == "setup" else capture.edge + offset)
+        assert points[-2][1] != points[-1][1] and points[-1][1] == 1
+        assert capture.sample > max(capture.edge, points[-1][0])
+    assert capture.value == (1 if kind == "setup" else 0)
+    if kind == "setup":
+        settled = [time for time, _ in capture.reference][-2:]
+        assert capture.reference_edge - sum(settled) / 2 >= 0.3 + sequential.HOLD_NS - 1e-9
+    else:
+        assert capture.reference[-1][0] < capture.edge - sequential.HOLD_NS
 
 
 # the grid
@@ -197,23 +260,28 @@ def test_flip_flop_liberty_has_its_groups():
 
 
 @pytest.mark.parametrize("corner", load_corners(ROOT / LIMITS), ids=lambda corner: corner.name)
-def test_every_sequence_of_the_grid_is_drawn_with_ramps_apart(corner):
+def test_every_capture_of_the_grid_is_drawn_with_corners_in_order(corner):
     grid = kit_grid(corner)
     ramp = lambda slew: sequential.ramp_of(slew, grid.thresholds)
+    fast = ramp(grid.slews[0])
     for data_slew in grid.data_slews:
         for clock_slew in grid.clock_slews:
-            for kind in ("setup", "hold"):
+            for kind, make in (("setup", setup_captures), ("hold", hold_captures)):
                 low, high = sequential.bracket_start(kind, ramp(data_slew), ramp(clock_slew))
-                for shift in (0.0, -4 * (high - low), 4 * (high - low)):
-                    offsets = Search(WHERE, low + shift, high + shift).offsets()
+                for shift in (0.0, -2 * (high - low), 2 * (high - low)):
                     for edge in ("rise", "fall"):
-                        constraint_sequence(kind, edge, offsets, ramp(data_slew), ramp(clock_slew), sequential.CONSTRAINT_LOAD)
+                        check_shapes(make(edge, ramp(data_slew), ramp(clock_slew), fast, low + shift, high + shift), low + shift,
+                                     high + shift, WHERE)
     for slew in grid.pulse_slews:
-        floor = sequential.PULSE_FLOOR_NS
         for which in ("high", "low"):
             for top in (ramp(slew) + 1.0, ramp(slew) + 16.0):
-                sequential.pulse_sequence(which, Search(WHERE, floor, top).offsets(), ramp(slew), ramp(sequential.DATA_SLEW),
-                                          sequential.CONSTRAINT_LOAD)
+                check_shapes(pulse_captures(which, ramp(slew), fast, top), sequential.PULSE_FLOOR_NS, top, WHERE)
+
+
+def test_a_drawing_whose_corners_turn_back_is_refused():
+    capture, = setup_captures("rise", 0.05, 0.05, 0.031, -0.2, 0.3)
+    with pytest.raises(SearchError, match=f"{WHERE}: the PWL corners .* do not rise from 0"):
+        check_shapes([capture], -0.2, 5.0, WHERE)
 
 
 @pytest.mark.parametrize("corner", load_corners(ROOT / LIMITS), ids=lambda corner: corner.name)
@@ -226,46 +294,94 @@ def test_first_round_of_a_flip_flop_holds_every_fixed_run_and_one_run_per_search
 
 
 @pytest.mark.parametrize("width", [0.1, 0.5, 1.0, 2.0])
-def test_a_pulse_crosses_half_the_swing_width_apart(width):
-    wave = Waveform(0)
-    wave.pulse(3.0, width, 1, 1.0)
-    times, levels = [time for time, _ in wave.points], [level for _, level in wave.points]
-    found = sequential.crossings(times, levels, 0.5, 0, 10)
-    assert [direction for _, direction in found] == ["rise", "fall"]
-    assert [round(at, 9) for at, _ in found] == [3.0, round(3.0 + width, 9)]
-    assert max(levels) == pytest.approx(min(1.0, 0.5 + width / 2))
+@pytest.mark.parametrize("which", ["high", "low"])
+def test_a_pulse_crosses_half_the_swing_width_apart(width, which):
+    capture = pulse_captures(which, 1.0, 0.031, 2.0)[0]
+    points = capture.moving.at(width)
+    crossings = [first[0] + (0.5 - first[1]) / (second[1] - first[1]) * (second[0] - first[0]) for first, second in zip(points, points[1:])
+                 if (first[1] - 0.5) * (second[1] - 0.5) < 0]
+    assert [round(at - capture.edge, 9) for at in crossings[-2:]] == ([0.0, width] if which == "high" else [-width, 0.0])
+    extreme = max(level for _, level in points[-3:]) if which == "high" else min(level for _, level in points[-3:])
+    assert abs(extreme - (0 if which == "low" else 1)) == pytest.approx(max(0.0, 0.5 - width / 2))
 
 
 def test_a_table_is_found_along_its_diagonals_from_predicted_brackets():
     boundary = {(row, column): 0.2 + 0.1 * row - 0.04 * column for row in range(3) for column in range(3)}
-    points = [[(row, column) for column in range(3)] for row in range(3)]
+    points = [[sequential.Point("setup", "rise", row, column, 0.1 * (row + 1), 0.1 * (column + 1)) for column in range(3)]
+              for row in range(3)]
+    midpoints = [sequential.Point("setup", "rise", None, None, 0.15, 0.15)]
     asked = []
 
-    def start(point, key, values):
+    def start(point, key, table):
+        if key[0] == "between":
+            return Bisection(WHERE, 0.2, 0.4)
         if key == (0, 0):
-            return Search(WHERE, -1.0, 1.0)
+            return Bisection(WHERE, -1.0, 1.0)
+        values = table.values
         if key[0] and key[1]:
             predicted = values[(key[0], key[1] - 1)] + values[(key[0] - 1, key[1])] - values[(key[0] - 1, key[1] - 1)]
-            return Search(WHERE, predicted - 0.03, predicted + 0.03)
+            return Bisection(WHERE, predicted - 0.03, predicted + 0.03)
         neighbour = values[(key[0] - 1, key[1])] if key[0] else values[(key[0], key[1] - 1)]
-        return Search(WHERE, neighbour - 0.2, neighbour + 0.2)
+        return Bisection(WHERE, neighbour - 0.2, neighbour + 0.2)
 
-    def deck(point, offsets, where, reference):
-        asked.append((point, reference))
-        return reference
+    def deck(point, search):
+        asked.append((point.row, point.column))
+        where = (point.row, point.column)
+        answer = boundary.get(where, 0.27)
 
-    table = sequential.Table("setup", points, start, deck)
+        def judge(found):
+            verdicts = []
+            for _ in range(search.steps):
+                verdicts.append(next_try(search, verdicts) >= answer)
+            return search.replay(verdicts)[0], verdicts
+        return None, judge
+
+    table = sequential.Table("setup", points, start, deck, midpoints)
     while not table.done:
+        assert table.runs_left() >= 1
         runs = table.runs()
-        results = []
-        for (key, offsets), reference in zip(table.pending, runs):
-            results.append({"tests": [(True, 0.5)] * reference + [(offset >= boundary[key], 0.5) for offset in offsets]})
-        table.take(results)
+        table.take([{}] * len(runs))
+    assert table.runs_left() == 0
     for key, value in table.values.items():
         assert boundary[key] <= value <= boundary[key] + RESOLUTION_NS
-    first = {point: index for index, (point, _) in reversed(list(enumerate(asked)))}
+    assert 0.27 <= table.between_values()[(0.15, 0.15)] <= 0.27 + RESOLUTION_NS
+    first = {point: index for index, point in reversed(list(enumerate(asked)))}
     assert first[(1, 1)] > max(first[(0, 1)], first[(1, 0)])
-    assert sum(1 for point, reference in asked if reference) == 9
+    assert first[(None, None)] > max(first[point] for point in boundary)
+    assert len(asked) == 10
+
+
+# interpolation between points
+
+INDEX = [0.0186, 0.0966, 0.51636, 2.5074]
+FLAT = [[0.1] * 4 for _ in range(4)]
+
+
+@pytest.mark.parametrize("short, raised", [(RESOLUTION_NS + 0.0001, True), (RESOLUTION_NS - 0.0001, False)])
+def test_a_hold_short_of_its_search_by_more_than_the_resolution_raises_its_entries(short, raised):
+    midpoint = ((INDEX[0] + INDEX[1]) / 2, (INDEX[0] + INDEX[1]) / 2)
+    values, raise_by = sequential.raised(FLAT, INDEX, INDEX, {midpoint: 0.1 + short})
+    if raised:
+        assert raise_by == {entry: pytest.approx(short) for entry in ((0, 0), (1, 0), (0, 1), (1, 1))}
+        assert liberty.Table(INDEX, INDEX, values).at(*midpoint) == pytest.approx(0.1 + short, abs=1e-6)
+        assert values[2] == FLAT[2] and values[0][2:] == FLAT[0][2:]
+    else:
+        assert raise_by == {} and values == FLAT
+
+
+def test_an_entry_of_two_short_cells_takes_the_larger_raise():
+    points = {((INDEX[k] + INDEX[k + 1]) / 2, (INDEX[k] + INDEX[k + 1]) / 2): 0.1 + short for k, short in ((0, 0.004), (1, 0.009))}
+    values, raise_by = sequential.raised(FLAT, INDEX, INDEX, points)
+    assert raise_by[(1, 1)] == pytest.approx(0.009) and raise_by[(0, 0)] == pytest.approx(0.004)
+    table = liberty.Table(INDEX, INDEX, values)
+    for point, searched in points.items():
+        assert table.at(*point) >= searched - 1e-6
+
+
+def test_a_table_above_its_searches_is_left_alone():
+    midpoint = ((INDEX[1] + INDEX[2]) / 2, (INDEX[1] + INDEX[2]) / 2)
+    assert sequential.raised(FLAT, INDEX, INDEX, {midpoint: 0.05}) == (FLAT, {})
+    assert sequential.differences(FLAT, INDEX, INDEX, {midpoint: 0.05})[midpoint] == pytest.approx(-0.05)
 
 
 def test_pool_summary_counts_runs_and_their_seconds(tmp_path):

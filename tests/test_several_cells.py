@@ -92,12 +92,17 @@ def test_datasheets_of_the_characterised_cell_are_written(tmp_path, cells):
 def test_liberty_holds_the_cells_that_could_be_characterised(tmp_path, cells):
     out = tmp_path / "lib"
     extracted = extracted_without_flip_flop(tmp_path / "extracted")
+    missing = [f"kudice.characterise: error: ku_dicedff_x1: {extracted / 'ku_dicedff_x1.spice'}: no extracted netlist (make extract)"]
 
-    result = characterise("lib", cells, out, "--runs", tmp_path / "runs", "--extracted", extracted)
+    result = characterise("results", cells, out, "--results", tmp_path / "char", "--extracted", extracted)
 
-    assert result.returncode == 1
-    assert result.stderr.splitlines() == [f"kudice.characterise: error: ku_dicedff_x1: {extracted / 'ku_dicedff_x1.spice'}: "
-                                          "no extracted netlist (make extract)"]
+    assert result.returncode == 1 and result.stderr.splitlines() == missing
+    assert sorted(path.relative_to(tmp_path / "char").as_posix() for path in (tmp_path / "char").rglob("*.json")) \
+        == ["ku_tap/ss.json", "ku_tap/tt.json"]
+
+    result = characterise("lib", cells, out, "--results", tmp_path / "char", "--extracted", extracted)
+
+    assert result.returncode == 1 and result.stderr.splitlines() == missing
     for path in sorted(out.glob("*.lib")):
         library = liberty.read(path)
         assert [group.name for group in library.groups if group.kind == "cell"] == ["ku_tap"], path.name

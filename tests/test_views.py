@@ -69,23 +69,23 @@ def test_specify_delays_are_the_stated_entry_rise_first():
         == (0.0966, 0.0234)
 
 
-def test_failed_simulation_leaves_no_liberty(tmp_path):
-    extracted, out = tmp_path / "extracted", tmp_path / "lib"
+def test_failed_simulation_leaves_no_results(tmp_path):
+    extracted, results = tmp_path / "extracted", tmp_path / "char"
     extracted.mkdir()
-    out.mkdir()
     (extracted / "ku_inv_x1.spice").write_text(".subckt ku_inv_x1 A Y VDD VSS\nX0 Y A VDD VDD no_such_model w=1u l=0.13u\n.ends\n")
-    stale = out / "kudice_tt_1p20V_25C.lib"
+    stale = results / "ku_inv_x1" / "tt.json"
+    stale.parent.mkdir(parents=True)
     stale.write_text("stale")
-    result = subprocess.run([sys.executable, "-m", "kudice.characterise", "lib", "ku_inv_x1", "--extracted", str(extracted),
-                             "--out", str(out), "--runs", str(tmp_path / "char")], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "kudice.characterise", "results", "ku_inv_x1", "--extracted", str(extracted),
+                             "--results", str(results)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
-    assert re.search(r"error: ku_inv_x1 (tt|ss) (A->Y at transition [\d.]+ ns|leakage): ", result.stderr), result.stderr
-    assert not list(out.glob("*.lib")) and not list(out.glob("*.part"))
+    assert re.search(r"error: ku_inv_x1: ku_inv_x1 (tt|ss) (A->Y at transition [\d.]+ ns|leakage): ", result.stderr), result.stderr
+    assert not list(stale.parent.iterdir())
 
 
 def test_missing_netlist_names_the_file(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "kudice.characterise", "lib", "ku_inv_x1", "--extracted", str(tmp_path),
-                             "--out", str(tmp_path / "lib")], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "kudice.characterise", "results", "ku_inv_x1", "--extracted", str(tmp_path),
+                             "--results", str(tmp_path / "char")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert f"{tmp_path / 'ku_inv_x1.spice'}: no extracted netlist" in result.stderr
 
@@ -106,14 +106,13 @@ def test_function_against_the_transistors_stops_at_its_point(tmp_path):
     (sources / "ku_inv_x1.yaml").write_text((ROOT / "cells" / "ku_inv_x1.yaml").read_text().replace('function: "!A"', 'function: "A"'))
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
-    result = subprocess.run([sys.executable, "-m", "kudice.characterise", "lib", "ku_inv_x1", "--sources", str(sources),
-                             "--limits", str(limits), "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "char")],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "kudice.characterise", "results", "ku_inv_x1", "--sources", str(sources),
+                             "--limits", str(limits), "--results", str(tmp_path / "char")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     # whichever run fails first names its point: a measure that finds no edge, or an output that starts at the wrong rail
-    assert re.search(r"error: ku_inv_x1 tt A->Y (at transition [\d.]+ ns, input (rise|fall), load [\d.]+ pF: ngspice says: .* failed!"
-                     r"|(rise|fall) at transition [\d.]+ ns, load [\d.]+ pF: the output starts at)", result.stderr), result.stderr
-    assert not (tmp_path / "lib").exists() or not list((tmp_path / "lib").iterdir())
+    assert re.search(r"error: ku_inv_x1: ku_inv_x1 tt A->Y (at transition [\d.]+ ns, input (rise|fall), load [\d.]+ pF: ngspice says: "
+                     r".* failed!|(rise|fall) at transition [\d.]+ ns, load [\d.]+ pF: the output starts at)", result.stderr), result.stderr
+    assert not (tmp_path / "char" / "ku_inv_x1").exists()
 
 
 # cells that store a state: the model of their function alone, before they are characterised

@@ -9,9 +9,12 @@ from ..netlist import read_cdl, read_cdl_library
 from .. import function
 from . import spice
 from .figures import Arc, Constraint, Figures
-from .sequential import SequentialPlan
+from .sequential import SearchError, SequentialPlan
 from .measure import MeasureError, edge_figures, spread, worst
-from ..simulate.pool import Run
+from ..function import FunctionError
+from ..simulate.corners import CornerError
+from ..simulate.pool import Run, SimulationError
+from ..simulate.waves import WaveformError
 
 SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.M)
 KIT_LIBRARY = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
@@ -19,6 +22,10 @@ KIT_LIBRARY = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 
 class CharacteriseError(ValueError):
     pass
+
+
+# what stops one cell and not the others
+CELL_FAULTS = (CharacteriseError, CornerError, FunctionError, MeasureError, SearchError, SimulationError, WaveformError)
 
 
 @dataclass
@@ -160,9 +167,16 @@ class Plan:
             self.runs.append(Run(f"{cell.name} {corner.name} leakage", spice.leakage_deck(cell, corner, self.states),
                                  spice.leakage_names(cell, self.states)))
             self.parts.append(("leakage",))
+        self.arcs = {id(run): f"{part[2]}->{part[1]}" if part[0] == "arc" else part[0] for run, part in zip(self.runs, self.parts)}
 
     def start(self):
         return list(self.runs)
+
+    def arc_of(self, run):
+        return self.arcs[id(run)]
+
+    def runs_left(self):
+        return {}
 
     def take(self, results):
         self.results = results
@@ -223,20 +237,158 @@ class Plan:
         return figures
 
 
-def characterise(cells, corners, grids, pool):
-    """Figures of every cell at every corner, from one pool of runs; a flip-flop's constraint searches add rounds."""
-    plans = [(SequentialPlan if cell.ff else Plan)(cell, corner, grids[corner.name]) for corner in corners for cell in cells]
-    waiting = [plan.start() for plan in plans]
-    while any(waiting):
-        runs = [run for batch in waiting for run in batch]
-        results = pool.run_all(runs)
+def arc_named(plan, run):
+    """The arc or constraint table of a run: the plan's word for it, or else its where between the cell and corner and
+    the point."""
+    if hasattr(plan, "arc_of"):
+        return plan.arc_of(run)
+    words = run.where.split(" ", 2)[-1]
+    return re.split(r" when | at ", words, maxsplit=1)[0]
+
+
+def runs_left(plan):
+    """(estimated runs still to come of each arc, or None, and their sum) of a plan, or (None, None) where it cannot say."""
+    method = getattr(plan, "runs_left", None)
+    left = method() if method else None
+    if isinstance(left, dict):
+        return left, sum(left.values())
+    return None, left
+
+
+class Progress:
+    """A line for each arc of a cell and corner as its last run finishes, with the runs done and left in the command."""
+
+    def __init__(self, report):
+        self.report = report
+        self.done = 0
+        self.waiting, self.owners, self.unfinished, self.failed = {}, {}, set(), set()
+
+    def hand(self, plan, runs):
+        for run in runs:
+            key = (plan, arc_named(plan, run))
+            self.owners[id(run)] = key
+            self.waiting[key] = self.waiting.get(key, 0) + 1
+        if runs:
+            self.unfinished.add(plan)
+        else:
+            self.unfinished.discard(plan)
+
+    def finished(self, run, result):
+        self.done += 1
+        plan, arc = key = self.owners.pop(id(run))
+        self.waiting[key] -= 1
+        if plan.cell.name in self.failed:
+            return
+        if isinstance(result, Exception):
+            self.failed.add(plan.cell.name)
+            self.say(plan, arc, "failed")
+        elif not self.waiting[key] and self.closed(plan, arc, None):
+            self.say(plan, arc, "done")
+
+    def round_ended(self, plan, coming):
+        """After a round: the arcs of a plan that have no run waiting and none in the next round."""
+        arcs = {arc_named(plan, run) for run in coming}
+        for (owner, arc), count in list(self.waiting.items()):
+            if owner is plan and not count and self.closed(plan, arc, arcs):
+                self.say(plan, arc, "done")
+
+    def closed(self, plan, arc, coming):
+        """Whether an arc gets no more runs: the plan says so, or it has ended, or the next round holds none of them."""
+        left, _ = runs_left(plan)
+        if left is not None:
+            return not left.get(arc)
+        if plan not in self.unfinished:
+            return True
+        return coming is not None and arc not in coming
+
+    def left(self):
+        """(runs left, the word before the count: empty where exact, "about " for an estimate, "at least " where a plan
+        cannot say)."""
+        count = sum(number for (plan, _), number in self.waiting.items() if plan.cell.name not in self.failed)
+        word = ""
+        for plan in self.unfinished:
+            if plan.cell.name in self.failed:
+                continue
+            _, more = runs_left(plan)
+            if more is None:
+                word = "at least "
+            elif more:
+                count += more
+                word = word or "about "
+        return count, word
+
+    def say(self, plan, arc, how):
+        if how == "done":
+            del self.waiting[(plan, arc)]
+        if self.report:
+            count, word = self.left()
+            self.report(f"{plan.cell.name} {plan.corner.name} {arc} {how}, {self.done} of {self.done + count} runs, {word}{count} left")
+
+
+def characterise(cells, corners, grids, pool, failed=None, report=None):
+    """Figures of every cell at every corner, from one pool of runs; a flip-flop's constraint searches add rounds.
+
+    Without failed the first failure is raised. With failed, a dict, a cell whose plan or runs fail is dropped at every
+    corner with its error there, and the other cells go on. report, if given, takes a progress line as each arc ends."""
+    progress = Progress(report)
+    plans, waiting = [], {}
+
+    def drop(name, error):
+        if failed is None:
+            raise error
+        failed.setdefault(name, error)
+        progress.failed.add(name)
+        for plan in [plan for plan in plans if plan.cell.name == name]:
+            plans.remove(plan)
+            waiting.pop(plan, None)
+            progress.unfinished.discard(plan)
+
+    for corner in corners:
+        for cell in cells:
+            if failed is not None and cell.name in failed:
+                continue
+            try:
+                plan = (SequentialPlan if cell.ff else Plan)(cell, corner, grids[corner.name])
+                plans.append(plan)
+                waiting[plan] = plan.start()
+            except CELL_FAULTS as error:
+                drop(cell.name, error)
+                continue
+            progress.hand(plan, waiting[plan])
+    while any(waiting.values()):
+        asked = [(plan, len(waiting[plan])) for plan in plans if waiting[plan]]
+        runs = [run for plan, _ in asked for run in waiting[plan]]
+        owners = {id(run): plan.cell.name for plan, _ in asked for run in waiting[plan]}
+        results = pool.run_all(runs, progress.finished, (lambda run: owners[id(run)]) if failed is not None else None)
+        # the first error of each cell; its runs not started give None
+        errors = {}
+        for run, result in zip(runs, results):
+            if isinstance(result, Exception):
+                if not isinstance(result, CELL_FAULTS):
+                    raise result
+                errors.setdefault(owners[id(run)], result)
+        for name, error in errors.items():
+            drop(name, error)
         at = 0
-        for index, plan in enumerate(plans):
-            count = len(waiting[index])
-            waiting[index] = plan.take(results[at:at + count]) if count else []
-            at += count
+        for plan, count in asked:
+            found, at = results[at:at + count], at + count
+            if plan not in waiting:
+                continue
+            try:
+                waiting[plan] = plan.take(found)
+            except CELL_FAULTS as error:
+                drop(plan.cell.name, error)
+                continue
+            progress.hand(plan, waiting[plan])
+            progress.round_ended(plan, waiting[plan])
     found = {}
-    for plan in plans:
-        figures = plan.figures(Figures, Arc, Constraint) if plan.cell.ff else plan.figures(plan.results)
+    for plan in list(plans):
+        if plan not in plans:
+            continue
+        try:
+            figures = plan.figures(Figures, Arc, Constraint) if plan.cell.ff else plan.figures(plan.results)
+        except CELL_FAULTS as error:
+            drop(plan.cell.name, error)
+            continue
         found.setdefault(plan.corner.name, []).append(figures)
-    return found
+    return {corner: [figures for figures in listed if figures.cell.name not in (failed or {})] for corner, listed in found.items()}

@@ -6,9 +6,10 @@ from . import liberty
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
-CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
-PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
 PASSIVE_TEMPLATE = "passive_POWER_7x1ds1"
+# the library's own index of setup, hold and pulse width tables: the kit's ends and the typical transition, 0.0966 ns,
+# so that the transition most paths see is searched and not read across the kit's first interval of half a nanosecond
+CONSTRAINT_INDEX = (0.0186, 0.0966, 0.51636, 2.5074)
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
               "slew_upper_threshold_pct_fall", "slew_derate_from_library")
@@ -16,7 +17,8 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_th
 
 @dataclass
 class Grid:
-    """The kit's index values, thresholds and limits at one corner, which the KuDice tables keep."""
+    """The kit's delay index, thresholds and limits at one corner, which the KuDice tables keep, and the library's own
+    constraint index."""
     slews: list
     loads: list
     thresholds: dict
@@ -55,19 +57,13 @@ def kit_grid(corner, path=None):
         if len(index) < 2 or index[0] <= 0 or any(b <= a for a, b in zip(index, index[1:])):
             raise CornerError(f"{path}: {DELAY_TEMPLATE} index {index} is not positive and rising")
     thresholds = {key: kit.number(key, where) for key in THRESHOLDS}
-    constraint = kit.one("lu_table_template", CONSTRAINT_TEMPLATE, where)
-    pulse = kit.one("lu_table_template", PULSE_TEMPLATE, where)
     passive = kit.one("power_lut_template", PASSIVE_TEMPLATE, where)
-    indices = {}
-    for name, group, key in (("data", constraint, "index_1"), ("clock", constraint, "index_2"), ("pulse", pulse, "index_1"),
-                             ("passive", passive, "index_1")):
-        if key not in group.complex:
-            raise CornerError(f"{path}: {group.name} has no {key}")
-        indices[name] = liberty.numbers(" ".join(group.complex[key][0]), f"{path}: {group.name} {key}")
-    if indices["passive"] != slews:
+    if "index_1" not in passive.complex:
+        raise CornerError(f"{path}: {PASSIVE_TEMPLATE} has no index_1")
+    if liberty.numbers(" ".join(passive.complex["index_1"][0]), f"{path}: {PASSIVE_TEMPLATE} index_1") != slews:
         raise CornerError(f"{path}: {PASSIVE_TEMPLATE} index_1 differs from the transitions of {DELAY_TEMPLATE}")
     grid = Grid(slews, loads, thresholds, kit.number("default_max_transition", where), kit.number("default_max_capacitance", where), kit,
-                indices["data"], indices["clock"], indices["pulse"])
+                list(CONSTRAINT_INDEX), list(CONSTRAINT_INDEX), list(CONSTRAINT_INDEX))
     for slew in slews:
         for load in loads:
             grid.check(slew, load)

@@ -9,7 +9,7 @@ from .verilog import clock, timing_of
 # table points shown, as (transition index, load index) of the kit's 7 by 7 grid
 POINTS = ((0, 0), (1, 1), (3, 3), (6, 6))
 # setup, hold and least pulse width are shown at these transitions of D and of CLK, in ns
-CONSTRAINT_SLEWS = (0.0186, 0.51636)
+CONSTRAINT_SLEWS = (0.0186, 0.0966, 0.51636)
 # the clock energy per cycle is read at this CLK transition, in ns
 CLOCK_SLEW = 0.0966
 COLOURS = {"NWell": 0xd8d8d8, "pSD": 0xf2e3c9, "Activ": 0x4caf50, "GatPoly": 0xd32f2f, "Cont": 0x212121,

@@ -30,3 +30,7 @@ class Figures:
     constraints: list = field(default_factory=list)
     pulse_widths: dict = field(default_factory=dict)
     pin_power: dict = field(default_factory=dict)
+    # per constraint table: [data transition, clock transition, searched value, searched less interpolated] between
+    # the table's points, and [row, column, ns] of each entry raised so that no interpolated value is short
+    between: dict = field(default_factory=dict)
+    raised: dict = field(default_factory=dict)

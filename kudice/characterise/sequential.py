@@ -1,168 +1,37 @@
+import math
 from dataclasses import dataclass
-from pathlib import Path
 
 from .. import function
-from ..simulate.spice import header
-from ..simulate.pool import Run, SimulationError
-from . import spice
-from ..simulate.waves import Waveform, WaveformError, level_at, read_waves, rounded
+from ..simulate.pool import Run
+from . import liberty, spice
+from ..simulate.waves import Waveform, WaveformError, rounded
 from .measure import MeasureError, edge_figures, spread
+from .search import (CAPTURE_NS, CONSTRAINT_LOAD, PULSE_FLOOR_NS, RESOLUTION_NS, SETTLED, Bisection, Frame, SearchError, capture_ns,
+                     check_shapes, hold_captures, pulse_captures, search_deck, setup_captures, verdicts)
 
-# the pass criterion of every constraint and pulse width: the flip-flop stores the value it should, and its clock to
-# output delay is at most this share longer than in a reference capture of the same run with the data long settled
-PUSHOUT = 0.10
-SETTLED = 0.10
+# half the bracket of a point that its row and column neighbours predict, or of a midpoint that the table predicts:
+# this much, and this share of the ramps' steps from the neighbours (or across the interval), since long steps
+# predict worse
+PREDICTED_NS = 0.02
+PREDICTED_PER_NS = 0.02
 
-# a constraint search tries this many offsets in one transient, and stops once its bracket is this narrow
-OFFSETS = 5
-RESOLUTION_NS = 0.002
-# half the bracket of a point whose row and column neighbours predict it
-PREDICTED_NS = 0.03
-EXTENSIONS = 3
-MAX_RUNS = 12
-
-PULSE_FLOOR_NS = 0.01
 MARGIN_NS = 0.3
 QUIET_NS = 1.0
 HOLD_NS = 0.5
-CAPTURE_NS = 1.0
-CAPTURE_NS_PER_PF = 25.0
 DATA_SLEW = 0.0966
-CONSTRAINT_LOAD = 0.0234
 CONSTRAINT_STEP_PS = (25.0, 20.0)
+# a slow ramp is straight for most of its length, so a deck's maximum step may be its slowest ramp divided by these,
+# where that is longer (up to the cap for clock to output)
+CONSTRAINT_STEPS_PER_RAMP = 120
+CLOCK_STEPS_PER_RAMP = 60
+CLOCK_STEP_CAP_PS = 35.0
 DATA_STEP_PS = (10.0, 7.0)
-CLOCK_STEP_PS = (5.0, 4.0)
+CLOCK_STEP_PS = (20.0, 15.0)
 # floating nodes of the series stacks charge through leakage alone, so a state is held for a microsecond
 LEAKAGE_HOLD_NS = 1000.0
 LEAKAGE_AVERAGE_NS = 100.0
 LEAKAGE_SETTLED = 0.05
 LEAKAGE_STEP_PS = 1000.0
-
-CRITERION = (f"setup, hold and min_pulse_width: the least time, found to {RESOLUTION_NS * 1000:g} ps by several offsets in each "
-             f"transient, at which the flip-flop stores the value it should with its clock to output delay at most "
-             f"{PUSHOUT * 100:g} % longer than with the data long settled, the output loaded with {CONSTRAINT_LOAD:g} pF")
-
-
-class SearchError(ValueError):
-    pass
-
-
-@dataclass
-class Capture:
-    """One capture in a transient: the clock edge that stores, the time at which the stored value is judged, and
-    whether the output is to store 1."""
-    edge: float
-    sample: float
-    value: int
-
-
-def crossings(times, values, level, start, end):
-    """Times at which a sampled waveform crosses level between start and end, linearly interpolated, with the
-    direction of each crossing."""
-    found = []
-    for k in range(1, len(times)):
-        if times[k] < start:
-            continue
-        if times[k - 1] > end:
-            break
-        low, high = values[k - 1] - level, values[k] - level
-        if (low < 0) != (high < 0):
-            at = times[k - 1] + (times[k] - times[k - 1]) * low / (low - high)
-            if start <= at <= end:
-                found.append((at, "rise" if high > low else "fall"))
-    return found
-
-
-def judge(waves, tests, vdd, thresholds):
-    """(stored as it should, clock to output delay in ns or None) of each test, from the time, clock and output columns."""
-    times, clock, output = waves
-    middle_in = vdd * thresholds["input_threshold_pct_rise"] / 100
-    found = []
-    for test in tests:
-        edge = [at for at, direction in crossings(times, clock, middle_in, (test.edge - 0.5) * 1e-9, (test.edge + 0.5) * 1e-9)
-                if direction == "rise"]
-        if not edge:
-            raise SimulationError(f"the clock does not rise near {test.edge:g} ns")
-        target = vdd * test.value
-        stored = abs(level_at(times, output, test.sample * 1e-9) - target) <= SETTLED * vdd
-        direction = "rise" if test.value else "fall"
-        middle_out = vdd * thresholds[f"output_threshold_pct_{direction}"] / 100
-        moves = [at for at, way in crossings(times, output, middle_out, edge[0], test.sample * 1e-9) if way == direction]
-        found.append((stored, (moves[0] - edge[0]) * 1e9 if moves else None))
-    return found
-
-
-def reference_of(result):
-    """The clock to output delay of a capture with the data long settled, which every capture of the point is held to."""
-    stored, delay = result
-    if not stored or delay is None:
-        raise SearchError("the reference capture, with the data long settled, does not store the value")
-    return delay
-
-
-def passes(results, reference):
-    return [bool(ok and delay is not None and delay <= reference * (1 + PUSHOUT)) for ok, delay in results]
-
-
-class Search:
-    """The least passing offset of one constraint point, by runs of several offsets each.
-
-    Larger offsets pass. Each run tries OFFSETS offsets evenly inside the bracket; the bracket then shrinks to the
-    neighbours of the least offset above which every offset passed, until it is RESOLUTION_NS wide. A bracket that does
-    not hold the answer is moved outward at most EXTENSIONS times. The answer is the passing end of the last bracket."""
-
-    def __init__(self, where, low, high, floor=None):
-        if not high > low:
-            raise SearchError(f"{where}: an empty starting bracket {low:g} to {high:g} ns")
-        self.where, self.low, self.high = where, low, high
-        self.floor = floor
-        self.known = False
-        self.extensions = self.runs = 0
-        self.value = None
-
-    @property
-    def done(self):
-        return self.value is not None
-
-    def offsets(self):
-        if self.known:
-            step = (self.high - self.low) / (OFFSETS + 1)
-            return [rounded(self.low + step * (k + 1)) for k in range(OFFSETS)]
-        step = (self.high - self.low) / (OFFSETS - 1)
-        return [rounded(self.low + step * k) for k in range(OFFSETS)]
-
-    def take(self, offsets, passed):
-        self.runs += 1
-        if self.runs > MAX_RUNS:
-            raise SearchError(f"{self.where}: no answer after {MAX_RUNS} runs")
-        points = list(zip(offsets, passed))
-        if self.known:
-            points = [(self.low, False)] + points + [(self.high, True)]
-        failing = [k for k, (_, ok) in enumerate(points) if not ok]
-        if not failing:
-            # every offset passed: the answer lies below the bracket
-            if self.floor is not None and self.low <= self.floor:
-                self.value = self.floor
-                return
-            self.extend(self.low - 2 * (self.high - self.low), self.low)
-            return
-        last = failing[-1]
-        if last == len(points) - 1:
-            self.extend(self.high, self.high + 2 * (self.high - self.low))
-            return
-        self.low, self.high, self.known = points[last][0], points[last + 1][0], True
-        if self.high - self.low <= RESOLUTION_NS:
-            self.value = self.high
-
-    def extend(self, low, high):
-        self.extensions += 1
-        if self.extensions > EXTENSIONS:
-            raise SearchError(f"{self.where}: the search does not bracket its answer; every offset from "
-                              f"{min(low, self.low):.4g} to {max(high, self.high):.4g} ns "
-                              f"{'passes' if high <= self.low else 'fails'}")
-        if self.floor is not None:
-            low = max(low, self.floor)
-        self.low, self.high, self.known = low, high, False
 
 
 def ramp_of(slew, thresholds):
@@ -217,10 +86,6 @@ def scaled(waves, vdd):
 
 # clock to output, and the clock pin's own energy
 
-def capture_ns(load):
-    return CAPTURE_NS + CAPTURE_NS_PER_PF * load
-
-
 def clock_sequence(cell, output, clock_ramp, data_ramp, load, quiet=True):
     """Clock cycles that store a value, store its opposite (the output moves) and store the first value again (the
     output moves back); with quiet, each move is followed by a cycle with the data held. The windows of the measured
@@ -268,7 +133,7 @@ def clock_deck(cell, corner, output, slew, loads, thresholds, step):
     clock = clock_pin(cell)
     data = data_pins(cell)[0]
     clock_ramp, data_ramp = ramp_of(slew, thresholds), ramp_of(DATA_SLEW, thresholds)
-    lines = [f"* {cell.name} {clock} to {output.name}, clock transition {slew:g} ns", *header(corner, cell.netlist)]
+    lines = [f"* {cell.name} {clock} to {output.name}, clock transition {slew:g} ns", *spice.header(corner, cell.netlist)]
     first = clock_sequence(cell, output, clock_ramp, data_ramp, loads[0])
     lines += sources(cell, corner, scaled({clock: first[0], data: first[1]}, vdd))
     lines += [spice.instance(cell), f"cload {output.name.lower()} 0 {loads[0]:g}p", ".control"]
@@ -325,131 +190,6 @@ def stored_by(cell):
     return {level: function.evaluate(tree, {pins[0]: level}) for level in (0, 1)}
 
 
-def constraint_sequence(kind, edge, offsets, data_ramp, clock_ramp, load, reference=True):
-    """The reference capture and one capture per offset, each after a reset edge that stores the other value.
-
-    For setup the data pin makes its edge offset ns before the clock's 50 % crossing and the new level is stored;
-    for hold it makes its edge offset ns after it and the level before the edge is stored. Levels are 0 and 1, and
-    each test gives the data level that it must store. With reference, a capture with the data long settled comes first."""
-    times = [-offset if kind == "setup" else offset for offset in offsets]
-    early, late = max(0.0, -min(times)), max(0.0, max(times))
-    low = max(early + HOLD_NS + data_ramp + clock_ramp / 2, clock_ramp) + MARGIN_NS
-    high = max(late + HOLD_NS + data_ramp + clock_ramp / 2, clock_ramp + capture_ns(load)) + MARGIN_NS
-    if kind == "setup":
-        settled = -(low - clock_ramp / 2 - data_ramp / 2 - MARGIN_NS)
-    else:
-        settled = high - clock_ramp / 2 - data_ramp / 2 - MARGIN_NS
-    after = 1 if edge == "rise" else 0
-    before = 1 - after
-    kept = after if kind == "setup" else before
-    clock = Waveform(0)
-    data = Waveform(1 - kept)
-    tests = []
-    edge_at = data_ramp + HOLD_NS + clock_ramp / 2
-    for shift in ([settled] if reference else []) + times:
-        clock.ramp(edge_at, 1, clock_ramp)
-        clock.ramp(edge_at + high, 0, clock_ramp)
-        test = edge_at + high + low
-        clock.ramp(test, 1, clock_ramp)
-        clock.ramp(test + high, 0, clock_ramp)
-        data.ramp(edge_at + high, before, data_ramp)
-        data.ramp(test + shift, after, data_ramp)
-        data.ramp(test + high, 1 - kept, data_ramp)
-        tests.append(Capture(test, test + high - clock_ramp / 2 - MARGIN_NS / 2, kept))
-        edge_at = test + high + low
-    return clock, data, tests, edge_at
-
-
-def judged_tests(cell, output, tests):
-    """Tests with the output's value in place of the data level."""
-    stored = stored_by(cell)
-    return [Capture(test.edge, test.sample, output_value(cell, output, stored[test.value])) for test in tests]
-
-
-def capture_deck(cell, corner, output, title, waves, end, step):
-    vdd = corner.vdd
-    clock, data = clock_pin(cell), data_pins(cell)[0]
-    lines = [f"* {cell.name} {title}", *header(corner, cell.netlist),
-             *sources(cell, corner, scaled({clock: waves[0], data: waves[1]}, vdd)), spice.instance(cell),
-             f"cload {output.name.lower()} 0 {CONSTRAINT_LOAD:g}p", ".control", "set wr_singlescale",
-             f"tran 1p {end:g}n 0 {step:g}p", f"wrdata waves.txt v({clock.lower()}) v({output.name.lower()})",
-             'echo "KU done 1"', "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def constraint_deck(cell, corner, output, kind, edge, offsets, data_slew, clock_slew, thresholds, step, reference=True):
-    data_ramp, clock_ramp = ramp_of(data_slew, thresholds), ramp_of(clock_slew, thresholds)
-    clock, data, tests, end = constraint_sequence(kind, edge, offsets, data_ramp, clock_ramp, CONSTRAINT_LOAD, reference)
-    title = f"{kind} of {data_pins(cell)[0]} {edge} against {clock_pin(cell)}"
-    return capture_deck(cell, corner, output, title, (clock, data), end, step), judged_tests(cell, output, tests)
-
-
-def pulse_sequence(which, widths, clock_ramp, data_ramp, load, reference=True):
-    """Captures of both data levels, each after a reset edge, with the clock high (or low) for width ns after (before)
-    the capturing edge; with reference, a capture with full phases comes first for each level."""
-    settle = clock_ramp + capture_ns(load)
-    high = settle + HOLD_NS
-    low = clock_ramp / 2 + QUIET_NS + data_ramp + HOLD_NS + clock_ramp / 2
-    clock = Waveform(0)
-    data = Waveform(0)
-    tests = []
-    edge_at = data_ramp + HOLD_NS + clock_ramp / 2
-    for value in (1, 0):
-        for width in ([None] if reference else []) + widths:
-            data.ramp(edge_at - low + clock_ramp / 2 + QUIET_NS + data_ramp / 2, 1 - value, data_ramp)
-            clock.ramp(edge_at, 1, clock_ramp)
-            if which == "high":
-                clock.ramp(edge_at + high, 0, clock_ramp)
-                data.ramp(edge_at + high + clock_ramp / 2 + QUIET_NS + data_ramp / 2, value, data_ramp)
-                test = edge_at + high + low
-                span = high if width is None else width
-                clock.pulse(test, span, 1, clock_ramp)
-                span = max(span, high) + clock_ramp / 2
-                sample = test + span + low - clock_ramp / 2 - MARGIN_NS / 2
-            else:
-                data.ramp(edge_at + settle, value, data_ramp)
-                fall = edge_at + settle + data_ramp / 2 + HOLD_NS + clock_ramp / 2
-                test = fall + (low if width is None else width)
-                clock.pulse(fall, test - fall, 0, clock_ramp)
-                clock.ramp(test + high, 0, clock_ramp)
-                span = high
-                sample = test + high - clock_ramp / 2 - MARGIN_NS / 2
-            tests.append(Capture(test, sample, value))
-            edge_at = test + span + low
-    return clock, data, tests, edge_at
-
-
-def pulse_deck(cell, corner, output, which, widths, slew, thresholds, step, reference=True):
-    clock_ramp, data_ramp = ramp_of(slew, thresholds), ramp_of(DATA_SLEW, thresholds)
-    clock, data, tests, end = pulse_sequence(which, widths, clock_ramp, data_ramp, CONSTRAINT_LOAD, reference)
-    title = f"least {which} pulse of {clock_pin(cell)}"
-    return capture_deck(cell, corner, output, title, (clock, data), end, step), judged_tests(cell, output, tests)
-
-
-def judged(results, references, count):
-    """Whether each offset passed: a run of one level or of two (a pulse width passes when both levels pass). Where
-    references is None the run opens each level with its reference capture, whose delays are returned."""
-    levels = len(results) // (count + (references is None))
-    if levels * (count + (references is None)) != len(results):
-        raise SearchError(f"{len(results)} captures for {count} offsets")
-    found, passed = [], [True] * count
-    for level in range(levels):
-        part = results[level * (len(results) // levels):(level + 1) * (len(results) // levels)]
-        if references is None:
-            found.append(reference_of(part[0]))
-            part = part[1:]
-        reference = found[level] if references is None else references[level]
-        passed = [a and b for a, b in zip(passed, passes(part, reference))]
-    return passed, (found if references is None else references)
-
-
-def collector(corner, grid, tests):
-    def collect(folder):
-        waves = read_waves(Path(folder) / "waves.txt", 2)
-        return {"tests": judge(waves, tests, corner.vdd, grid.thresholds)}
-    return collect
-
-
 # the data pin, with the clock held
 
 def data_deck(cell, corner, grid, step):
@@ -470,7 +210,7 @@ def data_deck(cell, corner, grid, step):
                 windows[f"{edge}{index}_{level}"] = (at, ramp + QUIET_NS, edge)
                 at += ramp + QUIET_NS + MARGIN_NS
     scaled({clock: clock_wave, data: data_wave}, vdd)
-    lines = [f"* {cell.name} {data} with {clock} held", *header(corner, cell.netlist)]
+    lines = [f"* {cell.name} {data} with {clock} held", *spice.header(corner, cell.netlist)]
     lines += [f"vdd {cell.power.lower()} 0 {vdd:g}", f"vss {cell.ground.lower()} 0 0"]
     lines += spice.held_sources(cell, vdd)
     lines += [f"vclock {clock.lower()} 0 {clock_wave.pwl()}", f"vdrive {data.lower()} 0 {data_wave.pwl()}", spice.instance(cell)]
@@ -510,7 +250,7 @@ def leakage_deck(cell, corner, states, thresholds):
         clock_wave.ramp(at + ramp, 0, ramp)
         at += 2 * ramp + HOLD_NS
     scaled({clock: clock_wave, data: data_wave}, vdd)
-    lines = [f"* {cell.name} leakage", *header(corner, cell.netlist),
+    lines = [f"* {cell.name} leakage", *spice.header(corner, cell.netlist),
              *sources(cell, corner, {clock: clock_wave, data: data_wave}), spice.instance(cell), ".control",
              f"tran 1p {at:g}n 0 {LEAKAGE_STEP_PS:g}p"]
     pins = [clock, data]
@@ -539,6 +279,12 @@ def when_of(cell, state):
     return "&".join(terms)
 
 
+def stepped(steps, ramp, per_ramp, cap):
+    """The maximum steps of a deck and of its retry, in ps: the given ones, or longer for a slow ramp."""
+    step = min(cap, max(steps[0], 1000 * ramp / per_ramp))
+    return step, round(step * steps[1] / steps[0], 3)
+
+
 def bracket_start(kind, data_ramp, clock_ramp):
     """A wide first bracket of a constraint, in ns, from the ramps."""
     span = (data_ramp + clock_ramp) / 2
@@ -553,6 +299,40 @@ def around(value, step):
     return value - width, value + width
 
 
+def onward(before, value, step_before, step):
+    """A bracket from the last two values of a row or column: from the last value to where the slope between them
+    would go, half as far again, and a little more either side."""
+    change = (value - before) / step_before * step
+    width = 0.05 + 0.25 * abs(change)
+    return value + min(0.0, 1.5 * change) - width, value + max(0.0, 1.5 * change) + width
+
+
+def between(index, count):
+    """Transitions halfway along each interval of an index, and the interval each lies in."""
+    return [((index[k] + index[k + 1]) / 2, k) for k in range(min(count, len(index) - 1))]
+
+
+def differences(values, data_index, clock_index, found):
+    """Each searched value between points, less the table's bilinear value there, in ns."""
+    table = liberty.Table(data_index, clock_index, values)
+    return {key: value - table.at(*key) for key, value in found.items()}
+
+
+def raised(values, data_index, clock_index, found):
+    """Table entries raised so that its bilinear value between points is nowhere short of a searched one by more
+    than the search's resolution: the four entries about each such point are raised by its shortfall, an entry shared
+    by two such points by the larger."""
+    raise_by = {}
+    for (data_slew, clock_slew), short in differences(values, data_index, clock_index, found).items():
+        if short <= RESOLUTION_NS:
+            continue
+        row = max(k for k in range(len(data_index) - 1) if data_index[k] <= data_slew)
+        column = max(k for k in range(len(clock_index) - 1) if clock_index[k] <= clock_slew)
+        for entry in ((row, column), (row + 1, column), (row, column + 1), (row + 1, column + 1)):
+            raise_by[entry] = max(raise_by.get(entry, 0.0), short)
+    table = [[value + raise_by.get((row, column), 0.0) for column, value in enumerate(line)] for row, line in enumerate(values)]
+    return [[rounded(value) for value in line] for line in table], raise_by
+
 
 # the runs of one flip-flop at one corner
 
@@ -565,15 +345,22 @@ def built(where, make, *arguments):
 
 class Table:
     """The searches of one table of constraints. A point starts once its neighbours before it in its row and column
-    are done, from the bracket that they predict, so the points of a table are found along its diagonals."""
+    are done, from the bracket that they predict, so the points of a table are found along its diagonals. Points
+    between the table's own (midpoints) are searched once every table point is done."""
 
-    def __init__(self, name, points, start, deck):
+    def __init__(self, name, points, start, deck, midpoints=()):
         self.name, self.points, self.start, self.deck = name, points, start, deck
-        self.values, self.searches, self.references, self.pending = {}, {}, {}, []
+        self.midpoints = list(midpoints)
+        self.values, self.searches, self.pending = {}, {}, []
+        self.searched = {}
+
+    @property
+    def filled(self):
+        return len(self.values) == sum(len(row) for row in self.points)
 
     @property
     def done(self):
-        return len(self.values) == sum(len(row) for row in self.points)
+        return self.filled and len(self.searched) == len(self.midpoints)
 
     def ready(self):
         for row, points in enumerate(self.points):
@@ -584,43 +371,58 @@ class Table:
                 if (row and (row - 1, column) not in self.values) or (column and (row, column - 1) not in self.values):
                     continue
                 yield key, point
+        if self.filled:
+            for point in self.midpoints:
+                key = ("between", point.data_slew, point.clock_slew)
+                if key not in self.searched and key not in self.searches:
+                    yield key, point
+
+    def point(self, key):
+        if key[0] == "between":
+            return next(point for point in self.midpoints if (point.data_slew, point.clock_slew) == key[1:])
+        return self.points[key[0]][key[1]]
 
     def runs(self):
         for key, point in list(self.ready()):
-            self.searches[key] = self.start(point, key, self.values)
+            self.searches[key] = self.start(point, key, self)
         self.pending = []
         found = []
-        for key in sorted(self.searches):
+        for key in sorted(self.searches, key=str):
             search = self.searches[key]
-            offsets = search.offsets()
             try:
-                run = self.deck(self.points[key[0]][key[1]], offsets, search.where, key not in self.references)
+                run, judge = self.deck(self.point(key), search)
             except (SearchError, WaveformError) as error:
                 raise SearchError(f"{search.where}: {error}") from None
-            self.pending.append((key, offsets))
+            self.pending.append((key, judge))
             found.append(run)
         return found
 
     def take(self, results):
-        for (key, offsets), found in zip(self.pending, results):
+        for (key, judge), found in zip(self.pending, results):
             search = self.searches[key]
-            try:
-                passed, self.references[key] = judged(found["tests"], self.references.get(key), len(offsets))
-            except SearchError as error:
-                raise SearchError(f"{search.where}: {error}") from None
-            search.take(offsets, passed)
+            search.take(*judge(found))
             if search.done:
-                self.values[key] = search.value
+                if key[0] == "between":
+                    self.searched[key] = search.value
+                else:
+                    self.values[key] = search.value
                 del self.searches[key]
 
     def rows(self):
         return [[self.values[(row, column)] for column in range(len(points))] for row, points in enumerate(self.points)]
 
+    def between_values(self):
+        return {key[1:]: value for key, value in self.searched.items()}
+
+    def runs_left(self):
+        """Runs still to come if no bracket misses: one for each search not done."""
+        return sum(len(row) for row in self.points) + len(self.midpoints) - len(self.values) - len(self.searched)
+
 
 class SequentialPlan:
     """The runs of one flip-flop at one corner: fixed runs first, then rounds of constraint searches."""
 
-    def __init__(self, cell, corner, grid):
+    def __init__(self, cell, corner, grid, midpoints="diagonal"):
         self.cell, self.corner, self.grid = cell, corner, grid
         self.clock, self.data = clock_pin(cell), data_pins(cell)[0]
         self.output = cell.outputs[0]
@@ -629,7 +431,7 @@ class SequentialPlan:
         self.fixed, self.found = [], {}
         for output in cell.outputs:
             for row, slew in enumerate(grid.slews):
-                step, retry = CLOCK_STEP_PS
+                step, retry = stepped(CLOCK_STEP_PS, ramp_of(slew, thresholds), CLOCK_STEPS_PER_RAMP, CLOCK_STEP_CAP_PS)
                 where = f"{cell.name} {corner.name} {self.clock}->{output.name} at transition {slew:g} ns"
                 deck, names = built(where, clock_deck, cell, corner, output, slew, grid.loads, thresholds, step)
                 again, _ = built(where, clock_deck, cell, corner, output, slew, grid.loads, thresholds, retry)
@@ -648,11 +450,18 @@ class SequentialPlan:
             for edge in ("rise", "fall"):
                 points = [[Point(kind, edge, row, column, data_slew, clock_slew) for column, clock_slew in enumerate(grid.clock_slews)]
                           for row, data_slew in enumerate(grid.data_slews)]
-                self.tables.append(Table((kind, edge), points, self.start_constraint, self.constraint_run))
+                data_between, clock_between = between(grid.data_slews, 99), between(grid.clock_slews, 99)
+                if midpoints == "diagonal":
+                    pairs = [(data_slew, clock_slew) for (data_slew, row), (clock_slew, column) in zip(data_between, clock_between)]
+                else:
+                    pairs = [(data_slew, clock_slew) for data_slew, _ in data_between for clock_slew, _ in clock_between]
+                extra = [Point(kind, edge, None, None, data_slew, clock_slew) for data_slew, clock_slew in pairs]
+                self.tables.append(Table((kind, edge), points, self.start_constraint, self.constraint_run, extra))
         for which in ("high", "low"):
             points = [[Point(which, "", 0, column, 0.0, slew) for column, slew in enumerate(grid.pulse_slews)]]
             self.tables.append(Table((which,), points, self.start_pulse, self.pulse_run))
         self.started = False
+        self.arcs = {}
 
     # constraint points
     def where(self, point):
@@ -666,47 +475,104 @@ class SequentialPlan:
         thresholds = self.grid.thresholds
         return ramp_of(point.data_slew or DATA_SLEW, thresholds), ramp_of(point.clock_slew, thresholds)
 
-    def start_constraint(self, point, key, values):
+    def start_constraint(self, point, key, table):
         self.grid.check_constraint(point.data_slew, point.clock_slew)
         data_ramp, clock_ramp = self.ramps(point)
-        row, column = key
+        values = table.values
+        where = self.where(point)
         thresholds = self.grid.thresholds
+        data_ramps = [ramp_of(slew, thresholds) for slew in self.grid.data_slews]
+        clock_ramps = [ramp_of(slew, thresholds) for slew in self.grid.clock_slews]
+        if key[0] == "between":
+            predicted = liberty.Table(self.grid.data_slews, self.grid.clock_slews, table.rows()).at(point.data_slew, point.clock_slew)
+            row = max(k for k in range(len(data_ramps) - 1) if data_ramps[k] <= data_ramp)
+            column = max(k for k in range(len(clock_ramps) - 1) if clock_ramps[k] <= clock_ramp)
+            width = PREDICTED_NS + PREDICTED_PER_NS * (data_ramps[row + 1] - data_ramps[row] + clock_ramps[column + 1] - clock_ramps[column])
+            return Bisection(where, predicted - width, predicted + width)
+        row, column = key
         if not row and not column:
-            return Search(self.where(point), *bracket_start(point.kind, data_ramp, clock_ramp))
+            return Bisection(where, *bracket_start(point.kind, data_ramp, clock_ramp))
         if row and column:
             predicted = values[(row, column - 1)] + values[(row - 1, column)] - values[(row - 1, column - 1)]
-            return Search(self.where(point), predicted - PREDICTED_NS, predicted + PREDICTED_NS)
+            width = PREDICTED_NS + PREDICTED_PER_NS * (data_ramps[row] - data_ramps[row - 1] + clock_ramps[column] - clock_ramps[column - 1])
+            return Bisection(where, predicted - width, predicted + width)
         if row:
-            step = abs(data_ramp - ramp_of(self.grid.data_slews[row - 1], thresholds))
-            return Search(self.where(point), *around(values[(row - 1, column)], step))
-        step = abs(clock_ramp - ramp_of(self.grid.clock_slews[column - 1], thresholds))
-        return Search(self.where(point), *around(values[(row, column - 1)], step))
+            index, ramp, line = self.grid.data_slews, data_ramp, [values.get((k, column)) for k in range(row)]
+        else:
+            index, ramp, line = self.grid.clock_slews, clock_ramp, [values.get((row, k)) for k in range(column)]
+        at = row or column
+        ramps = [ramp_of(slew, thresholds) for slew in index[:at]] + [ramp]
+        if at >= 2:
+            return Bisection(where, *onward(line[-2], line[-1], ramps[-2] - ramps[-3], ramps[-1] - ramps[-2]))
+        return Bisection(where, *around(line[-1], ramps[-1] - ramps[-2]))
 
-    def constraint_run(self, point, offsets, where, reference):
-        decks = [constraint_deck(self.cell, self.corner, self.output, point.kind, point.edge, offsets, point.data_slew, point.clock_slew,
-                                 self.grid.thresholds, step, reference) for step in CONSTRAINT_STEP_PS]
-        (deck, tests), (again, _) = decks
-        return Run(where, deck, ("done",), retry=again, collect=collector(self.corner, self.grid, tests))
+    def frame(self):
+        targets = {value: output_value(self.cell, self.output, stored) for value, stored in self.stored.items()}
+        thresholds = self.grid.thresholds
+        return Frame("vdrive", f"vpin_{self.data.lower()}", self.output.name.lower(), self.corner.vdd,
+                     self.corner.vdd * thresholds["output_threshold_pct_rise"] / 100, targets)
 
-    def start_pulse(self, point, key, values):
+    def fast_ramp(self):
+        return ramp_of(self.grid.slews[0], self.grid.thresholds)
+
+    def search_run(self, point, search, captures):
+        """One ngspice run of a search, and the reader of its verdicts."""
+        cell, corner = self.cell, self.corner
+        where = search.where
+        check_shapes(captures, search.low, search.high, where)
+        frame = self.frame()
+        start = [f"* {cell.name} {where}", *spice.header(corner, cell.netlist),
+                 *sources(cell, corner, {self.clock: Waveform(0), self.data: Waveform(0)}), spice.instance(cell),
+                 f"cload {self.output.name.lower()} 0 {CONSTRAINT_LOAD:g}p"]
+        slowest = max(self.ramps(point))
+        steps = stepped(CONSTRAINT_STEP_PS, slowest, CONSTRAINT_STEPS_PER_RAMP, math.inf)
+        (deck, names), (again, _) = [search_deck(start, frame, captures, search, step) for step in steps]
+
+        def judge(found):
+            offsets, passed, _ = verdicts(found, frame, captures, search, where)
+            return offsets, passed
+        return Run(where, deck, names, retry=again), judge
+
+    def constraint_run(self, point, search):
+        data_ramp, clock_ramp = self.ramps(point)
+        make = setup_captures if point.kind == "setup" else hold_captures
+        captures = make(point.edge, data_ramp, clock_ramp, self.fast_ramp(), search.low, search.high)
+        return self.search_run(point, search, captures)
+
+    def start_pulse(self, point, key, table):
         _, clock_ramp = self.ramps(point)
+        values = table.values
         column = key[1]
+        where = self.where(point)
         if not column:
-            return Search(self.where(point), PULSE_FLOOR_NS, clock_ramp + 1.0, floor=PULSE_FLOOR_NS)
+            return Bisection(where, PULSE_FLOOR_NS, clock_ramp + 1.0, floor=PULSE_FLOOR_NS)
         step = abs(clock_ramp - ramp_of(self.grid.pulse_slews[column - 1], self.grid.thresholds))
         low, high = around(values[(0, column - 1)], step)
-        return Search(self.where(point), max(low, PULSE_FLOOR_NS), max(high, PULSE_FLOOR_NS + 0.1), floor=PULSE_FLOOR_NS)
+        return Bisection(where, max(low, PULSE_FLOOR_NS), max(high, PULSE_FLOOR_NS + 0.1), floor=PULSE_FLOOR_NS)
 
-    def pulse_run(self, point, offsets, where, reference):
-        decks = [pulse_deck(self.cell, self.corner, self.output, point.kind, offsets, point.clock_slew, self.grid.thresholds, step,
-                            reference) for step in CONSTRAINT_STEP_PS]
-        (deck, tests), (again, _) = decks
-        return Run(where, deck, ("done",), retry=again, collect=collector(self.corner, self.grid, tests))
+    def pulse_run(self, point, search):
+        _, clock_ramp = self.ramps(point)
+        captures = pulse_captures(point.kind, clock_ramp, self.fast_ramp(), search.high)
+        return self.search_run(point, search, captures)
 
     # rounds
+    def label(self, name):
+        if name[0] in ("high", "low"):
+            return f"min_pulse_width {self.clock} {name[0]}"
+        return f"{name[0]}_rising {self.data} {name[1]} against {self.clock}"
+
+    def handed(self):
+        runs = []
+        for table in self.tables:
+            for run in table.runs():
+                self.arcs[id(run)] = self.label(table.name)
+                runs.append(run)
+        return runs
+
     def start(self):
         self.started = False
-        return [run for _, run in self.fixed] + [run for table in self.tables for run in table.runs()]
+        self.arcs = {id(run): run.where.split(" ", 2)[-1].split(" at ")[0] for _, run in self.fixed}
+        return [run for _, run in self.fixed] + self.handed()
 
     def take(self, results):
         count = 0 if self.started else len(self.fixed)
@@ -717,7 +583,17 @@ class SequentialPlan:
         for table in self.tables:
             table.take(results[at:at + len(table.pending)])
             at += len(table.pending)
-        return [run for table in self.tables for run in table.runs()]
+        return self.handed()
+
+    def arc_of(self, run):
+        return self.arcs[id(run)]
+
+    def runs_left(self):
+        """Runs of each arc still to be handed out, if no bracket misses."""
+        left = {arc: 0 for arc in self.arcs.values()}
+        for table in self.tables:
+            left[self.label(table.name)] = table.runs_left() - len(table.searches)
+        return left
 
     # figures
     def figures(self, figures_class, arc_class, constraint_class):
@@ -790,9 +666,19 @@ class SequentialPlan:
                                                           for pin in (self.clock, self.data))
             figures.leakage.append((when_of(cell, state), power * 1e12))
 
-        found = {table.name: table.rows() for table in self.tables}
+        found = {table.name: table for table in self.tables}
         for kind in ("setup", "hold"):
-            tables = {f"{edge}_constraint": found[(kind, edge)] for edge in ("rise", "fall")}
+            tables = {}
+            for edge in ("rise", "fall"):
+                table = found[(kind, edge)]
+                values, raise_by = raised(table.rows(), grid.data_slews, grid.clock_slews, table.between_values())
+                name = f"{kind}_rising {edge}_constraint"
+                figures.between[name] = sorted([*key, value, short] for key, value, short in
+                                               ((key, value, value - liberty.Table(grid.data_slews, grid.clock_slews,
+                                                                                   table.rows()).at(*key))
+                                                for key, value in table.between_values().items()))
+                figures.raised[name] = sorted([row, column, by] for (row, column), by in raise_by.items())
+                tables[f"{edge}_constraint"] = values
             figures.constraints.append(constraint_class(self.data, self.clock, f"{kind}_rising", tables))
-        figures.pulse_widths[self.clock] = {"rise_constraint": found[("high",)][0], "fall_constraint": found[("low",)][0]}
+        figures.pulse_widths[self.clock] = {"rise_constraint": found[("high",)].rows()[0], "fall_constraint": found[("low",)].rows()[0]}
         return figures

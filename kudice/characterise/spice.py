@@ -1,4 +1,11 @@
-from ..simulate.spice import header
+from ..simulate import spice as simulate_spice
+
+
+def header(corner, netlist):
+    """The kit's models, the corner and the netlist. KLU took less CPU time than ngspice's default solver on a
+    flip-flop's deck, at the same time points."""
+    return [*simulate_spice.header(corner, netlist), ".options klu"]
+
 
 MAX_STEP_PS = (1.0, 5.0)
 STEPS_PER_RAMP = 40

@@ -1,3 +1,4 @@
+import itertools
 import os
 import queue
 import re
@@ -80,8 +81,11 @@ class Pool:
         machine changes far less than its wall time."""
         return f"{len(self.timings)} ngspice runs, {sum(seconds for _, seconds in self.timings):.0f} s of simulation on {self.workers} workers"
 
-    def run_all(self, runs):
-        """Results of every run in the given order; the first failure stops the rest and is raised."""
+    def run_all(self, runs, finished=None, group=None):
+        """Results of every run in the given order, with finished(run, result) called as each run ends, one call at a
+        time. Without group, the first failure stops the rest and is raised. With group, a function naming the group of
+        a run, a failed run gives its error in its place and its deck is kept in a folder of its own; the runs of its
+        group not yet started give None, and the other groups go on."""
         if self.folder.exists():
             shutil.rmtree(self.folder)
         folders = queue.Queue()
@@ -93,20 +97,47 @@ class Pool:
             folders.put(folder)
 
         failed = threading.Event()
+        lock = threading.Lock()
+        stopped, asides = {}, itertools.count()
 
         def one(run):
             # a failed run gives its folder back too, or a worker already holding the next run waits for ever;
-            # no run starts after a failure, so the failed deck and its log stay in that folder
+            # without group no run starts after a failure, so the failed deck and its log stay in that folder
             folder = folders.get()
             try:
-                if failed.is_set():
-                    return None
-                return simulate(run, folder)
+                key = group(run) if group else None
+                with lock:
+                    if failed.is_set() or key in stopped:
+                        return None
+                try:
+                    found = simulate(run, folder)
+                except SimulationError as error:
+                    if group is None:
+                        raise SimulationError(f"{error} (deck in {folder})") from None
+                    found = SimulationError(f"{error} (deck in {aside(folder)})")
+                except Exception as error:
+                    if group is None:
+                        raise
+                    aside(folder)
+                    found = error
+                with lock:
+                    if isinstance(found, Exception):
+                        stopped.setdefault(key, found)
+                    if finished:
+                        finished(run, found)
+                return found
             except BaseException:
                 failed.set()
                 raise
             finally:
                 folders.put(folder)
+
+        def aside(folder):
+            """A copy of a failed run's folder, which the next run of that worker clears."""
+            with lock:
+                copy = self.folder / f"failed{next(asides)}"
+            shutil.copytree(folder, copy)
+            return copy
 
         def simulate(run, folder):
             log, returncode, seconds = ngspice(run.deck, run.where, folder)
@@ -117,16 +148,12 @@ class Pool:
                 seconds += more
             if returncode:
                 said = next((line.strip() for line in log.splitlines() if FAULT.search(line)), "no error line")
-                raise SimulationError(f"{at_point(run.where, said, run.points)}: ngspice exited with {returncode}: {said} "
-                                      f"(deck in {folder})")
-            try:
-                found = read_results(log, run.expected, run.where, run.points)
-                if run.collect:
-                    found.update(run.collect(folder))
-                self.timings.append((run.where, seconds))
-                return found
-            except SimulationError as error:
-                raise SimulationError(f"{error} (deck in {folder})") from None
+                raise SimulationError(f"{at_point(run.where, said, run.points)}: ngspice exited with {returncode}: {said}")
+            found = read_results(log, run.expected, run.where, run.points)
+            if run.collect:
+                found.update(run.collect(folder))
+            self.timings.append((run.where, seconds))
+            return found
 
         def ngspice(deck, where, folder):
             for stale in folder.glob("*.txt"):
