@@ -495,7 +495,7 @@ The router's changes (the landings, the moved contacts, Metal2 beside the rails,
 Physical strikes, constraint tables between points, pins for a router
 ---------------------------------------------------------------------
 
-Rows of the shared review of that name that the upset bench's repair covers. R22, R24 and R25 concern characterisation and pins, and R28 and R29 the committed hardening report; they belong to later issues and are not rows here yet.
+Rows of the shared review of that name. R23, R26 and R27 came with the upset bench's repair, R22 and R24 with the constraint tables between points. R25 concerns pins, and R28 and R29 the committed hardening report; they belong to later issues and are not rows here yet.
 
 .. list-table::
    :header-rows: 1
@@ -507,12 +507,24 @@ Rows of the shared review of that name that the upset bench's repair covers. R22
      - Severity
      - Fix
      - Covered by
+   * - R22
+     - A finer constraint index multiplies a characteriser already four times over budget
+     - 128 setup and hold searches at 12 s each took 1,530 of ku_dicedff_x1's 2,600 s; five points per axis with all 16 cell midpoints would make 41 searches a table and about 99 min for the library on 8 cores
+     - high
+     - Four points per axis, 0.0186, 0.0966, 0.51636 and 2.5074 ns; the three diagonal midpoints of each table in characterisation, all nine by ``make midpoints`` outside sign-off. Each search is one ngspice run of a fixed number of halvings, each halving a transient of one capture after a reset capture on fast clock edges, which took the cell from 3,583 s to 876 s of simulation at both corners on the same day
+     - ``tests/test_char_runs.py`` (the runs of each step at each corner); ``tests/test_sequential.py`` (the bisection, its moved brackets and its tries as ngspice placed them); the runs and seconds that ``make lib`` prints for each cell and corner; ``library:budget:characterisation`` in ``signoff/pending`` while the 600 s share is not met
    * - R23
      - The new strike ladder alone leaves the benches about three times over budget
      - ku_dicedff_x1 less the impossible strikes, 16 clock cases at 19 runs and 34 others at 4, is 440 runs at 1.89 s, 832 s a corner, and seu_dice about 2,050 s at both corners
      - medium
      - Each phase in a transient of its own (4.9 and 4.6 ns against 7.2 ns), a 20 ps step outside the 20 ps strike window, and up to 12 transients of one cell, stored value and phase in one start of ngspice; the kit's flip-flop on one shared ladder, rung by rung; a count of runs held by a test; the settings compared with the first bench's at half step
      - ``tests/test_seu_runs.py`` (444 transients of ku_dicedff_x1 and 121 of sg13g2_dfrbp_1 at tt, replayed from ``tests/cases/seu_dice_runs_tt.csv``); ``tests/test_crosscheck_seu.py`` (the kit's net6 and net2 within 0.5 fC and the SB glitch within 2 ps of the first bench at half step); the seconds of simulation that seu_dice prints for each cell and corner: 676 s at both corners in ``make seu`` and 777 s under ``signoff run`` on 8 cores on 2026-12-20, in CPU time, against the 800 s share
+   * - R24
+     - Interpolated hold can never be made "never shorter" by adding points
+     - Hold with D rising was 7.7 ps (tt) and 14.7 ps (ss) short at 0.0966 ns, a concave stretch where every chord lies below the curve, and the search step alone makes about half the midpoints come out short
+     - medium
+     - Where a table's bilinear value at a diagonal midpoint is short of the search there by more than 2 ps, the four entries about it are raised by the shortfall, an entry of two such midpoints by the larger; setup tables are treated the same, since a short setup is as unsafe. The Liberty header gives each table's differences and raises. A raise is kept only where ``signoff run`` still passes arcs
+     - ``tests/test_sequential.py`` (a shortfall just over and just under 2 ps; an entry of two short midpoints; a table above its searches left alone); ``tests/test_midpoints.py`` (a difference just past 5 ps in either sign); ``tests/test_crosscheck_flipflop.py`` (setup and hold at the first diagonal midpoint against a separate sweep of D's arrival)
    * - R26
      - The budget rows add to more than 60 minutes
      - 1 + 12 + 8 + 20 + 5 + 15 = 61 min before clone, install, extraction, views and gate-level simulation; the rewired-DICE fault reruns seu_dice at both corners and was counted nowhere
@@ -585,3 +597,68 @@ The bench's rules and its run time, as written in ``doc/hardening.rst`` (section
      - Reading
      - low
      - They are in ``doc/hardening.rst`` (pairs), the README (``kudice/simulate``), ``tests/test_upset.py``, ``tests/test_layering.py`` and the rows above
+
+Review of the changed characterisation plan
+-------------------------------------------
+
+The search of setup, hold and pulse width as implemented for the constraint tables between points (the README's Characterisation paragraphs on flip-flops, with the capture frames, the pass criterion, the halvings, the raise rule and the budget) was written up as a plan and reviewed by one reviewer who had only the requirements of that change and the plan. The reviewer worked each case with small calculations of its own, ran no ngspice and did not see the code. The review came after the first full run of the new characteriser, not before it. The last column says what was done with each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 37
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Done
+   * - C1
+     - The diagonal midpoints miss tables that are short off the diagonal or along a grid line
+     - A table whose curvature along D and along CLK have opposite signs is within 2 ps at the three diagonal midpoints and 7.9 ps short at the centre of the cell at D 1.512, CLK 0.058 ns, and 8.0 ps short along the CLK 0.0966 ns line
+     - high
+     - Open, ``library:review:constraint_edges`` in ``signoff/pending``. ``make midpoints`` searches every cell centre and lists a table past 5 ps; the midpoints of the grid lines are searched by neither
+   * - C2
+     - A raised entry can break signoff's check that the cell is disturbed 30 % short of the table value
+     - A hold of 4 ps raised to 10 ps by a 6 ps shortfall next to it still works at 7 ps
+     - high
+     - The raises are kept only because ``signoff run --only liberty,arcs,logic`` passed with them at tt and ss; signoff picks one grid point a table, so a raise elsewhere is not re-simulated. No point is added to the index in their place
+   * - C3
+     - The setup reference had D still ramping at the clock edge for slow D
+     - At a D transition of 2.5074 ns (4.18 ns swing) the reference D was at 64 % of its swing at the clock's 50 % crossing
+     - medium
+     - Fixed: the reference D ends its ramp HOLD_NS before the latest try's D edge begins, more than 0.5 ns before the clock's 50 % crossing
+   * - C4
+     - The setup frame could put the capturing clock ramp inside the reset for slow clocks
+     - D at 0.0186 ns and CLK at 2.5074 ns
+     - high
+     - Held by the code, which the plan did not say: the capturing clock ramp starts no earlier than 0.3 ns after the reset's fall (``tests/test_sequential.py``, every capture of the grid drawn in order)
+   * - C5
+     - Reading Q at two instants is not the same as the last 50 % crossing at most 10 % late
+     - Q crosses at 140 ps, sags to 40 % between 200 and 400 ps and reaches its rail at 700 ps; both reads pass
+     - medium
+     - Open, named in the closing note of the change; the end read within 10 % of the rail catches a DICE restored by 1.2 ns after the later edge and not after that
+   * - C6
+     - The bisection assumes that pass and fail are monotonic in the offset and never checks it
+     - A failing island at 26 to 30 ps in a bracket of 0 to 64 ps is never tried
+     - medium
+     - Open, named in the closing note of the change; the signoff arcs check at one point a table is the only second look
+   * - C7
+     - "Largest difference" has no sign rule
+     - +1, -3 and -12 ps
+     - medium
+     - Held by the code: the header and ``make midpoints`` take the largest in size with its sign, and a miss is past 5 ps in either sign (``tests/test_midpoints.py``)
+   * - C8
+     - Run counts are not fixed while brackets can move
+     - 168 to 1,344 runs for both corners
+     - medium
+     - ``tests/test_char_runs.py`` holds the runs of each step for a stand-in flip-flop with the committed tables; ``make lib`` prints the runs and seconds of each cell and corner
+   * - C9
+     - The plan left out the results per cell, progress lines, the cross-check, the short tests, the review rows and the regenerated views
+     - Reading
+     - medium
+     - They are in the README, ``tests/test_results.py``, ``tests/test_crosscheck_flipflop.py``, ``tests/test_midpoints.py``, rows R22 and R24 above and the committed views
+   * - C10
+     - The 1.2 ns judging window runs from 50 % points
+     - CLK at 2.5074 ns is at 79 % of its swing at the end read
+     - low
+     - Held by the code, which times the end read from the end of the later ramp of clock and data

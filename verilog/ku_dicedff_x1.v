@@ -11,8 +11,8 @@ module ku_dicedff_x1 (D, CLK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.5259, 0.4338);
-    $setuphold(posedge CLK, D, 0.2312, 0.0612);
+    (posedge CLK => (Q +: D)) = (0.5272, 0.4345);
+    $setuphold(posedge CLK, D, 0.2182, 0.0702);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ KuDice is a library of upset-hardened register cells for IHP SG13G2, with the co
 | `ku_tap` | well and substrate tap, one site | 0.48 by 5.04 | layout, LEF, Liberty (physical only), Verilog, datasheet |
 | `ku_dicedff_x1` | rising-edge D flip-flop, master and slave latches each a clock-gating based DICE, two clock branches | 27.84 by 5.04 | layout, LEF, Liberty, Verilog, datasheet, spacing report |
 
-The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Each kit cell is given twice. The "same bench" figures are the kit cell run through the project's own characteriser on the netlist that `signoff extract` gives of the kit's GDS, as the KuDice cells are (`doc/comparison/kit_bench_tt_1p20V_25C.lib`, from `make kit` and `make comparison` on 2026-12-20), and only these compare like with like. The "kit Liberty" figures are read from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which was made with a buffer driving each input, so its delays are longer than a straight ramp gives (by 6 to 14 % in these tables). The KuDice figures are from `lib/kudice_tt_1p20V_25C.lib` as written by `make lib` on 2026-12-20. Delays are at an input transition of 0.0966 ns and a load of 0.0234 pF, rise and fall, interpolated where the kit's load index differs, and the kit's rows are 3.78 um high. `tests/test_readme.py` compares every figure of these tables with those three files, and every size above with the committed LEF, to the digits printed.
+The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Each kit cell is given twice. The "same bench" figures are the kit cell run through the project's own characteriser on the netlist that `signoff extract` gives of the kit's GDS, as the KuDice cells are (`doc/comparison/kit_bench_tt_1p20V_25C.lib`, from `make kit` and `make comparison` on 2026-12-21), and only these compare like with like. The "kit Liberty" figures are read from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which was made with a buffer driving each input, so its delays are longer than a straight ramp gives (by 6 to 14 % in these tables). The KuDice figures are from `lib/kudice_tt_1p20V_25C.lib` as written by `make lib` on 2026-12-21. Delays are at an input transition of 0.0966 ns and a load of 0.0234 pF, rise and fall, interpolated where the kit's load index differs, and the kit's rows are 3.78 um high. `tests/test_readme.py` compares every figure of these tables with those three files, and every size above with the committed LEF, to the digits printed.
 
 | Cell | Area (um2) | Delay rise / fall (ns) | A capacitance (fF) | Kit cell | Kit area (um2) | Same bench: delay rise / fall (ns) | Same bench: A capacitance (fF) | Kit Liberty: delay rise / fall (ns) | Kit Liberty: A capacitance (fF) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -19,19 +19,19 @@ The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Eac
 | `ku_buf_x4` | 19.35 | 0.0943 / 0.0977 | 6.173 | `sg13g2_buf_4` | 14.52 | 0.1156 / 0.1042 | 4.132 | 0.1311 / 0.1156 | 3.702 |
 | `ku_tap` | 2.419 | | | none | | | | | |
 
-The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held at 1), from the same files. CLK to Q is at a CLK transition of 0.0966 ns and a load of 0.0234 pF. Setup and hold are at a D and CLK transition of 0.0966 ns, interpolated in the 4 by 4 tables, for D rising and falling. The clock energy per cycle is the CLK pin's rise and fall energy with D held, at a CLK transition of 0.0966 ns. No ratio is given for hold, whose figures lie on both sides of zero. The hold of `ku_dicedff_x1` with D rising is positive, so D must stay 61 ps after the rising edge of CLK.
+The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held at 1), from the same files. CLK to Q is at a CLK transition of 0.0966 ns and a load of 0.0234 pF. Setup and hold are at a D and CLK transition of 0.0966 ns, a point of the 4 by 4 tables of both libraries' same-bench files and interpolated in the kit's own, for D rising and falling. The clock energy per cycle is the CLK pin's rise and fall energy with D held, at a CLK transition of 0.0966 ns. No ratio is given for hold, whose figures lie on both sides of zero. The hold of `ku_dicedff_x1` with D rising is positive, so D must stay 70 ps after the rising edge of CLK.
 
 | Figure | `ku_dicedff_x1` | `sg13g2_dfrbp_1`, same bench | `sg13g2_dfrbp_1`, kit Liberty | Ratio, same bench |
 |---|---|---|---|---|
 | Area (um2) | 140.3 | 52.62 | 52.62 | 2.67 |
-| CLK to Q rise / fall (ns) | 0.5259 / 0.4338 | 0.2586 / 0.2472 | 0.2866 / 0.2616 | 2.03 / 1.76 |
-| Setup, D rise / fall (ns) | 0.2181 / 0.2312 | 0.1694 / 0.1548 | 0.1258 / 0.1232 | 1.29 / 1.49 |
-| Hold, D rise / fall (ns) | 0.0612 / -0.0081 | -0.0408 / -0.0475 | -0.0688 / -0.0408 | |
-| Clock energy per cycle (fJ) | 60.46 | 21.41 | 31.02 | 2.82 |
-| CLK capacitance (fF) | 12.82 | 3.317 | 2.796 | 3.86 |
+| CLK to Q rise / fall (ns) | 0.5272 / 0.4345 | 0.2587 / 0.2478 | 0.2866 / 0.2616 | 2.04 / 1.75 |
+| Setup, D rise / fall (ns) | 0.2060 / 0.2182 | 0.1555 / 0.1444 | 0.1258 / 0.1232 | 1.32 / 1.51 |
+| Hold, D rise / fall (ns) | 0.0702 / -0.0066 | -0.0417 / -0.0445 | -0.0688 / -0.0408 | |
+| Clock energy per cycle (fJ) | 60.31 | 21.09 | 31.02 | 2.86 |
+| CLK capacitance (fF) | 12.75 | 3.308 | 2.796 | 3.86 |
 | D capacitance (fF) | 2.672 | 2.05 | 1.55 | 1.30 |
 
-`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is 2.03 times the kit flip-flop's rising and 1.76 times falling, because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values, each in the sense that a particle can give it from the net's diffusions (`make seu` at tt and ss, 2026-12-20), and found no critical charge below 200 fC at either corner, against 7.34 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 144 ps at tt and 215 ps at ss, after a strike on SB. That run took 676 s of simulation for both corners on 8 cores, the CPU time of its ngspice runs, and 777 s under `signoff run` (the bench prints it for each cell and corner). `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
+`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is 2.04 times the kit flip-flop's rising and 1.75 times falling, because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values, each in the sense that a particle can give it from the net's diffusions (`make seu` at tt and ss, 2026-12-20), and found no critical charge below 200 fC at either corner, against 7.34 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 144 ps at tt and 215 ps at ss, after a strike on SB. That run took 676 s of simulation for both corners on 8 cores, the CPU time of its ngspice runs, and 777 s under `signoff run` (the bench prints it for each cell and corner). `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
@@ -42,13 +42,13 @@ Two commands do all the set-up on a fresh machine:
 
 `make` draws the cells into `build/gds` and `build/lef`, extracts them with `signoff extract`, characterises them in ngspice and writes their Liberty files, Verilog models and datasheets, so it needs `signoff` and ngspice as well as Python. Each target remakes only the files whose inputs have changed since they were built, such as a cell's sources, `tech/rules.yaml`, `tech/template.yaml`, `requirements.txt`, the specification or the code of that step. Make does not see a new release of the kit or of `signoff`, so run `make clean` after one.
 
-`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`. `python3 -m kudice.characterise verilog --functional CELL` writes the model of a cell that is drawn but not characterised yet, its function alone from the `ff` entry and output functions of its description. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv` (each pair's least distance, its two closest points, the limit and whether it is met, with the columns described in `spacing.txt` beside it), `make kit` and `make comparison` measure the kit's cells on the library's bench (see Characterisation), `make seu` runs the strike bench of `ku_dicedff_x1` and `sg13g2_dfrbp_1` at one corner (`CORNER=tt` or `ss`), `make seu-runs` writes the outcome of every strike of that bench at tt into `tests/cases/seu_dice_runs_tt.csv`, which the run-count test replays, `make pairs` strikes both nodes of each same-value pair at once at 45, 90 and 200 fC, and `make benchmark` times the layout, the characterisation and the strike bench.
+`make lib`, `make verilog` and `make datasheets` characterise the cells and write their views under `build/`. `make lib` characterises each cell whose sources, netlist, LEF, the specification or the characteriser's code have changed (`python3 -m kudice.characterise results CELL...`, the named cells in one pool of ngspice runs), keeps each cell's figures at each corner in `build/char/CELL/CORNER.json`, and then writes the Liberty files from those results alone (`python3 -m kudice.characterise lib CELL...`, no simulation). `python3 -m kudice.characterise verilog --functional CELL` writes the model of a cell that is drawn but not characterised yet, its function alone from the `ff` entry and output functions of its description. `make views` copies the built LEF, Liberty, Verilog and datasheet files to `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, `make rules` reads the rule table again from the kit's DRC deck, `make extract` writes the extracted netlists, `make spacing` measures the sensitive pairs of every cell on its GDS into `build/reports/spacing.csv` (each pair's least distance, its two closest points, the limit and whether it is met, with the columns described in `spacing.txt` beside it), `make kit` and `make comparison` measure the kit's cells on the library's bench (see Characterisation), `make seu` runs the strike bench of `ku_dicedff_x1` and `sg13g2_dfrbp_1` at one corner (`CORNER=tt` or `ss`), `make seu-runs` writes the outcome of every strike of that bench at tt into `tests/cases/seu_dice_runs_tt.csv`, which the run-count test replays, `make pairs` strikes both nodes of each same-value pair at once at 45, 90 and 200 fC, and `make benchmark` times the layout, the characterisation and the strike bench.
 
 The generator (`python3 -m kudice`), the characteriser (`python3 -m kudice.characterise`) and the spacing report (`python3 -m kudice.harden spacing`) take several cells on one command line and treat each apart. A cell that fails is named on its own error line and left out, the files of the other cells are written, and the command exits with 1. A file that holds several cells, such as a Liberty file or the spacing report, then holds the cells that succeeded.
 
 ## Characterisation
 
-`make lib` characterises the netlist that `signoff extract` writes of each generated layout, with the kit's device models of the corner, at the corners of the specification: tt (1.20 V, 25 C) and ss (1.08 V, 125 C). The tables use the kit's index values (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, 7 by 7), its units and its thresholds (50 % for delays, 20 % to 80 % for transitions), and the input is a straight ramp whose 20 % to 80 % time is the table's transition. Each run is an ngspice process of its own with one thread, in a pool of one worker per core, and each worker has its own run folder under `build/char/`. The run pool, the deck header, the corners and the waveform reader are in `kudice/simulate`, beneath both characterisation (`kudice/characterise`) and the strike benches (`kudice/harden`), and neither of those two imports the other (`tests/test_layering.py`). A failed simulation, a measurement that ngspice cannot evaluate, or a missing or garbled result stops characterisation with the cell, arc and point, and no Liberty file is left behind.
+`make lib` characterises the netlist that `signoff extract` writes of each generated layout, with the kit's device models of the corner, at the corners of the specification: tt (1.20 V, 25 C) and ss (1.08 V, 125 C). The tables use the kit's index values (input transition 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF, 7 by 7), its units and its thresholds (50 % for delays, 20 % to 80 % for transitions), and the input is a straight ramp whose 20 % to 80 % time is the table's transition. Each run is an ngspice process of its own with one thread, in a pool of one worker per core, and each worker has its own run folder under `build/char/runs/`, which every round of runs clears. The run pool, the deck header, the corners and the waveform reader are in `kudice/simulate`, beneath both characterisation (`kudice/characterise`) and the strike benches (`kudice/harden`), and neither of those two imports the other (`tests/test_layering.py`). A failed simulation, a measurement that ngspice cannot evaluate, or a missing or garbled result stops the characterisation of that cell with the cell, arc and point, and removes its results, while the other cells of the command go on and their results are written; the command names the failed cell and exits with 1, and the deck of the failed run is kept in `build/char/runs/failedN`. A result file holds every figure of the cell at the corner, the runs and seconds of simulation that it took, and the SHA-256 of the netlist it was measured on. `lib` refuses a result file that is missing, not JSON, lacks a field, has a field of the wrong shape (its figures are written as Liberty and read back to check them) or was measured at another corner or on another netlist, naming the file, and such a cell is left out of the Liberty files. As each arc of a cell and corner ends, the characteriser prints a line with the runs done and left (`about`, or `at least` where a plan cannot say, when a flip-flop's searches make the count an estimate), and at the end the runs and seconds of simulation of each cell and corner.
 
 | Figure | Definition |
 |---|---|
@@ -57,22 +57,24 @@ The generator (`python3 -m kudice`), the characteriser (`python3 -m kudice.chara
 | Input capacitance | charge over swing of the input source during each edge, averaged over the table (rise and fall apart, with their range) |
 | Leakage | static power of every source, the inputs included, in each input state, held in a transient |
 
-A flip-flop is measured with a straight ramp on CLK and D settled long before each capturing edge. Its tables are CLK to Q delay, transition and internal energy (CLK transition by Q load, 7 by 7), setup and hold of D against the rising CLK for each edge of D (D transition by CLK transition on the kit's constraint index 0.0186 to 2.5074 ns, 4 by 4), and the least pulse width of CLK high and low (by CLK transition). Setup and hold are measured from 50 % of D to 50 % of CLK, and hold may be negative.
+A flip-flop is measured with a straight ramp on CLK and D settled long before each capturing edge. Its tables are CLK to Q delay, transition and internal energy (CLK transition by Q load, 7 by 7, on the kit's index), setup and hold of D against the rising CLK for each edge of D (D transition by CLK transition, 4 by 4), and the least pulse width of CLK high and low (by CLK transition, 4 points). Setup and hold are measured from 50 % of D to 50 % of CLK, and hold may be negative.
+
+The constraint tables have the library's own index, 0.0186, 0.0966, 0.51636 and 2.5074 ns on both axes (`ku_constraint_4x4` and `ku_mpw_constraint_4`), so that the typical transition of 0.0966 ns, which the Verilog models and datasheets quote, is a searched point and not a value read across the kit's first interval of half a nanosecond. Characterisation also searches setup and hold at the three midpoints of each table's diagonal (equal D and CLK transitions: 0.0576, 0.30648 and 1.51188 ns). Each table's Liberty header line gives the table's bilinear value less the search at each of them, and the largest. Where the bilinear value of a setup or hold table falls short of its search by more than the 2 ps resolution, the four entries about that midpoint are raised by the shortfall (an entry of two such midpoints by the larger), and the header line says so. `make midpoints` (outside sign-off) searches the middle of every interval, nine points a table, against the built Liberty files, writes `build/reports/midpoints.csv` and prints the largest difference of each table; a table past 5 ps is a listed miss in `signoff/pending`.
 
 | Figure | Definition |
 |---|---|
-| Setup, hold, pulse width | the least time at which the flip-flop stores the value it should with CLK to Q at most 10 % longer than with the data long settled, Q loaded with 0.0234 pF, found to 2 ps; the Liberty files say so in their second line |
+| Setup, hold, pulse width | the least time, found to 2 ps, at which Q has crossed 50 % of the supply by 1.1 times the CLK to Q delay of a capture with the data long settled and is within 10 % of its rail at the end of the capture, Q loaded with 0.0234 pF; the Liberty files say so in their second line |
 | Clock energy | internal energy of a CLK edge with D held, so that Q does not move, averaged over D at 0 and 1; its rise and fall figures added are the clock energy per cycle |
 | Data energy | internal energy of an edge of D, with CLK held high and held low |
 | Leakage | static power in each state of CLK, D and the stored value, held for 1 us, because the middle nodes of the series stacks charge through leakage alone; a state whose supply current still moves by more than 5 % between the last two 100 ns windows stops characterisation |
 
-Each constraint point is found by transients of five captures each, every capture after a clock edge that stores the other value. The first transient of a point also holds a capture with the data long settled, whose delay the later ones are held to. The first point of a table starts from a bracket as wide as the two ramps, a point with one neighbour done starts from a bracket about that neighbour's value, and a point whose row and column neighbours are done starts 30 ps either side of the value that they predict, so each table is found along its diagonals. A bracket that misses its answer is moved outward at most three times, and a search that still does not bracket it stops characterisation with the cell, arc and point. ngspice can stop with a time step too small at a corner of a PWL source for one maximum step and pass at another, so such a run is repeated once at a smaller step.
+Each constraint point is searched in one ngspice run. The run first makes a capture with the data long settled, whose CLK to Q delay sets the time at which Q is read, and then halves the point's bracket a fixed number of times, enough to bring it to 2 ps: each halving is a transient of its own, a capture of the other value on fast clock edges and then the capture under test, and ngspice's control script keeps the half of the bracket whose ends differ. The characteriser reads the levels of Q that ngspice printed, judges each capture again, and stops with the cell, arc and point if a try is not where its own bisection puts it. A pulse width halving runs a capture of each value, and passes only where both pass. The first point of a table starts from a bracket as wide as the two ramps, the next points of its first row and column from the step of the ramp and the slope of the points before, and a point whose row and column neighbours are done from the value that they predict, 20 ps either side and 0.02 ns more for each nanosecond of ramp between them, so each table is found along its diagonals. A search whose tries all pass or all fail is moved outward from what they found, at most three times, and a search that still does not bracket its answer stops characterisation with the cell, arc and point. The maximum step is 25 ps, or the slowest ramp of the deck over 120 where that is longer, and 20 ps for the CLK to Q decks, up to 35 ps for slow clocks. ngspice can stop with a time step too small at a corner of a PWL source for one maximum step and pass at another, so such a run is repeated once at a smaller step.
 
-Each Verilog model of a characterised cell takes its delays from the typical Liberty file, at the second input transition (0.0966 ns) and the second load (0.0234 pF), rise before fall. The model of a flip-flop also has a `$setuphold` check, whose setup and hold are the greater of the rise and fall figures at a D and CLK transition of 0.0966 ns, interpolated in the 4 by 4 tables.
+Each Verilog model of a characterised cell takes its delays from the typical Liberty file, at the second input transition (0.0966 ns) and the second load (0.0234 pF), rise before fall. The model of a flip-flop also has a `$setuphold` check, whose setup and hold are the greater of the rise and fall figures at a D and CLK transition of 0.0966 ns, a point of the 4 by 4 tables.
 
-The kit's `sg13g2_inv_1`, `sg13g2_buf_4` and `sg13g2_dfrbp_1` are measured by the same code on the netlist that `signoff extract` gives of the kit's own GDS, the same kind of netlist as the library's cells, with `RESET_B` held at 1 (`make kit`, from the descriptions in `benches/kit`). Their Liberty files go to `build/kit/` and are copied to `doc/comparison/` by `make comparison`. They are comparison figures only: no kit cell is in `lib/` or in the library's sign-off list. The kit's own Liberty files were made with a buffer driving each input, so their figures are quoted only as a second column.
+The kit's `sg13g2_inv_1`, `sg13g2_buf_4` and `sg13g2_dfrbp_1` are measured by the same code on the netlist that `signoff extract` gives of the kit's own GDS, the same kind of netlist as the library's cells, with `RESET_B` held at 1 (`make kit`, from the descriptions in `benches/kit`). Their results go to `build/kit/char/` and their Liberty files, written by the same command, to `build/kit/`, from where `make comparison` copies them to `doc/comparison/`. They are comparison figures only: no kit cell is in `lib/` or in the library's sign-off list. The kit's own Liberty files were made with a buffer driving each input, so their figures are quoted only as a second column.
 
-The characterisation of the four cells at both corners took a median of 390 s over 3 runs (`make benchmark` on an 8-core machine, 2026-12-20, 351 to 394 s), against a budget of 12 minutes on 8 cores for every cell of the library. The three cells without a state took 14.2 s in an earlier run of the same benchmark, so the flip-flop takes nearly all of it, most in its 128 setup and hold points. Scaled by transistor count, with every bit of a multi-bit cell in the same transients, the four flip-flops of the library would take about 50 minutes, so the budget is not met yet and stays open in `signoff/pending`.
+`ku_dicedff_x1` at both corners took 954 s of simulation in 189 ngspice runs (447.7 s at tt and 506.2 s at ss, `make lib` on 2026-12-21 on 8 cores), the CPU time of its runs, against its share of about 600 s of the 12-minute budget on 8 cores for every cell of the library. The characteriser before this one took 3,583 s in 536 runs for the same cell on the same day, and about 2,600 s on 2026-12-20, so the seconds of one day can differ from another's by a third. Scaled by device count (`ku_scdrldff_x1` 2.5 times `ku_dicedff_x1`, `ku_dicedff2_x1` twice and `ku_dicedff4_x1` four times), the four flip-flops of the library would take about 9,100 s of simulation, about 19 minutes on 8 cores, so the budget is not met yet and stays open in `signoff/pending`. `ku_buf_x4` took 99 s and `ku_inv_x1` 27 s in the same run.
 
 ## Sign-off
 
