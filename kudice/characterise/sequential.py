@@ -307,9 +307,14 @@ def onward(before, value, step_before, step):
     return value + min(0.0, 1.5 * change) - width, value + max(0.0, 1.5 * change) + width
 
 
-def between(index, count):
-    """Transitions halfway along each interval of an index, and the interval each lies in."""
-    return [((index[k] + index[k + 1]) / 2, k) for k in range(min(count, len(index) - 1))]
+def between(index):
+    """Transitions halfway along each interval of an index."""
+    return [(low + high) / 2 for low, high in zip(index, index[1:])]
+
+
+def interval(index, value):
+    """The entry of an index that begins the interval holding value."""
+    return max(k for k in range(len(index) - 1) if index[k] <= value)
 
 
 def differences(values, data_index, clock_index, found):
@@ -326,8 +331,7 @@ def raised(values, data_index, clock_index, found):
     for (data_slew, clock_slew), short in differences(values, data_index, clock_index, found).items():
         if short <= RESOLUTION_NS:
             continue
-        row = max(k for k in range(len(data_index) - 1) if data_index[k] <= data_slew)
-        column = max(k for k in range(len(clock_index) - 1) if clock_index[k] <= clock_slew)
+        row, column = interval(data_index, data_slew), interval(clock_index, clock_slew)
         for entry in ((row, column), (row + 1, column), (row, column + 1), (row + 1, column + 1)):
             raise_by[entry] = max(raise_by.get(entry, 0.0), short)
     table = [[value + raise_by.get((row, column), 0.0) for column, value in enumerate(line)] for row, line in enumerate(values)]
@@ -450,11 +454,11 @@ class SequentialPlan:
             for edge in ("rise", "fall"):
                 points = [[Point(kind, edge, row, column, data_slew, clock_slew) for column, clock_slew in enumerate(grid.clock_slews)]
                           for row, data_slew in enumerate(grid.data_slews)]
-                data_between, clock_between = between(grid.data_slews, 99), between(grid.clock_slews, 99)
+                data_between, clock_between = between(grid.data_slews), between(grid.clock_slews)
                 if midpoints == "diagonal":
-                    pairs = [(data_slew, clock_slew) for (data_slew, row), (clock_slew, column) in zip(data_between, clock_between)]
+                    pairs = list(zip(data_between, clock_between))
                 else:
-                    pairs = [(data_slew, clock_slew) for data_slew, _ in data_between for clock_slew, _ in clock_between]
+                    pairs = [(data_slew, clock_slew) for data_slew in data_between for clock_slew in clock_between]
                 extra = [Point(kind, edge, None, None, data_slew, clock_slew) for data_slew, clock_slew in pairs]
                 self.tables.append(Table((kind, edge), points, self.start_constraint, self.constraint_run, extra))
         for which in ("high", "low"):
@@ -485,8 +489,7 @@ class SequentialPlan:
         clock_ramps = [ramp_of(slew, thresholds) for slew in self.grid.clock_slews]
         if key[0] == "between":
             predicted = liberty.Table(self.grid.data_slews, self.grid.clock_slews, table.rows()).at(point.data_slew, point.clock_slew)
-            row = max(k for k in range(len(data_ramps) - 1) if data_ramps[k] <= data_ramp)
-            column = max(k for k in range(len(clock_ramps) - 1) if clock_ramps[k] <= clock_ramp)
+            row, column = interval(data_ramps, data_ramp), interval(clock_ramps, clock_ramp)
             width = PREDICTED_NS + PREDICTED_PER_NS * (data_ramps[row + 1] - data_ramps[row] + clock_ramps[column + 1] - clock_ramps[column])
             return Bisection(where, predicted - width, predicted + width)
         row, column = key
@@ -673,10 +676,9 @@ class SequentialPlan:
                 table = found[(kind, edge)]
                 values, raise_by = raised(table.rows(), grid.data_slews, grid.clock_slews, table.between_values())
                 name = f"{kind}_rising {edge}_constraint"
-                figures.between[name] = sorted([*key, value, short] for key, value, short in
-                                               ((key, value, value - liberty.Table(grid.data_slews, grid.clock_slews,
-                                                                                   table.rows()).at(*key))
-                                                for key, value in table.between_values().items()))
+                searched = table.between_values()
+                short = differences(table.rows(), grid.data_slews, grid.clock_slews, searched)
+                figures.between[name] = sorted([*key, value, short[key]] for key, value in searched.items())
                 figures.raised[name] = sorted([row, column, by] for (row, column), by in raise_by.items())
                 tables[f"{edge}_constraint"] = values
             figures.constraints.append(constraint_class(self.data, self.clock, f"{kind}_rising", tables))
