@@ -10,7 +10,7 @@ from kudice.harden.bench import kit_cell
 from kudice.harden.strike import BENCH, FIRST, Case, bench_cell
 from kudice.harden.upset import strike_all
 from kudice.netlist import read_cdl
-from test_crosscheck import EXTRACTED, ROOT, TEMP, VDD, integral, simulate
+from test_crosscheck import EXTRACTED, ROOT, TEMP, VDD, integral, results, simulate
 
 CELL = "ku_dicedff_x1"
 REFERENCE = "sg13g2_dfrbp_1"
@@ -135,3 +135,26 @@ def test_the_rewired_dice_is_caught_on_its_schematic(tmp_path):
     print(message)
     assert found["rewired"] is not None and found["rewired"] < 45, message
     assert found["clean"] is None or found["clean"] >= 45, message
+
+
+def test_the_switch_of_the_clock_branches_holds_against_a_separate_deck(tmp_path):
+    # the bench's moment after a capture at which the last clock branch has crossed half the supply, read from its own
+    # run at a 20 ps step, against ngspice's measure of each branch in a separate deck at a 1 ps step
+    cell = dice()
+    pool = Pool(tmp_path / "bench", 1)
+    header = HEADER + [f".include {cell.netlist}"]
+    bench = pool.run_all([strike.reference_run(cell, 1, strike.CAPTURE_PHASE, header, VDD)])[0]["switch"]
+
+    capture = BENCH.capture
+    clock, data = strike.stimulus(1, VDD, capture)
+    branches = sorted(cell.clocks)
+    body = [f"vclk clk 0 {clock.pwl()}", f"vdata d 0 {data.pwl()}", f"xdut d clk q vdd vss {CELL}", "cload q 0 5f",
+            ".control", f"tran 1p {capture.fall:g}n 0 1p uic"]
+    body += [f"meas tran t_{net.lower()} when v(xdut.{net.lower()})={VDD / 2:g} td={capture.store:g}n cross=1" for net in branches]
+    body += [f'echo "KU {" ".join(f"$&t_{net.lower()}" for net in branches)}"', "quit", ".endc"]
+    separate = max(results(simulate(tmp_path, CELL, body))[0]) * 1e9
+    message = (f"{CELL}, stored 1, tt: the clock branches switch {(bench - capture.store) * 1000:.1f} ps after CLK on the "
+               f"bench, {(separate - capture.store) * 1000:.1f} ps in the separate deck")
+    print(message)
+    assert 50 < (separate - capture.store) * 1000 < 400, message
+    assert bench == pytest.approx(separate, abs=0.003), message

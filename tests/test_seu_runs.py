@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from kudice.harden.bench import kit_cell, transients_of
-from kudice.harden.strike import Outcome, bench_cell
+from kudice.harden.strike import CAPTURE_PHASE, Outcome, bench_cell, early_offset
 from kudice.harden.upset import strike_all
 from kudice.cellspec import read_cellspec
 from kudice.netlist import read_cdl
@@ -16,10 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "tests" / "cases" / "seu_dice_runs_tt.csv"
 EXTRACTED = ROOT / "build" / "extracted"
 CELL, REFERENCE = "ku_dicedff_x1", "sg13g2_dfrbp_1"
-# transients of each cell at tt: four runs without a strike and one for each charge struck
-HELD = {CELL: 444, REFERENCE: 121}
+# transients of each cell at tt: its runs without a strike and one for each charge struck
+HELD = {CELL: 670, REFERENCE: 121}
 # starts of ngspice of each cell with 8 workers, which share the transients of one cell, value and phase
-HELD_STARTS = {CELL: 46, REFERENCE: 29}
+HELD_STARTS = {CELL: 80, REFERENCE: 29}
 
 
 class ReplayError(AssertionError):
@@ -27,7 +27,8 @@ class ReplayError(AssertionError):
 
 
 def read_record(path):
-    """(holds, outcomes): {(cell, value, phase): {net: level}} and {(cell, value, phase, net, charge): upset}."""
+    """(holds, outcomes): {(cell, value, phase): {net: level}} and {(cell, value, phase, net, charge): upset}; the
+    switch of the clock branches after a capture is kept as holds[(cell, value, 'capture')]['switch']."""
     holds, outcomes = {}, {}
     lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
     for number, row in enumerate(csv.DictReader(lines), 2):
@@ -35,6 +36,8 @@ def read_record(path):
             key = (row["cell"], int(row["value"]), row["phase"])
             if row["kind"] == "holds":
                 holds.setdefault(key, {})[row["net"]] = int(row["result"])
+            elif row["kind"] == "switch":
+                holds.setdefault(key, {})["switch"] = float(row["result"])
             elif row["kind"] == "strike" and row["result"] in ("upset", "survived"):
                 outcomes[key + (row["net"], float(row["charge_fc"]))] = row["result"] == "upset"
             else:
@@ -60,6 +63,12 @@ class ReplayPool:
             words = head.split(", ")
             cell, value, phase = words[0], int(words[1].split()[1]), words[2].split()[1]
             self.starts[cell] = self.starts.get(cell, 0) + 1
+            if "no strike" in run.where and phase == CAPTURE_PHASE:
+                early = {key[2]: (levels, {}) for key, levels in self.holds.items()
+                         if key[:2] == (cell, value) and early_offset(key[2]) is not None}
+                found.append({"done": 1, "switch": self.holds[(cell, value, phase)]["switch"], "levels": early})
+                self.asked.append((cell, "reference"))
+                continue
             if "no strike" in run.where:
                 found.append({"done": 1, "levels": (self.holds[(cell, value, phase)], {})})
                 self.asked.append((cell, "reference"))

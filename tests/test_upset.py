@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -590,3 +591,158 @@ def test_the_pool_size_needs_a_readable_specification(monkeypatch, tmp_path):
     (tmp_path / "limits.toml").write_text("corner = 3\n")
     with pytest.raises(CornerError):
         bench.workers(Namespace(workers=None, limits=str(tmp_path / "limits.toml")))
+
+
+# strikes early in the master's hold phase, after a capture that moves Q
+
+CAPTURE = BENCH.capture
+
+
+def crossing_at(at_ns, rising=True):
+    """Time points every 10 ps to the end of the capture run, crossing half the supply at at_ns."""
+    times = [k * 10e-12 for k in range(round(CAPTURE.end * 100) + 1)]
+    return times, [(VDD if time >= at_ns * 1e-9 else 0.0) if rising else (0.0 if time >= at_ns * 1e-9 else VDD)
+                   for time in times]
+
+
+@pytest.mark.parametrize("first, second", [(1.853, 1.953), (1.953, 1.853)])
+def test_the_switch_is_the_last_clock_branch_to_cross_half_the_supply(first, second):
+    times, rising = crossing_at(first)
+    _, falling = crossing_at(second, rising=False)
+    switched = strike.switch_time(times, {"CKA": rising, "NCKA": falling}, CAPTURE.store, VDD, "here")
+    # the level steps between the 10 ps points about 1.953 ns, and the crossing is read half way
+    assert switched == pytest.approx(1.955, abs=1e-6)
+
+
+@pytest.mark.parametrize("late_ns, fails", [(strike.SWITCH_WITHIN_NS - 0.02, False), (strike.SWITCH_WITHIN_NS + 0.02, True)])
+def test_a_clock_branch_that_switches_late_stops_the_bench(late_ns, fails):
+    times, late = crossing_at(CAPTURE.store + late_ns)
+    _, early = crossing_at(CAPTURE.store + 0.1)
+    columns = {"CKA": early, "CKC": late}
+    if fails:
+        with pytest.raises(SimulationError, match="CKC does not switch within"):
+            strike.switch_time(times, columns, CAPTURE.store, VDD, "here")
+    else:
+        assert strike.switch_time(times, columns, CAPTURE.store, VDD, "here") < CAPTURE.store + strike.SWITCH_WITHIN_NS
+
+
+@pytest.mark.parametrize("columns", [{}, {"CKA": [0.0] * (round(CAPTURE.end * 100) + 1)}])
+def test_no_clock_branch_or_one_that_never_switches_stops_the_bench(columns):
+    times, _ = crossing_at(1.0)
+    with pytest.raises(SimulationError, match="does not switch"):
+        strike.switch_time(times, columns, CAPTURE.store, VDD, "here")
+
+
+def test_an_early_phase_strikes_its_offset_after_the_switch():
+    settings = replace(BENCH, switch=((("toy", 1), 1.95),))
+    assert settings.timeline("toy", 1, "early20").strike == pytest.approx(1.97)
+    assert settings.timeline("toy", 1, "early0").before == CAPTURE.before
+    assert settings.timeline("toy", 1, "high") == HIGH
+    with pytest.raises(StrikeError, match="stored 0: no switch"):
+        settings.timeline("toy", 0, "early20")
+    with pytest.raises(StrikeError, match="not an early phase"):
+        settings.timeline("toy", 1, "early")
+    with pytest.raises(StrikeError, match="no phase middle"):
+        settings.timeline("toy", 1, "middle")
+
+
+def test_the_capture_stores_the_opposite_first_and_d_moves_back_after_the_edge():
+    clock, data = strike.stimulus(1, VDD, CAPTURE)
+    middles = lambda wave: [round((a[0] + b[0]) / 2, 6) for a, b in zip(wave.points[1::2], wave.points[2::2])]
+    assert middles(clock) == [0.5, 1.0, 1.8, 3.7, 4.5]
+    assert data.points[0][1] == 0.0 and middles(data) == [1.1, 2.0]
+    # D moves back 200 ps after the capturing edge, and the latest early strike still falls 1.5 ns before CLK falls
+    assert CAPTURE.data - CAPTURE.store == pytest.approx(0.2)
+    assert CAPTURE.fall - (CAPTURE.store + strike.SWITCH_WITHIN_NS / 4 + max(strike.EARLY_PS) / 1000) >= 1.5 - 1e-9
+
+
+def capture_waves(q_before, q_after=VDD):
+    """A capture of 1: Q at q_before until 0.5 ns after the capturing edge, then q_after to the next rising edge,
+    then 0; one storage column at its reference level."""
+    times = [k * 10e-12 for k in range(round(CAPTURE.end * 100) + 1)]
+    q = [q_before if time < (CAPTURE.store + 0.5) * 1e-9 else q_after if time < (CAPTURE.rise + 0.3) * 1e-9 else 0.0
+         for time in times]
+    return [times, q, [VDD] * len(times), [0.0] * len(times)]
+
+
+def test_a_capture_that_does_not_move_q_stops_the_bench():
+    early = replace(CAPTURE, strike=2.0)
+    holds, _ = strike.reference_levels(capture_waves(0.0), toy_cell(), 1, early, VDD, ["A", "B"])
+    assert holds == {"A": 1, "B": 0}
+    with pytest.raises(SimulationError, match="does not hold 0 before the capture"):
+        strike.reference_levels(capture_waves(VDD), toy_cell(), 1, early, VDD, ["A", "B"])
+
+
+def test_an_early_strike_is_judged_from_one_ns_after_it_and_has_no_glitch():
+    early = replace(CAPTURE, strike=2.0)
+    outcome = judge(capture_waves(0.0), toy_cell(), 1, early, REFERENCE, VDD)
+    assert outcome.recovered and not outcome.flipped and outcome.glitch_ps is None
+    # Q still at 0 when it is first judged: the capture was lost
+    late = capture_waves(0.0)
+    late[1] = [0.0 if time < (early.strike + RECOVERY_NS + 0.05) * 1e-9 else q for time, q in zip(late[0], late[1])]
+    assert not judge(late, toy_cell(), 1, early, REFERENCE, VDD).recovered
+
+
+def two_latch_cell():
+    cell = toy_cell(storage=("A", "B"))
+    cell.storage, cell.hold = {"master": ["A"], "slave": ["B"]}, {"master": "high", "slave": "low"}
+    cell.owners = {"A": "master", "B": "slave"}
+    return cell
+
+
+class EarlyPool(FakePool):
+    """A cell whose master node A upsets at 12.2 fC in the early phases named, and at nothing else."""
+
+    def __init__(self, phases):
+        super().__init__({"A": 1000, "B": 1000})
+        self.phases = phases
+
+    def run_all(self, runs):
+        found = []
+        for run in runs:
+            phase = run.where.split(", ")[2].split(":")[0].split()[1]
+            if "no strike" in run.where and phase == strike.CAPTURE_PHASE:
+                found.append({"done": 1, "switch": 1.95, "levels": {early: ({"A": 1, "B": 1}, REFERENCE) for early in BENCH.early}})
+                self.transients += 1
+                continue
+            self.current = phase
+            found += super().run_all([run])
+        return found
+
+    def upsets(self, nodes, charges):
+        return self.current in self.phases and nodes[0] == "A" and charges[0] >= 12.2
+
+
+def test_only_the_latch_that_holds_with_clk_high_is_struck_early():
+    pool = EarlyPool(phases=())
+    plan = strike_all([two_latch_cell()], pool, [], VDD)
+    early = {(search.case.node, search.case.phase) for search in plan.searches if strike.early_offset(search.case.phase) is not None}
+    assert early == {("A", phase) for phase in BENCH.early}
+    assert plan.switch == {("toy", 1): 1.95, ("toy", 0): 1.95}
+    from kudice.harden.bench import transients_of
+    # four plain runs without a strike and one capture a value, then every case at its four rungs
+    assert transients_of(plan, "toy") == 4 + 2 + 4 * len(plan.searches)
+
+
+def test_the_kit_cell_is_not_struck_early():
+    plan = strike_all([two_latch_cell()], EarlyPool(phases=()), [], VDD, shared=("toy",))
+    assert not plan.switch and all(strike.early_offset(search.case.phase) is None for search in plan.searches)
+
+
+def test_an_early_upset_enters_the_least_figure_and_prints_a_miss():
+    plan = strike_all([two_latch_cell()], EarlyPool(phases=("early50",)), [], VDD)
+    lines = plan_report(Plan(plan.searches + [searched(lambda charge: charge >= 7.2, cell="ref")], [], {}), "toy", "ref")
+    assert abs(figure(lines, "qcrit_min_fc") - 12.2) <= RESOLUTION_FC / 2
+    assert any(line.startswith("miss: toy A, stored 1, CLK high, 50 ps after the clock branches switch") for line in lines)
+    assert not any("ps after the clock branches" in line for line in lines if line.startswith("q_glitch_ps"))
+
+
+def test_an_early_strike_time_is_written_exactly_where_the_breakpoints_start():
+    # the source's delay is printed with six digits; one that started before the first breakpoint added a ramp from
+    # the time point before the strike to the charge integral (15.34 fC for 15 fC)
+    settings = replace(BENCH, switch=((("toy", 0), 1.9896812665890051),))
+    at = settings.timeline("toy", 0, "early20").strike
+    assert at == pytest.approx(2.0097)
+    text = strike.deck(toy_cell(), 0, "early20", [[Strike("A", 15.0, 1)]], [], VDD, settings)
+    source = next(line for line in text.splitlines() if line.startswith("istrike0"))
+    assert f" {at:g}n " in source and float(f"{at:g}") * 1e-9 == strike.breakpoints(at, settings)[0]

@@ -10,7 +10,7 @@ from ..simulate.pool import Pool, SimulationError
 from ..files import write_text
 from ..netlist import NetlistError, read_cdl, read_cdl_library
 from ..simulate.waves import WaveformError
-from .strike import StrikeError, bench_cell
+from .strike import BENCH, CAPTURE_PHASE, StrikeError, bench_cell, early_offset
 from .upset import pair_strikes, report as upset_report, strike_all
 
 STRIKE_FAULTS = (CellSpecError, CornerError, NetlistError, SimulationError, StrikeError, WaveformError, OSError)
@@ -90,9 +90,23 @@ def cost(pool, plan, names, corner):
 
 
 def transients_of(plan, name):
-    """The transients of one cell: its runs without a strike and one for each charge struck."""
-    return (sum(1 for key in plan.levels if key[0] == name) +
+    """The transients of one cell: its runs without a strike (one capture gives the levels of every early phase)
+    and one for each charge struck."""
+    return (sum(1 for key in plan.levels if key[0] == name and early_offset(key[2]) is None) +
+            sum(1 for key in plan.switch if key[0] == name) +
             sum(len(search.outcomes) for search in plan.searches if search.case.cell == name))
+
+
+def switched(plan, corner):
+    """A line for each cell struck early: when its clock branches have switched after CLK's edge, at each value."""
+    lines = []
+    for name in sorted({key[0] for key in plan.switch}):
+        times = [f"{(plan.switch[(name, value)] - BENCH.capture.store) * 1000:.1f} ps (stored {value})"
+                 for value in (1, 0) if (name, value) in plan.switch]
+        offsets = ", ".join(f"{offset:g}" for offset in BENCH.early_ps)
+        lines.append(f"kudice.harden.bench: {name} at {corner}: the clock branches switch {' and '.join(times)} after "
+                     f"CLK crosses half the supply on a capture; early strikes fall {offsets} ps after that")
+    return lines
 
 
 def record(plan, path, command):
@@ -100,6 +114,8 @@ def record(plan, path, command):
     rows = [f"# generated file, written by {command} (make seu-runs): the level of each struck net in the runs without "
             "a strike, and the outcome of every strike",
             "kind,cell,value,phase,net,charge_fc,result"]
+    for (cell, value), at in sorted(plan.switch.items()):
+        rows.append(f"switch,{cell},{value},{CAPTURE_PHASE},,,{at:.6f}")
     for (cell, value, phase), (holds, _) in sorted(plan.levels.items()):
         rows += [f"holds,{cell},{value},{phase},{net},,{level}" for net, level in sorted(holds.items())]
     for search in plan.searches:
@@ -135,7 +151,7 @@ def seu(argv):
     for line in lines:
         print(line)
     print(f"kudice.harden.bench: {pool.summary()}")
-    for line in cost(pool, plan, (cell.name, reference.name), args.corner):
+    for line in switched(plan, args.corner) + cost(pool, plan, (cell.name, reference.name), args.corner):
         print(line)
     return 0
 

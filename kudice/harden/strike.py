@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..simulate.pool import Run, SimulationError
@@ -22,7 +22,9 @@ JUDGED_BEFORE_NS = 0.1
 @dataclass(frozen=True)
 class Timeline:
     """One transient, in ns: CLK rises at store and writes the value, D moves to its opposite at data, CLK falls at
-    fall and rises again at rise, which writes the opposite; the strike falls at strike, in the CLK phase named."""
+    fall and rises again at rise, which writes the opposite; the strike falls at strike, in the CLK phase named.
+    A timeline with before (rise, fall, data) first stores the opposite value at that rising edge, and D moves to
+    the value at data, so that the edge at store moves Q."""
     phase: str
     store: float
     data: float
@@ -30,6 +32,7 @@ class Timeline:
     rise: float
     strike: float
     end: float
+    before: tuple = ()
 
     @property
     def next_edge(self):
@@ -45,19 +48,77 @@ class Timeline:
 class Settings:
     """The bench's transients: a timeline for each phase, the breakpoint train after a strike as (step, until) in ps,
     and the largest step elsewhere. ngspice places no time point inside the 0.1 ps rise by itself, so the train
-    keeps the step within 1 ps for 20 ps after the strike."""
+    keeps the step within 1 ps for 20 ps after the strike. The early phases strike on the capture timeline,
+    early_ps after the clock branches have switched, as switch gives it for each (cell, value)."""
     name: str
     timelines: dict
     window_ps: tuple
     max_step_ps: float
+    capture: Timeline | None = None
+    early_ps: tuple = ()
+    switch: tuple = ()
+
+    @property
+    def early(self):
+        return [early_phase(offset) for offset in self.early_ps]
+
+    def timeline(self, cell, value, phase):
+        """The timeline of a phase, an early one with its strike time from the switch of the cell's clock branches."""
+        if phase == CAPTURE_PHASE and self.capture:
+            return self.capture
+        offset = early_offset(phase)
+        if offset is None:
+            if phase not in self.timelines:
+                raise StrikeError(f"the {self.name} settings have no phase {phase}")
+            return self.timelines[phase]
+        switched = dict(self.switch).get((cell, value))
+        if self.capture is None or switched is None:
+            raise StrikeError(f"{cell}, stored {value}: no switch of the clock branches is known for phase {phase}")
+        return replace(self.capture, strike=early_strike(switched, offset))
+
+
+# the master's hold phase right after a capture that moves Q: the phase of the run without a strike, and the strikes
+# this many ps after the last clock branch has crossed half the supply
+CAPTURE_PHASE = "capture"
+EARLY_PS = (0, 50, 100, 150)
+
+
+def early_phase(offset_ps):
+    return f"early{offset_ps:g}"
+
+
+def early_offset(phase):
+    """The strike's ps after the clock branches switch, of an early phase; None for any other phase."""
+    if not phase.startswith("early"):
+        return None
+    try:
+        return float(phase[len("early"):])
+    except ValueError:
+        raise StrikeError(f"phase {phase}: not an early phase") from None
+
+
+def early_strike(switched, offset_ps):
+    """The strike time in ns, on a 0.1 ps grid: the source's delay is written with six digits, and a source that
+    starts a little before the breakpoint train gives the charge integral a ramp from the point before it."""
+    return round(switched + offset_ps / 1000, 4)
+
+
+def phase_words(phase):
+    offset = early_offset(phase)
+    if offset is None:
+        return f"CLK {phase}"
+    return f"CLK high, {offset:g} ps after the clock branches switch on a capture"
 
 
 # each phase in a transient of its own: the value is written 0.5 ns in, the strike falls 1.5 ns before the clock edge
 # that ends its phase, as in the first bench, and the capture is judged 1.1 ns after the rising edge, since Q of
 # ku_dicedff_x1 takes 0.75 ns to rise at ss
+# the early phases follow a capture that moves Q: the opposite is stored at 0.5 ns and the value at 1.8 ns, D moves back
+# 200 ps after that edge, past the hold time, and the latest early strike still falls 1.5 ns before CLK falls
 BENCH = Settings("bench", {"high": Timeline("high", 0.5, 0.7, 2.9, 3.7, 1.4, 4.9),
                            "low": Timeline("low", 0.5, 0.7, 1.4, 3.4, 1.9, 4.6)},
-                 ((0.1, 0.5), (0.5, 3.0), (1.0, 20.0)), 20.0)
+                 ((0.1, 0.5), (0.5, 3.0), (1.0, 20.0)), 20.0,
+                 Timeline("high", 1.8, 2.0, 3.7, 4.5, 1.8, 5.7, before=(0.5, 1.0, 1.1)), EARLY_PS)
 # the first bench's transient, 7.2 ns with both phases, against which the bench's settings are compared at half step
 FIRST = Settings("first", {phase: Timeline(phase, 1.0, 1.3, 3.7, 5.7, at, 7.2) for phase, at in (("high", 2.2), ("low", 4.2))},
                  ((0.02, 0.5), (0.1, 3.0), (0.5, 20.0), (2.0, 200.0)), 5.0)
@@ -121,7 +182,7 @@ class Case:
     phase: str
 
     def __str__(self):
-        return f"{self.cell} {self.node}, stored {self.value}, CLK {self.phase}"
+        return f"{self.cell} {self.node}, stored {self.value}, {phase_words(self.phase)}"
 
 
 @dataclass
@@ -271,9 +332,15 @@ def breakpoints(at_ns, settings, scale=1.0):
 
 def stimulus(value, vdd, timeline):
     clock = Waveform(0)
-    for edge, level in ((timeline.store, 1), (timeline.fall, 0), (timeline.rise, 1)):
-        clock.ramp(edge, level, CLOCK_RAMP_NS)
+    edges = ((timeline.store, 1), (timeline.fall, 0), (timeline.rise, 1))
     data = Waveform(value)
+    if timeline.before:
+        rise, fall, moved = timeline.before
+        edges = ((rise, 1), (fall, 0)) + edges
+        data = Waveform(1 - value)
+        data.ramp(moved, value, CLOCK_RAMP_NS)
+    for edge, level in edges:
+        clock.ramp(edge, level, CLOCK_RAMP_NS)
     data.ramp(timeline.data, 1 - value, CLOCK_RAMP_NS)
     for wave in (clock, data):
         wave.points = [(time, level * vdd) for time, level in wave.points]
@@ -313,11 +380,11 @@ def deck(cell, value, phase, runs, header, vdd, settings=BENCH, scale=1.0, probe
     strikes, current{k}.txt with the current of each of its strikes in order."""
     runs = [list(strikes) for strikes in runs] or [[]]
     sources = sources_of(cell, runs)
-    timeline = settings.timelines[phase]
+    timeline = settings.timeline(cell.name, value, phase)
     at = timeline.strike
     title = "; ".join(", ".join(f"{strike.node} {strike.charge_fc:g} fC" for strike in strikes) for strikes in runs if strikes)
     clock, data = stimulus(value, vdd, timeline)
-    lines = [f"* {cell.name}, stored {value}, CLK {phase}: {title or 'no strike'}", *header,
+    lines = [f"* {cell.name}, stored {value}, {phase_words(phase)}: {title or 'no strike'}", *header,
              f"vdd {cell.power.lower()} 0 {vdd:g}", f"vss {cell.ground.lower()} 0 0",
              f"vclk {cell.clock.lower()} 0 {clock.pwl()}", f"vdata {cell.data.lower()} 0 {data.pwl()}"]
     lines += [f"vheld_{name.lower()} {name.lower()} 0 {vdd * level:g}" for name, level in sorted(cell.held.items())]
@@ -423,8 +490,9 @@ def judge(waves, cell, value, timeline, reference, vdd):
     check = edge - JUDGED_BEFORE_NS * 1e-9
     flipped = [net for net, column in zip(cell.storage_nets, nodes)
                if abs(level_at(times, column, check) - reference[net]) > RAIL_SHARE * vdd]
-    glitch = time_away(times, output, target, vdd / 2, at, edge)
-    return Outcome(held and captured, flipped, glitch * 1e12)
+    # Q is still moving after a capture, so an early strike has no glitch figure
+    glitch = None if timeline.before else time_away(times, output, target, vdd / 2, at, edge) * 1e12
+    return Outcome(held and captured, flipped, glitch)
 
 
 def reference_levels(waves, cell, value, timeline, vdd, struck):
@@ -433,11 +501,15 @@ def reference_levels(waves, cell, value, timeline, vdd, struck):
     edge and store its opposite there."""
     times, output, *columns = waves
     by_net = dict(zip(struck, columns))
-    kept = [q for t, q in zip(times, output) if timeline.strike * 1e-9 <= t <= timeline.rise * 1e-9]
     where = f"{cell.name}, stored {value}, CLK {timeline.phase}"
+    # after a capture, Q must have held the opposite before the edge and must reach the value within the recovery time
+    start = timeline.strike + (RECOVERY_NS if timeline.before else 0.0)
+    if timeline.before and abs(level_at(times, output, (timeline.store - JUDGED_BEFORE_NS) * 1e-9) - vdd * (1 - value)) > RAIL_SHARE * vdd:
+        raise SimulationError(f"{where}: without a strike, {cell.output} does not hold {1 - value} before the capture at {timeline.store:g} ns")
+    kept = [q for t, q in zip(times, output) if start * 1e-9 <= t <= timeline.rise * 1e-9]
     if not kept or any(abs(q - vdd * value) > RAIL_SHARE * vdd for q in kept):
         raise SimulationError(f"{where}: without a strike, {cell.output} does not hold {value} "
-                              f"from {timeline.strike:g} to {timeline.rise:g} ns")
+                              f"from {start:g} to {timeline.rise:g} ns")
     if abs(level_at(times, output, timeline.captured * 1e-9) - vdd * (1 - value)) > RAIL_SHARE * vdd:
         raise SimulationError(f"{where}: without a strike, the edge at {timeline.rise:g} ns does not store {1 - value}")
     holds = {net: int(level_at(times, column, timeline.strike * 1e-9) > vdd / 2) for net, column in by_net.items()}
@@ -450,14 +522,51 @@ def waves_of(folder, columns, number=0):
     return read_waves(Path(folder) / f"waves{number}.txt", columns)
 
 
+# a clock branch that has not crossed half the supply this long after CLK's edge stops the bench
+SWITCH_WITHIN_NS = 1.0
+
+
+def switch_time(times, columns, start, vdd, where):
+    """The time in ns at which the last of the columns {net: values} first crosses half the supply after start."""
+    found = {}
+    half = vdd / 2
+    for net, values in columns.items():
+        for k in range(1, len(times)):
+            if times[k] <= start * 1e-9:
+                continue
+            low, high = values[k - 1] - half, values[k] - half
+            if low == 0 or low * high < 0 or high == 0:
+                share = low / (low - high) if low != high else 0.0
+                found[net] = (times[k - 1] + share * (times[k] - times[k - 1])) * 1e9
+                break
+    late = [net for net in columns if net not in found or found[net] > start + SWITCH_WITHIN_NS]
+    if not columns or late:
+        raise SimulationError(f"{where}: the clock branch {', '.join(late) or 'list is empty'} does not switch within "
+                              f"{SWITCH_WITHIN_NS:g} ns of the edge at {start:g} ns")
+    return max(found.values())
+
+
 def reference_run(cell, value, phase, header, vdd, settings=BENCH):
+    """The run without a strike. For the capture phase it also measures when the clock branches have switched after
+    the capturing edge, and gives the levels of every early phase at its own strike time."""
     struck = sorted(set(cell.struck) | set(cell.storage_nets))
-    text = deck(cell, value, phase, [], header, vdd, settings, probes=struck)
+    clocks = sorted(cell.clocks) if phase == CAPTURE_PHASE else []
+    probes = struck + [net for net in clocks if net not in struck]
+    text = deck(cell, value, phase, [], header, vdd, settings, probes=probes)
     where = f"{cell.name}, stored {value}, CLK {phase}, no strike"
-    timeline = settings.timelines[phase]
+    timeline = settings.timeline(cell.name, value, phase)
 
     def collect(folder):
-        return {"levels": reference_levels(waves_of(folder, len(struck) + 1), cell, value, timeline, vdd, struck)}
+        waves = waves_of(folder, len(probes) + 1)
+        if phase != CAPTURE_PHASE:
+            return {"levels": reference_levels(waves, cell, value, timeline, vdd, struck)}
+        times, columns = waves[0], dict(zip(probes, waves[2:]))
+        switched = switch_time(times, {net: columns[net] for net in clocks}, timeline.store, vdd, where)
+        levels = {}
+        for offset in settings.early_ps:
+            early = replace(timeline, strike=early_strike(switched, offset))
+            levels[early_phase(offset)] = reference_levels(waves[:len(struck) + 2], cell, value, early, vdd, struck)
+        return {"switch": switched, "levels": levels}
     return Run(where, text, ("done",), collect=collect)
 
 
@@ -470,7 +579,7 @@ def strike_run(cell, value, phase, runs, reference, header, vdd, settings=BENCH,
     in runs. Its result 'strikes' holds, for each transient, the outcome and the charge that each source delivered."""
     text = deck(cell, value, phase, runs, header, vdd, settings, scale)
     where = f"{cell.name}, stored {value}, CLK {phase}: {'; '.join(named(strikes) for strikes in runs)}"
-    timeline = settings.timelines[phase]
+    timeline = settings.timeline(cell.name, value, phase)
 
     def collect(folder):
         found = []

@@ -1,6 +1,6 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
-from .strike import BENCH, Case, Strike, StrikeError, delivered, reference_run, strike_run
+from .strike import BENCH, CAPTURE_PHASE, Case, Strike, StrikeError, delivered, early_offset, reference_run, strike_run
 
 # a storage or series-stack net that survives a charge survives every smaller one, so its ladder is coarse
 LADDER_FC = (15, 30, 45, 200)
@@ -192,30 +192,48 @@ class SharedLadder:
 
 @dataclass
 class Plan:
-    """What the bench strikes: the searches, the cases that the diffusion rule leaves out, and the reference levels."""
+    """What the bench strikes: the searches, the cases that the diffusion rule leaves out, the reference levels and,
+    for the cells struck early in the master's hold phase, when their clock branches switch after the capture."""
     searches: list
     skipped: list
     levels: dict
+    switch: dict = field(default_factory=dict)
 
 
 def phases_of(cell):
     return sorted({phase for net in cell.struck for phase in cell.phases(net)})
 
 
-def references(cells, pool, header, vdd, settings=BENCH):
-    """{(cell, value, phase): (holds, levels)} from the runs without a strike."""
+def early_nets(cell):
+    """The nets that the latch holding while CLK is high owns: struck again right after a capture."""
+    return sorted(net for net in cell.struck if cell.owners.get(net) and cell.hold[cell.owners[net]] == "high")
+
+
+def references(cells, pool, header, vdd, settings=BENCH, early=()):
+    """({(cell, value, phase): (holds, levels)}, {(cell, value): switch ns}) from the runs without a strike; the cells
+    named in early also run the capture, which gives the levels of every early phase."""
     keys = [(cell, value, phase) for cell in cells for value in (1, 0) for phase in phases_of(cell)]
+    keys += [(cell, value, CAPTURE_PHASE) for cell in cells if cell.name in early and settings.early_ps for value in (1, 0)]
     found = pool.run_all([reference_run(cell, value, phase, header, vdd, settings) for cell, value, phase in keys])
-    return {(cell.name, value, phase): result["levels"] for (cell, value, phase), result in zip(keys, found)}
+    levels, switch = {}, {}
+    for (cell, value, phase), result in zip(keys, found):
+        if phase == CAPTURE_PHASE:
+            switch[(cell.name, value)] = result["switch"]
+            levels.update({(cell.name, value, early): taken for early, taken in result["levels"].items()})
+        else:
+            levels[(cell.name, value, phase)] = result["levels"]
+    return levels, switch
 
 
-def cases_of(cell, levels):
+def cases_of(cell, levels, settings=None):
     """(cases, skipped): every net at both stored values in each phase in which it is struck, where the net has the
-    diffusion that collects charge of the sense its level needs; skipped holds (case, level) of the others."""
+    diffusion that collects charge of the sense its level needs; skipped holds (case, level) of the others. Where
+    settings are given, the nets of the latch holding while CLK is high are also struck in every early phase."""
     cases, skipped = [], []
+    early = set(early_nets(cell)) if settings else set()
     for net in sorted(cell.struck):
         for value in (1, 0):
-            for phase in cell.phases(net):
+            for phase in list(cell.phases(net)) + (settings.early if net in early else []):
                 case = Case(cell.name, net, value, phase)
                 holds = levels[(cell.name, value, phase)][0][net]
                 if cell.sense(net, holds):
@@ -263,12 +281,14 @@ def outcomes_of(pool, runs):
 
 def strike_all(cells, pool, header, vdd, settings=BENCH, scale=1.0, only=None, shared=()):
     """Searches of every case of every cell, each round of runs in one batch of the pool. The cells named in shared
-    run all their cases on the kit's shared ladder."""
-    levels = references(cells, pool, header, vdd, settings)
+    run all their cases on the kit's shared ladder; the others are also struck early in the master's hold phase."""
+    early = [cell.name for cell in cells if cell.name not in shared and early_nets(cell) and settings.early_ps]
+    levels, switch = references(cells, pool, header, vdd, settings, early)
+    settings = replace(settings, switch=tuple(sorted(switch.items())))
     by_name = {cell.name: cell for cell in cells}
     groups, skipped = [], []
     for cell in cells:
-        cases, left = cases_of(cell, levels)
+        cases, left = cases_of(cell, levels, settings if cell.name in early else None)
         skipped += left
         cases = [case for case in cases if only is None or only(case)]
         if cell.name in shared:
@@ -294,13 +314,13 @@ def strike_all(cells, pool, header, vdd, settings=BENCH, scale=1.0, only=None, s
                 group.take_for(search, charges, [outcomes[key] for key in taken])
         for group in groups:
             group.after_round()
-    return Plan([search for group in groups for search in group.searches], skipped, levels)
+    return Plan([search for group in groups for search in group.searches], skipped, levels, switch)
 
 
 def pair_strikes(cell, pairs, charges, pool, header, vdd):
     """Both nodes of each pair struck at once with each charge, at both stored values, in the hold phase of their
     latch; a pair with a node that cannot be struck in the sense of its level is left out and named."""
-    levels = references([cell], pool, header, vdd)
+    levels, _ = references([cell], pool, header, vdd)
     cases, jobs, skipped = [], [], []
     for first, second in pairs:
         phases = set(cell.phases(first)) & set(cell.phases(second))
@@ -347,7 +367,10 @@ def report(plan, cell, reference):
                 lines.append(f"{prefix}qcrit_fc = {shown(search.ladder[-1])} ({search.case}, survives every charge "
                              f"of the ladder, so {search.ladder[-1]:g} fC or more)")
     glitches = []
+    # Q is still moving when an early strike falls, so only the strikes at the bench's strike time give a glitch
     for search in own:
+        if early_offset(search.case.phase) is not None:
+            continue
         glitch = search.glitch_ps
         if glitch is not None:
             glitches.append(glitch)
