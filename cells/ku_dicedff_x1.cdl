@@ -31,11 +31,15 @@ MN_MC0 MCN MD VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MN_MC1 MC CKC MCN VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MP_MD MD MC VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MN_MD MD MA VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-* slave, written while CLK is high
-MN_TSA SA CKA MA VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MP_TSA SA NCKA MA VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
-MN_TSC SC CKC MC VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-MP_TSC SC NCKC MC VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+* slave, written from MB and MD through clocked inverters while CLK is high
+MP_TSA0 TSAP MB VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MP_TSA1 SA NCKA TSAP VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MN_TSA0 TSAN MB VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MN_TSA1 SA CKA TSAN VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP_TSC0 TSCP MD VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MP_TSC1 SC NCKC TSCP VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MN_TSC0 TSCN MD VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MN_TSC1 SC CKC TSCN VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MP_SA0 SAP SD VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MP_SA1 SA CKA SAP VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MN_SA0 SAN SB VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1

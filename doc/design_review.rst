@@ -662,3 +662,63 @@ The search of setup, hold and pulse width as implemented for the constraint tabl
      - CLK at 2.5074 ns is at 79 % of its swing at the end read
      - low
      - Held by the code, which times the end read from the end of the later ramp of clock and data
+
+The master's hold right after a capture
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 37
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Done
+   * - H1
+     - The slave's transmission gates pulled MA and MC toward mid supply at each capture, while the master's stacks alone held them
+     - MD, 1 stored, struck as the clock branches switch: 9.61 fC at tt, 5.86 fC at ss
+     - high
+     - The slave is written from MB and MD through clocked inverters; ``seu_dice`` strikes the master right after a capture
+
+The changed circuit and the bench's strikes right after a capture were written up as a plan (the requirements of the hardening row, the fault, the circuit before and after, the new cases and their first figures) and reviewed by one reviewer who had only that plan. The reviewer ran sketch schematics of both circuits, without layout parasitics, at tt and ss with the kit's models. The review came after the layout and the first runs of the changed cell, before its views were committed. Where the last column names a probe, it was a run of the bench's own decks on the extracted cell outside the project's tests, on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 37
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Done
+   * - E1
+     - A strike on DB after CLK rises and before the clock branches switch writes MA and MC at once, since DB drives both master inputs
+     - Sketch: 13.4 fC at ss and 14.8 fC at tt at the CLK edge, both circuits alike. Probe: 30 fC upsets at tt (CLK + 41 ps, 1 stored; CLK - 1 ps, 0 stored) and at ss (CLK + 0 ps, 0 stored), 45 fC at ss (CLK + 82 ps, 1 stored); 20 fC and less survive
+     - high
+     - Open, ``library:review:db_aperture`` in ``signoff/pending``. The master is still open there, as for a glitch on D. The reviewer's repair, a second data inverter for TMC with the two a sensitive pair, survived 45 fC in the sketch and is not built
+   * - E2
+     - The strikes right after a capture start only when the clock branches have switched, 120 to 200 ps after CLK
+     - Sketch of the old circuit: MC with 1 stored upset at 5.6 fC 60 ps after CLK at ss, below the 9.1 fC found at the switch
+     - medium
+     - Open, ``library:review:capture_gap``. Probe of the changed cell at ss: MA to MD at both values survived 45 fC at 0 to 160 ps after CLK. The bench starts at the switch, as the issue that asked for these cases sets it
+   * - E3
+     - The sense of a net with one kind of diffusion is read from its level, so a floating node near half the supply can be left out where a strike could still move it
+     - Sketch: TSAP at 0.683 V at ss with 1 stored, SAN at 0.549 V against a mid level of 0.540 V
+     - medium
+     - Open, ``library:review:sense_by_level``. Every case of the bench still strikes only in a sense that the net's diffusion allows
+   * - E4
+     - The slave is not struck right after the falling edge, where SA and SC dip together while the master is written with the opposite value
+     - Sketch, no strike: SA and SC dip to 8.1 % of the supply at ss (6.3 % with the transmission gates); 200 strikes of the slave's nets there survived 45 fC
+     - medium
+     - Open, ``library:review:slave_early``. The capture transient's low phase is 0.8 ns, too short to judge such strikes
+   * - E5
+     - At ss the strike at the switch falls inside D's ramp back to the opposite
+     - D ramps from 1.98 to 2.02 ns, the strike falls at 1.990 to 1.992 ns
+     - low
+     - Kept: D moves 200 ps after the edge as the issue's cases do, so the first strike meets the data move as it would in a pipeline
+   * - E6
+     - The new cases cost more than the bench's share allows
+     - About 410 s of simulation for the master's cases at both corners, 4 transients each
+     - medium
+     - Open, ``library:budget:benches`` with the measured 1,263 s; a ladder that starts at 45 fC for storage nets would change the architecture's ladders and is not done

@@ -10,12 +10,12 @@ from test_sequential import flip_flop_figures
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "ku_dicedff_x1"
 # runs of each step of ku_dicedff_x1 at each corner: CLK to Q at each of the 7 transitions, the data pin, leakage,
-# 16 points and 3 diagonal midpoints a setup or hold table, and 4 points a pulse width table; at ss two brackets of the
-# hold table with D rising miss and are moved
+# 16 points and 3 diagonal midpoints a setup or hold table, and 4 points a pulse width table; MOVED holds the brackets
+# that miss and are moved, none with the committed tables
 RUNS = {"CLK->Q": 7, "D with CLK held": 1, "leakage": 1, "setup_rising D rise against CLK": 19, "setup_rising D fall against CLK": 19,
         "hold_rising D rise against CLK": 19, "hold_rising D fall against CLK": 19, "min_pulse_width CLK high": 4,
         "min_pulse_width CLK low": 4}
-MOVED = {"tt": {}, "ss": {"hold_rising D rise against CLK": 2}}
+MOVED = {"tt": {}, "ss": {}}
 
 
 def boundaries(corner, grid):

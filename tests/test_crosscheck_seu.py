@@ -158,3 +158,19 @@ def test_the_switch_of_the_clock_branches_holds_against_a_separate_deck(tmp_path
     print(message)
     assert 50 < (separate - capture.store) * 1000 < 400, message
     assert bench == pytest.approx(separate, abs=0.003), message
+
+
+# the master's cases right after a capture, where the unrepaired cell upset at 9.6 fC at tt
+EARLY_CASES = (("MD", 1, "early0"), ("MA", 1, "early50"))
+
+
+def test_the_early_cases_hold_at_half_step(tmp_path):
+    cell = dice()
+    full = searched(tmp_path, cell, EARLY_CASES)
+    half = searched(tmp_path, cell, EARLY_CASES, BENCH, 0.5)
+    lines = [f"{CELL} {case}: {sorted((charge, outcome.upset) for charge, outcome in full[case].outcomes.items())} on the bench, "
+             f"{sorted((charge, outcome.upset) for charge, outcome in half[case].outcomes.items())} at half step" for case in EARLY_CASES]
+    print("\n".join(lines))
+    for case, line in zip(EARLY_CASES, lines):
+        assert {charge: outcome.upset for charge, outcome in full[case].outcomes.items()} == \
+            {charge: outcome.upset for charge, outcome in half[case].outcomes.items()}, line

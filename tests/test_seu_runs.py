@@ -17,9 +17,9 @@ RECORD = ROOT / "tests" / "cases" / "seu_dice_runs_tt.csv"
 EXTRACTED = ROOT / "build" / "extracted"
 CELL, REFERENCE = "ku_dicedff_x1", "sg13g2_dfrbp_1"
 # transients of each cell at tt: its runs without a strike and one for each charge struck
-HELD = {CELL: 670, REFERENCE: 121}
+HELD = {CELL: 658, REFERENCE: 121}
 # starts of ngspice of each cell with 8 workers, which share the transients of one cell, value and phase
-HELD_STARTS = {CELL: 80, REFERENCE: 29}
+HELD_STARTS = {CELL: 70, REFERENCE: 29}
 
 
 class ReplayError(AssertionError):

@@ -316,12 +316,13 @@ def dice_cell(netlist):
 def test_every_internal_net_is_struck_and_the_clock_nets_in_both_phases(tmp_path):
     cell = dice_cell(dice(tmp_path))
     assert set(cell.struck) == {"NCKA", "CKA", "NCKC", "CKC", "DB", "MA", "MB", "MC", "MD", "MAP", "MAN", "MCP", "MCN",
-                                "SA", "SB", "SC", "SD", "SAP", "SAN", "SCP", "SCN", "QN", "Q"}
+                                "TSAP", "TSAN", "TSCP", "TSCN", "SA", "SB", "SC", "SD", "SAP", "SAN", "SCP", "SCN", "QN", "Q"}
     for net in ("NCKA", "CKA", "NCKC", "CKC", "QN", "Q"):
         assert cell.phases(net) == ("high", "low")
     for net in ("MA", "MAP", "MCN", "DB"):
         assert cell.phases(net) == ("high",)
-    for net in ("SB", "SAN", "SCP"):
+    # the inner nets of the clocked inverters that write the slave end on SA or SC alone, so the slave owns them
+    for net in ("SB", "SAN", "SCP", "TSAP", "TSCN"):
         assert cell.phases(net) == ("low",)
 
 

@@ -11,8 +11,8 @@ module ku_dicedff_x1 (D, CLK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.5272, 0.4345);
-    $setuphold(posedge CLK, D, 0.2182, 0.0702);
+    (posedge CLK => (Q +: D)) = (0.5007, 0.4052);
+    $setuphold(posedge CLK, D, 0.1527, -0.0709);
   endspecify
 endmodule
 `endcelldefine

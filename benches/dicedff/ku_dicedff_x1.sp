@@ -40,7 +40,8 @@ foreach case 1 2
   let settle = settles[$case - 1]
   let femto = load * 1e15
   alter cload $&load
-  tran 5p 42n 0 5p
+  * from 0 V on every node: a DICE in hold has several operating points, and gmin stepping fails on the schematic
+  tran 5p 42n 0 5p uic
   let rail = v(vdd)[0]
   let half = rail / 2
   let index = 0

@@ -9,7 +9,7 @@ KuDice is a library of upset-hardened register cells for IHP SG13G2, with the co
 | `ku_inv_x1` | inverter | 1.44 by 5.04 | layout, LEF, Liberty, Verilog, datasheet |
 | `ku_buf_x4` | buffer, two stages, four-finger output | 3.84 by 5.04 | layout, LEF, Liberty, Verilog, datasheet |
 | `ku_tap` | well and substrate tap, one site | 0.48 by 5.04 | layout, LEF, Liberty (physical only), Verilog, datasheet |
-| `ku_dicedff_x1` | rising-edge D flip-flop, master and slave latches each a clock-gating based DICE, two clock branches | 27.84 by 5.04 | layout, LEF, Liberty, Verilog, datasheet, spacing report |
+| `ku_dicedff_x1` | rising-edge D flip-flop, master and slave latches each a clock-gating based DICE, two clock branches | 29.76 by 5.04 | layout, LEF, Liberty, Verilog, datasheet, spacing report |
 
 The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Each kit cell is given twice. The "same bench" figures are the kit cell run through the project's own characteriser on the netlist that `signoff extract` gives of the kit's GDS, as the KuDice cells are (`doc/comparison/kit_bench_tt_1p20V_25C.lib`, from `make kit` and `make comparison` on 2026-12-21), and only these compare like with like. The "kit Liberty" figures are read from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, which was made with a buffer driving each input, so its delays are longer than a straight ramp gives (by 6 to 14 % in these tables). The KuDice figures are from `lib/kudice_tt_1p20V_25C.lib` as written by `make lib` on 2026-12-21. Delays are at an input transition of 0.0966 ns and a load of 0.0234 pF, rise and fall, interpolated where the kit's load index differs, and the kit's rows are 3.78 um high. `tests/test_readme.py` compares every figure of these tables with those three files, and every size above with the committed LEF, to the digits printed.
 
@@ -19,19 +19,19 @@ The cells beside the kit's cells of the same function, at tt (1.20 V, 25 C). Eac
 | `ku_buf_x4` | 19.35 | 0.0943 / 0.0977 | 6.173 | `sg13g2_buf_4` | 14.52 | 0.1156 / 0.1042 | 4.132 | 0.1311 / 0.1156 | 3.702 |
 | `ku_tap` | 2.419 | | | none | | | | | |
 
-The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held at 1), from the same files. CLK to Q is at a CLK transition of 0.0966 ns and a load of 0.0234 pF. Setup and hold are at a D and CLK transition of 0.0966 ns, a point of the 4 by 4 tables of both libraries' same-bench files and interpolated in the kit's own, for D rising and falling. The clock energy per cycle is the CLK pin's rise and fall energy with D held, at a CLK transition of 0.0966 ns. No ratio is given for hold, whose figures lie on both sides of zero. The hold of `ku_dicedff_x1` with D rising is positive, so D must stay 70 ps after the rising edge of CLK.
+The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held at 1), from the same files. CLK to Q is at a CLK transition of 0.0966 ns and a load of 0.0234 pF. Setup and hold are at a D and CLK transition of 0.0966 ns, a point of the 4 by 4 tables of both libraries' same-bench files and interpolated in the kit's own, for D rising and falling. The clock energy per cycle is the CLK pin's rise and fall energy with D held, at a CLK transition of 0.0966 ns. No ratio is given for hold, which is negative in every column, so D may change shortly before the rising edge of CLK.
 
 | Figure | `ku_dicedff_x1` | `sg13g2_dfrbp_1`, same bench | `sg13g2_dfrbp_1`, kit Liberty | Ratio, same bench |
 |---|---|---|---|---|
-| Area (um2) | 140.3 | 52.62 | 52.62 | 2.67 |
-| CLK to Q rise / fall (ns) | 0.5272 / 0.4345 | 0.2587 / 0.2478 | 0.2866 / 0.2616 | 2.04 / 1.75 |
-| Setup, D rise / fall (ns) | 0.2060 / 0.2182 | 0.1555 / 0.1444 | 0.1258 / 0.1232 | 1.32 / 1.51 |
-| Hold, D rise / fall (ns) | 0.0702 / -0.0066 | -0.0417 / -0.0445 | -0.0688 / -0.0408 | |
-| Clock energy per cycle (fJ) | 60.31 | 21.09 | 31.02 | 2.86 |
-| CLK capacitance (fF) | 12.75 | 3.308 | 2.796 | 3.86 |
-| D capacitance (fF) | 2.672 | 2.05 | 1.55 | 1.30 |
+| Area (um2) | 150.0 | 52.62 | 52.62 | 2.85 |
+| CLK to Q rise / fall (ns) | 0.5007 / 0.4052 | 0.2587 / 0.2478 | 0.2866 / 0.2616 | 1.94 / 1.64 |
+| Setup, D rise / fall (ns) | 0.1291 / 0.1527 | 0.1555 / 0.1444 | 0.1258 / 0.1232 | 0.83 / 1.06 |
+| Hold, D rise / fall (ns) | -0.1173 / -0.0709 | -0.0417 / -0.0445 | -0.0688 / -0.0408 | |
+| Clock energy per cycle (fJ) | 62.18 | 21.09 | 31.02 | 2.95 |
+| CLK capacitance (fF) | 11.21 | 3.308 | 2.796 | 3.39 |
+| D capacitance (fF) | 2.474 | 2.05 | 1.55 | 1.21 |
 
-`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its CLK to Q is 2.04 times the kit flip-flop's rising and 1.75 times falling, because the slave's transmission gates share charge with MA and MC at the rising edge, as the architecture's bench found. Its strike bench `seu_dice` struck every internal net at both stored values, each in the sense that a particle can give it from the net's diffusions (`make seu` at tt and ss, 2026-12-20), and found no critical charge below 200 fC at either corner, against 7.34 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 144 ps at tt and 215 ps at ss, after a strike on SB. That run took 676 s of simulation for both corners on 8 cores, the CPU time of its ngspice runs, and 777 s under `signoff run` (the bench prints it for each cell and corner). `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
+`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its slave is written from the master's nodes MB and MD through two clocked inverters, so no channel joins a slave node to a master node. Its CLK to Q is 1.94 times the kit flip-flop's rising and 1.64 times falling. Its strike bench `seu_dice` struck every internal net at both stored values, each in the sense that a particle can give it from the net's diffusions, 1.5 ns before the clock edge that ends the net's hold phase, and struck every net of the master again 0, 50, 100 and 150 ps after the clock branches switch on a capture that moves Q (tt and ss, 2026-12-21). It found no critical charge below 200 fC in any of these cases at either corner, against 7.34 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 172 ps at tt and 274 ps at ss, after a strike on SB. That run took 1,263 s of simulation for both corners, with tt and ss at once on 4 workers each on 8 cores (the CPU time of its ngspice runs, which the bench prints for each cell and corner), and 1,141 s under `signoff run` on the same day, over the bench's share of about 800 s, so the budget is listed in `signoff/pending`. `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
@@ -74,7 +74,7 @@ Each Verilog model of a characterised cell takes its delays from the typical Lib
 
 The kit's `sg13g2_inv_1`, `sg13g2_buf_4` and `sg13g2_dfrbp_1` are measured by the same code on the netlist that `signoff extract` gives of the kit's own GDS, the same kind of netlist as the library's cells, with `RESET_B` held at 1 (`make kit`, from the descriptions in `benches/kit`). Their results go to `build/kit/char/` and their Liberty files, written by the same command, to `build/kit/`, from where `make comparison` copies them to `doc/comparison/`. They are comparison figures only: no kit cell is in `lib/` or in the library's sign-off list. The kit's own Liberty files were made with a buffer driving each input, so their figures are quoted only as a second column.
 
-`ku_dicedff_x1` at both corners took 954 s of simulation in 189 ngspice runs (447.7 s at tt and 506.2 s at ss, `make lib` on 2026-12-21 on 8 cores), the CPU time of its runs, against its share of about 600 s of the 12-minute budget on 8 cores for every cell of the library. The characteriser before this one took 3,583 s in 536 runs for the same cell on the same day, and about 2,600 s on 2026-12-20, so the seconds of one day can differ from another's by a third. Scaled by device count (`ku_scdrldff_x1` 2.5 times `ku_dicedff_x1`, `ku_dicedff2_x1` twice and `ku_dicedff4_x1` four times), the four flip-flops of the library would take about 9,100 s of simulation, about 19 minutes on 8 cores, so the budget is not met yet and stays open in `signoff/pending`. `ku_buf_x4` took 99 s and `ku_inv_x1` 27 s in the same run.
+`ku_dicedff_x1` at both corners took 1,048 s of simulation in 186 ngspice runs (540.6 s at tt and 507.8 s at ss, `make lib` on 2026-12-21 on 8 cores), the CPU time of its runs, against its share of about 600 s of the 12-minute budget on 8 cores for every cell of the library. Scaled by device count (`ku_scdrldff_x1` 2.5 times `ku_dicedff_x1`, `ku_dicedff2_x1` twice and `ku_dicedff4_x1` four times), the four flip-flops of the library would take about 10,000 s of simulation, about 21 minutes on 8 cores, so the budget is not met yet and stays open in `signoff/pending`. `ku_buf_x4` took 105 s and `ku_inv_x1` 25 s in a run of `make lib` on the same day.
 
 ## Sign-off
 
@@ -94,20 +94,20 @@ Between the NMOS and PMOS strips lies the gate band. Each gate runs straight up 
 
 Routing starts with every net in name order and then takes only the contested nets again. A contested set gains history on every element in it, used or not, so a net cannot leave a contest by moving to the next element of the same set. Once no set is contested, the gaps and small pieces of each net are filled and grown. A filler that another net's metal blocks is a contest: the nets in its way are routed again with the net that needs it, and the history near the filler rises. Corners of one net nearer than the spacing, necks narrower than the width and two contacts or vias of one net nearer than their spacing are contests of that net with itself. When the count of contested nets has not fallen for `search.stall` passes, each contested net takes one uncontested net with it: the one whose elements its search would take most if that net cost nothing. The work is bounded by a count of node expansions per cell (`search.expansions`), and a net that cannot be routed stops the build with its name. Each dimension drawn is a rule or a template entry, and `build/trace/CELL.json` records the expression that gave each one, and the rank, added sites, passes and node expansions of the plan that routed.
 
-The build stops at the first ranked plan that routes. `make plans` measures convergence apart from the build and outside CI: it routes each of the best twelve plans of every flip-flop and generator case on its own, with a fresh count of node expansions, one plan per core, and writes `build/reports/plans.csv` with the cell, plan, order, added sites, width, result (routed, or the net still contested), passes and node expansions of each. The cost schedule of `search` is tuned on the library's cells, `mux2_tg` and `dice_latch_probe` alone, and the other cases are reported apart. A run of `make plans` on 2026-12-20 took 54 s on 8 cores. `ku_dicedff_x1` routed in 12 of its 12 plans, after 19 to 151 passes, `mux2_tg` in 8 (not at its narrowest width of 5.28 um) and `dice_latch_probe` in 12. Of the cases the schedule was not tuned on, `latch_tg`, `dffr_ms`, `sdff_ms` and `mux2_aoi` routed in 12 each.
+The build stops at the first ranked plan that routes. `make plans` measures convergence apart from the build and outside CI: it routes each of the best twelve plans of every flip-flop and generator case on its own, with a fresh count of node expansions, one plan per core, and writes `build/reports/plans.csv` with the cell, plan, order, added sites, width, result (routed, or the net still contested), passes and node expansions of each. The cost schedule of `search` is tuned on the library's cells, `mux2_tg` and `dice_latch_probe` alone, and the other cases are reported apart. In a run of `make plans` on 2026-12-21, `ku_dicedff_x1` routed in 11 of its 12 plans, after 29 to 280 passes, while its plan 3 at 29.76 um still contested CKA after 400 passes; `mux2_tg` routed in 8 (not at its narrowest width of 5.28 um) and `dice_latch_probe` in 12. Of the cases the schedule was not tuned on, `latch_tg`, `dffr_ms`, `sdff_ms` and `mux2_aoi` routed in 12 each.
 
 Pins are vertical Metal1 bars on Metal2 tracks, two Metal1 tracks long, and the Metal2 above each bar is kept clear over the bar's span for the block router's landing. Cells of kind flipflop also route Metal2 horizontally, on every Metal1 track and on the two tracks beside the rails (0.42 and 4.62 um), which the rails close to Metal1 alone, and carry open tap rings: the rail tap bands joined by bars of tap diffusion at both sides and between device groups, open toward the gate band. Every internal net of a flip-flop carries a Metal1 label.
 
 The generator is also judged on circuits of its own, in `tests/cases/cells`: a 2:1 multiplexer with transmission gates (`mux2_tg`), a transparent latch with clocked feedback (`latch_tg`), a master-slave flip-flop with asynchronous reset (`dffr_ms`), a DICE latch (`dice_latch_probe`), a scan flip-flop whose and-or-invert multiplexer selects D or SI in front of a master-slave flip-flop (`sdff_ms`, 32 devices) and a 2:1 multiplexer built as an and-or-invert gate between an inverter on S and an output inverter (`mux2_aoi`, 12 devices). `make test` draws them into `build/cases/` and runs `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` on them after the unit tests. The SPICE decks in `benches/cases` show that every case but the DICE latch works.
 
-Layout times are from `benchmarks/layout.py` (the script of `make benchmark`) on an 8-core machine on 2026-12-20, while `.ci/run` of a clean clone ran beside it. Each run draws one cell in a fresh Python process on one core, about 0.3 s of which is start-up, and the figure is the median of 5 runs. The four cells of the library took 23.62 s together, against a budget of 60 s on 8 cores for every cell of the library, and the generator's six cases 70.75 s. `mux2_tg` takes most of that, since its four plans at 5.28 um each run all 400 passes before the first plan one site wider routes.
+Layout times are from `benchmarks/layout.py` (the script of `make benchmark`) on an 8-core machine, for the library's cells on 2026-12-21 while a few ngspice runs of a review ran beside it, and for the generator's cases on 2026-12-20 while `.ci/run` of a clean clone ran beside it. Each run draws one cell in a fresh Python process on one core, about 0.3 s of which is start-up, and the figure is the median of 5 runs. The four cells of the library took 26.43 s together, against a budget of 60 s on 8 cores for every cell of the library, and the generator's six cases 70.75 s. `mux2_tg` takes most of that, since its four plans at 5.28 um each run all 400 passes before the first plan one site wider routes.
 
 | Cell | Width (um) | Layout (s) |
 |---|---|---|
-| `ku_inv_x1` | 1.44 | 0.66 |
-| `ku_buf_x4` | 3.84 | 1.34 |
-| `ku_tap` | 0.48 | 0.60 |
-| `ku_dicedff_x1` | 27.84 | 21.03 |
+| `ku_inv_x1` | 1.44 | 0.76 |
+| `ku_buf_x4` | 3.84 | 1.44 |
+| `ku_tap` | 0.48 | 0.68 |
+| `ku_dicedff_x1` | 29.76 | 23.54 |
 | `mux2_tg` (case) | 5.76 | 49.06 |
 | `latch_tg` (case) | 8.16 | 2.85 |
 | `dffr_ms` (case) | 12.96 | 4.58 |
