@@ -535,7 +535,7 @@ def switch_time(times, columns, start, vdd, where):
             if times[k] <= start * 1e-9:
                 continue
             low, high = values[k - 1] - half, values[k] - half
-            if low == 0 or low * high < 0 or high == 0:
+            if low * high <= 0:
                 share = low / (low - high) if low != high else 0.0
                 found[net] = (times[k - 1] + share * (times[k] - times[k - 1])) * 1e9
                 break
@@ -550,22 +550,21 @@ def reference_run(cell, value, phase, header, vdd, settings=BENCH):
     """The run without a strike. For the capture phase it also measures when the clock branches have switched after
     the capturing edge, and gives the levels of every early phase at its own strike time."""
     struck = sorted(set(cell.struck) | set(cell.storage_nets))
-    clocks = sorted(cell.clocks) if phase == CAPTURE_PHASE else []
-    probes = struck + [net for net in clocks if net not in struck]
-    text = deck(cell, value, phase, [], header, vdd, settings, probes=probes)
+    text = deck(cell, value, phase, [], header, vdd, settings, probes=struck)
     where = f"{cell.name}, stored {value}, CLK {phase}, no strike"
     timeline = settings.timeline(cell.name, value, phase)
 
     def collect(folder):
-        waves = waves_of(folder, len(probes) + 1)
+        waves = waves_of(folder, len(struck) + 1)
         if phase != CAPTURE_PHASE:
             return {"levels": reference_levels(waves, cell, value, timeline, vdd, struck)}
-        times, columns = waves[0], dict(zip(probes, waves[2:]))
-        switched = switch_time(times, {net: columns[net] for net in clocks}, timeline.store, vdd, where)
+        # the clock branches are struck nets, so the run already writes them
+        columns = dict(zip(struck, waves[2:]))
+        switched = switch_time(waves[0], {net: columns[net] for net in sorted(cell.clocks)}, timeline.store, vdd, where)
         levels = {}
         for offset in settings.early_ps:
             early = replace(timeline, strike=early_strike(switched, offset))
-            levels[early_phase(offset)] = reference_levels(waves[:len(struck) + 2], cell, value, early, vdd, struck)
+            levels[early_phase(offset)] = reference_levels(waves, cell, value, early, vdd, struck)
         return {"switch": switched, "levels": levels}
     return Run(where, text, ("done",), collect=collect)
 
