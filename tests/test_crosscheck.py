@@ -23,18 +23,20 @@ def typical_library():
     return found
 
 
-def simulate(folder, cell, body):
-    """The ngspice log of one deck that holds the cell between VDD and VSS at the tt corner."""
+def simulate(folder, cell, body, process="tt", vdd=VDD, temp=TEMP, may_stop=False):
+    """The ngspice log of one deck that holds the cell between VDD and VSS, at the tt corner unless told. With
+    may_stop, a transient that stops with a time step too small is returned for the caller to run again."""
     netlist = EXTRACTED / f"{cell}.spice"
     assert netlist.is_file(), f"{netlist} is missing (make extract)"
-    deck = [f"* {cell} cross-check", f".lib {kit_folder() / 'models' / 'cornerMOSlv.lib'} mos_tt", f".temp {TEMP:g}",
-            f".include {netlist}", f"vdd vdd 0 {VDD:g}", "vss vss 0 0", *body, ".end"]
+    deck = [f"* {cell} cross-check", f".lib {kit_folder() / 'models' / 'cornerMOSlv.lib'} mos_{process}", f".temp {temp:g}",
+            f".include {netlist}", f"vdd vdd 0 {vdd:g}", "vss vss 0 0", *body, ".end"]
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder)))
     log = result.stdout + result.stderr
-    assert result.returncode == 0 and not any(word in log.lower() for word in ("error", "aborted", "too small")), log
+    refused = ("error",) if may_stop else ("error", "aborted", "too small")
+    assert result.returncode == 0 and not any(word in log.lower() for word in refused), log
     return log
 
 

@@ -4,7 +4,8 @@ import re
 import pytest
 
 from kudice.characterise import liberty
-from test_crosscheck import LIBRARY, VDD, integral, sample, simulate, typical_library
+from kudice.simulate.corners import load_corners
+from test_crosscheck import LIBRARY, ROOT, VDD, integral, sample, simulate, typical_library
 
 CELL = "ku_dicedff_x1"
 LOAD = 0.0234
@@ -14,17 +15,17 @@ PUSHOUT = 1.1
 MAX_STEPS_PS = (5, 4, 3)
 
 
-def find(group, kind, name=None, **attributes):
+def find(group, kind, name=None, path=LIBRARY, **attributes):
     """The one child group of a kind, name and attributes, or a failure naming the Liberty file and line."""
     found = [child for child in group.all(kind) if (name is None or child.name == name)
              and all(child.attributes.get(key) == value for key, value in attributes.items())]
     wanted = " ".join([kind, *([name] if name else []), *(f"{key} {value}" for key, value in attributes.items())])
-    assert len(found) == 1, f"{LIBRARY}:{group.line}: {group.kind} {group.name} has {len(found)} groups {wanted}, not one"
+    assert len(found) == 1, f"{path}:{group.line}: {group.kind} {group.name} has {len(found)} groups {wanted}, not one"
     return found[0]
 
 
-def lookup(group, kind, library, *point):
-    return liberty.table(find(group, kind), library, f"{LIBRARY}: ").at(*point)
+def lookup(group, kind, library, *point, path=LIBRARY):
+    return liberty.table(find(group, kind, path=path), library, f"{path}: ").at(*point)
 
 
 def rounded(figures, digits=4):
@@ -37,12 +38,12 @@ def ramp_ns(library, slew):
     return slew * library.number("slew_derate_from_library") * 100 / (upper - lower)
 
 
-def pwl(first, edges, ramp):
+def pwl(first, edges, ramp, vdd=VDD):
     """A rail-to-rail PWL source from level first, one edge centred on each time of edges (ns)."""
     points, level = [(0.0, first)], first
     for at in edges:
-        points += [(at - ramp / 2, level), (at + ramp / 2, VDD - level)]
-        level = VDD - level
+        points += [(at - ramp / 2, level), (at + ramp / 2, vdd - level)]
+        level = vdd - level
     return " ".join(f"{time * 1000:.3f}p {value:g}" for time, value in points)
 
 
@@ -50,20 +51,22 @@ def stopped(log):
     return "timestep too small" in log.lower() or "simulation(s) aborted" in log.lower()
 
 
-def transient(folder, name, body, stop, probes):
-    """Waveforms (times in ns) of one transient to stop ns, at the first maximum step at which ngspice runs to the end."""
-    for step in MAX_STEPS_PS:
+def transient(folder, name, body, stop, probes, steps=MAX_STEPS_PS, corner=None):
+    """Waveforms (times in ns) of one transient to stop ns, at the first maximum step at which ngspice runs to the end;
+    at the tt corner, or at corner (a Corner of the specification)."""
+    at = {} if corner is None else {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
+    for step in steps:
         run = folder / f"{name}_{step}ps"
         run.mkdir()
         control = [".control", f"tran 1p {stop:g}n 0 {step}p", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc"]
-        if stopped(simulate(run, CELL, [*body, *control])):
+        if stopped(simulate(run, CELL, [*body, *control], may_stop=True, **at)):
             continue
         rows = [[float(word) for word in line.split()] for line in (run / "wave.txt").read_text().splitlines()]
         assert rows and rows[-1][0] * 1e9 > stop - 1e-6, f"{run / 'wave.txt'}: ends before {stop:g} ns"
         waves = {"time": [row[0] * 1e9 for row in rows]}
         waves.update((probe, [row[2 * k + 1] for row in rows]) for k, probe in enumerate(probes))
         return waves
-    raise AssertionError(f"{folder / name}: ngspice stopped with a timestep too small at each maximum step {MAX_STEPS_PS} ps")
+    raise AssertionError(f"{folder / name}: ngspice stopped with a timestep too small at each maximum step {steps} ps")
 
 
 def crossings(times, values, level, rising, start, end):
@@ -321,6 +324,97 @@ def test_clock_to_q_matches_separate_deck(tmp_path, slew, load, share, floor):
         assert abs(figures[edge] - simulated[edge]) <= max(floor, share * simulated[edge]), message
 
 
+# Q's transition in the least load's column, where Q's edge is shortest (about 18 ps at tt), against a deck at a
+# 2 ps step; the characteriser's own CLK to Q deck at a 1 ps step gave 18.15 and 17.72 ps at tt and the fastest
+# clock (2026-12-21), this deck 18.2 and 17.7 ps
+PENDING = ROOT / "signoff" / "pending"
+# the specification's tolerance of a re-simulated table point: 5 % or 2 ps, the looser of the two
+TRANSITION_SHARE = 0.05
+TRANSITION_FLOOR = 0.002
+EDGE_STEPS_PS = (2, 2.5, 1.5)
+# a phase of the clock is its ramp and this much, past the CLK to Q delay and Q's edge at ss (1.35 ns at the
+# slowest clock)
+PHASE_NS = 2.0
+
+
+def within(figure, simulated):
+    return abs(figure - simulated) <= max(TRANSITION_FLOOR, TRANSITION_SHARE * simulated)
+
+
+def listed(path=PENDING):
+    """The keys of signoff/pending: the first word of each line that is not blank or a comment."""
+    assert path.is_file(), f"{path} is missing"
+    keys = set()
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key = line.split()[0]
+        assert ":" in key and len(line.split()) > 1, f"{path}:{number}: not a key and its reason: {line!r}"
+        keys.add(key)
+    return keys
+
+
+def corner_library(corner):
+    path = ROOT / "build" / "lib" / f"{corner.library}.lib"
+    assert path.is_file(), f"{path} is missing (make lib)"
+    return path, liberty.read(path)
+
+
+def transition_key(corner, slew):
+    return f"library:transition:{CELL}/{corner.name}/{slew:g}"
+
+
+def edge_transitions(where, waves, vdd, captures_at, phase):
+    """Q's 20 % to 80 % time of the rise at the first capture and of the fall at the second, in ns."""
+    times, q = waves["time"], waves["v(q)"]
+    found = {}
+    for edge, at in zip(("rise", "fall"), captures_at):
+        rising = edge == "rise"
+        low = crossings(times, q, 0.2 * vdd, rising, at, at + phase)
+        high = crossings(times, q, 0.8 * vdd, rising, at, at + phase)
+        assert len(low) == 1 and len(high) == 1, f"{where}: Q crosses 20 % {len(low)} and 80 % {len(high)} times on its {edge}"
+        found[edge] = abs(high[0] - low[0])
+    return found
+
+
+def judged(key, keys, message, figures, simulated):
+    """Each edge within the tolerance, or a miss that signoff/pending lists; a listed point that holds fails, so that
+    its row goes."""
+    held = all(within(figures[edge], simulated[edge]) for edge in simulated)
+    if key in keys:
+        assert not held, f"{message}; {key} holds and its row in signoff/pending can go"
+        print(f"listed miss {key}: {message}")
+        return
+    assert held, f"{message}; past 5 % and 2 ps, and not in signoff/pending"
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+@pytest.mark.parametrize("column", [0, -1], ids=["fast_clock", "slow_clock"])
+def test_q_transition_at_the_least_load_matches_a_fine_deck(tmp_path, corner_name, column):
+    corner = next(found for found in load_corners(ROOT / "signoff" / "kudice.limits.toml") if found.name == corner_name)
+    path, library = corner_library(corner)
+    timing = find(find(find(library, "cell", CELL, path), "pin", "Q", path), "timing", path=path, related_pin="CLK",
+                  timing_type="rising_edge")
+    table = liberty.table(find(timing, "rise_transition", path=path), library, f"{path}: ")
+    slew, load = table.index_1[column], table.index_2[0]
+    figures = {edge: lookup(timing, f"{edge}_transition", library, slew, load, path=path) for edge in ("rise", "fall")}
+
+    # CLK captures D low, then high (Q rises), then low (Q falls); D moves halfway through each low phase
+    vdd, ramp = corner.vdd, ramp_ns(library, slew)
+    phase = ramp + PHASE_NS
+    clock = [ramp / 2 + 0.5 + k * phase for k in range(5)]
+    data = [(clock[1] + clock[2]) / 2, (clock[3] + clock[4]) / 2]
+    body = [f"vclk clk 0 pwl({pwl(0.0, clock, ramp, vdd)})", f"vd d 0 pwl({pwl(0.0, data, ramp_ns(library, 0.0966), vdd)})",
+            f"xdut d clk q vdd vss {CELL}", f"cload q 0 {load:g}p"]
+    waves = transient(tmp_path, "transition", body, clock[-1] + phase, ["v(clk)", "v(q)"], EDGE_STEPS_PS, corner)
+    starts = [at - ramp / 2 for at in (clock[2], clock[4])]
+    simulated = edge_transitions(tmp_path, waves, vdd, starts, phase)
+    message = (f"{path}:{timing.line}: {CELL} {corner.name} Q transition at CLK {slew:g} ns, {load:g} pF: "
+               f"Liberty {rounded(figures)} ns, deck at {EDGE_STEPS_PS[0]} ps {rounded(simulated)} ns")
+    print(message)
+    judged(transition_key(corner, slew), listed(), message, figures, simulated)
+
+
 # helpers
 def test_capture_takes_a_pushout_up_to_the_limit():
     assert captures(0.55, 0.5)
@@ -408,3 +502,47 @@ def test_capture_delay_needs_q_at_its_new_rail(q, delay):
 def test_capture_delay_refuses_q_off_the_old_rail():
     with pytest.raises(AssertionError, match="deck: Q is at 1.2 V before the capture at 2.5 ns"):
         capture_delays("deck", capture_waves([VDD] * 8), [2.5], 0.0)
+
+
+@pytest.mark.parametrize("simulated", [0.018, 0.1])
+def test_a_transition_just_past_the_tolerance_is_a_miss_either_side(simulated):
+    allowed = max(TRANSITION_FLOOR, TRANSITION_SHARE * simulated)
+    for sign in (1, -1):
+        assert within(simulated + sign * allowed * 0.999, simulated)
+        assert not within(simulated + sign * allowed * 1.001, simulated)
+
+
+def test_a_listed_miss_passes_and_an_unlisted_one_fails():
+    figures, simulated = {"rise": 0.0233, "fall": 0.0177}, {"rise": 0.0182, "fall": 0.0177}
+    judged("k:a", {"k:a"}, "deck", figures, simulated)
+    with pytest.raises(AssertionError, match="not in signoff/pending"):
+        judged("k:a", {"k:b"}, "deck", figures, simulated)
+    # either edge past the tolerance is a miss
+    with pytest.raises(AssertionError, match="not in signoff/pending"):
+        judged("k:a", set(), "deck", {"rise": 0.0182, "fall": 0.0233}, {"rise": 0.0182, "fall": 0.0177})
+
+
+def test_a_listed_point_that_holds_fails_so_that_its_row_goes():
+    with pytest.raises(AssertionError, match="k:a holds and its row"):
+        judged("k:a", {"k:a"}, "deck", {"rise": 0.0183, "fall": 0.0177}, {"rise": 0.0182, "fall": 0.0177})
+
+
+def test_pending_keys_are_read_and_a_garbled_or_missing_list_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n\nlibrary:transition:x/tt/0.0186   the reason\n")
+    assert listed(path) == {"library:transition:x/tt/0.0186"}
+    path.write_text("library:transition:x/tt/0.0186   the reason\nno key here\n")
+    with pytest.raises(AssertionError, match=re.escape(f"{path}:2: not a key")):
+        listed(path)
+    with pytest.raises(AssertionError, match="is missing"):
+        listed(tmp_path / "none")
+
+
+def test_an_edge_without_one_crossing_of_each_threshold_fails():
+    times = [0.0, 1.0, 1.01, 1.02, 2.0, 3.0, 3.01, 3.02, 4.0]
+    q = [0.0, 0.0, 0.6, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2]
+    waves = {"time": times, "v(q)": q}
+    with pytest.raises(AssertionError, match="deck: Q crosses 20 % 0 and 80 % 0 times on its fall"):
+        edge_transitions("deck", waves, 1.2, [0.5, 2.5], 1.5)
+    q[5:] = [1.2, 0.6, 0.0, 0.0]
+    assert edge_transitions("deck", waves, 1.2, [0.5, 2.5], 1.5) == pytest.approx({"rise": 0.012, "fall": 0.012})
