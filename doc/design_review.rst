@@ -722,3 +722,21 @@ The changed circuit and the bench's strikes right after a capture were written u
      - About 410 s of simulation for the master's cases at both corners, 4 transients each
      - medium
      - Open, ``library:budget:benches`` with the measured 1,263 s; a ladder that starts at 45 fC for storage nets would change the architecture's ladders and is not done
+
+Q's transition at the least load
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 37
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Done
+   * - T1
+     - The CLK to Q decks' step followed the clock's ramp, not Q's edge
+     - At 0.001 pF, Liberty Q rise 37.3 ps against 18.4 ps (tt, slowest clock)
+     - high
+     - Edge runs with breakpoints about Q's edge

@@ -9,10 +9,10 @@ from test_sequential import flip_flop_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "ku_dicedff_x1"
-# runs of each step of ku_dicedff_x1 at each corner: CLK to Q at each of the 7 transitions, the data pin, leakage,
-# 16 points and 3 diagonal midpoints a setup or hold table, and 4 points a pulse width table; MOVED holds the brackets
-# that miss and are moved, none with the committed tables
-RUNS = {"CLK->Q": 7, "D with CLK held": 1, "leakage": 1, "setup_rising D rise against CLK": 19, "setup_rising D fall against CLK": 19,
+# runs of each step of ku_dicedff_x1 at each corner: CLK to Q at each of the 7 transitions and an edge run at each for
+# the least loads, the data pin, leakage, 16 points and 3 diagonal midpoints a setup or hold table, and 4 points a
+# pulse width table; MOVED holds the brackets that miss and are moved, none with the committed tables
+RUNS = {"CLK->Q": 14, "D with CLK held": 1, "leakage": 1, "setup_rising D rise against CLK": 19, "setup_rising D fall against CLK": 19,
         "hold_rising D rise against CLK": 19, "hold_rising D fall against CLK": 19, "min_pulse_width CLK high": 4,
         "min_pulse_width CLK low": 4}
 MOVED = {"tt": {}, "ss": {}}
@@ -35,6 +35,28 @@ def boundaries(corner, grid):
     return tables
 
 
+def clock_results(cell, corner, grid):
+    """Results of each clock deck whose output edges take the committed Liberty's transitions, in s: the 20 % crossing
+    0.3 ns after the move's clock edge starts and the 80 % crossing a transition later."""
+    path = ROOT / "lib" / f"{corner.library}.lib"
+    library = liberty.read(path)
+    timing = library.one("cell", CELL).one("pin", "Q").one("timing")
+    tables = [liberty.table(timing.one(f"{edge}_transition"), library, f"{path}: ") for edge in ("rise", "fall")]
+    data_ramp = sequential.ramp_of(sequential.DATA_SLEW, grid.thresholds)
+    results = []
+    for slew in grid.slews:
+        found = {}
+        for column, load in enumerate(grid.loads):
+            ramp = sequential.ramp_of(slew, grid.thresholds)
+            windows = sequential.clock_sequence(cell, cell.outputs[0], ramp, data_ramp, load, quiet=column == 0)[2]
+            transition = min(table.at(slew, load) for table in tables)
+            for name in sequential.EDGE_MOVES:
+                found[f"low_{name}_{column}"] = (windows[name][0] + 0.3) * 1e-9
+                found[f"high_{name}_{column}"] = (windows[name][0] + 0.3 + transition) * 1e-9
+        results.append(found)
+    return results
+
+
 def answer(tables, point):
     if point.kind in ("high", "low"):
         return tables[(point.kind,)].at(point.clock_slew, 0.0)
@@ -45,14 +67,16 @@ def answer(tables, point):
 def test_each_step_of_the_flip_flop_takes_its_count_of_runs(corner):
     grid = kit_grid(corner)
     tables = boundaries(corner, grid)
-    plan = sequential.SequentialPlan(flip_flop_figures(grid).cell, corner, grid)
+    cell = flip_flop_figures(grid).cell
+    plan = sequential.SequentialPlan(cell, corner, grid)
     counted = Counter()
     runs = plan.start()
     fixed = len(plan.fixed)
+    clocks = iter(clock_results(cell, corner, grid))
     while runs:
         for run in runs:
             counted[plan.arc_of(run).split(" at ")[0]] += 1
-        results = [{}] * fixed
+        results = [next(clocks) if key[0] == "clock" else {} for key, _ in plan.fixed[:fixed]]
         for table in plan.tables:
             for key, _ in table.pending:
                 search, point = table.searches[key], table.point(key)
@@ -61,6 +85,7 @@ def test_each_step_of_the_flip_flop_takes_its_count_of_runs(corner):
                 for _ in range(search.steps):
                     verdicts.append(search.replay(verdicts + [True])[0][-1] >= boundary)
                 results.append({"offsets": search.replay(verdicts)[0], "verdicts": verdicts})
+        results += [{} for _ in plan.edge_runs]
         for table in plan.tables:
             table.pending = [(key, lambda found: (found["offsets"], found["verdicts"])) for key, _ in table.pending]
         runs = plan.take(results)

@@ -388,3 +388,124 @@ def test_pool_summary_counts_runs_and_their_seconds(tmp_path):
     pool = Pool(tmp_path / "runs", 2)
     pool.timings = [("ku_inv_x1 tt leakage", 1.25), ("ku_inv_x1 ss leakage", 2.0)]
     assert pool.summary() == "2 ngspice runs, 3 s of simulation on 2 workers"
+
+
+# the output's edge at the least loads
+
+def spans_found(move1, move3, column=0, start=3.0):
+    """Clock deck crossings (s) of one column whose 20 % to 80 % edges take move1 and move3 ns."""
+    return {f"low_move1_{column}": start * 1e-9, f"high_move1_{column}": (start + move1) * 1e-9,
+            f"high_move3_{column}": (start + 5.0) * 1e-9, f"low_move3_{column}": (start + 5.0 + move3) * 1e-9}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_column_gets_an_edge_run_when_its_shorter_edge_is_under_the_steps(order):
+    step = 20.0
+    limit = sequential.EDGE_STEPS * step / 1000
+    short, long = limit - 0.0001, 0.5
+    found = spans_found(*(short, long)[::order])
+    spans = sequential.edge_spans(found, 0, step)
+    assert spans is not None and min(high - low for low, high in spans.values()) == pytest.approx(short)
+    assert sequential.edge_spans(spans_found(*(limit + 0.0001, long)[::order]), 0, step) is None
+
+
+def test_the_breakpoints_cover_each_edge_and_a_margin_at_a_twentieth_of_the_edge():
+    spans = {"move1": (3.5, 3.52, 3.0), "move3": (8.4, 8.43, 8.0)}
+    train = sequential.edge_train(spans, {"move1": 2.0, "move3": 5.0}, 20.0)
+    first = [time for time in train if time < 4.0]
+    assert first[0] == pytest.approx(2.5 - 0.02 - 0.02) and first[-1] >= 2.52 + 0.02 + 0.02 - 1e-9
+    assert first[1] - first[0] == pytest.approx(0.001)
+    later = [time for time in train if time > 4.0]
+    assert later[0] == pytest.approx(5.4 - 0.03 - 0.02) and later[1] - later[0] == pytest.approx(0.0015)
+
+
+def test_an_edge_of_no_length_is_refused():
+    spans = {"move1": (3.5, 3.5, 3.0), "move3": (8.4, 8.43, 8.0)}
+    with pytest.raises(sequential.WaveformError, match="move1 edge crosses 20 % and 80 % at once"):
+        sequential.edge_train(spans, {"move1": 2.0, "move3": 5.0}, 20.0)
+
+
+def test_breakpoints_of_two_edges_that_overlap_are_refused():
+    spans = {"move1": (3.5, 3.52, 3.0), "move3": (3.51, 3.53, 3.0)}
+    with pytest.raises(sequential.WaveformError, match="overlap"):
+        sequential.edge_train(spans, {"move1": 3.0, "move3": 3.0}, 20.0)
+
+
+def edge_plan(corner_name="tt"):
+    corner = next(corner for corner in load_corners(ROOT / LIMITS) if corner.name == corner_name)
+    grid = kit_grid(corner)
+    return sequential.SequentialPlan(flip_flop_figures(grid).cell, corner, grid), grid
+
+
+def clock_found(plan, grid, edges):
+    """Clock deck results whose edges (ns) at each column are edges[column], or 1 ns; each 0.3 ns into its move."""
+    results = []
+    for row, slew in enumerate(grid.slews):
+        found = {}
+        for column, load in enumerate(grid.loads):
+            windows = sequential.clock_sequence(plan.cell, plan.output, sequential.ramp_of(slew, grid.thresholds),
+                                                sequential.ramp_of(sequential.DATA_SLEW, grid.thresholds), load, quiet=column == 0)[2]
+            for name in sequential.EDGE_MOVES:
+                low = windows[name][0] + 0.3
+                found[f"low_{name}_{column}"], found[f"high_{name}_{column}"] = low * 1e-9, (low + edges.get(column, 1.0)) * 1e-9
+        results.append(found)
+    return results
+
+
+def test_the_second_round_holds_an_edge_run_for_each_clock_deck_with_a_short_edge():
+    plan, grid = edge_plan()
+    runs = plan.start()
+    clocks = iter(clock_found(plan, grid, {0: 0.018, 1: 0.08}))
+    results = [next(clocks) if key[0] == "clock" else {} for key, _ in plan.fixed]
+    assert plan.runs_left()["CLK->Q"] == len(grid.slews)
+    for table in plan.tables:
+        table.pending = []
+    runs = plan.take(results + [{}] * (len(runs) - len(plan.fixed)))
+    edge = [run for run in runs if "output edge" in run.where]
+    assert len(edge) == len(grid.slews) and plan.runs_left()["CLK->Q"] == 0
+    # a 20 ps step takes the 80 ps edge four times, a 35 ps step does not
+    assert plan.edges[("Q", 0)].keys() == {0} and plan.edges[("Q", len(grid.slews) - 1)].keys() == {0, 1}
+    assert "alter @vedge[pwl]" in edge[0].deck and edge[0].deck.count("tran 1p") == 1
+    assert "mid_move3_0" in edge[0].expected
+
+
+def test_no_edge_run_where_every_edge_is_long():
+    plan, grid = edge_plan()
+    runs = plan.start()
+    clocks = iter(clock_found(plan, grid, {}))
+    results = [next(clocks) if key[0] == "clock" else {} for key, _ in plan.fixed]
+    for table in plan.tables:
+        table.pending = []
+    assert not [run for run in plan.take(results + [{}] * (len(runs) - len(plan.fixed))) if "output edge" in run.where]
+
+
+def edge_round(plan, grid):
+    runs = plan.start()
+    clocks = iter(clock_found(plan, grid, {0: 0.018}))
+    results = [next(clocks) if key[0] == "clock" else {} for key, _ in plan.fixed]
+    for table in plan.tables:
+        table.pending = []
+    plan.take(results + [{}] * (len(runs) - len(plan.fixed)))
+    starts = {name: window[0] for name, window in sequential.clock_sequence(
+        plan.cell, plan.output, sequential.ramp_of(grid.slews[0], grid.thresholds),
+        sequential.ramp_of(sequential.DATA_SLEW, grid.thresholds), grid.loads[0], quiet=False)[2].items()}
+    return starts
+
+
+@pytest.mark.parametrize("shift, edge, says", [(0.0, 0.017, None), (0.06, 0.017, "leaves the breakpoints"),
+                                               (-0.06, 0.017, "leaves the breakpoints"), (0.0, 0.0035, "spans fewer than 4"),
+                                               (0.0, 0.0037, None)])
+def test_an_edge_run_is_read_only_where_its_edge_lies_inside_its_breakpoints(shift, edge, says):
+    plan, grid = edge_plan()
+    starts = edge_round(plan, grid)
+    found = {}
+    for name in sequential.EDGE_MOVES:
+        low = starts[name] + 0.3 + shift
+        found[f"low_{name}_0"], found[f"high_{name}_0"] = low * 1e-9, (low + edge) * 1e-9
+    plan.found[("edge", "Q", 0)] = found
+    if says is None:
+        assert plan.column_results(plan.output, 0, 0)[0] is found
+        assert plan.column_results(plan.output, 0, 1)[0] is plan.found[("clock", "Q", 0)]
+        return
+    with pytest.raises(sequential.MeasureError, match=says):
+        plan.column_results(plan.output, 0, 0)

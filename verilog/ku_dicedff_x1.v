@@ -11,7 +11,7 @@ module ku_dicedff_x1 (D, CLK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.5007, 0.4052);
+    (posedge CLK => (Q +: D)) = (0.4994, 0.4039);
     $setuphold(posedge CLK, D, 0.1527, -0.0709);
   endspecify
 endmodule

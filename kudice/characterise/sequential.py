@@ -27,6 +27,16 @@ CLOCK_STEPS_PER_RAMP = 60
 CLOCK_STEP_CAP_PS = 35.0
 DATA_STEP_PS = (10.0, 7.0)
 CLOCK_STEP_PS = (20.0, 15.0)
+# the step of a CLK to output deck follows the clock's ramp, but the output's edge at the least loads is shorter than
+# a few such steps, and ngspice's measure would take its 20 % and 80 % crossings across one or two time points; a
+# column whose edge in the clock deck spans fewer than EDGE_STEPS of the deck's step is run again in an edge deck at
+# the same step, with a breakpoint every 1/EDGE_POINTS of that edge from EDGE_MARGIN edges and one step before it to
+# as far after it. The clock deck's edge can be several times the true one there (40.2 ps against 15.7 ps for the
+# kit's flip-flop at tt and the slowest clock), and the edge run's edge must still span EDGE_STEPS breakpoints
+EDGE_STEPS = 4
+EDGE_POINTS = 20
+EDGE_MARGIN = 1.0
+EDGE_MOVES = ("move1", "move3")
 # floating nodes of the series stacks charge through leakage alone, so a state is held for a microsecond
 LEAKAGE_HOLD_NS = 1000.0
 LEAKAGE_AVERAGE_NS = 100.0
@@ -155,6 +165,86 @@ def clock_deck(cell, corner, output, slew, loads, thresholds, step):
     lines += ["quit", ".endc", ".end"]
     names = tuple(f"{name}_{tag}" for tag, measures in tags for name in measures)
     return "\n".join(lines) + "\n", names
+
+
+def edge_spans(found, column, step):
+    """The 20 % and 80 % crossings of each output move of one column in a clock deck, in ns after the deck's start,
+    if the shorter of its edges spans fewer than EDGE_STEPS of the deck's step (ps); else None."""
+    spans = {name: tuple(sorted((found[f"low_{name}_{column}"] * 1e9, found[f"high_{name}_{column}"] * 1e9)))
+             for name in EDGE_MOVES}
+    shortest = min(high - low for low, high in spans.values())
+    return spans if shortest * 1000 < EDGE_STEPS * step else None
+
+
+def edge_train(spans, starts, step):
+    """Breakpoint times (ns) about each output edge of an edge deck: the edge of the clock deck, spans, moved from
+    that deck's move start to the edge deck's, starts, every 1/EDGE_POINTS of the edge and from EDGE_MARGIN edges and
+    one step of the clock deck (ps) before it to as far after it."""
+    times = []
+    for name, (low, high, start) in spans.items():
+        edge = high - low
+        if edge <= 0:
+            raise WaveformError(f"the output's {name} edge crosses 20 % and 80 % at once, {low:g} ns")
+        spacing = edge / EDGE_POINTS
+        reach = EDGE_MARGIN * edge + step / 1000
+        first, last = starts[name] + low - start - reach, starts[name] + high - start + reach
+        times += [rounded(first + k * spacing) for k in range(math.ceil((last - first) / spacing) + 1)]
+    times = sorted(times)
+    if any(later - earlier <= 0 for earlier, later in zip(times, times[1:])):
+        raise WaveformError("the breakpoints of two output edges overlap")
+    return times
+
+
+def edge_deck(cell, corner, output, slew, columns, loads, thresholds, step, clock_step):
+    """The clock deck's captures at the columns that need finer time points about the output's edge, each with the
+    clock deck's edges of that column as {move: (low, high, move start)}, in ns, and that deck's step; no quiet
+    cycles."""
+    vdd = corner.vdd
+    clock = clock_pin(cell)
+    data = data_pins(cell)[0]
+    clock_ramp, data_ramp = ramp_of(slew, thresholds), ramp_of(DATA_SLEW, thresholds)
+    lines = [f"* {cell.name} {clock} to {output.name} about the output's edge, clock transition {slew:g} ns",
+             *spice.header(corner, cell.netlist)]
+    first = clock_sequence(cell, output, clock_ramp, data_ramp, loads[0], quiet=False)
+    lines += sources(cell, corner, scaled({clock: first[0], data: first[1]}, vdd))
+    lines += ["vedge edge 0 pwl(0n 0 1n 0)", spice.instance(cell), f"cload {output.name.lower()} 0 {loads[0]:g}p", ".control"]
+    tags = []
+    for column, spans in columns.items():
+        load = loads[column]
+        clock_wave, data_wave, windows, end = clock_sequence(cell, output, clock_ramp, data_ramp, load, quiet=False)
+        scaled({clock: clock_wave, data: data_wave}, vdd)
+        train = edge_train(spans, {name: windows[name][0] for name in spans}, clock_step)
+        if train[0] <= 0 or train[-1] >= end:
+            raise WaveformError(f"the breakpoints about the output's edge at {load:g} pF reach outside the deck")
+        points = " ".join(f"{time:g}n 0" for time in train)
+        lines += [f"alter cload {load:g}p", f"alter @vdrive[pwl] = [ {clock_wave.pwl()[4:-1]} ]",
+                  f"alter @vpin_{data.lower()}[pwl] = [ {data_wave.pwl()[4:-1]} ]", f"alter @vedge[pwl] = [ 0n 0 {points} ]",
+                  f"tran 1p {end:g}n 0 {step:g}p"]
+        for name in EDGE_MOVES:
+            at, window, stored = windows[name]
+            tag = f"{name}_{column}"
+            out = "rise" if output_value(cell, output, stored) else "fall"
+            lines += spice.measure_edge(tag, clock.lower(), output.name.lower(), "rise", out, at, window, vdd, thresholds)
+            tags.append(tag)
+    lines += ["quit", ".endc", ".end"]
+    names = tuple(f"{name}_{tag}" for tag in tags for name in spice.EDGE_MEASURES)
+    return "\n".join(lines) + "\n", names
+
+
+def edge_checked(found, column, spans, starts, step, where):
+    """An edge deck's crossings of one column, refused where an edge falls outside its breakpoints or spans fewer
+    than EDGE_STEPS of them."""
+    for name, (low, high, start) in spans.items():
+        spacing = (high - low) / EDGE_POINTS
+        fine = sorted((found[f"low_{name}_{column}"] * 1e9, found[f"high_{name}_{column}"] * 1e9))
+        moved = (starts[name] + low - start, starts[name] + high - start)
+        reach = EDGE_MARGIN * (high - low) + step / 1000
+        if fine[0] < moved[0] - reach or fine[1] > moved[1] + reach:
+            raise MeasureError(f"{where}: the output's {name} edge from {fine[0]:.4f} to {fine[1]:.4f} ns leaves the "
+                               f"breakpoints about {moved[0]:.4f} to {moved[1]:.4f} ns")
+        if fine[1] - fine[0] < EDGE_STEPS * spacing:
+            raise MeasureError(f"{where}: the output's {name} edge of {(fine[1] - fine[0]) * 1000:.2f} ps spans fewer "
+                               f"than {EDGE_STEPS} breakpoints {spacing * 1000:.2f} ps apart")
 
 
 def quiet_figures(found, tag, edge, vdd, window, where):
@@ -433,6 +523,7 @@ class SequentialPlan:
         self.stored = stored_by(cell)
         thresholds = grid.thresholds
         self.fixed, self.found = [], {}
+        self.steps, self.edges, self.edge_runs = {}, {}, []
         for output in cell.outputs:
             for row, slew in enumerate(grid.slews):
                 step, retry = stepped(CLOCK_STEP_PS, ramp_of(slew, thresholds), CLOCK_STEPS_PER_RAMP, CLOCK_STEP_CAP_PS)
@@ -440,6 +531,7 @@ class SequentialPlan:
                 deck, names = built(where, clock_deck, cell, corner, output, slew, grid.loads, thresholds, step)
                 again, _ = built(where, clock_deck, cell, corner, output, slew, grid.loads, thresholds, retry)
                 self.fixed.append((("clock", output.name, row), Run(where, deck, names, retry=again)))
+                self.steps[(output.name, row)] = (step, retry)
         step, retry = DATA_STEP_PS
         where = f"{cell.name} {corner.name} {self.data} with {self.clock} held"
         deck, names, self.data_windows = built(where, data_deck, cell, corner, grid, step)
@@ -570,7 +662,34 @@ class SequentialPlan:
             for run in table.runs():
                 self.arcs[id(run)] = self.label(table.name)
                 runs.append(run)
+        for _, run in self.edge_runs:
+            self.arcs[id(run)] = run.where.split(" ", 2)[-1].split(" at ")[0]
+            runs.append(run)
         return runs
+
+    # the output's edge at the least loads
+    def plan_edges(self):
+        """An edge run for each clock deck with columns whose output edge is short against the deck's step."""
+        grid, data_ramp = self.grid, ramp_of(DATA_SLEW, self.grid.thresholds)
+        for output in self.cell.outputs:
+            for row, slew in enumerate(grid.slews):
+                found = self.found[("clock", output.name, row)]
+                step, retry = self.steps[(output.name, row)]
+                columns = {}
+                for column, load in enumerate(grid.loads):
+                    spans = edge_spans(found, column, step)
+                    if spans is None:
+                        continue
+                    windows = clock_sequence(self.cell, output, ramp_of(slew, grid.thresholds), data_ramp, load, quiet=column == 0)[2]
+                    columns[column] = {name: (*spans[name], windows[name][0]) for name in EDGE_MOVES}
+                if not columns:
+                    continue
+                loads = ", ".join(f"{grid.loads[column]:g}" for column in columns)
+                where = f"{self.cell.name} {self.corner.name} {self.clock}->{output.name} at transition {slew:g} ns, output edge at {loads} pF"
+                deck, names = built(where, edge_deck, self.cell, self.corner, output, slew, columns, grid.loads, grid.thresholds, step, step)
+                again, _ = built(where, edge_deck, self.cell, self.corner, output, slew, columns, grid.loads, grid.thresholds, retry, step)
+                self.edges[(output.name, row)] = columns
+                self.edge_runs.append(((output.name, row), Run(where, deck, names, retry=again)))
 
     def start(self):
         self.started = False
@@ -581,11 +700,16 @@ class SequentialPlan:
         count = 0 if self.started else len(self.fixed)
         for (key, _), found in zip(self.fixed[:count], results[:count]):
             self.found[key] = found
-        self.started = True
         at = count
         for table in self.tables:
             table.take(results[at:at + len(table.pending)])
             at += len(table.pending)
+        for (key, _), found in zip(self.edge_runs, results[at:]):
+            self.found[("edge", *key)] = found
+        self.edge_runs = []
+        if not self.started:
+            self.plan_edges()
+        self.started = True
         return self.handed()
 
     def arc_of(self, run):
@@ -596,9 +720,29 @@ class SequentialPlan:
         left = {arc: 0 for arc in self.arcs.values()}
         for table in self.tables:
             left[self.label(table.name)] = table.runs_left() - len(table.searches)
+        if not self.started:
+            # an edge run for each clock deck, which the least load needs at every transition of the grid
+            for key, run in self.fixed:
+                if key[0] == "clock":
+                    left[self.arcs[id(run)]] += 1
         return left
 
     # figures
+    def column_results(self, output, row, column):
+        """The results and the captures' windows of one load of a clock deck: the edge run's where the column had
+        one, whose captures have no quiet cycles between them."""
+        grid = self.grid
+        slew, load = grid.slews[row], grid.loads[column]
+        clock_ramp, data_ramp = ramp_of(slew, grid.thresholds), ramp_of(DATA_SLEW, grid.thresholds)
+        edges = self.edges.get((output.name, row), {})
+        if column not in edges:
+            return self.found[("clock", output.name, row)], clock_sequence(self.cell, output, clock_ramp, data_ramp, load, quiet=column == 0)[2]
+        found = self.found[("edge", output.name, row)]
+        windows = clock_sequence(self.cell, output, clock_ramp, data_ramp, load, quiet=False)[2]
+        where = f"{self.cell.name} {self.corner.name} {self.clock}->{output.name} at transition {slew:g} ns, load {load:g} pF"
+        edge_checked(found, column, edges[column], {name: windows[name][0] for name in EDGE_MOVES}, self.steps[(output.name, row)][0], where)
+        return found, windows
+
     def figures(self, figures_class, arc_class, constraint_class):
         cell, corner, grid = self.cell, self.corner, self.grid
         vdd = corner.vdd
@@ -611,11 +755,10 @@ class SequentialPlan:
             size = (len(grid.slews), len(grid.loads))
             tables = {}
             for row, slew in enumerate(grid.slews):
-                found = self.found[("clock", output.name, row)]
                 clock_ramp = ramp_of(slew, grid.thresholds)
                 for column, load in enumerate(grid.loads):
-                    _, _, windows, _ = clock_sequence(cell, output, clock_ramp, data_ramp, load, quiet=column == 0)
-                    for name in ("move1", "move3"):
+                    found, windows = self.column_results(output, row, column)
+                    for name in EDGE_MOVES:
                         at, window, stored = windows[name]
                         out = "rise" if output_value(cell, output, stored) else "fall"
                         where = f"{cell.name} {corner.name} {self.clock}->{output.name} {out} at transition {slew:g} ns, load {load:g} pF"
@@ -626,6 +769,8 @@ class SequentialPlan:
                         rises.append(measured.input_capacitance)
                     if column or output is not self.output:
                         continue
+                    found = self.found[("clock", output.name, row)]
+                    _, _, windows, _ = clock_sequence(cell, output, clock_ramp, data_ramp, load, quiet=True)
                     energies = {"rise": [], "fall": []}
                     for name, (at, window, stored) in windows.items():
                         if name.startswith("move"):

@@ -24,7 +24,7 @@ The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held 
 | Figure | `ku_dicedff_x1` | `sg13g2_dfrbp_1`, same bench | `sg13g2_dfrbp_1`, kit Liberty | Ratio, same bench |
 |---|---|---|---|---|
 | Area (um2) | 150.0 | 52.62 | 52.62 | 2.85 |
-| CLK to Q rise / fall (ns) | 0.5007 / 0.4052 | 0.2587 / 0.2478 | 0.2866 / 0.2616 | 1.94 / 1.64 |
+| CLK to Q rise / fall (ns) | 0.4994 / 0.4040 | 0.2579 / 0.2468 | 0.2866 / 0.2616 | 1.94 / 1.64 |
 | Setup, D rise / fall (ns) | 0.1291 / 0.1527 | 0.1555 / 0.1444 | 0.1258 / 0.1232 | 0.83 / 1.06 |
 | Hold, D rise / fall (ns) | -0.1173 / -0.0709 | -0.0417 / -0.0445 | -0.0688 / -0.0408 | |
 | Clock energy per cycle (fJ) | 62.18 | 21.09 | 31.02 | 2.95 |
@@ -68,13 +68,13 @@ The constraint tables have the library's own index, 0.0186, 0.0966, 0.51636 and 
 | Data energy | internal energy of an edge of D, with CLK held high and held low |
 | Leakage | static power in each state of CLK, D and the stored value, held for 1 us, because the middle nodes of the series stacks charge through leakage alone; a state whose supply current still moves by more than 5 % between the last two 100 ns windows stops characterisation |
 
-Each constraint point is searched in one ngspice run. The run first makes a capture with the data long settled, whose CLK to Q delay sets the time at which Q is read, and then halves the point's bracket a fixed number of times, enough to bring it to 2 ps: each halving is a transient of its own, a capture of the other value on fast clock edges and then the capture under test, and ngspice's control script keeps the half of the bracket whose ends differ. The characteriser reads the levels of Q that ngspice printed, judges each capture again, and stops with the cell, arc and point if a try is not where its own bisection puts it. A pulse width halving runs a capture of each value, and passes only where both pass. The first point of a table starts from a bracket as wide as the two ramps, the next points of its first row and column from the step of the ramp and the slope of the points before, and a point whose row and column neighbours are done from the value that they predict, 20 ps either side and 0.02 ns more for each nanosecond of ramp between them, so each table is found along its diagonals. A search whose tries all pass or all fail is moved outward from what they found, at most three times, and a search that still does not bracket its answer stops characterisation with the cell, arc and point. The maximum step is 25 ps, or the slowest ramp of the deck over 120 where that is longer, and 20 ps for the CLK to Q decks, up to 35 ps for slow clocks. ngspice can stop with a time step too small at a corner of a PWL source for one maximum step and pass at another, so such a run is repeated once at a smaller step.
+Each constraint point is searched in one ngspice run. The run first makes a capture with the data long settled, whose CLK to Q delay sets the time at which Q is read, and then halves the point's bracket a fixed number of times, enough to bring it to 2 ps: each halving is a transient of its own, a capture of the other value on fast clock edges and then the capture under test, and ngspice's control script keeps the half of the bracket whose ends differ. The characteriser reads the levels of Q that ngspice printed, judges each capture again, and stops with the cell, arc and point if a try is not where its own bisection puts it. A pulse width halving runs a capture of each value, and passes only where both pass. The first point of a table starts from a bracket as wide as the two ramps, the next points of its first row and column from the step of the ramp and the slope of the points before, and a point whose row and column neighbours are done from the value that they predict, 20 ps either side and 0.02 ns more for each nanosecond of ramp between them, so each table is found along its diagonals. A search whose tries all pass or all fail is moved outward from what they found, at most three times, and a search that still does not bracket its answer stops characterisation with the cell, arc and point. The maximum step is 25 ps, or the slowest ramp of the deck over 120 where that is longer, and 20 ps for the CLK to Q decks, up to 35 ps for slow clocks. Q's edge at the least loads is shorter than a few such steps, and ngspice's measure would take its 20 % and 80 % crossings across one or two time points. So a load whose shorter Q edge in a CLK to Q deck spans fewer than four of the deck's steps is run again in an edge run, the deck's captures at that load without the quiet cycles, at the same step, with a breakpoint every twentieth of that edge from one edge and one step before it to as far after it, and the load's CLK to Q figures are taken from the edge run. An edge run whose edge leaves its breakpoints or spans fewer than four of them stops characterisation with the cell, arc and point. Each transition of the grid has one edge run, for its least loads: for `ku_dicedff_x1`, one to three of them at tt and one or two at ss, and its seven edge runs a corner took 41 s of simulation at tt and 24 s at ss, beside 72 s and 74 s for its clock decks (a run of those decks and the edge runs alone on 8 cores, 2026-12-21). ngspice can stop with a time step too small at a corner of a PWL source for one maximum step and pass at another, so such a run is repeated once at a smaller step.
 
 Each Verilog model of a characterised cell takes its delays from the typical Liberty file, at the second input transition (0.0966 ns) and the second load (0.0234 pF), rise before fall. The model of a flip-flop also has a `$setuphold` check, whose setup and hold are the greater of the rise and fall figures at a D and CLK transition of 0.0966 ns, a point of the 4 by 4 tables.
 
 The kit's `sg13g2_inv_1`, `sg13g2_buf_4` and `sg13g2_dfrbp_1` are measured by the same code on the netlist that `signoff extract` gives of the kit's own GDS, the same kind of netlist as the library's cells, with `RESET_B` held at 1 (`make kit`, from the descriptions in `benches/kit`). Their results go to `build/kit/char/` and their Liberty files, written by the same command, to `build/kit/`, from where `make comparison` copies them to `doc/comparison/`. They are comparison figures only: no kit cell is in `lib/` or in the library's sign-off list. The kit's own Liberty files were made with a buffer driving each input, so their figures are quoted only as a second column.
 
-`ku_dicedff_x1` at both corners took 1,048 s of simulation in 186 ngspice runs (540.6 s at tt and 507.8 s at ss, `make lib` on 2026-12-21 on 8 cores), the CPU time of its runs, against its share of about 600 s of the 12-minute budget on 8 cores for every cell of the library. Scaled by device count (`ku_scdrldff_x1` 2.5 times `ku_dicedff_x1`, `ku_dicedff2_x1` twice and `ku_dicedff4_x1` four times), the four flip-flops of the library would take about 10,000 s of simulation, about 21 minutes on 8 cores, so the budget is not met yet and stays open in `signoff/pending`. `ku_buf_x4` took 105 s and `ku_inv_x1` 25 s in a run of `make lib` on the same day.
+`ku_dicedff_x1` at both corners took 1,154 s of simulation in 200 ngspice runs (587.5 s at tt and 566.8 s at ss, `make lib` on 2026-12-21 on 8 cores), the CPU time of its runs, against its share of about 600 s of the 12-minute budget on 8 cores for every cell of the library. Scaled by device count (`ku_scdrldff_x1` 2.5 times `ku_dicedff_x1`, `ku_dicedff2_x1` twice and `ku_dicedff4_x1` four times), the four flip-flops of the library would take about 11,000 s of simulation, about 23 minutes on 8 cores, so the budget is not met yet and stays open in `signoff/pending`. `ku_buf_x4` took 122 s and `ku_inv_x1` 30 s in the same run of `make lib`.
 
 ## Sign-off
 
