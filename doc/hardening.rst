@@ -115,7 +115,7 @@ master, right after a capture      either  200 or more   200 or more   none     
 every other case                   either  200 or more   200 or more   0          0
 =================================  ======  ============  ============  =========  =========
 
-``qcrit_min_fc`` is 200 fC (200 fC or more) at tt and at ss, over 103 cases at tt and 100 at ss, of which 53 and 49 are master cases right after a capture, so the row ``dice_qcrit`` (at least 45 fC) passes at both corners. ``q_glitch_max_ps`` is 172.37 ps at tt and 273.97 ps at ss, both after a strike on SB with 1 stored. No strike of the bench, at its strike time or right after a capture, upset the cell below 200 fC. The inner nodes of the stacks are left out at the level where their one kind of diffusion cannot move them (``no case:``), and so are the inner nodes of the clocked inverters that write the slave, TSAP and TSCP at 1 and TSAN and TSCN at 0 in every case of the slave's hold phase. A strike on SB reaches Q through two inverters, and strikes on QN and Q glitch Q with any output stage. A strike that raises SC with 1 stored turns on the pull-down of SB, whose NMOS SC gates, so SB dips and Q with it.
+``qcrit_min_fc`` is 200 fC (200 fC or more) at tt and at ss, over 103 cases at tt and 100 at ss, of which 53 and 49 are master cases right after a capture, so the row ``dice_qcrit`` (at least 45 fC) passes at both corners. ``q_glitch_max_ps`` is 172.37 ps at tt and 273.97 ps at ss, both after a strike on SB with 1 stored. No strike of the bench upset the cell below 200 fC. These figures hold for the bench's strike times: 1.5 ns before the clock edge that ends the struck net's phase, and for the master's nets also 0, 50, 100 and 150 ps after the clock branches switch on a capture that moves Q. A strike on DB while the master is open, shortly before the capturing edge, changes the value captured, as a glitch on D would. The inner nodes of the stacks are left out at the level where their one kind of diffusion cannot move them (``no case:``), and so are the inner nodes of the clocked inverters that write the slave, TSAP and TSCP at 1 and TSAN and TSCN at 0 in every case of the slave's hold phase. A strike on SB reaches Q through two inverters, and strikes on QN and Q glitch Q with any output stage. A strike that raises SC with 1 stored turns on the pull-down of SB, whose NMOS SC gates, so SB dips and Q with it.
 
 The kit's sg13g2_dfrbp_1 was struck by the same bench on its GDS extracted by ``signoff extract``, with RESET_B held at 1, on its shared ladder:
 

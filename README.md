@@ -31,7 +31,7 @@ The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held 
 | CLK capacitance (fF) | 11.21 | 3.308 | 2.796 | 3.39 |
 | D capacitance (fF) | 2.474 | 2.05 | 1.55 | 1.21 |
 
-`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its slave is written from the master's nodes MB and MD through two clocked inverters, so no channel joins a slave node to a master node. Its CLK to Q is 1.94 times the kit flip-flop's rising and 1.64 times falling. Its strike bench `seu_dice` struck every internal net at both stored values, each in the sense that a particle can give it from the net's diffusions, 1.5 ns before the clock edge that ends the net's hold phase, and struck every net of the master again 0, 50, 100 and 150 ps after the clock branches switch on a capture that moves Q (tt and ss, 2026-12-21). It found no critical charge below 200 fC in any of these cases at either corner, against 7.34 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. The longest Q glitch after 45 fC is 172 ps at tt and 274 ps at ss, after a strike on SB. That run took 1,263 s of simulation for both corners, with tt and ss at once on 4 workers each on 8 cores (the CPU time of its ngspice runs, which the bench prints for each cell and corner), and 1,141 s under `signoff run` on the same day, over the bench's share of about 800 s, so the budget is listed in `signoff/pending`. `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
+`ku_dicedff_x1` keeps its 48 sensitive pairs at least 2.0 um apart (the least is 2.000 um, `make spacing`), and its extracted netlist captures and holds both values at tt and ss in `benches/dicedff`. Its slave is written from the master's nodes MB and MD through two clocked inverters, so no channel joins a slave node to a master node. Its CLK to Q is 1.94 times the kit flip-flop's rising and 1.64 times falling. Its strike bench `seu_dice` struck every internal net at both stored values, each in the sense that a particle can give it from the net's diffusions, 1.5 ns before the clock edge that ends the net's hold phase, and struck every net of the master again 0, 50, 100 and 150 ps after the clock branches switch on a capture that moves Q (tt and ss, 2026-12-21). It found no critical charge below 200 fC in any of these cases at either corner, against 7.34 and 5.78 fC for `sg13g2_dfrbp_1` on the same bench. These figures hold for those strike times. A strike on DB while the master is open, shortly before the capturing edge, changes the value captured, as a glitch on D would. The longest Q glitch after 45 fC is 172 ps at tt and 274 ps at ss, after a strike on SB. That run took 1,263 s of simulation for both corners, with tt and ss at once on 4 workers each on 8 cores (the CPU time of its ngspice runs, which the bench prints for each cell and corner), and 1,141 s under `signoff run` on the same day, over the bench's share of about 800 s, so the budget is listed in `signoff/pending`. `doc/hardening.rst` gives the figures of each net. The other flip-flops and cells are not built yet. `signoff/pending` lists every open item. Each characterised cell has a datasheet in `doc/datasheets/`.
 
 ## Use
 
