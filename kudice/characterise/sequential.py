@@ -32,7 +32,8 @@ CLOCK_STEP_PS = (20.0, 15.0)
 # column whose edge in the clock deck spans fewer than EDGE_STEPS of the deck's step is run again in an edge deck at
 # the same step, with a breakpoint every 1/EDGE_POINTS of that edge from EDGE_MARGIN edges and one step before it to
 # as far after it. The clock deck's edge can be several times the true one there (40.2 ps against 15.7 ps for the
-# kit's flip-flop at tt and the slowest clock), and the edge run's edge must still span EDGE_STEPS breakpoints
+# kit's flip-flop at tt and the slowest clock, make kit on 2026-12-21), and the edge run's edge must still span
+# EDGE_STEPS breakpoints
 EDGE_STEPS = 4
 EDGE_POINTS = 20
 EDGE_MARGIN = 1.0
