@@ -5,7 +5,7 @@ import pytest
 
 from kudice.characterise import liberty, sequential
 from kudice.characterise.corners import LIMITS, kit_grid, load_corners
-from test_sequential import flip_flop_figures
+from test_sequential import clock_found, flip_flop_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "ku_dicedff_x1"
@@ -35,26 +35,13 @@ def boundaries(corner, grid):
     return tables
 
 
-def clock_results(cell, corner, grid):
-    """Results of each clock deck whose output edges take the committed Liberty's transitions, in s: the 20 % crossing
-    0.3 ns after the move's clock edge starts and the 80 % crossing a transition later."""
+def clock_results(plan, corner, grid):
+    """Results of each clock deck whose output edges take the committed Liberty's shorter transition."""
     path = ROOT / "lib" / f"{corner.library}.lib"
     library = liberty.read(path)
     timing = library.one("cell", CELL).one("pin", "Q").one("timing")
     tables = [liberty.table(timing.one(f"{edge}_transition"), library, f"{path}: ") for edge in ("rise", "fall")]
-    data_ramp = sequential.ramp_of(sequential.DATA_SLEW, grid.thresholds)
-    results = []
-    for slew in grid.slews:
-        found = {}
-        for column, load in enumerate(grid.loads):
-            ramp = sequential.ramp_of(slew, grid.thresholds)
-            windows = sequential.clock_sequence(cell, cell.outputs[0], ramp, data_ramp, load, quiet=column == 0)[2]
-            transition = min(table.at(slew, load) for table in tables)
-            for name in sequential.EDGE_MOVES:
-                found[f"low_{name}_{column}"] = (windows[name][0] + 0.3) * 1e-9
-                found[f"high_{name}_{column}"] = (windows[name][0] + 0.3 + transition) * 1e-9
-        results.append(found)
-    return results
+    return clock_found(plan, grid, lambda row, column: min(table.at(grid.slews[row], grid.loads[column]) for table in tables))
 
 
 def answer(tables, point):
@@ -67,12 +54,11 @@ def answer(tables, point):
 def test_each_step_of_the_flip_flop_takes_its_count_of_runs(corner):
     grid = kit_grid(corner)
     tables = boundaries(corner, grid)
-    cell = flip_flop_figures(grid).cell
-    plan = sequential.SequentialPlan(cell, corner, grid)
+    plan = sequential.SequentialPlan(flip_flop_figures(grid).cell, corner, grid)
     counted = Counter()
     runs = plan.start()
     fixed = len(plan.fixed)
-    clocks = iter(clock_results(cell, corner, grid))
+    clocks = iter(clock_results(plan, corner, grid))
     while runs:
         for run in runs:
             counted[plan.arc_of(run).split(" at ")[0]] += 1

@@ -437,8 +437,9 @@ def edge_plan(corner_name="tt"):
     return sequential.SequentialPlan(flip_flop_figures(grid).cell, corner, grid), grid
 
 
-def clock_found(plan, grid, edges):
-    """Clock deck results whose edges (ns) at each column are edges[column], or 1 ns; each 0.3 ns into its move."""
+def clock_found(plan, grid, edge):
+    """Results of each clock deck, in s, whose 20 % crossing of each move lies 0.3 ns after the move's clock edge
+    starts and whose 80 % crossing edge(row, column) ns later."""
     results = []
     for row, slew in enumerate(grid.slews):
         found = {}
@@ -447,21 +448,26 @@ def clock_found(plan, grid, edges):
                                                 sequential.ramp_of(sequential.DATA_SLEW, grid.thresholds), load, quiet=column == 0)[2]
             for name in sequential.EDGE_MOVES:
                 low = windows[name][0] + 0.3
-                found[f"low_{name}_{column}"], found[f"high_{name}_{column}"] = low * 1e-9, (low + edges.get(column, 1.0)) * 1e-9
+                found[f"low_{name}_{column}"], found[f"high_{name}_{column}"] = low * 1e-9, (low + edge(row, column)) * 1e-9
         results.append(found)
     return results
+
+
+def first_round(plan, grid, edges, runs):
+    """The runs that a plan hands after its first round, runs, whose clock decks have edges (ns) at the columns of
+    edges and 1 ns at the others, and whose searches are dropped."""
+    clocks = iter(clock_found(plan, grid, lambda row, column: edges.get(column, 1.0)))
+    results = [next(clocks) if key[0] == "clock" else {} for key, _ in plan.fixed]
+    for table in plan.tables:
+        table.pending = []
+    return plan.take(results + [{}] * (len(runs) - len(plan.fixed)))
 
 
 def test_the_second_round_holds_an_edge_run_for_each_clock_deck_with_a_short_edge():
     plan, grid = edge_plan()
     runs = plan.start()
-    clocks = iter(clock_found(plan, grid, {0: 0.018, 1: 0.08}))
-    results = [next(clocks) if key[0] == "clock" else {} for key, _ in plan.fixed]
     assert plan.runs_left()["CLK->Q"] == len(grid.slews)
-    for table in plan.tables:
-        table.pending = []
-    runs = plan.take(results + [{}] * (len(runs) - len(plan.fixed)))
-    edge = [run for run in runs if "output edge" in run.where]
+    edge = [run for run in first_round(plan, grid, {0: 0.018, 1: 0.08}, runs) if "output edge" in run.where]
     assert len(edge) == len(grid.slews) and plan.runs_left()["CLK->Q"] == 0
     # a 20 ps step takes the 80 ps edge four times, a 35 ps step does not
     assert plan.edges[("Q", 0)].keys() == {0} and plan.edges[("Q", len(grid.slews) - 1)].keys() == {0, 1}
@@ -471,21 +477,11 @@ def test_the_second_round_holds_an_edge_run_for_each_clock_deck_with_a_short_edg
 
 def test_no_edge_run_where_every_edge_is_long():
     plan, grid = edge_plan()
-    runs = plan.start()
-    clocks = iter(clock_found(plan, grid, {}))
-    results = [next(clocks) if key[0] == "clock" else {} for key, _ in plan.fixed]
-    for table in plan.tables:
-        table.pending = []
-    assert not [run for run in plan.take(results + [{}] * (len(runs) - len(plan.fixed))) if "output edge" in run.where]
+    assert not [run for run in first_round(plan, grid, {}, plan.start()) if "output edge" in run.where]
 
 
 def edge_round(plan, grid):
-    runs = plan.start()
-    clocks = iter(clock_found(plan, grid, {0: 0.018}))
-    results = [next(clocks) if key[0] == "clock" else {} for key, _ in plan.fixed]
-    for table in plan.tables:
-        table.pending = []
-    plan.take(results + [{}] * (len(runs) - len(plan.fixed)))
+    first_round(plan, grid, {0: 0.018}, plan.start())
     starts = {name: window[0] for name, window in sequential.clock_sequence(
         plan.cell, plan.output, sequential.ramp_of(grid.slews[0], grid.thresholds),
         sequential.ramp_of(sequential.DATA_SLEW, grid.thresholds), grid.loads[0], quiet=False)[2].items()}
