@@ -121,18 +121,18 @@ def least_hold(verdicts, where=""):
     return least_passing(verdicts, where, "keeps the old level", "D edge after CLK")
 
 
-def capture_delays(where, waves, captures_at, old):
+def capture_delays(where, waves, captures_at, old, vdd=VDD, high=PERIOD / 2):
     """CLK to Q of each capture edge, or None where Q stays at old or is off its new rail at the end of the high phase."""
     times, q = waves["time"], waves["v(q)"]
     delays = []
     for capture in captures_at:
-        edge = crossings(times, waves["v(clk)"], VDD / 2, True, capture - 0.1, capture + 0.1)
-        assert len(edge) == 1, f"{where}: CLK crosses {VDD / 2:g} V {len(edge)} times near {capture:g} ns"
+        edge = crossings(times, waves["v(clk)"], vdd / 2, True, capture - 0.1, capture + 0.1)
+        assert len(edge) == 1, f"{where}: CLK crosses {vdd / 2:g} V {len(edge)} times near {capture:g} ns"
         before = sample(times, q, capture - 0.05)
-        assert abs(before - old) < 0.1 * VDD, f"{where}: Q is at {before:.3g} V before the capture at {capture:g} ns"
-        high_end = capture + PERIOD / 2 - 0.05
-        turned = crossings(times, q, VDD / 2, old == 0.0, edge[0], high_end)
-        settled = abs(sample(times, q, high_end) - (VDD - old)) < 0.1 * VDD
+        assert abs(before - old) < 0.1 * vdd, f"{where}: Q is at {before:.3g} V before the capture at {capture:g} ns"
+        high_end = capture + high - 0.05
+        turned = crossings(times, q, vdd / 2, old == 0.0, edge[0], high_end)
+        settled = abs(sample(times, q, high_end) - (vdd - old)) < 0.1 * vdd
         delays.append(turned[0] - edge[0] if turned and settled else None)
     return delays
 
@@ -329,8 +329,8 @@ def test_clock_to_q_matches_separate_deck(tmp_path, slew, load, share, floor):
 # clock (2026-12-21), this deck 18.2 and 17.7 ps
 PENDING = ROOT / "signoff" / "pending"
 # the specification's tolerance of a re-simulated table point: 5 % or 2 ps, the looser of the two
-TRANSITION_SHARE = 0.05
-TRANSITION_FLOOR = 0.002
+SPEC_SHARE = 0.05
+SPEC_FLOOR = 0.002
 EDGE_STEPS_PS = (2, 2.5, 1.5)
 # a phase of the clock is its ramp and this much, past the CLK to Q delay and Q's edge at ss (1.35 ns at the
 # slowest clock)
@@ -338,7 +338,7 @@ PHASE_NS = 2.0
 
 
 def within(figure, simulated):
-    return abs(figure - simulated) <= max(TRANSITION_FLOOR, TRANSITION_SHARE * simulated)
+    return abs(figure - simulated) <= max(SPEC_FLOOR, SPEC_SHARE * abs(simulated))
 
 
 def listed(path=PENDING):
@@ -413,6 +413,110 @@ def test_q_transition_at_the_least_load_matches_a_fine_deck(tmp_path, corner_nam
                f"Liberty {rounded(figures)} ns, deck at {EDGE_STEPS_PS[0]} ps {rounded(simulated)} ns")
     print(message)
     judged(transition_key(corner, slew), listed(), message, figures, simulated)
+
+
+# setup with D falling after CLK has stayed high for 100 ns, where the floating nodes of the series stacks have
+# drifted through leakage; every capture has a history of its own, and every CLK edge the point's transition
+HISTORY_HIGH = 100.0
+HISTORY_LOW = 3.0
+CAPTURE_HIGH = 2.0
+HISTORY_POINT = (0.0186, 0.51636)
+# breakpoints FINE_PS apart from each edge to AFTER_EDGE past it keep the steps fine there, and the long phases take
+# steps up to COARSE_PS; at ss, breakpoints 2, 4 and 8 ps apart put the crossing at 39.2, 39.13 and 39.12 ps, and a
+# COARSE_PS of 50, 200 or 1000 ps moved no figure (2026-12-21)
+FINE_PS = 8.0
+COARSE_PS = 1000.0
+AFTER_EDGE = 1.0
+SWEEP = [k * 0.004 - 0.016 for k in range(9)]
+
+
+def history_edges(count):
+    """CLK's edges of count captures, each with its store edge, long high phase and low phase before it, and the
+    capture times."""
+    clock, captures_at, at = [], [], 0.5
+    for _ in range(count):
+        capture = at + HISTORY_HIGH + HISTORY_LOW
+        clock += [at, at + HISTORY_HIGH, capture, capture + CAPTURE_HIGH]
+        captures_at.append(capture)
+        at = capture + CAPTURE_HIGH + 1.0
+    return clock, captures_at
+
+
+def fine_corners(edges, spacing):
+    """Breakpoints spacing ns apart from before each edge (centre, ramp) to AFTER_EDGE past its end, overlapping
+    spans merged."""
+    spans = sorted((at - ramp / 2 - 0.05, at + ramp / 2 + AFTER_EDGE) for at, ramp in edges)
+    merged = [list(spans[0])]
+    for start, end in spans[1:]:
+        if start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
+    times = []
+    for start, end in merged:
+        times += [start + k * spacing for k in range(math.ceil((end - start) / spacing) + 1)]
+    return " ".join(f"{time:.4f}n 0" for time in times)
+
+
+def history_sweep(folder, name, corner, library, arrivals):
+    """CLK to Q of each capture, one per arrival (ns of D's fall before CLK), over that of a reference capture, each
+    after its own long CLK high phase; None where Q does not settle. D falls 0.5 ns after CLK in the reference."""
+    vdd = corner.vdd
+    data_ramp, clock_ramp = ramp_ns(library, HISTORY_POINT[0]), ramp_ns(library, HISTORY_POINT[1])
+    clock, captures_at = history_edges(len(arrivals) + 1)
+    data = []
+    for capture, arrival in zip(captures_at, [HISTORY_LOW - 0.5, *arrivals]):
+        data += [capture - arrival, capture + 0.5]
+    edges = [(at, clock_ramp) for at in clock] + [(at, data_ramp) for at in data]
+    body = [f"vclk clk 0 pwl({pwl(0.0, clock, clock_ramp, vdd)})", f"vd d 0 pwl({pwl(vdd, data, data_ramp, vdd)})",
+            f"vfine fine 0 pwl(0n 0 {fine_corners(edges, FINE_PS / 1000)})", f"xdut d clk q vdd vss {CELL}",
+            f"cload q 0 {LOAD:g}p"]
+    waves = transient(folder, name, body, captures_at[-1] + CAPTURE_HIGH, ["v(clk)", "v(q)"], (COARSE_PS,), corner)
+    delays = capture_delays(folder / name, waves, captures_at, vdd, vdd, CAPTURE_HIGH)
+    assert delays[0] is not None, f"{folder / name}: Q does not take D settled {HISTORY_LOW - 0.5:g} ns before the clock"
+    ratios = [None if delay is None else delay / delays[0] for delay in delays[1:]]
+    report = ", ".join(f"{value * 1000:.1f}:{'-' if ratio is None else f'{ratio:.4f}'}" for value, ratio in zip(arrivals, ratios))
+    print(f"{CELL} {corner.name} {name}: reference CLK to Q {delays[0] * 1000:.2f} ps, arrival ps:CLK to Q ratio {report}")
+    return list(zip(arrivals, ratios))
+
+
+def crossing(points, where=""):
+    """The arrival at which the CLK to Q ratio crosses PUSHOUT, linear between the latest arrival that fails and the
+    next one, from (arrival, ratio or None) pairs; both must have a ratio, and no arrival below may pass."""
+    points = sorted(points)
+    failing = [k for k, (_, ratio) in enumerate(points) if not captures(ratio, 1.0)]
+    assert failing, f"{where}the flip-flop captures at every arrival from {points[0][0]:g} to {points[-1][0]:g} ns"
+    last = failing[-1]
+    assert last + 1 < len(points), f"{where}the flip-flop fails at the latest arrival, {points[-1][0]:g} ns"
+    assert len(failing) == last + 1, f"{where}the flip-flop captures at {points[0][0]:g} ns below a failing arrival"
+    (early, before), (late, after) = points[last], points[last + 1]
+    assert before is not None, f"{where}Q does not settle at {early:g} ns, beside the crossing"
+    return early + (late - early) * (before - PUSHOUT) / (before - after)
+
+
+def setup_after_history(folder, corner, library, expected):
+    """Setup of D falling after a long CLK high phase, from a sweep 4 ps apart over 32 ps about the expected value."""
+    where = f"{CELL} {corner.name} setup D fall after CLK high {HISTORY_HIGH:g} ns, Liberty {expected:g} ns: "
+    points = history_sweep(folder, "history", corner, library, [round(expected + k, 6) for k in SWEEP])
+    return crossing(points, where)
+
+
+def setup_key(corner):
+    return f"library:setup_history:{CELL}/{corner.name}/fall"
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+def test_setup_after_a_long_clock_high_phase_matches_the_liberty(tmp_path, corner_name):
+    corner = next(found for found in load_corners(ROOT / "signoff" / "kudice.limits.toml") if found.name == corner_name)
+    path, library = corner_library(corner)
+    timing = find(find(find(library, "cell", CELL, path), "pin", "D", path), "timing", path=path, related_pin="CLK",
+                  timing_type="setup_rising")
+    figure = lookup(timing, "fall_constraint", library, *HISTORY_POINT, path=path)
+    simulated = setup_after_history(tmp_path, corner, library, figure)
+    message = (f"{path}:{timing.line}: {CELL} {corner.name} setup D fall at D {HISTORY_POINT[0]:g} ns, CLK "
+               f"{HISTORY_POINT[1]:g} ns after CLK high {HISTORY_HIGH:g} ns: Liberty {figure:.5f} ns, swept {simulated:.5f} ns")
+    print(message)
+    judged(setup_key(corner), listed(), message, {"fall": figure}, {"fall": simulated})
 
 
 # helpers
@@ -504,9 +608,9 @@ def test_capture_delay_refuses_q_off_the_old_rail():
         capture_delays("deck", capture_waves([VDD] * 8), [2.5], 0.0)
 
 
-@pytest.mark.parametrize("simulated", [0.018, 0.1])
-def test_a_transition_just_past_the_tolerance_is_a_miss_either_side(simulated):
-    allowed = max(TRANSITION_FLOOR, TRANSITION_SHARE * simulated)
+@pytest.mark.parametrize("simulated", [0.018, 0.1, -0.1])
+def test_a_figure_just_past_the_tolerance_is_a_miss_either_side(simulated):
+    allowed = max(SPEC_FLOOR, SPEC_SHARE * abs(simulated))
     for sign in (1, -1):
         assert within(simulated + sign * allowed * 0.999, simulated)
         assert not within(simulated + sign * allowed * 1.001, simulated)
@@ -546,3 +650,28 @@ def test_an_edge_without_one_crossing_of_each_threshold_fails():
         edge_transitions("deck", waves, 1.2, [0.5, 2.5], 1.5)
     q[5:] = [1.2, 0.6, 0.0, 0.0]
     assert edge_transitions("deck", waves, 1.2, [0.5, 2.5], 1.5) == pytest.approx({"rise": 0.012, "fall": 0.012})
+
+
+@pytest.mark.parametrize("points", [[(0.03, 1.12), (0.034, 1.11), (0.038, 1.09), (0.042, 1.08)],
+                                    [(0.042, 1.08), (0.038, 1.09), (0.034, 1.11), (0.03, 1.12)]])
+def test_crossing_is_linear_between_its_neighbours_in_either_order(points):
+    assert crossing(points) == pytest.approx(0.036)
+
+
+def test_crossing_takes_a_ratio_at_the_limit_as_a_capture():
+    assert crossing([(0.03, 1.1001), (0.034, 1.1), (0.038, 1.09)]) == pytest.approx(0.03 + 0.004 * 0.0001 / 0.0001)
+    assert crossing([(0.03, 1.11), (0.034, 1.1001), (0.038, 1.1)]) == pytest.approx(0.034 + 0.004 * 0.0001 / 0.0001)
+
+
+@pytest.mark.parametrize("points, text", [([(0.03, 1.09), (0.034, 1.08)], "captures at every arrival"),
+                                          ([(0.03, 1.12), (0.034, 1.11)], "fails at the latest arrival"),
+                                          ([(0.03, 1.09), (0.034, 1.11), (0.038, 1.08)], "captures at 0.03 ns below"),
+                                          ([(0.03, 1.12), (0.034, None), (0.038, 1.08)], "does not settle at 0.034 ns")])
+def test_crossing_refuses_a_sweep_it_cannot_read(points, text):
+    with pytest.raises(AssertionError, match=text):
+        crossing(points)
+
+
+def test_breakpoints_cover_each_edge_once_where_edges_overlap():
+    corners = [float(word.rstrip("n")) for word in fine_corners([(1.0, 0.1), (1.5, 0.1), (10.0, 0.1)], 0.5).split()[::2]]
+    assert corners == pytest.approx([0.9, 1.4, 1.9, 2.4, 2.9, 9.9, 10.4, 10.9, 11.4])
