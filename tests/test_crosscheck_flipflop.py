@@ -419,6 +419,7 @@ def test_q_transition_at_the_least_load_matches_a_fine_deck(tmp_path, corner_nam
 # drifted through leakage; every capture has a history of its own, and every CLK edge the point's transition
 HISTORY_HIGH = 100.0
 HISTORY_LOW = 3.0
+SETTLED_BEFORE = 2.5
 CAPTURE_HIGH = 2.0
 HISTORY_POINT = (0.0186, 0.51636)
 # breakpoints FINE_PS apart from each edge to AFTER_EDGE past it keep the steps fine there, and the long phases take
@@ -460,12 +461,13 @@ def fine_corners(edges, spacing):
 
 def history_sweep(folder, name, corner, library, arrivals):
     """CLK to Q of each capture, one per arrival (ns of D's fall before CLK), over that of a reference capture, each
-    after its own long CLK high phase; None where Q does not settle. D falls 0.5 ns after CLK in the reference."""
+    after its own long CLK high phase; None where Q does not settle. D falls SETTLED_BEFORE ns before CLK in the
+    reference."""
     vdd = corner.vdd
     data_ramp, clock_ramp = ramp_ns(library, HISTORY_POINT[0]), ramp_ns(library, HISTORY_POINT[1])
     clock, captures_at = history_edges(len(arrivals) + 1)
     data = []
-    for capture, arrival in zip(captures_at, [HISTORY_LOW - 0.5, *arrivals]):
+    for capture, arrival in zip(captures_at, [SETTLED_BEFORE, *arrivals]):
         data += [capture - arrival, capture + 0.5]
     edges = [(at, clock_ramp) for at in clock] + [(at, data_ramp) for at in data]
     body = [f"vclk clk 0 pwl({pwl(0.0, clock, clock_ramp, vdd)})", f"vd d 0 pwl({pwl(vdd, data, data_ramp, vdd)})",
@@ -473,7 +475,7 @@ def history_sweep(folder, name, corner, library, arrivals):
             f"cload q 0 {LOAD:g}p"]
     waves = transient(folder, name, body, captures_at[-1] + CAPTURE_HIGH, ["v(clk)", "v(q)"], (COARSE_PS,), corner)
     delays = capture_delays(folder / name, waves, captures_at, vdd, vdd, CAPTURE_HIGH)
-    assert delays[0] is not None, f"{folder / name}: Q does not take D settled {HISTORY_LOW - 0.5:g} ns before the clock"
+    assert delays[0] is not None, f"{folder / name}: Q does not take D settled {SETTLED_BEFORE:g} ns before the clock"
     ratios = [None if delay is None else delay / delays[0] for delay in delays[1:]]
     report = ", ".join(f"{value * 1000:.1f}:{'-' if ratio is None else f'{ratio:.4f}'}" for value, ratio in zip(arrivals, ratios))
     print(f"{CELL} {corner.name} {name}: reference CLK to Q {delays[0] * 1000:.2f} ps, arrival ps:CLK to Q ratio {report}")
