@@ -740,3 +740,56 @@ Q's transition at the least load
      - At 0.001 pF, Liberty Q rise 37.3 ps against 18.4 ps (tt, slowest clock)
      - high
      - Edge runs with breakpoints about Q's edge
+
+Constraints after a stopped clock
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 37
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Done
+   * - H1
+     - Setup and hold searched after 0.8 ns of CLK high only
+     - Setup, D falling, D 0.0186, CLK 0.51636 ns, ss: Liberty 28.90 ps, 39.1 ps after 100 ns high
+     - high
+     - Also captured after CLK stopped high 1 us; 6 ps step
+
+Review of the stopped-clock capture
+-----------------------------------
+
+The stopped-clock capture and the finer step were written up as a plan (the issue's requirements, the captures before and after, the steps, the read-out through a timer, and the figures of the first probes) and reviewed by one reviewer who had only that plan. The reviewer read the search code of the working tree and ran one two-line ngspice deck, and no characterisation run. The review came before the Liberty files were written again. The last column says what was done with each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 37
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Done
+   * - H2
+     - Each try's data corners were written through a vector at six digits, a 10 ps grid a microsecond into a run
+     - 1002.8940 ns is written 1002.890 ns, so a try runs 4 ps early and an 18.6 ps ramp becomes 10 or 20 ps long
+     - high
+     - The data source counts from a delay 1 ns before the clock falls; setup at the point went from 37.25 to 38.25 ps at ss (probe, 2026-12-21)
+   * - H3
+     - A longer low phase before the capture is not searched, and the figure does not rise steadily with it
+     - Cross-check deck at ss after 1 us high: 39.8, 40.5, 40.0, 40.9 and 35.5 ps after 3, 30, 100, 300 and 1000 ns low
+     - high
+     - Open, ``library:review:stopped_low``
+   * - H4
+     - The stopped capture lies 1.3 to 1.6 ps below the cross-check deck at the same high phase, for reasons not found
+     - After 100 ns high, 37.50 against 39.12 ps at ss and -23.75 against -22.46 ps at tt
+     - medium
+     - Open, ``library:review:stopped_low``; within the 2 ps the cross-check allows
+   * - H5
+     - The stopped capture's step was not studied
+     - Steps up to 10 ns with breakpoints 12 ps apart, against a reference CLK to Q 10 ps slow in an earlier probe
+     - medium
+     - Breakpoints 6 or 12 ps apart and steps up to 1 or 10 ns gave 38.25 ps at ss; the earlier probe's breakpoints were an ``alter`` that ngspice ignored

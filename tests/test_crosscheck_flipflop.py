@@ -240,8 +240,8 @@ def test_constraint_matches_swept_edge(tmp_path, kind):
     message = (f"{where}{CELL} {kind} at D and CLK transition {CONSTRAINT_SLEW:g} ns: Liberty {rounded(figures)} ns, "
                f"swept {rounded(simulated)} ns")
     print(message)
-    # the two D edges differ by more than the two tolerances together (setup 0.201 against 0.221 ns, hold 0.056
-    # against -0.005 ns at tt, pytest -s on this file), so a Liberty file with the edges swapped fails
+    # the two D edges differ by more than the two tolerances together (setup 0.122 against 0.157 ns, hold -0.110
+    # against -0.076 ns at tt, pytest -s on this file, 2026-12-21), so a Liberty file with the edges swapped fails
     assert abs(simulated["rise"] - simulated["fall"]) > 2 * TOLERANCE, message
     for edge in simulated:
         assert abs(figures[edge] - simulated[edge]) <= TOLERANCE, message

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from kudice.cellspec import FlipFlop
-from kudice.characterise import liberty, sequential
+from kudice.characterise import liberty, search, sequential
 from kudice.characterise.characterise import Arc, Cell, Figures, Output
 from kudice.characterise.corners import LIMITS, CornerError, kit_grid, load_corners
 from kudice.characterise.figures import Constraint
@@ -107,7 +107,8 @@ def found_of(search, captures, steps):
     """ngspice's printout of a run: a reference delay of 0.5 ns, then each try's output levels."""
     found = {}
     for index, capture in enumerate(captures):
-        found[f"ref{index}"] = (capture.reference_edge + 0.5) * 1e-9
+        # after the stopped clock the reference's crossing is read in ns on the timer that starts at the capture's shift
+        found[f"ref{index}"] = (capture.reference_edge + 0.5) * 1e-9 if capture.shift is None else capture.reference_edge + 0.5 - capture.shift
         found[f"held{index}"] = 1.2 * FRAME.targets[capture.value]
     for step, levels in enumerate(steps):
         found[f"try{step}"] = next_try(search, [all(late > 0.6 and end > 1.08 for late, end in level) for level in steps[:step]]) * 1e-9
@@ -118,9 +119,10 @@ def found_of(search, captures, steps):
 
 
 def captures_of(kind="setup"):
+    """One capture of a kind: setup's after the short clock history."""
     if kind in ("high", "low"):
         return [capture for capture in pulse_captures(kind, 0.161, 0.031, 0.5) if capture.value == 1]
-    return setup_captures("rise", 0.161, 0.161, 0.031, 0.1, 0.3)
+    return setup_captures("rise", 0.161, 0.161, 0.031, 0.1, 0.3)[:1]
 
 
 @pytest.mark.parametrize("late, end, passed", [(0.6001, 1.2, True), (0.5999, 1.2, False), (1.2, 1.2 * (1 - SETTLED) - 1e-4, False),
@@ -138,7 +140,7 @@ def test_the_late_level_is_read_the_pushout_after_the_reference_delay():
     deck, names = search_deck(["* test"], FRAME, captures, search, 25)
     edge, reference = captures[0].edge, captures[0].reference_edge
     assert reference > edge
-    assert f"let p = {edge:.6g}e-9 + {1 + PUSHOUT:g} * (ref0 - {reference:.6g}e-9)" in deck
+    assert f"let p = {edge:.10g}e-9 + {1 + PUSHOUT:g} * (ref0 - {reference:.10g}e-9)" in deck
     assert "meas tran late0_0 find v(q) at=$late0" in deck
     assert names == ("ref0", "held0", "try0", "before0_0", "late0_0", "end0_0")
 
@@ -191,19 +193,117 @@ def test_missing_result_of_a_clock_run_fails():
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_each_try_moves_the_data_at_its_offset(kind):
     make = setup_captures if kind == "setup" else hold_captures
-    capture, = make("rise", 0.05, 0.05, 0.031, -0.2, 0.3)
-    for offset in (0.3, 0.1, -0.2):
-        points = capture.moving.at(offset)
-        middle = (points[-2][0] + points[-1][0]) / 2
-        assert middle == pytest.approx(capture.edge - offset if kind == "setup" else capture.edge + offset)
-        assert points[-2][1] != points[-1][1] and points[-1][1] == 1
-        assert capture.sample > max(capture.edge, points[-1][0])
-    assert capture.value == (1 if kind == "setup" else 0)
-    if kind == "setup":
-        settled = [time for time, _ in capture.reference][-2:]
-        assert capture.reference_edge - sum(settled) / 2 >= 0.3 + sequential.HOLD_NS - 1e-9
-    else:
-        assert capture.reference[-1][0] < capture.edge - sequential.HOLD_NS
+    for capture in make("rise", 0.05, 0.05, 0.031, -0.2, 0.3):
+        for offset in (0.3, 0.1, -0.2):
+            points = capture.moving.at(offset)
+            middle = (points[-2][0] + points[-1][0]) / 2
+            assert middle == pytest.approx(capture.edge - offset if kind == "setup" else capture.edge + offset)
+            assert points[-2][1] != points[-1][1] and points[-1][1] == 1
+            assert capture.sample > max(capture.edge, points[-1][0])
+        assert capture.value == (1 if kind == "setup" else 0)
+        if kind == "setup":
+            settled = [time for time, _ in capture.reference][-2:]
+            assert capture.reference_edge - sum(settled) / 2 >= 0.3 + sequential.HOLD_NS - 1e-9
+        else:
+            assert capture.reference[-1][0] < capture.edge - sequential.HOLD_NS
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_each_try_captures_after_a_short_and_a_long_clock_high_phase(kind):
+    make = setup_captures if kind == "setup" else hold_captures
+    short, long = make("fall", 0.05, 0.861, 0.031, -0.2, 0.3)
+    for capture, high in ((short, search.RESET_NS), (long, search.STOPPED_NS)):
+        rise, fall = capture.fixed[1][1][0], capture.fixed[1][3][0]
+        assert fall - rise == pytest.approx(high)
+    assert short.edge - short.fixed[1][3][0] < 2.0 and short.fine is None and short.reference_fine is None
+
+    # after the stopped clock the reference has the tries' clock, and its data settles from the start of the low phase
+    assert long.reference_fixed == long.fixed[1] and long.reference_edge == long.edge
+    settled = long.reference[-1][0] if kind == "setup" else long.moving.at(0.3)[-3][0]
+    assert long.edge - settled >= search.STOPPED_SETTLED_NS - 0.05
+
+    # fine steps over the reset edge, the fall and the data's edge after it, and the capture
+    for spans, points, end in ((long.fine, long.moving.at(0.3), long.sample), (long.reference_fine, long.reference, long.reference_sample)):
+        assert spans[0][0] == 0.0 and spans[-1][1] == end
+        corners = [time for time, _ in long.fixed[1][1:]] + [time for time, _ in points[1:]]
+        assert all(any(start < time < stop for start, stop in spans) for time in corners)
+
+
+def test_the_long_capture_takes_long_steps_with_breakpoints_over_its_span():
+    search_ = Bisection(WHERE, 0.1, 0.102)
+    short, long = setup_captures("rise", 0.161, 0.161, 0.031, 0.1, 0.3)
+    deck, _ = search_deck(["* test"], FRAME, [short, long], search_, 6)
+    lines = deck.splitlines()
+    spacing = search.BREAKPOINT_STEPS * 0.006
+    # the reference of each capture, then the one try of each
+    assert [line.split()[-1] for line in lines if line.startswith("tran")] == ["6p", f"{search.LONG_STEP_PS:g}p"] * 2
+    assert not any(line.startswith("alter @vfine") for line in lines)
+    source = next(line for line in lines if line.startswith("vfine fine 0 pwl("))
+    times = [float(word.rstrip("n")) for word in source[len("vfine fine 0 pwl("):-1].split()[2::2]]
+    spans = search.merged([*long.fine, *long.reference_fine])
+    assert len(spans) == 3 and times[0] == pytest.approx(spacing) and times[-1] >= spans[-1][1]
+    for start, end in spans:
+        inside = [time for time in times if start - 1e-9 <= time <= end + spacing]
+        assert inside[0] == pytest.approx(max(start, spacing)) and inside[-1] >= end
+        assert all(later - earlier == pytest.approx(spacing) for earlier, later in zip(inside, inside[1:]))
+    # the long capture's late time is read on its timer, set before its transient
+    at = lines.index("meas tran late0_1 find v(q) when v(timer)=$late1")
+    assert lines[at - 3].startswith("alter @vtimer[pwl]") and lines[at - 2].startswith("tran")
+
+
+def test_the_stopped_capture_counts_its_data_and_read_out_from_its_shift():
+    search_ = Bisection(WHERE, 0.1, 0.102)
+    short, long = setup_captures("fall", 0.031, 0.861, 0.031, 0.1, 0.3)
+    assert long.shift == pytest.approx(search.STOPPED_NS - 0.9) and short.shift is None
+    lines = search_deck(["* test"], FRAME, [short, long], search_, 6)[0].splitlines()
+    delays = [line for line in lines if line.startswith("alter @vpin_d[td]")]
+    assert delays == ["alter @vpin_d[td] = 0", f"alter @vpin_d[td] = {long.shift:.10g}e-9"] * 2
+    # the data corners after the first count from the shift, a few ns each, so six digits keep them to 10 fs
+    reference = next(line for line in lines[lines.index(delays[1]) - 3:] if line.startswith("alter @vpin_d[pwl]"))
+    times = [float(word.rstrip("n")) for word in reference.split("[ ")[1].split(" ]")[0].split()[::2]]
+    assert times[0] == 0.0 and all(0.0 < time < 10.0 for time in times[1:])
+    assert times[1] == pytest.approx(long.reference[1][0] - long.shift)
+    moved = [line for line in lines if line.startswith("let t") and "* m" in line]
+    assert moved[2] == f"let t1 = {long.edge - 0.031 / 2 - long.shift:.10g}e-9 + -1 * m"
+    assert f"meas tran ref1 find v(timer) when v(q)=0.6 fall=1 td={long.before:.10g}n" in lines
+    assert f"let p = {long.edge - long.shift:.10g} + 1.1 * (ref1 - {long.reference_edge - long.shift:.10g})" in lines
+
+
+def test_the_stopped_reference_delay_is_read_on_its_timer():
+    search_ = Bisection(WHERE, 0.1, 0.102)
+    captures = setup_captures("rise", 0.161, 0.161, 0.031, 0.1, 0.3)
+    found = found_of(search_, captures, [[(1.2, 1.2), (1.2, 1.2)]])
+    # 0.5 ns after the edge on the timer, which starts at the shift
+    long = captures[1]
+    assert verdicts(found, FRAME, captures, search_, WHERE)[2][1] == pytest.approx(0.5)
+    found["ref1"] = long.reference_edge - long.shift - 0.1
+    with pytest.raises(SearchError, match="reference capture.*does not store 1"):
+        verdicts(found, FRAME, captures, search_, WHERE)
+
+
+@pytest.mark.parametrize("spans", [[(3.0, 4.0), (0.0, 1.0), (0.5, 2.0)], [(0.5, 2.0), (3.0, 4.0), (0.0, 1.0)]])
+def test_overlapping_spans_are_joined_in_any_order(spans):
+    assert search.merged(spans) == [(0.0, 2.0), (3.0, 4.0)]
+
+
+def test_a_deck_without_a_long_capture_has_no_breakpoint_source():
+    deck, _ = search_deck(["* test"], FRAME, captures_of(), Bisection(WHERE, 0.1, 0.102), 25)
+    assert "vfine" not in deck
+
+
+@pytest.mark.parametrize("levels", [[(1.2, 1.2), (0.5, 1.2)], [(0.5, 1.2), (1.2, 1.2)]])
+def test_a_try_passes_only_where_both_histories_capture(levels):
+    search_ = Bisection(WHERE, 0.1, 0.102)
+    captures = setup_captures("rise", 0.161, 0.161, 0.031, 0.1, 0.3)
+    found = found_of(search_, captures, [levels])
+    assert verdicts(found, FRAME, captures, search_, WHERE)[1] == [False]
+    found = found_of(search_, captures, [[(1.2, 1.2), (1.2, 1.2)]])
+    assert verdicts(found, FRAME, captures, search_, WHERE)[1] == [True]
+
+
+def test_breakpoints_cover_their_spans_a_step_apart():
+    assert search.breakpoints([(1.0, 1.02)], 6) == "1n 0 1.006n 0 1.012n 0 1.018n 0 1.024n 0"
+    assert search.breakpoints([(0.0, 0.012), (1.0, 1.018)], 6) == "0.006n 0 0.012n 0 1n 0 1.006n 0 1.012n 0 1.018n 0"
 
 
 # the grid
@@ -279,7 +379,7 @@ def test_every_capture_of_the_grid_is_drawn_with_corners_in_order(corner):
 
 
 def test_a_drawing_whose_corners_turn_back_is_refused():
-    capture, = setup_captures("rise", 0.05, 0.05, 0.031, -0.2, 0.3)
+    capture = setup_captures("rise", 0.05, 0.05, 0.031, -0.2, 0.3)[0]
     with pytest.raises(SearchError, match=f"{WHERE}: the PWL corners .* do not rise from 0"):
         check_shapes([capture], -0.2, 5.0, WHERE)
 

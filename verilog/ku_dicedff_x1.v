@@ -12,7 +12,7 @@ module ku_dicedff_x1 (D, CLK, Q);
 
   specify
     (posedge CLK => (Q +: D)) = (0.4994, 0.4039);
-    $setuphold(posedge CLK, D, 0.1527, -0.0709);
+    $setuphold(posedge CLK, D, 0.1569, -0.0708);
   endspecify
 endmodule
 `endcelldefine

@@ -19,10 +19,14 @@ MARGIN_NS = 0.3
 QUIET_NS = 1.0
 HOLD_NS = 0.5
 DATA_SLEW = 0.0966
-CONSTRAINT_STEP_PS = (25.0, 20.0)
+# the output's push-out near a constraint's boundary is a few ps, so a search's step moves the boundary: setup with D
+# falling at D 0.0186, CLK 0.51636 ns at ss came out 1.25 ps short at 25 ps, 0.25 ps at 6.25 ps and not at all at 3 ps
+# (2026-12-21)
+CONSTRAINT_STEP_PS = (6.0, 5.0)
 # a slow ramp is straight for most of its length, so a deck's maximum step may be its slowest ramp divided by these,
-# where that is longer (up to the cap for clock to output)
-CONSTRAINT_STEPS_PER_RAMP = 120
+# where that is longer (up to the cap for clock to output); with both ramps 2.5074 ns, a step of 17.4 or 8.7 ps
+# moved that setup by less than 0.2 ps (ss, 2026-12-21)
+CONSTRAINT_STEPS_PER_RAMP = 240
 CLOCK_STEPS_PER_RAMP = 60
 CLOCK_STEP_CAP_PS = 35.0
 DATA_STEP_PS = (10.0, 7.0)

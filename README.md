@@ -25,8 +25,8 @@ The flip-flop beside the kit's unhardened `sg13g2_dfrbp_1` (with `RESET_B` held 
 |---|---|---|---|---|
 | Area (um2) | 150.0 | 52.62 | 52.62 | 2.85 |
 | CLK to Q rise / fall (ns) | 0.4994 / 0.4040 | 0.2579 / 0.2468 | 0.2866 / 0.2616 | 1.94 / 1.64 |
-| Setup, D rise / fall (ns) | 0.1291 / 0.1527 | 0.1555 / 0.1444 | 0.1258 / 0.1232 | 0.83 / 1.06 |
-| Hold, D rise / fall (ns) | -0.1173 / -0.0709 | -0.0417 / -0.0445 | -0.0688 / -0.0408 | |
+| Setup, D rise / fall (ns) | 0.1291 / 0.1569 | 0.1560 / 0.1462 | 0.1258 / 0.1232 | 0.83 / 1.07 |
+| Hold, D rise / fall (ns) | -0.1161 / -0.0708 | -0.0358 / -0.0457 | -0.0688 / -0.0408 | |
 | Clock energy per cycle (fJ) | 62.18 | 21.09 | 31.02 | 2.95 |
 | CLK capacitance (fF) | 11.21 | 3.308 | 2.796 | 3.39 |
 | D capacitance (fF) | 2.474 | 2.05 | 1.55 | 1.21 |
@@ -63,18 +63,18 @@ The constraint tables have the library's own index, 0.0186, 0.0966, 0.51636 and 
 
 | Figure | Definition |
 |---|---|
-| Setup, hold, pulse width | the least time, found to 2 ps, at which Q has crossed 50 % of the supply by 1.1 times the CLK to Q delay of a capture with the data long settled and is within 10 % of its rail at the end of the capture, Q loaded with 0.0234 pF; the Liberty files say so in their second line |
+| Setup, hold, pulse width | the least time, found to 2 ps, at which Q has crossed 50 % of the supply by 1.1 times the CLK to Q delay of a capture with the data long settled and is within 10 % of its rail at the end of the capture, Q loaded with 0.0234 pF, and for setup and hold the worse of a capture after CLK was high for 0.8 ns and one after CLK was stopped high for 1 us; the Liberty files say so in their second line |
 | Clock energy | internal energy of a CLK edge with D held, so that Q does not move, averaged over D at 0 and 1; its rise and fall figures added are the clock energy per cycle |
 | Data energy | internal energy of an edge of D, with CLK held high and held low |
 | Leakage | static power in each state of CLK, D and the stored value, held for 1 us, because the middle nodes of the series stacks charge through leakage alone; a state whose supply current still moves by more than 5 % between the last two 100 ns windows stops characterisation |
 
-Each constraint point is searched in one ngspice run. The run first makes a capture with the data long settled, whose CLK to Q delay sets the time at which Q is read, and then halves the point's bracket a fixed number of times, enough to bring it to 2 ps: each halving is a transient of its own, a capture of the other value on fast clock edges and then the capture under test, and ngspice's control script keeps the half of the bracket whose ends differ. The characteriser reads the levels of Q that ngspice printed, judges each capture again, and stops with the cell, arc and point if a try is not where its own bisection puts it. A pulse width halving runs a capture of each value, and passes only where both pass. The first point of a table starts from a bracket as wide as the two ramps, the next points of its first row and column from the step of the ramp and the slope of the points before, and a point whose row and column neighbours are done from the value that they predict, 20 ps either side and 0.02 ns more for each nanosecond of ramp between them, so each table is found along its diagonals. A search whose tries all pass or all fail is moved outward from what they found, at most three times, and a search that still does not bracket its answer stops characterisation with the cell, arc and point. The maximum step is 25 ps, or the slowest ramp of the deck over 120 where that is longer, and 20 ps for the CLK to Q decks, up to 35 ps for slow clocks. Q's edge at the least loads is shorter than a few such steps, and ngspice's measure would take its 20 % and 80 % crossings across one or two time points. So a load whose shorter Q edge in a CLK to Q deck spans fewer than four of the deck's steps is run again in an edge run, the deck's captures at that load without the quiet cycles, at the same step, with a breakpoint every twentieth of that edge from one edge and one step before it to as far after it, and the load's CLK to Q figures are taken from the edge run. An edge run whose edge leaves its breakpoints or spans fewer than four of them stops characterisation with the cell, arc and point. Each transition of the grid has one edge run, for its least loads: for `ku_dicedff_x1`, one to three of them at tt and one or two at ss, and its seven edge runs a corner took 41 s of simulation at tt and 24 s at ss, beside 72 s and 74 s for its clock decks (a run of those decks and the edge runs alone on 8 cores, 2026-12-21). ngspice can stop with a time step too small at a corner of a PWL source for one maximum step and pass at another, so such a run is repeated once at a smaller step.
+Each constraint point is searched in one ngspice run. The run first makes a capture with the data long settled, whose CLK to Q delay sets the time at which Q is read, and then halves the point's bracket a fixed number of times, enough to bring it to 2 ps, and ngspice's control script keeps the half of the bracket whose ends differ. Each halving of a setup or hold search makes the capture under test twice, each in a transient of its own after a capture of the other value on fast clock edges: once with CLK high for 0.8 ns before it, and once with CLK stopped high for 1 us. A try passes only where both pass, so the tables hold the worse of the two. While the clock is stopped, the floating nodes of the series stacks drift through leakage, and at the capture they share their charge with the storage nodes and slow Q near the boundary. After the stopped clock the capture with the data long settled has the tries' clock, and its data settles from the start of the low phase, 2.5 ns or more before CLK. The characteriser reads the levels of Q that ngspice printed, judges each capture again, and stops with the cell, arc and point if a try is not where its own bisection puts it. A pulse width halving runs a capture of each value, and passes only where both pass. The first point of a table starts from a bracket as wide as the two ramps, the next points of its first row and column from the step of the ramp and the slope of the points before, and a point whose row and column neighbours are done from the value that they predict, 20 ps either side and 0.02 ns more for each nanosecond of ramp between them, so each table is found along its diagonals. A search whose tries all pass or all fail is moved outward from what they found, at most three times, and a search that still does not bracket its answer stops characterisation with the cell, arc and point. The maximum step of a constraint search is 6 ps, or the slowest ramp of the deck over 240 where that is longer, because Q's push-out near the boundary is a few picoseconds and a longer step moves the boundary (1.25 ps at 25 ps for setup with D falling at D 0.0186 ns and CLK 0.51636 ns at ss). The stopped clock is simulated at steps up to 10 ns, with a breakpoint every two steps over the reset edge and 1 ns after it, over the clock's fall and 1 ns after it, and over the capture. ngspice writes a vector into a string to six digits and gives the time of a crossing to seven, 10 ps and 1 ps a microsecond into a run, so after the stopped clock the data source's corners count from a delay 1 ns before the clock falls, and the reference's crossing and the time at which Q is read are held as nanoseconds on a ramp source that starts there. ngspice ignores an `alter` of a PWL source with 1,000 values or more without a message, so these breakpoints are drawn in the deck's netlist. The CLK to Q decks step at 20 ps, up to 35 ps for slow clocks. Q's edge at the least loads is shorter than a few such steps, and ngspice's measure would take its 20 % and 80 % crossings across one or two time points. So a load whose shorter Q edge in a CLK to Q deck spans fewer than four of the deck's steps is run again in an edge run, the deck's captures at that load without the quiet cycles, at the same step, with a breakpoint every twentieth of that edge from one edge and one step before it to as far after it, and the load's CLK to Q figures are taken from the edge run. An edge run whose edge leaves its breakpoints or spans fewer than four of them stops characterisation with the cell, arc and point. Each transition of the grid has one edge run, for its least loads: for `ku_dicedff_x1`, one to three of them at tt and one or two at ss, and its seven edge runs a corner took 41 s of simulation at tt and 24 s at ss, beside 72 s and 74 s for its clock decks (a run of those decks and the edge runs alone on 8 cores, 2026-12-21). ngspice can stop with a time step too small at a corner of a PWL source for one maximum step and pass at another, so such a run is repeated once at a smaller step.
 
 Each Verilog model of a characterised cell takes its delays from the typical Liberty file, at the second input transition (0.0966 ns) and the second load (0.0234 pF), rise before fall. The model of a flip-flop also has a `$setuphold` check, whose setup and hold are the greater of the rise and fall figures at a D and CLK transition of 0.0966 ns, a point of the 4 by 4 tables.
 
 The kit's `sg13g2_inv_1`, `sg13g2_buf_4` and `sg13g2_dfrbp_1` are measured by the same code on the netlist that `signoff extract` gives of the kit's own GDS, the same kind of netlist as the library's cells, with `RESET_B` held at 1 (`make kit`, from the descriptions in `benches/kit`). Their results go to `build/kit/char/` and their Liberty files, written by the same command, to `build/kit/`, from where `make comparison` copies them to `doc/comparison/`. They are comparison figures only: no kit cell is in `lib/` or in the library's sign-off list. The kit's own Liberty files were made with a buffer driving each input, so their figures are quoted only as a second column.
 
-`ku_dicedff_x1` at both corners took 1,154 s of simulation in 200 ngspice runs (587.5 s at tt and 566.8 s at ss, `make lib` on 2026-12-21 on 8 cores), the CPU time of its runs, against its share of about 600 s of the 12-minute budget on 8 cores for every cell of the library. Scaled by device count (`ku_scdrldff_x1` 2.5 times `ku_dicedff_x1`, `ku_dicedff2_x1` twice and `ku_dicedff4_x1` four times), the four flip-flops of the library would take about 11,000 s of simulation, about 23 minutes on 8 cores, so the budget is not met yet and stays open in `signoff/pending`. `ku_buf_x4` took 122 s and `ku_inv_x1` 30 s in the same run of `make lib`.
+`ku_dicedff_x1` at both corners took 5,108 s of simulation in 200 ngspice runs (2,537.6 s at tt and 2,570.7 s at ss, `make lib` on 2026-12-21 on 8 cores, 15 minutes of wall time for the whole library), the CPU time of its runs, against its share of about 600 s of the 12-minute budget on 8 cores for every cell of the library. Most of it is the capture after the stopped clock and the finer step of the constraint searches, which took it from 1,154 s. Scaled by device count (`ku_scdrldff_x1` 2.5 times `ku_dicedff_x1`, `ku_dicedff2_x1` twice and `ku_dicedff4_x1` four times), the four flip-flops of the library would take about 48,500 s of simulation, about 101 minutes on 8 cores, so the budget is not met and stays open in `signoff/pending`. `ku_buf_x4` took 106 s and `ku_inv_x1` 26 s in the same run of `make lib`.
 
 ## Sign-off
 
