@@ -423,7 +423,7 @@ SETTLED_BEFORE = 2.5
 CAPTURE_HIGH = 2.0
 HISTORY_POINT = (0.0186, 0.51636)
 # breakpoints FINE_PS apart from each edge to AFTER_EDGE past it keep the steps fine there, and the long phases take
-# steps up to COARSE_PS; at ss, breakpoints 2, 4 and 8 ps apart put the crossing at 39.2, 39.13 and 39.12 ps, and a
+# steps up to COARSE_PS; at ss, breakpoints 2, 4 and 8 ps apart put the crossing at 39.11, 39.13 and 39.12 ps, and a
 # COARSE_PS of 50, 200 or 1000 ps moved no figure (2026-12-21)
 FINE_PS = 8.0
 COARSE_PS = 1000.0
